@@ -1,0 +1,97 @@
+Letnull phase mux through clkgen, every step up and down
+
+* SUPPLIES
+Vmux vdd_mux 0 {vdd}
+Vgen vdd_gen 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Vlog vdd_log 0 {vdd}
+Vsync sync 0 {vdd}
+Vslip slip 0 0
+
+* BENCH BUFFER
+.subckt bench_buffer in out vdd vss
+XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* PHASES
+* p_k is p0 delayed by k/16 of the 1250 ps period, 50 ps edges
+Vp0 src0 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1000.000p
+Xbp0 src0 p0 vdd_buf 0 bench_buffer
+Vp1 src1 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1078.125p
+Xbp1 src1 p1 vdd_buf 0 bench_buffer
+Vp2 src2 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1156.250p
+Xbp2 src2 p2 vdd_buf 0 bench_buffer
+Vp3 src3 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1234.375p
+Xbp3 src3 p3 vdd_buf 0 bench_buffer
+Vp4 src4 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1312.500p
+Xbp4 src4 p4 vdd_buf 0 bench_buffer
+Vp5 src5 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1390.625p
+Xbp5 src5 p5 vdd_buf 0 bench_buffer
+Vp6 src6 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1468.750p
+Xbp6 src6 p6 vdd_buf 0 bench_buffer
+Vp7 src7 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1546.875p
+Xbp7 src7 p7 vdd_buf 0 bench_buffer
+Vp8 src8 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1625.000p
+Xbp8 src8 p8 vdd_buf 0 bench_buffer
+Vp9 src9 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1703.125p
+Xbp9 src9 p9 vdd_buf 0 bench_buffer
+Vp10 src10 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1781.250p
+Xbp10 src10 p10 vdd_buf 0 bench_buffer
+Vp11 src11 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1859.375p
+Xbp11 src11 p11 vdd_buf 0 bench_buffer
+Vp12 src12 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=1937.500p
+Xbp12 src12 p12 vdd_buf 0 bench_buffer
+Vp13 src13 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=2015.625p
+Xbp13 src13 p13 vdd_buf 0 bench_buffer
+Vp14 src14 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=2093.750p
+Xbp14 src14 p14 vdd_buf 0 bench_buffer
+Vp15 src15 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=2171.875p
+Xbp15 src15 p15 vdd_buf 0 bench_buffer
+
+* GRAY CODE
+* one code every 8.6 ns, which drifts against the 1250 ps clock period
+* codes: 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 15 0
+Vg3 gsrc3 0 PWL(0 0 80.8000n 0 80.8500n {vdd} 149.6000n {vdd} 149.6500n 0 158.2000n 0 158.2500n {vdd} 227.0000n {vdd} 227.0500n 0 295.8000n 0 295.8500n {vdd} 304.4000n {vdd} 304.4500n 0)
+Xbg3 gsrc3 g3 vdd_log 0 bench_buffer
+Vg2 gsrc2 0 PWL(0 0 46.4000n 0 46.4500n {vdd} 115.2000n {vdd} 115.2500n 0 192.6000n 0 192.6500n {vdd} 261.4000n {vdd} 261.4500n 0)
+Xbg2 gsrc2 g2 vdd_log 0 bench_buffer
+Vg1 gsrc1 0 PWL(0 0 29.2000n 0 29.2500n {vdd} 63.6000n {vdd} 63.6500n 0 98.0000n 0 98.0500n {vdd} 132.4000n {vdd} 132.4500n 0 175.4000n 0 175.4500n {vdd} 209.8000n {vdd} 209.8500n 0 244.2000n 0 244.2500n {vdd} 278.6000n {vdd} 278.6500n 0)
+Xbg1 gsrc1 g1 vdd_log 0 bench_buffer
+Vg0 gsrc0 0 PWL(0 0 20.6000n 0 20.6500n {vdd} 37.8000n {vdd} 37.8500n 0 55.0000n 0 55.0500n {vdd} 72.2000n {vdd} 72.2500n 0 89.4000n 0 89.4500n {vdd} 106.6000n {vdd} 106.6500n 0 123.8000n 0 123.8500n {vdd} 141.0000n {vdd} 141.0500n 0 166.8000n 0 166.8500n {vdd} 184.0000n {vdd} 184.0500n 0 201.2000n 0 201.2500n {vdd} 218.4000n {vdd} 218.4500n 0 235.6000n 0 235.6500n {vdd} 252.8000n {vdd} 252.8500n 0 270.0000n 0 270.0500n {vdd} 287.2000n {vdd} 287.2500n 0)
+Xbg0 gsrc0 g0 vdd_log 0 bench_buffer
+
+* MUX AND CLOCK GENERATION
+Xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 g3 g2 g1 g0 clk vdd_mux 0 letnull_phasemux
+Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_gen 0 letnull_clkgen
+
+* CLKGEN LOADS
+Cl_int_a int_a 0 15f
+Cl_int_b int_b 0 15f
+Cl_rst_a rst_a 0 25f
+Cl_rst_b rst_b 0 25f
+Cl_smp_a smp_a 0 60f
+Cl_smp_b smp_b 0 60f
+Cl_div div 0 30f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 20p 313.0000n 0 100p
+wrdata phasemux.txt v(p0) v(clk) v(int_a) v(div) v(g3) v(g2) v(g1) v(g0) v(vdd_mux)
+meas tran q_mux integ i(vmux) from=8.0000n to=18.0000n
+meas tran q_buf integ i(vbuf) from=8.0000n to=18.0000n
+meas tran q_gen integ i(vgen) from=8.0000n to=18.0000n
+let supply = mean(v(vdd_mux))
+let mux_energy_fj = -q_mux * supply / 8 * 1e15
+let buffer_energy_fj = -q_buf * supply / 8 * 1e15
+let clkgen_energy_fj = -q_gen * supply / 8 * 1e15
+echo "mux_energy_fj = $&mux_energy_fj"
+echo "buffer_energy_fj = $&buffer_energy_fj"
+echo "clkgen_energy_fj = $&clkgen_energy_fj"
+.endc
+.end

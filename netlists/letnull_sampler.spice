@@ -1,0 +1,123 @@
+.subckt letnull_sampler inp inn clk s m6 m5 m4 m3 m2 m1 m0 q vdd vss
+
+* INPUT PAIR AND TAIL
+XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail, also carries the trim pair
+XMINP xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, 4 fF input budget
+XMINN xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, 4 fF input budget
+
+* REGENERATION
+XMLNP op on xp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, regenerates at low common mode
+XMLNN on op xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, regenerates at low common mode
+XMLPP op on vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ cross-coupled pmos
+XMLPN on op vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ cross-coupled pmos
+
+* PRECHARGE
+XMRSTP op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output reset
+XMRSTN on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output reset
+XMRSXP xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ internal reset, avoids memory
+XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ internal reset, avoids memory
+
+* TRIM PAIRS
+* One pair is selected by the sign and steers current into xp or xn beside the input pair.
+* Its gates move apart from a common level by the code, so at code 0 the pair is balanced.
+XMTAN xn ga fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
+XMTBP xp gb fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
+XMTAP xp ga fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
+XMTBN xn gb fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
+XMFS1 fs1 sd tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, little degeneration
+XMFS0 fs0 sb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, little degeneration
+
+* SIGN
+XMSIN sb s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sign inverter
+XMSIP sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sign inverter
+XMSDN sd sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ both switch gates driven alike
+XMSDP sd sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ both switch gates driven alike
+
+* CODE LADDERS
+* The code pins drive ladder A directly (legs of 600 kohm), and the inverted bits drive ladder B,
+* so ga rises and gb falls by 0.3 vdd times code/128 from about 1.26 V.
+XMI6N mb6 m6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI6P mb6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+XMI5N mb5 m5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI5P mb5 m5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+XMI4N mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI4P mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+XMI3N mb3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI3P mb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+XMI2N mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI2P mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+XMI1N mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI1P mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+XMI0N mb0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
+XMI0P mb0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+
+* LADDER A, GATE ga
+XRAL0 m0 na0 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAL1 m1 na1 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAL2 m2 na2 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAL3 m3 na3 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAL4 m4 na4 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAL5 m5 na5 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAL6 m6 ga vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRAS0 na0 na1 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRAS1 na1 na2 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRAS2 na2 na3 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRAS3 na3 na4 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRAS4 na4 na5 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRAS5 na5 ga vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRAT na0 vss vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R termination
+
+* LADDER B, GATE gb
+XRBL0 mb0 nb0 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBL1 mb1 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBL2 mb2 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBL3 mb3 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBL4 mb4 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBL5 mb5 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBL6 mb6 gb vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
+XRBS0 nb0 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRBS1 nb1 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRBS2 nb2 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRBS3 nb3 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRBS4 nb4 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRBS5 nb5 gb vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
+XRBT nb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R termination
+
+* GATE LEVELS
+XRAUP vdd ga vss sky130_fd_pr__res_high_po w=0.35 l=137.48  $ ga at code 0
+XRBUP vdd gb vss sky130_fd_pr__res_high_po w=0.35 l=239.91  $ gb equal at code 0
+XRBDN gb vss vss sky130_fd_pr__res_high_po w=0.35 l=324.64  $ gb equal at code 0
+
+* OUTPUT BUFFERS
+XMBPN opi op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
+XMBPP opi op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
+XMBNN oni on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
+XMBNP oni on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
+
+* OUTPUT LATCH
+XMSETQ qb opi vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ overpowers the latch
+XMRSTQ q oni vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ overpowers the latch
+XMKQP q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives q up
+XMKQN q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds through precharge
+XMKBP qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds through precharge
+XMKBN qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds through precharge
+
+* WIRE ESTIMATES
+Cw_inp inp vss 1f
+Cw_inn inn vss 1f
+Cw_clk clk vss 2f
+Cw_xp xp vss 0.5f
+Cw_xn xn vss 0.5f
+Cw_op op vss 1f
+Cw_on on vss 1f
+Cw_q q vss 2f
+Cw_qb qb vss 1f
+Cw_ga ga vss 1f
+Cw_gb gb vss 1f
+
+* GATE HOLD
+* The trim devices kick ga and gb at every clock edge. The capacitors keep the kick to a few
+* millivolts and settle a code change in about 5 ns.
+XCGA ga vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
+XCGB gb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
+.ends

@@ -1,0 +1,300 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from corner import corners, header  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "clkgen"
+NETLISTS = ROOT / "netlists"
+PERIOD = 1250e-12
+EDGE = 50e-12
+STEP = "5p"
+TIMEOUT = 600
+CORNERS = ("ss_hot", "ff_cold")
+
+BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+"""
+
+
+# WAVEFORM HELPERS
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        rows.append([float(field) for field in fields])
+    data = np.array(rows)
+    if names[0] != "time" or not np.all(np.diff(data[:, 0]) > 0):
+        raise ValueError(f"{path}: time column missing or not increasing")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising):
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def delays(starts, ends):
+    """Time from each start to the first end after it; starts with no later end are dropped."""
+    out = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            out.append(later[0] - start)
+    return np.array(out)
+
+
+def nearest(starts, ends):
+    """Signed time from each start to the nearest end (negative when the end comes first)."""
+    return np.array([ends[np.argmin(np.abs(ends - start))] - start for start in starts])
+
+
+def transition(time, value, vdd, rising):
+    """Mean 10 to 90 % edge time."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    if rising:
+        return delays(crossings(time, value, low, True), crossings(time, value, high, True)).mean()
+    return delays(crossings(time, value, high, False), crossings(time, value, low, False)).mean()
+
+
+# BENCH
+
+def pwl(name, node, points):
+    body = " ".join(f"{time * 1e12:.3f}p {{vdd*{level}}}" for time, level in points)
+    return f"V{name} {node} 0 PWL({body})\n"
+
+
+def clock_source(node, start, count):
+    points = [(0, 0)]
+    for cycle in range(count):
+        time = start + cycle * PERIOD
+        points += [(time, 0), (time + EDGE, 1), (time + PERIOD / 2, 1), (time + PERIOD / 2 + EDGE, 0)]
+    return pwl("clk", node, points)
+
+
+def level_source(name, node, changes):
+    points, level = [(0, 0)], 0
+    for time, new in changes:
+        if new != level:
+            points += [(time, level), (time + EDGE, new)]
+            level = new
+    return pwl(name, node, points)
+
+
+def buffered(name, source):
+    """Two bench inverters from an ideal source to a real-edged port."""
+    return (f"Xbench_{name}1 {name}_src {name}_mid vbench 0 bench_inverter\n"
+            f"Xbench_{name}2 {name}_mid {name} vbench 0 bench_inverter\n") + source
+
+
+def clkgen_bench(corner, stop, start, sync_time, slips, loads=True):
+    deck = [f"letnull_clkgen bench {corner}", header(corner).rstrip(),
+            f".include {NETLISTS / 'letnull_clkgen.spice'}", BENCH_INVERTER.rstrip(),
+            "Vbench vbench 0 {vdd}", "Vgen vgen 0 {vdd}"]
+    deck.append(buffered("clk", clock_source("clk_src", start, int(stop / PERIOD) + 1)).rstrip())
+    deck.append(buffered("sync", level_source("sync", "sync_src", [(sync_time, 1)])).rstrip())
+    changes = []
+    for rise, fall in slips:
+        changes += [(rise, 1), (fall, 0)]
+    deck.append(buffered("slip", level_source("slip", "slip_src", changes)).rstrip())
+    deck.append("Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vgen 0 letnull_clkgen")
+    deck.append("* integrator switches, precharge and wire")
+    deck += ["Cload_int_a int_a 0 10f", "Cload_int_b int_b 0 10f",
+             "Cload_rst_a rst_a 0 12f", "Cload_rst_b rst_b 0 12f"]
+    if loads:
+        deck += ["* three sampler clocks and a deserialiser clock, six deserialisers",
+                 "Cload_smp_a smp_a 0 45f", "Cload_smp_b smp_b 0 45f", "Cload_div div 0 25f"]
+    return "\n".join(deck) + "\n"
+
+
+def control(stop, output, vectors):
+    return (f".option interp klu\n.tran {STEP} {stop * 1e12:.0f}p\n.control\nset num_threads=1\nrun\n"
+            f"set wr_singlescale\nset wr_vecnames\nwrdata {output} {' '.join(vectors)}\n.endc\n.end\n")
+
+
+def start_run(deck, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.cir").write_text(deck)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_run(process, folder, name, output, stop):
+    code = process.wait(timeout=TIMEOUT)
+    log = (folder / f"{name}.log").read_text()
+    assert code == 0, f"ngspice failed on {name}:\n{log[-2000:]}"
+    waves = read_waves(folder / output)
+    assert waves["time"][-1] >= 0.999 * stop, f"{name} stopped at {waves['time'][-1]}"
+    return waves
+
+
+# CLOCK GENERATOR RUN
+
+STOP = 46e-9
+START = 500e-12
+SYNC = 5e-9
+SLIPS = ((18e-9, 28e-9), (34e-9, 36.6e-9))
+SETTLE = 6e-9
+VECTORS = ["v(clk)", "v(int_a)", "v(rst_a)", "v(smp_a)", "v(int_b)", "v(rst_b)", "v(smp_b)", "v(div)"]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    jobs = {}
+    for corner in CORNERS:
+        folder = tmp_path_factory.mktemp(corner)
+        deck = clkgen_bench(corner, STOP, START, SYNC, SLIPS) + control(STOP, "clkgen.txt", VECTORS)
+        jobs[corner] = (start_run(deck, folder, "clkgen"), folder)
+    return {corner: finish_run(process, folder, "clkgen", "clkgen.txt", STOP)
+            for corner, (process, folder) in jobs.items()}
+
+
+def edges(waves, corner, name, rising, after=SETTLE):
+    vdd = corners()[corner]["vdd"]
+    times = crossings(waves["time"], waves[f"v({name})"], vdd / 2, rising)
+    return times[times > after]
+
+
+# SIZE
+
+def mos_count(path):
+    count = 0
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and len(fields) > 5 and "fet_01v8" in fields[5]:
+            count += 1
+    return count
+
+
+def test_transistor_budget(tmp_path):
+    assert 50 < mos_count(NETLISTS / "letnull_clkgen.spice") <= 110
+    (tmp_path / "two.spice").write_text(
+        "XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        "XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+        "XR1 a b vss sky130_fd_pr__res_high_po w=0.35 l=1\n")
+    assert mos_count(tmp_path / "two.spice") == 2
+    with pytest.raises(FileNotFoundError):
+        mos_count(tmp_path / "absent.spice")
+
+
+# HELPER CHECKS ON KNOWN SIGNALS
+
+def test_helpers_on_known_square():
+    waves = read_waves(CASES / "square.txt")
+    time, a, b = waves["time"], waves["v(a)"], waves["v(b)"]
+    rise, fall = crossings(time, a, 0.9, True), crossings(time, a, 0.9, False)
+    assert np.allclose(rise, [100e-12, 1100e-12, 2100e-12], atol=0.5e-12)
+    assert np.allclose(delays(rise, fall), 300e-12, atol=0.5e-12)
+    assert np.allclose(delays(fall, rise)[:2], 700e-12, atol=0.5e-12)
+    assert np.allclose(np.diff(rise), 1000e-12, atol=0.5e-12)
+    brise = crossings(time, b, 0.9, True)
+    assert np.allclose(nearest(rise, brise), 100e-12, atol=0.5e-12)
+    assert np.allclose(nearest(brise, rise), -100e-12, atol=0.5e-12)
+    assert transition(time, a, 1.8, True) == pytest.approx(16e-12, abs=0.5e-12)
+    assert transition(time, b, 1.8, False) == pytest.approx(32e-12, abs=0.5e-12)
+
+
+def test_helpers_reject_bad_files(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_waves(tmp_path / "absent.txt")
+    with pytest.raises(ValueError):
+        read_waves(CASES / "garbled.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(ValueError):
+        read_waves(tmp_path / "empty.txt")
+
+
+# WINDOWS, HOLD AND PRECHARGE
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", "ab")
+def test_window(runs, corner, half):
+    waves = runs[corner]
+    rise, fall = edges(waves, corner, f"int_{half}", True), edges(waves, corner, f"int_{half}", False)
+    width = delays(rise, fall)
+    assert len(width) >= 25
+    assert width.min() > 575e-12 and width.max() < 650e-12, width
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_windows_contiguous(runs, corner):
+    waves = runs[corner]
+    for first, second in (("a", "b"), ("b", "a")):
+        gap = nearest(edges(waves, corner, f"int_{first}", False), edges(waves, corner, f"int_{second}", True))
+        assert gap.max() < 50e-12 and gap.min() > -30e-12, (first, gap)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", "ab")
+def test_sampler_clock(runs, corner, half):
+    waves = runs[corner]
+    int_fall = edges(waves, corner, f"int_{half}", False)
+    smp_rise, smp_fall = edges(waves, corner, f"smp_{half}", True), edges(waves, corner, f"smp_{half}", False)
+    lag = nearest(int_fall, smp_rise)
+    assert lag.min() >= 0 and lag.max() < 20e-12, lag
+    assert delays(smp_rise, smp_fall).min() > 300e-12
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", "ab")
+def test_hold_and_precharge(runs, corner, half):
+    waves = runs[corner]
+    int_rise, int_fall = edges(waves, corner, f"int_{half}", True), edges(waves, corner, f"int_{half}", False)
+    rst_rise, rst_fall = edges(waves, corner, f"rst_{half}", True), edges(waves, corner, f"rst_{half}", False)
+    hold = delays(int_fall, rst_rise)
+    shortest = {"ss_hot": 150e-12, "ff_cold": 110e-12}[corner]
+    assert hold.min() > shortest and hold.max() < 230e-12, hold
+    margin = delays(rst_fall, int_rise)
+    assert margin.min() > 30e-12, margin
+    assert delays(rst_rise, rst_fall).min() > 350e-12
+
+
+# DIVIDER
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_divider_start_and_slip(runs, corner):
+    waves = runs[corner]
+    vdd = corners()[corner]["vdd"]
+    div = waves["v(div)"]
+    held = (waves["time"] > SYNC - 1e-9) & (waves["time"] < SYNC + PERIOD)
+    assert div[held].max() < 0.1 * vdd
+    rise = edges(waves, corner, "div", True, after=0)
+    assert SYNC < rise[0] < SYNC + 6 * PERIOD
+    periods = np.round(np.diff(rise) / PERIOD, 2)
+    assert len(periods) >= 6
+    swallowed = np.nonzero(periods == 5)[0]
+    assert np.all((periods == 4) | (periods == 5)), periods
+    assert len(swallowed) == len(SLIPS), periods
+    for (start, _), index in zip(SLIPS, swallowed):
+        assert start < rise[index + 1] < start + 2 * 4 * PERIOD
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_divider_between_sampler_clocks(runs, corner):
+    waves = runs[corner]
+    smp_a = edges(waves, corner, "smp_a", True, after=0)
+    smp_b = edges(waves, corner, "smp_b", True, after=0)
+    for edge in edges(waves, corner, "div", True, after=0):
+        after_a = edge - smp_a[smp_a < edge][-1]
+        assert 200e-12 < after_a < 370e-12, after_a
+        assert smp_b[smp_b > edge][0] - edge > 250e-12

@@ -1,0 +1,113 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import corner  # noqa: E402
+
+DRIVER = ROOT / "netlists" / "letnull_driver.spice"
+CHANNEL = ROOT / "channel" / "letnull_channel.spice"
+
+BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inverter
+"""
+
+
+def simulate(folder, corner_name, body, names):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (folder / "header.spice").write_text(corner.header(corner_name))
+    deck = folder / "driver.sp"
+    deck.write_text(f"driver bench\n.include header.spice\n.include {DRIVER}\n.include {CHANNEL}\n{BENCH_INVERTER}{body}\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    if run.returncode != 0:
+        pytest.fail(f"ngspice failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+    found = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s|$)", line, re.I)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        pytest.fail(f"no value for {missing} in:\n{run.stdout[-3000:]}")
+    return found
+
+
+# Data enter at 1 ns and leave at 3 ns through two bench inverters, with 50 ps source edges.
+# The neighbours' drivers hold a low and b high.
+LINK = """Vdd vdd 0 {vdd}
+Vdata vdd_data 0 {vdd}
+Vsrc src 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+XB1 src s1 vdd 0 bench_inverter
+XB2 s1 din vdd 0 bench_inverter
+Vin_sense din din_driver 0
+Xdata din_driver pad_near vdd_data 0 letnull_driver
+Xa 0 a_near vdd 0 letnull_driver
+Xb vdd b_near vdd 0 letnull_driver
+Xchannel a_near pad_near b_near a_far pad_far b_far 0 letnull_channel
+Crx pad_far 0 5f
+Crx_a a_far 0 5f
+Crx_b b_far 0 5f
+"""
+
+
+def test_pad_edge_at_ss_hot(tmp_path):
+    edges = ["near_rise", "near_fall", "far_rise", "far_fall"]
+    measures = []
+    for edge in edges:
+        pad = "pad_near" if edge.startswith("near") else "pad_far"
+        if edge.endswith("rise"):
+            measures.append(f".meas tran {edge} trig v({pad}) val={{0.1*vdd}} rise=1 targ v({pad}) val={{0.9*vdd}} rise=1")
+        else:
+            measures.append(f".meas tran {edge} trig v({pad}) val={{0.9*vdd}} fall=1 targ v({pad}) val={{0.1*vdd}} fall=1")
+    body = LINK + "\n".join(measures) + "\n.control\nset num_threads=1\ntran 1p 5n\n.endc"
+    found = simulate(tmp_path, "ss_hot", body, edges)
+    for edge in edges:
+        assert 20e-12 < found[edge] <= 250e-12, (edge, found[edge])
+
+
+def test_output_resistance_at_tt(tmp_path):
+    body = """Vdd vdd 0 {vdd}
+Xlow 0 out_low vdd 0 letnull_driver
+Xhigh vdd out_high vdd 0 letnull_driver
+Ilow 0 out_low 0
+Ihigh 0 out_high 0
+.control
+set num_threads=1
+dc Ilow -1m 1m 2m
+let rout_low = (v(out_low)[1] - v(out_low)[0]) / 2m
+print rout_low
+dc Ihigh -1m 1m 2m
+let rout_high = (v(out_high)[1] - v(out_high)[0]) / 2m
+print rout_high
+.endc"""
+    found = simulate(tmp_path, "tt", body, ["rout_low", "rout_high"])
+    assert 60 <= found["rout_low"] <= 95
+    assert 60 <= found["rout_high"] <= 95
+
+
+def test_input_load_and_energy_at_tt(tmp_path):
+    body = LINK + """.meas tran q_in integ i(vin_sense) from=0.9n to=2.9n
+.meas tran q_rise integ i(vdata) from=0.9n to=2.9n
+.meas tran q_fall integ i(vdata) from=2.9n to=4.9n
+.meas tran c_in param='q_in/vdd'
+.meas tran energy_rise param='-q_rise*vdd'
+.meas tran energy_fall param='-q_fall*vdd'
+.meas tran energy_transition param='(energy_rise+energy_fall)/2'
+.control
+set num_threads=1
+tran 1p 5n
+.endc"""
+    found = simulate(tmp_path, "tt", body, ["c_in", "energy_rise", "energy_fall", "energy_transition"])
+    assert 1e-15 < found["c_in"] < 10e-15
+    # A rising edge draws at least the channel's 0.9 pF from the supply.
+    assert 0.9e-12 * 1.8**2 < found["energy_rise"] < 1.5 * 0.9e-12 * 1.8**2
+    assert 0 < found["energy_fall"] < 0.3 * found["energy_rise"]

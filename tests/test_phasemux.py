@@ -1,0 +1,283 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import phasemux_post as post  # noqa: E402
+
+PERIOD = 1250.0
+SUPPLY = 1.8
+HOLD = 8100.0
+START = 12000.0
+CODES = list(range(16)) + [0] + list(range(15, -1, -1)) + [15, 0]
+NOMINAL = [PERIOD / 16] * 16
+
+
+# SYNTHETIC WAVEFORMS
+def trapezoids(grid, rises, falls, edge=40.0):
+    """Rail-to-rail pulses with linear edges, low outside them."""
+    points_t = [grid[0]]
+    points_v = [0.0]
+    for rise, fall in zip(rises, falls):
+        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        points_v += [0.0, SUPPLY, SUPPLY, 0.0]
+    points_t.append(max(grid[-1], points_t[-1]) + 1.0)
+    points_v.append(0.0)
+    return np.interp(grid, points_t, points_v)
+
+
+def stepped_rises(codes, steps, delay, stop, lag_cycles=3):
+    """Rising edges of a clock that takes each code's phase a few cycles after it is set."""
+    offsets = [delay + sum(steps[:k]) for k in range(16)]
+    changes = [START + i * HOLD for i in range(1, len(codes))]
+    rises = []
+    edge = 1000.0 + offsets[codes[0]]
+    phase = offsets[codes[0]]
+    while edge < stop + PERIOD:
+        rises.append(edge)
+        active = sum(1 for change in changes if change + lag_cycles * PERIOD <= edge)
+        target = offsets[codes[active]]
+        shift = post.wrap(target - phase)
+        phase = target
+        edge += PERIOD + shift
+    return rises
+
+
+def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
+                drop_clk=None, reverse=False):
+    stop = START + len(CODES) * HOLD
+    grid = np.arange(0.0, stop, 5.0)
+    p0_rises = np.arange(1000.0, stop - PERIOD, PERIOD)
+    codes = [(16 - code) % 16 if reverse else code for code in CODES]
+    clk_rises = stepped_rises(codes, list(steps), delay, stop)
+    int_a = trapezoids(grid, [r + 40 for r in clk_rises], [r + 40 + PERIOD / 2 for r in clk_rises])
+    kept = [rise for index, rise in enumerate(clk_rises) if index != drop_clk]
+    clk = trapezoids(grid, kept, [rise + PERIOD / 2 for rise in kept])
+    if runt_at is not None:
+        clk += 0.8 * np.clip(1 - np.abs(grid - runt_at) / 30.0, 0, None)
+    div_rises = [rise + 60 for rise in clk_rises[::4]]
+    div_falls = [rise + 2 * PERIOD for rise in div_rises]
+    if drop_div is not None:
+        del div_rises[drop_div], div_falls[drop_div]
+    div = trapezoids(grid, div_rises, div_falls)
+    p0 = trapezoids(grid, p0_rises, p0_rises + PERIOD / 2)
+    columns = {"p0": p0, "clk": clk, "int_a": int_a, "div": div}
+    changes = [START + i * HOLD for i in range(1, len(CODES))]
+    for bit in (3, 2, 1, 0):
+        levels = [((code ^ (code >> 1)) >> bit) & 1 for code in CODES]
+        times, values = [0.0], [levels[0] * SUPPLY]
+        for change, before, after in zip(changes, levels, levels[1:]):
+            if before != after:
+                times += [change, change + 50]
+                values += [before * SUPPLY, after * SUPPLY]
+        times.append(stop)
+        values.append(values[-1])
+        columns[f"g{bit}"] = np.interp(grid, times, values)
+    names = ["time", "v(p0)", "v(clk)", "v(int_a)", "v(div)",
+             "v(g3)", "v(g2)", "v(g1)", "v(g0)", "v(vdd_mux)"]
+    table = np.column_stack([grid * 1e-12, p0, clk, int_a, div, columns["g3"], columns["g2"],
+                             columns["g1"], columns["g0"], np.full_like(grid, SUPPLY)])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.9e")
+    return clk_rises
+
+
+def figures(path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "phasemux_post.py"), str(path)],
+                            capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return result.returncode, values, result.stderr
+
+
+# MEASUREMENT ON KNOWN WAVEFORMS
+def test_clean_nominal_steps(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["step_min_ps"] == pytest.approx(78.125, abs=0.5)
+    assert values["step_max_ps"] == pytest.approx(78.125, abs=0.5)
+    assert values["glitches"] == 0
+    assert values["clk_delay_min_ps"] == pytest.approx(180, abs=1)
+    assert values["clk_delay_max_ps"] == pytest.approx(180, abs=1)
+    assert values["clk_duty_min_pct"] == pytest.approx(50, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_steps_either_order(tmp_path, order):
+    steps = [78.125] * 16
+    steps[2] -= 30.0
+    steps[11] += 30.0
+    steps = steps[::order]
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, steps=steps)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["step_min_ps"] == pytest.approx(48.125, abs=0.5)
+    assert values["step_max_ps"] == pytest.approx(108.125, abs=0.5)
+    assert values["glitches"] == 0
+
+
+def test_step_sign(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, reverse=True)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["step_max_ps"] == pytest.approx(-78.125, abs=0.5)
+
+
+def test_runt_counted(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    rises = write_waves(path)
+    write_waves(path, runt_at=rises[100] + 900.0)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["glitches"] == 1
+
+
+def test_missing_div_edge_counted(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, drop_div=40)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["glitches"] == 1
+
+
+def test_missing_clk_edge_counted(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, drop_clk=145)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["glitches"] == 1
+
+
+def test_edge_errors_order():
+    clean = [1250.0 * n for n in range(10)]
+    assert post.edge_errors(clean, 1250.0) == 0
+    assert post.edge_errors(clean[:4] + clean[5:], 1250.0) == 1
+    assert post.edge_errors(sorted(clean + [3000.0]), 1250.0) == 1
+
+
+# BAD INPUT
+def test_missing_file_fails(tmp_path):
+    code, values, _ = figures(tmp_path / "absent.txt")
+    assert code != 0
+    assert not values
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0
+    assert not values
+
+
+def test_truncated_row_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    lines = path.read_text().splitlines()
+    lines[700] = " ".join(lines[700].split()[:5])
+    path.write_text("\n".join(lines) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(div)", "v(dvi)")
+    path.write_text("\n".join(lines) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0
+
+
+def test_short_run_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0
+
+
+# MUX ON TRANSISTORS
+def mux_deck(header, netlist, waves):
+    """Code 15, 0, 15: the wrap in both directions, mux alone with a clock load."""
+    lines = ["phase mux wrap", f".include {header}", f".include {netlist}",
+             "Vmux vdd_mux 0 {vdd}", "Vbuf vdd_buf 0 {vdd}",
+             ".subckt bench_buffer in out vdd vss",
+             "XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+             "XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+             "XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             ".ends"]
+    for k in range(16):
+        lines.append(f"Vp{k} src{k} 0 PWL(0 0 50p {{vdd}} 625p {{vdd}} 675p 0 1250p 0) r=0 td={1000 + k * 78.125:.3f}p")
+        lines.append(f"Xbp{k} src{k} p{k} vdd_buf 0 bench_buffer")
+    lines.append("Vg3 gsrc3 0 PWL(0 {vdd} 9.3n {vdd} 9.35n 0 18.7n 0 18.75n {vdd})")
+    lines.append("Xbg3 gsrc3 g3 vdd_buf 0 bench_buffer")
+    for bit in (2, 1, 0):
+        lines.append(f"Vg{bit} g{bit} 0 0")
+    ports = " ".join(f"p{k}" for k in range(16))
+    lines.append(f"Xmux {ports} g3 g2 g1 g0 clk vdd_mux 0 letnull_phasemux")
+    lines.append("Cl_clk clk 0 12f")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "tran 20p 28n 0 100p",
+              f"wrdata {waves} v(p0) v(clk) v(g3) v(vdd_mux)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_mux_wrap_on_transistors(tmp_path):
+    import corner
+    header = tmp_path / "tt.spice"
+    header.write_text(corner.header("tt"))
+    waves = tmp_path / "wrap.txt"
+    deck = tmp_path / "wrap.sp"
+    deck.write_text(mux_deck(header, ROOT / "netlists" / "letnull_phasemux.spice", waves))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=600)
+    assert run.returncode == 0, run.stdout[-2000:]
+    text = waves.read_text().splitlines()
+    names = text[0].split()
+    table = np.array([[float(field) for field in line.split()] for line in text[1:]])
+    time = table[:, 0] * 1e12
+    column = {name: table[:, index] for index, name in enumerate(names)}
+    supply = float(np.median(column["v(vdd_mux)"]))
+    clk_edges, clk_runts = post.edges(time[time > 5000], column["v(clk)"][time > 5000], supply)
+    assert clk_runts == 0
+    clk_rises = [t for t, sense in clk_edges if sense > 0]
+    assert post.edge_errors(clk_rises, PERIOD) == 0
+    p0_rises = [t for t, sense in post.edges(time, column["v(p0)"], supply)[0] if sense > 0]
+    phase_15 = post.settled_phase(clk_rises, p0_rises, 5000, 9300, "clk")
+    phase_0 = post.settled_phase(clk_rises, p0_rises, 9300, 18700, "clk")
+    phase_back = post.settled_phase(clk_rises, p0_rises, 18700, 28000, "clk")
+    assert 40 <= post.wrap(phase_0 - phase_15) <= 120
+    assert 40 <= post.wrap(phase_0 - phase_back) <= 120
+
+
+def test_time_order(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    lines = path.read_text().splitlines()
+    repeated = lines[:800] + [lines[800]] + lines[800:]
+    path.write_text("\n".join(repeated) + "\n")
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["glitches"] == 0
+    lines[800], lines[801] = lines[801], lines[800]
+    path.write_text("\n".join(lines) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0

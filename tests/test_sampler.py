@@ -1,0 +1,165 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sampler_char as char  # noqa: E402
+from corner import header  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "sampler"
+NETLIST = ROOT / "netlists" / "letnull_sampler.spice"
+VDD = 1.8
+LSB_TT_MV = 3.5            # nominal DAC step at tt
+
+
+# SYNTHETIC WAVEFORMS
+
+def synthetic_run(trip_mv, levels_mv, polarity=1):
+    """Clock and q as the staircase bench would write them, for a given trip point."""
+    cycles = len(levels_mv)
+    time = np.arange(0.0, (char.FIRST_RISE_PS + cycles * char.PERIOD_PS) * 1e-12, 5e-12)
+    clk = np.zeros_like(time)
+    q = np.zeros_like(time)
+    for index, level in enumerate(levels_mv):
+        rise = (char.FIRST_RISE_PS + index * char.PERIOD_PS) * 1e-12
+        clk[(time >= rise) & (time < rise + char.HIGH_PS * 1e-12)] = VDD
+        bit = (level > trip_mv) if polarity > 0 else (level <= trip_mv)
+        q[time >= rise + 200e-12] = VDD * bit
+    return time, clk, q
+
+
+def test_known_crossing_is_found():
+    levels = np.linspace(-100.0, 100.0, 65)
+    time, clk, q = synthetic_run(12.3, levels)
+    bits = char.decisions(time, clk, q, VDD, len(levels))
+    low, high = char.crossing(levels, bits)
+    assert low < 12.3 <= high
+    assert high - low == pytest.approx(200.0 / 64)
+
+
+def test_factor_of_two_is_caught():
+    levels = np.linspace(-100.0, 100.0, 65)
+    time, clk, q = synthetic_run(40.0, levels)
+    low, high = char.crossing(levels, char.decisions(time, clk, q, VDD, len(levels)))
+    assert not low < 20.0 <= high
+
+
+def test_swapped_polarity_raises():
+    levels = np.linspace(-100.0, 100.0, 65)
+    time, clk, q = synthetic_run(5.0, levels, polarity=-1)
+    with pytest.raises(char.SamplerCharError, match="polarity"):
+        char.crossing(levels, char.decisions(time, clk, q, VDD, len(levels)))
+
+
+def test_missing_clock_edge_raises():
+    levels = np.linspace(-100.0, 100.0, 17)
+    time, clk, q = synthetic_run(5.0, levels)
+    with pytest.raises(char.SamplerCharError, match="clock rises"):
+        char.decisions(time, clk, q, VDD, len(levels) + 1)
+
+
+def test_trip_outside_staircase_raises():
+    levels = np.linspace(-100.0, 100.0, 17)
+    with pytest.raises(char.SamplerCharError, match="above"):
+        char.crossing(levels, [0] * len(levels))
+    with pytest.raises(char.SamplerCharError, match="below"):
+        char.crossing(levels, [1] * len(levels))
+
+
+def test_several_flips_raise():
+    levels = np.linspace(-100.0, 100.0, 8)
+    with pytest.raises(char.SamplerCharError, match="change 3 times"):
+        char.crossing(levels, [0, 0, 1, 0, 1, 1, 1, 1])
+
+
+def test_undecided_q_raises():
+    levels = np.linspace(-100.0, 100.0, 9)
+    time, clk, q = synthetic_run(5.0, levels)
+    q[:] = VDD / 2
+    with pytest.raises(char.SamplerCharError, match="undecided"):
+        char.decisions(time, clk, q, VDD, len(levels))
+
+
+@pytest.mark.parametrize("code, sign, bits", [
+    (0, 1, [0] * 7), (64, 1, [1, 0, 0, 0, 0, 0, 0]), (-64, 0, [1, 0, 0, 0, 0, 0, 0]),
+    (-1, 0, [0, 0, 0, 0, 0, 0, 1]), (127, 1, [1] * 7), (-5, 0, [0, 0, 0, 0, 1, 0, 1])])
+def test_code_mapping(code, sign, bits):
+    assert char.code_bits(code) == (sign, bits)
+
+
+def test_code_out_of_range_raises():
+    with pytest.raises(char.SamplerCharError):
+        char.code_bits(128)
+
+
+# OUTPUT FILES
+
+def test_table_case_is_read():
+    table = char.read_table(CASES / "good.dat", ["v(q)", "v(clk)"])
+    assert table["time"][-1] == pytest.approx(3e-9)
+    assert table["v(q)"][2] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "short.dat", "columns.dat", "absent.dat"])
+def test_bad_table_raises(case):
+    with pytest.raises(char.SamplerCharError):
+        char.read_table(CASES / case, ["v(q)", "v(clk)"])
+
+
+def test_header_without_vdd_raises():
+    with pytest.raises(char.SamplerCharError):
+        char.header_vdd(".temp 25\n")
+    assert char.header_vdd(".temp 25\n.param vdd=1.71\n") == pytest.approx(1.71)
+
+
+def test_history_needs_a_previous_decision(tmp_path):
+    with pytest.raises(char.SamplerCharError, match="before"):
+        char.history_trip_mv(".param vdd=1.8\n", "", 0, tmp_path, 2, 0.0)
+
+
+def test_failing_ngspice_raises(tmp_path):
+    with pytest.raises(char.SamplerCharError):
+        char.run_ngspice("* broken deck\nXbad a b nosuchmodel\n.control\ntran 1p 1n\nquit\n.endc\n.end\n",
+                         tmp_path, "broken")
+
+
+# TRANSISTOR RUNS
+
+def test_dac_step_sign_and_size_at_tt(tmp_path):
+    text = header("tt")
+    netlist = NETLIST.read_text()
+    zero = char.trip_mv(text, netlist, 0, tmp_path)
+    plus = char.trip_mv(text, netlist, 64, tmp_path)
+    step = (plus - zero) / 64
+    assert 2.8 <= step <= 4.0
+
+
+def test_range_at_ss_hot(tmp_path):
+    text = header("ss_hot")
+    netlist = NETLIST.read_text()
+    high = char.trip_mv(text, netlist, 127, tmp_path)
+    low = char.trip_mv(text, netlist, -127, tmp_path)
+    assert high >= 360.0
+    assert low <= -360.0
+
+
+def test_history_at_code_100_at_tt(tmp_path):
+    text = header("tt")
+    netlist = NETLIST.read_text()
+    centre = char.trip_mv(text, netlist, 100, tmp_path)
+    after_ones = char.history_trip_mv(text, netlist, 100, tmp_path, 1, centre)
+    after_zeros = char.history_trip_mv(text, netlist, 100, tmp_path, 0, centre)
+    assert abs(after_ones - after_zeros) <= 2 * LSB_TT_MV
+
+
+def test_five_millivolts_resolve_in_hold_at_ss_hot(tmp_path):
+    hold = char.HOLD_BY_CORNER_PS["ss_hot"]
+    result = char.timing(header("ss_hot"), NETLIST.read_text(), tmp_path, vin_mv=5.0, hold_ps=hold)
+    for tag in ("a", "b"):
+        assert result[tag]["correct"]
+        assert result[tag]["resolve_ps"] < hold
+        assert result[tag]["clk_to_q_ps"] < 400.0
