@@ -10,6 +10,7 @@ import numpy as np
 
 PERIOD_PS = 1250.0
 PHASES = 16
+WIDTH_SLACK_PS = 40.0
 STEP_PS = PERIOD_PS / PHASES
 DIVIDE = 4
 COLUMNS = ("time", "v(p0)", "v(clk)", "v(int_a)", "v(div)",
@@ -124,6 +125,18 @@ def edge_errors(rises, period):
     return errors
 
 
+def width_errors(edges, period, slack):
+    """High and low pulses that are cut or stretched beyond one step (plus slack) from half a
+    period: a select change inside the wrong window leaves such a pulse with no extra edge."""
+    errors = 0
+    shortest = period / 2 - period / PHASES - slack
+    longest = period / 2 + period / PHASES + slack
+    for (start, _), (stop, _) in zip(edges, edges[1:]):
+        if not shortest <= stop - start <= longest:
+            errors += 1
+    return errors
+
+
 def wrap(value, period=PERIOD_PS):
     """Value folded into (-period/2, period/2]."""
     folded = math.fmod(value + period / 2, period)
@@ -208,9 +221,11 @@ def analyse(waves):
     div_rises_run = [t for t in div_rises if t >= begin]
     clk_runts_run = edges(time[time >= begin], waves["v(clk)"][time >= begin], supply)[1]
     div_runts_run = edges(time[time >= begin], waves["v(div)"][time >= begin], supply)[1]
+    clk_edges_run = [edge for edge in clk_edges if edge[0] >= begin]
     glitches = (clk_runts_run + div_runts_run
                 + edge_errors(clk_rises_run, PERIOD_PS)
-                + edge_errors(div_rises_run, DIVIDE * PERIOD_PS))
+                + edge_errors(div_rises_run, DIVIDE * PERIOD_PS)
+                + width_errors(clk_edges_run, PERIOD_PS, WIDTH_SLACK_PS))
 
     # phase of int_a and clk in every code
     int_phase = []

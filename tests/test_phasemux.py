@@ -48,7 +48,7 @@ def stepped_rises(codes, steps, delay, stop, lag_cycles=3):
 
 
 def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
-                drop_clk=None, reverse=False):
+                drop_clk=None, reverse=False, short_high=None):
     stop = START + len(CODES) * HOLD
     grid = np.arange(0.0, stop, 5.0)
     p0_rises = np.arange(1000.0, stop - PERIOD, PERIOD)
@@ -56,7 +56,8 @@ def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
     clk_rises = stepped_rises(codes, list(steps), delay, stop)
     int_a = trapezoids(grid, [r + 40 for r in clk_rises], [r + 40 + PERIOD / 2 for r in clk_rises])
     kept = [rise for index, rise in enumerate(clk_rises) if index != drop_clk]
-    clk = trapezoids(grid, kept, [rise + PERIOD / 2 for rise in kept])
+    highs = [349.0 if index == short_high else PERIOD / 2 for index in range(len(kept))]
+    clk = trapezoids(grid, kept, [rise + high for rise, high in zip(kept, highs)])
     if runt_at is not None:
         clk += 0.8 * np.clip(1 - np.abs(grid - runt_at) / 30.0, 0, None)
     div_rises = [rise + 60 for rise in clk_rises[::4]]
@@ -134,6 +135,15 @@ def test_step_sign(tmp_path):
     assert values["step_max_ps"] == pytest.approx(-78.125, abs=0.5)
 
 
+def test_cut_pulse_counted(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, short_high=120)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    # the cut pulse is short, and the low that follows it is long
+    assert values["glitches"] == 2
+
+
 def test_runt_counted(tmp_path):
     path = tmp_path / "phasemux.txt"
     rises = write_waves(path)
@@ -156,7 +166,8 @@ def test_missing_clk_edge_counted(tmp_path):
     write_waves(path, drop_clk=145)
     code, values, errors = figures(path)
     assert code == 0, errors
-    assert values["glitches"] == 1
+    # the missing edge, and the low that spans it
+    assert values["glitches"] == 2
 
 
 def test_edge_errors_order():
