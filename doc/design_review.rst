@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - medium
      - A 63-step DAC cannot hold an LSB of 8 mV and a range of ±360 mV over the spread of gm with temperature, and a cold-trained Vref sits near 1.12 V0 when hot.
      - Sign and 7-bit magnitude, LSB at most 4 mV at tt and range at least ±360 mV at every corner; the unit current from a replica.
-     - ``tests/test_sampler.py`` and the sampler's characterisation at each corner in the lane bench. The model's cold-trained, hot-run target is not built yet.
+     - The DAC is built as a trim pair whose gates come from two R-2R ladders, with no replica: its step follows resistor ratios and the trim-to-input width ratio, and at tt process it moved +1 % and +10 % at −40 and 125 °C (block runs). ``tests/test_sampler.py`` checks the step at tt and the ±360 mV range at ss_hot from a 1 kΩ source. On the integrator the same codes give about half that offset, so the lane bench measures every threshold in use. The model's cold-trained, hot-run target is not built yet.
    * - R8
      - medium
      - A 7-step SAR always ends in time, so an offset beyond the trim range could never time out.
@@ -55,13 +55,13 @@ The plan was reviewed before any design work, by reading it against the specific
    * - R9
      - medium
      - Loading the phase counter changed several Gray bits at once, so the mux could jump and make a runt that the divider counts.
-     - A load sets a target that the counter walks one Gray step per blanking interval, and the mux steps glitch-free.
+     - A load sets a target that the counter walks one Gray step per blanking interval, and the mux steps glitch-free. The mux built here changes a select bit only while both adjacent phases are low, in both directions, which needs no OR of two phases.
      - The ``phasemux`` bench steps through every code both ways with both wraps and counts runts and missing or extra edges at the mux output and at ``div``. The logic case is not built yet.
    * - R10
      - medium
      - Calibrating with the input tied to the reference trims the integrator's own offset into the samplers, and copied codes carry one sampler's residual to the others.
      - Offset calibration integrates with the outputs equalised (``equ``) at the working common mode; each error sampler gets its own level search.
-     - The ``equ`` switch is built and checked in ``tests/test_integrator.py``. The mismatch run and the model case are not built yet.
+     - The ``equ`` switch is built and checked in ``tests/test_integrator.py``. The lane bench measures each sampler's threshold in use on a receiver half (integrator, three samplers, clock generator) at its corner. The mismatch run and the model case are not built yet.
    * - R11
      - medium
      - The flow's cell count was about 19,000, which would take CI past its 30-minute aim.

@@ -47,6 +47,13 @@ Phase mux
 - **Deadlock at power-up at ff_cold.** Both slaves could start with equal literals, so no leg was enabled and the synchroniser was never clocked. The complement slave holds from the true output.
 - **Duplicate times in the bench's waveform file.** Seven-digit ``wrdata`` output printed two equal times at ss_hot. Nine digits are written, exact duplicates dropped, and time running backwards still fails.
 
+- **The first mux was too large to simulate.** At about 570 transistors it took more than a third of the lane's simulation time. It was replaced by a transmission-gate tree of 148 transistors, whose select bits change only while both adjacent phases are low.
+- **Floating select lines in the tree.** A latch output driving the tree's gates directly was pushed to 2.2 V through the gates' own coupling, and the duty cycle moved from 46.8 to 52.3 % with the code. Each latch now drives an inverter, which drives the gates.
+- **Duty cycle set by the stored bits.** Latch clocks taken from the node before the output inverter loaded it by the stored state. Only the two upper bits' latches are clocked there now.
+- **A cut pulse that the bench passed.** With every latch clocked from the mux output, a level-0 select moved about 576 ps after its phase fell at tt, inside the 78 ps where one phase is high and the other low, and left a 349 ps high pulse that the glitch count missed. The two lower bits are clocked from a reference phase in the opposite group now, and the bench counts any high or low pulse more than a step (plus 40 ps) away from half a period.
+- **Reference taken from inside the group.** The selected phase then carried the reference load, which made a 120.8 ps step at ss_hot. The reference is the complementary phase of the opposite group.
+- **Weak output inverter.** Kickback from the clock generator pulled the high level of ``clk`` to 82 % of the supply at ss_hot. The output inverter was doubled.
+
 Sampler
 -------
 
@@ -70,4 +77,5 @@ Lane
 
 - **Error samplers at the wrong level in the lane.** The sampler's trip was characterised from a 1 kΩ source, where code ±64 gives about ±230 mV, but on the integrator, whose outputs float while the samplers decide, the same code gave about ±125 mV: the trim pair's kick on the floating inputs takes back about half of its offset. The first phase-detector runs therefore flagged no bit and gave no update. The lane bench now measures each threshold in use, on a receiver half with its clock generator and a stepped input, and sets the error codes from those runs. The sampler itself still loses half its range on the integrator; that is open.
 
+- **Ones lose too little level on an early window.** With the data 1.5 steps late at tt, a one after a zero kept about 0.83 of its full level while a zero after a one fell to about 0.55, so the +error sampler at 0.80 of the one level missed many ones, and the truth table turned the pattern 1 0 1 1 into a false late update: 87 % right updates and 0.34 updates per bit against 95 % and 0.35. The integrator's block runs show the same asymmetry (ones whose later neighbour differs kept 0.75 to 0.88 of their level on a late window, zeros 0.61 to 0.67), so it lies in the integrator's hand-over between the pair's devices; the exact mechanism was not isolated. Not fixed; the rows stand in ``signoff/pending``.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.

@@ -536,22 +536,30 @@ def threshold_sweep(setup, name, codes, swing):
 
 def thresholds(setup, name, codes):
     """Thresholds in use (mV) of the data, +error and -error samplers at the given codes: a
-    coarse sweep over the whole input swing, then a fine sweep around each threshold."""
+    coarse sweep over the whole input swing, then a fine sweep across the two coarse input
+    steps that bracket each flip. Near the full-bit level the integrator is nearly flat, so
+    the fine steps are placed by input, not by level. Where the fine sweep misses its flip,
+    the coarse threshold stands and a note says so."""
     coarse = list(np.linspace(-0.32, 0.32, 56))
+    pitch = coarse[1] - coarse[0]
     level, outputs, offsets = threshold_sweep(setup, f"{name}_coarse", codes, coarse)
     fine = []
-    found = {}
-    for kind in ("d", "ep", "en"):
-        centre, _ = lm.threshold(level, outputs[kind])
-        order = np.argsort(level)
-        at = float(np.interp(centre, level[order], offsets[order]))
-        found[kind] = at
-        fine += list(np.linspace(at - 0.012, at + 0.012, 25))
-    level, outputs, offsets = threshold_sweep(setup, f"{name}_fine", codes, fine)
     result = {}
-    for index, kind in enumerate(("d", "ep", "en")):
-        own = np.abs(offsets - found[kind]) <= 0.0121
-        result[kind], _ = lm.threshold(level[own] * 1e3, outputs[kind][own])
+    spans = {}
+    for kind in ("d", "ep", "en"):
+        result[kind] = lm.threshold(level * 1e3, outputs[kind])[0]
+        at, _ = lm.threshold(offsets, outputs[kind])
+        spans[kind] = (at - 1.5 * pitch, at + 1.5 * pitch)
+        fine += list(np.linspace(*spans[kind], 25))
+    level, outputs, offsets = threshold_sweep(setup, f"{name}_fine", codes, fine)
+    for kind in ("d", "ep", "en"):
+        low, high = spans[kind]
+        own = (offsets >= low - 1e-6) & (offsets <= high + 1e-6)
+        try:
+            result[kind], _ = lm.threshold(level[own] * 1e3, outputs[kind][own])
+        except lm.MeasureError as error:
+            print(f"note: {name}, {kind} sampler: fine sweep gave no threshold ({error}); "
+                  f"the coarse one, {result[kind]:.1f} mV, stands")
     return result
 
 
