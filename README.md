@@ -2,7 +2,7 @@
 
 Letnull is the receive slice of a 16-wire die-to-die link on a silicon interposer, built in SKY130. Each single-ended wire runs at 1.6 Gb/s (UI 625 ps) beside a forwarded 800 MHz clock. Two integrating receivers per wire take turns, one per clock half, and three StrongARM samplers on each decide the bit and flag a lost level against ±Vref. The phase of every wire is tracked by an integrating baud-rate Mueller-Muller phase detector built on those samples, so the slice needs no edge samplers and no delay trim set once at test.
 
-This release holds the data path of one wire on transistors, closed through the driver, pads and a 3 mm channel at the typical corner. The logic, the model, the layout and the integration model are not built yet (see `signoff/pending`).
+This release holds the data path of one wire on transistors (about 1,000 of them), carrying PRBS7 through the driver, pads and a 3 mm channel into the deserialisers without error at the typical, slow-hot and fast-cold corners. The logic, the model, the layout and the integration model are not built yet (see `signoff/pending`).
 
 ```
  far die                          interposer, 3 mm                    near die, one wire
@@ -17,11 +17,11 @@ This release holds the data path of one wire on transistors, closed through the 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | PRBS7 errors through the lane, of bits compared | 0 of 264 | 0 of 264 | 0 of 264 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | 461.6 | 358.1 | 583.5 | at least 80 |
+| Eye height at the sampling instant (mV) | 461.6 | 358.1 | 584.1 | at least 80 |
 | Full-bit level, one / zero (mV, half A) | 276 / −249 | 228 / −191 | 336 / −310 | |
 | Energy (pJ/b) | 3.73 | 3.46 | 4.02 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off | 0.362 | SS_RATE | 0.263 | at least 0.35 |
-| Updates pointing back to the centre (%) | 89.7 | SS_RIGHT | 81.0 | at least 95 |
+| Phase-detector updates per bit, data 1.5 steps off | 0.362 | 0.087 | 0.269 | at least 0.35 |
+| Updates pointing back to the centre (%) | 89.7 | 64.3 | 79.1 | at least 95 |
 | Phase step, smallest / largest (ps) | 68.4 / 92.3 | 66.8 / 93.3 | 70.4 / 88.7 | 40 / 120 |
 | Glitches over every step up and down | 0 | 0 | 0 | 0 |
 | Channel loss at 800 MHz, pads excluded (dB) | 2.000 | 2.67 | 1.53 | 1.9 to 2.1 at 25 °C |
@@ -50,7 +50,7 @@ The channel (`channel/`) is our own model of the interposer: ten RLGC sections o
 
 ## Use
 
-Run the typical lane and print its figures (about half an hour on one core, three processes):
+Run the typical lane and print its figures (about a quarter of an hour, in up to three ngspice processes):
 
     make lane CORNER=tt
 
