@@ -77,5 +77,6 @@ Lane
 
 - **Error samplers at the wrong level in the lane.** The sampler's trip was characterised from a 1 kΩ source, where code ±64 gives about ±230 mV, but on the integrator, whose outputs float while the samplers decide, the same code gave about ±125 mV: the trim pair's kick on the floating inputs takes back about half of its offset. The first phase-detector runs therefore flagged no bit and gave no update. The lane bench now measures each threshold in use, on a receiver half with its clock generator and a stepped input, and sets the error codes from those runs. The sampler itself still loses half its range on the integrator; that is open.
 
+- **Threshold sweep lost its flip at ss_hot.** The fine sweep was placed ±12 mV of input around the input that the coarse levels pointed to, but near the full-bit level the integrator is nearly flat, so a small error in level became a large one in input, and the fine sweep missed the flip; the lane bench stopped at ss_hot in the first sign-off run. The fine sweep now spans the two coarse input steps that bracket the flip, and where it still finds none the coarse threshold stands with a printed note.
 - **Ones lose too little level on an early window.** In a development run at tt with the first mux, with the data 1.5 steps late, a one after a zero kept about 0.83 of its full level while a zero after a one fell to about 0.55, so the +error sampler at 0.80 of the one level missed many ones, and the truth table turned the pattern 1 0 1 1 into a false late update: 87 % right updates and 0.34 updates per bit against 95 % and 0.35. The integrator's block runs show the same asymmetry (ones whose later neighbour differs kept 0.75 to 0.88 of their level on a late window, zeros 0.61 to 0.67), so it lies in the integrator's hand-over between the pair's devices; the exact mechanism was not isolated. Not fixed; the rows stand in ``signoff/pending``.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.

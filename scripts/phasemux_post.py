@@ -129,8 +129,8 @@ def width_errors(edges, period, slack):
     """High and low pulses that are cut or stretched beyond one step (plus slack) from half a
     period: a select change inside the wrong window leaves such a pulse with no extra edge."""
     errors = 0
-    shortest = period / 2 - period / PHASES - slack
-    longest = period / 2 + period / PHASES + slack
+    shortest = period / 2 - STEP_PS - slack
+    longest = period / 2 + STEP_PS + slack
     for (start, _), (stop, _) in zip(edges, edges[1:]):
         if not shortest <= stop - start <= longest:
             errors += 1

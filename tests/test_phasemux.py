@@ -135,15 +135,6 @@ def test_step_sign(tmp_path):
     assert values["step_max_ps"] == pytest.approx(-78.125, abs=0.5)
 
 
-def test_cut_pulse_counted(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path, short_high=120)
-    code, values, errors = figures(path)
-    assert code == 0, errors
-    # the cut pulse is short, and the low that follows it is long
-    assert values["glitches"] == 2
-
-
 def test_runt_counted(tmp_path):
     path = tmp_path / "phasemux.txt"
     rises = write_waves(path)
@@ -153,21 +144,18 @@ def test_runt_counted(tmp_path):
     assert values["glitches"] == 1
 
 
-def test_missing_div_edge_counted(tmp_path):
+# a cut pulse also leaves a long low after it, and a missing clk edge a long low across it
+@pytest.mark.parametrize("fault, expected", [
+    ({"short_high": 120}, 2),
+    ({"drop_div": 40}, 1),
+    ({"drop_clk": 145}, 2),
+])
+def test_broken_clock_counted(tmp_path, fault, expected):
     path = tmp_path / "phasemux.txt"
-    write_waves(path, drop_div=40)
+    write_waves(path, **fault)
     code, values, errors = figures(path)
     assert code == 0, errors
-    assert values["glitches"] == 1
-
-
-def test_missing_clk_edge_counted(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path, drop_clk=145)
-    code, values, errors = figures(path)
-    assert code == 0, errors
-    # the missing edge, and the low that spans it
-    assert values["glitches"] == 2
+    assert values["glitches"] == expected
 
 
 def test_edge_errors_order():
