@@ -1,4 +1,3 @@
-import json
 import re
 import shutil
 import subprocess
@@ -7,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = json.loads((ROOT / "tests" / "cases" / "rtl" / "faults.json").read_text())
+FAULTS = ROOT / "tests" / "faults"
 
 
 def bench(target, build, rtl=ROOT / "rtl"):
@@ -21,14 +20,11 @@ def figures(text):
 
 
 def faulty_copy(tmp_path, name):
-    fault = FAULTS[name]
-    rtl = tmp_path / "rtl"
-    shutil.copytree(ROOT / "rtl", rtl)
-    path = rtl / fault["file"]
-    text = path.read_text()
-    assert text.count(fault["before"]) == 1
-    path.write_text(text.replace(fault["before"], fault["after"]))
-    return rtl
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / f"{name}.patch")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    return tmp_path / "rtl"
 
 
 def test_reset_bench_finds_no_unknown_output(tmp_path):
