@@ -52,15 +52,15 @@ Vp15 src15 0 PWL(0 0 50p {vdd} 625p {vdd} 675p 0 1250p 0) r=0 td=2171.875p
 Xbp15 src15 p15 vdd_buf 0 bench_buffer
 
 * GRAY CODE
-* one code every 8.6 ns, which drifts against the 1250 ps clock period
+* one code every 6.1 ns, which drifts against the 1250 ps clock period
 * codes: 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 15 0
-Vg3 gsrc3 0 PWL(0 0 80.8000n 0 80.8500n {vdd} 149.6000n {vdd} 149.6500n 0 158.2000n 0 158.2500n {vdd} 227.0000n {vdd} 227.0500n 0 295.8000n 0 295.8500n {vdd} 304.4000n {vdd} 304.4500n 0)
+Vg3 gsrc3 0 PWL(0 0 61.2000n 0 61.2500n {vdd} 110.0000n {vdd} 110.0500n 0 116.1000n 0 116.1500n {vdd} 164.9000n {vdd} 164.9500n 0 213.7000n 0 213.7500n {vdd} 219.8000n {vdd} 219.8500n 0)
 Xbg3 gsrc3 g3 vdd_log 0 bench_buffer
-Vg2 gsrc2 0 PWL(0 0 46.4000n 0 46.4500n {vdd} 115.2000n {vdd} 115.2500n 0 192.6000n 0 192.6500n {vdd} 261.4000n {vdd} 261.4500n 0)
+Vg2 gsrc2 0 PWL(0 0 36.8000n 0 36.8500n {vdd} 85.6000n {vdd} 85.6500n 0 140.5000n 0 140.5500n {vdd} 189.3000n {vdd} 189.3500n 0)
 Xbg2 gsrc2 g2 vdd_log 0 bench_buffer
-Vg1 gsrc1 0 PWL(0 0 29.2000n 0 29.2500n {vdd} 63.6000n {vdd} 63.6500n 0 98.0000n 0 98.0500n {vdd} 132.4000n {vdd} 132.4500n 0 175.4000n 0 175.4500n {vdd} 209.8000n {vdd} 209.8500n 0 244.2000n 0 244.2500n {vdd} 278.6000n {vdd} 278.6500n 0)
+Vg1 gsrc1 0 PWL(0 0 24.6000n 0 24.6500n {vdd} 49.0000n {vdd} 49.0500n 0 73.4000n 0 73.4500n {vdd} 97.8000n {vdd} 97.8500n 0 128.3000n 0 128.3500n {vdd} 152.7000n {vdd} 152.7500n 0 177.1000n 0 177.1500n {vdd} 201.5000n {vdd} 201.5500n 0)
 Xbg1 gsrc1 g1 vdd_log 0 bench_buffer
-Vg0 gsrc0 0 PWL(0 0 20.6000n 0 20.6500n {vdd} 37.8000n {vdd} 37.8500n 0 55.0000n 0 55.0500n {vdd} 72.2000n {vdd} 72.2500n 0 89.4000n 0 89.4500n {vdd} 106.6000n {vdd} 106.6500n 0 123.8000n 0 123.8500n {vdd} 141.0000n {vdd} 141.0500n 0 166.8000n 0 166.8500n {vdd} 184.0000n {vdd} 184.0500n 0 201.2000n 0 201.2500n {vdd} 218.4000n {vdd} 218.4500n 0 235.6000n 0 235.6500n {vdd} 252.8000n {vdd} 252.8500n 0 270.0000n 0 270.0500n {vdd} 287.2000n {vdd} 287.2500n 0)
+Vg0 gsrc0 0 PWL(0 0 18.5000n 0 18.5500n {vdd} 30.7000n {vdd} 30.7500n 0 42.9000n 0 42.9500n {vdd} 55.1000n {vdd} 55.1500n 0 67.3000n 0 67.3500n {vdd} 79.5000n {vdd} 79.5500n 0 91.7000n 0 91.7500n {vdd} 103.9000n {vdd} 103.9500n 0 122.2000n 0 122.2500n {vdd} 134.4000n {vdd} 134.4500n 0 146.6000n 0 146.6500n {vdd} 158.8000n {vdd} 158.8500n 0 171.0000n 0 171.0500n {vdd} 183.2000n {vdd} 183.2500n 0 195.4000n 0 195.4500n {vdd} 207.6000n {vdd} 207.6500n 0)
 Xbg0 gsrc0 g0 vdd_log 0 bench_buffer
 
 * MUX AND CLOCK GENERATION
@@ -81,8 +81,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 20p 313.0000n 0 100p
+tran 20p 225.9000n 0 100p
 wrdata phasemux.txt v(p0) v(clk) v(int_a) v(div) v(g3) v(g2) v(g1) v(g0) v(vdd_mux)
+wrdata phasemux_select.txt v(xmux.s0) v(xmux.s1) v(xmux.s2) v(xmux.s3) v(xmux.s0_n) v(xmux.s1_n) v(xmux.s2_n) v(xmux.s3_n) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(xmux.n0_0) v(xmux.n0_1) v(xmux.n0_2) v(xmux.n0_3) v(xmux.n0_4) v(xmux.n0_5) v(xmux.n0_6) v(xmux.n0_7) v(xmux.m0) v(xmux.m1) v(xmux.m2) v(xmux.m3) v(xmux.n2_0) v(xmux.n2_1)
 meas tran q_mux integ i(vmux) from=8.0000n to=18.0000n
 meas tran q_buf integ i(vbuf) from=8.0000n to=18.0000n
 meas tran q_gen integ i(vgen) from=8.0000n to=18.0000n

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase steps, glitches, delay and duty cycle from the phasemux bench waveforms."""
+"""Phase steps, glitches, select margin, delay and duty cycle from the phasemux bench waveforms."""
 import argparse
 import math
 import os
@@ -19,13 +19,30 @@ LOW, HIGH = 0.2, 0.8          # full-swing thresholds, fraction of the supply
 SETTLED_PS = 2.0 * PERIOD_PS  # int_a edges measured in the last two cycles of a code
 MIN_CODE_PS = 4.0 * PERIOD_PS
 SPREAD_PS = 5.0               # edges of one code must agree within this
+SELECT_COLUMNS = (("time",)
+                  + tuple(f"v(xmux.s{bit})" for bit in range(4))
+                  + tuple(f"v(xmux.s{bit}_n)" for bit in range(4))
+                  + tuple(f"v(p{k})" for k in range(1, PHASES))
+                  + tuple(f"v(xmux.n0_{i})" for i in range(8))
+                  + tuple(f"v(xmux.m{i})" for i in range(4))
+                  + ("v(xmux.n2_0)", "v(xmux.n2_1)"))
+# inputs of each tree level by Gray address shifted right by the level; the restore
+# inverter after level 1 carries the phases inverted into levels 2 and 3
+PHASE_AT = {k ^ (k >> 1): k for k in range(PHASES)}
+LEVEL_INPUTS = {
+    0: [f"v(p{PHASE_AT[address]})" for address in range(PHASES)],
+    1: [f"v(xmux.n0_{i})" for i in range(8)],
+    2: [f"v(xmux.m{i})" for i in range(4)],
+    3: ["v(xmux.n2_0)", "v(xmux.n2_1)"],
+}
+INVERTED = {0: False, 1: False, 2: True, 3: True}
 
 
 class BenchError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no waveform file {path}")
@@ -33,7 +50,7 @@ def read_waves(path):
     if not lines:
         raise BenchError(f"empty waveform file {path}")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise BenchError(f"{path}: columns missing: {' '.join(missing)}")
     rows = []
@@ -55,7 +72,7 @@ def read_waves(path):
         raise BenchError(f"{path}: time goes backwards")
     # wrdata rounds time to its digits, so two close points can print alike
     table = table[np.concatenate((step > 0, [True]))]
-    waves = {name: table[:, names.index(name)] for name in COLUMNS}
+    waves = {name: table[:, names.index(name)] for name in columns}
     waves["time"] = waves["time"] * 1e12
     return waves
 
@@ -194,7 +211,96 @@ def settled_phase(rises, p0_rises, start, end, what):
     return mean
 
 
-def analyse(waves):
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def crossings(time, wave, level, start, stop):
+    """Times where the wave crosses level, either way, between start and stop."""
+    above = wave > level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        moment = crossing(time, wave, index, level)
+        if start <= moment <= stop:
+            found.append(moment)
+    return found
+
+
+def low_windows(time, first, second, level, inverted):
+    """(start, end) of every stretch where both waves carry a low phase."""
+    states = []
+    for wave in (first, second):
+        states.append(wave > level if inverted else wave < level)
+    both = states[0] & states[1]
+    windows = []
+    change = np.flatnonzero(both[1:] != both[:-1]) + 1
+    bounds = np.concatenate(([0], change, [len(time)]))
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if not both[begin]:
+            continue
+        if begin == 0:
+            opened = time[0]
+        else:
+            opened = max(crossing(time, wave, begin, level)
+                         for wave, state in zip((first, second), states)
+                         if state[begin] and not state[begin - 1])
+        if end == len(time):
+            closed = time[-1]
+        else:
+            closed = min(crossing(time, wave, end, level)
+                         for wave, state in zip((first, second), states)
+                         if state[end - 1] and not state[end])
+        windows.append((opened, closed))
+    return windows
+
+
+def select_margin(time, selects, inputs, inverted, supply, start, stop):
+    """Margin of one select change inside the window where both phases at its level are low.
+
+    The change runs from the first to the last mid-supply crossing of the select pair after
+    start. The margin is the smaller distance from it to the window's edges, negative when
+    it leaves the window.
+    """
+    level = supply / 2
+    moves = []
+    for wave in selects:
+        found = crossings(time, wave, level, start, stop)
+        if not found:
+            raise BenchError(f"select did not move between {start:.0f} and {stop:.0f} ps")
+        moves.append(found[0])
+    first, last = min(moves), max(moves)
+    windows = low_windows(time, inputs[0], inputs[1], level, inverted)
+    if not windows:
+        raise BenchError(f"the phases at the select change near {first:.0f} ps are never both low")
+    return max(min(first - opened, closed - last) for opened, closed in windows)
+
+
+def select_margins(waves, segments, supply):
+    """Select margin of every code change, with the level and the codes."""
+    time = waves["time"]
+    margins = []
+    for (_, _, old), (begin, stop, new) in zip(segments, segments[1:]):
+        changed = gray(old) ^ gray(new)
+        if changed == 0 or changed & (changed - 1):
+            raise BenchError(f"code {old} to {new} changes more than one Gray bit")
+        bit = changed.bit_length() - 1
+        selects = (waves[f"v(xmux.s{bit})"], waves[f"v(xmux.s{bit}_n)"])
+        names = LEVEL_INPUTS[bit]
+        inputs = (waves[names[gray(old) >> bit]], waves[names[gray(new) >> bit]])
+        margin = select_margin(time, selects, inputs, INVERTED[bit], supply, begin, stop)
+        margins.append((margin, bit, old, new))
+    return margins
+
+
+def merge(waves, select):
+    if len(waves["time"]) != len(select["time"]) or not np.allclose(waves["time"], select["time"]):
+        raise BenchError("the two waveform files have different time points")
+    merged = dict(waves)
+    merged.update(select)
+    return merged
+
+
+def analyse(waves, detail=None):
     time = waves["time"]
     supply = float(np.median(waves["v(vdd_mux)"]))
     if not 1.0 < supply < 2.5:
@@ -264,7 +370,11 @@ def analyse(waves):
         delays.append((phase - code * STEP_PS) % PERIOD_PS)
     if not duty:
         raise BenchError("no clk cycle for the duty cycle")
+    margins = select_margins(waves, segments, supply)
+    if detail is not None:
+        detail.extend(margins)
     return {
+        "select_margin_ps": min(margin for margin, *_ in margins),
         "step_min_ps": min(steps),
         "step_max_ps": max(steps),
         "glitches": glitches,
@@ -278,6 +388,8 @@ def analyse(waves):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("waves", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/phasemux.txt)")
+    parser.add_argument("select", nargs="?", help="select wrdata file (default: phasemux_select.txt beside it)")
+    parser.add_argument("--steps", action="store_true", help="print the select margin of every step")
     args = parser.parse_args(argv)
     path = args.waves
     if path is None:
@@ -286,18 +398,23 @@ def main(argv=None):
             print("phasemux_post: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
             return 2
         path = Path(folder) / "phasemux.txt"
+    select = args.select or Path(path).parent / "phasemux_select.txt"
+    detail = []
     try:
-        figures = analyse(read_waves(path))
+        waves = merge(read_waves(path), read_waves(select, SELECT_COLUMNS))
+        figures = analyse(waves, detail)
     except BenchError as error:
         print(f"phasemux_post: {error}", file=sys.stderr)
         return 1
+    if args.steps:
+        for margin, bit, old, new in detail:
+            print(f"# step {old:2d} to {new:2d}, level {bit}: select margin {margin:7.1f} ps")
     for name, value in figures.items():
         if name == "glitches":
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.2f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -47,8 +48,75 @@ def stepped_rises(codes, steps, delay, stop, lag_cycles=3):
     return rises
 
 
+def binary(gray):
+    code = 0
+    while gray:
+        code ^= gray
+        gray >>= 1
+    return code
+
+
+def write_selects(path, grid, codes, changes, select_at, skew):
+    """Select pairs and tree level inputs with no tree delay, beside the main file.
+
+    A step's select moves select_at ps into the window where both of its phases are low,
+    which opens 78.125 ps after the earlier phase falls and lasts 546.875 ps.
+    """
+    phases = []
+    for k in range(16):
+        rises = np.arange(1000.0 + k * PERIOD / 16, grid[-1] + PERIOD, PERIOD)
+        phases.append(trapezoids(grid, rises, rises + PERIOD / 2))
+    moves = []
+    for index, change in enumerate(changes):
+        old, new = codes[index], codes[index + 1]
+        earlier = old if new == (old + 1) % 16 else new
+        fall = 1000.0 + earlier * PERIOD / 16 + PERIOD / 2
+        fall += PERIOD * math.ceil((change + PERIOD - fall) / PERIOD)
+        moves.append(fall + PERIOD / 16 + select_at.get(index, 546.875 / 2))
+    held = np.zeros(len(grid), dtype=int)
+    for move, code in zip(moves, codes[1:]):
+        held[grid >= move] = code ^ (code >> 1)
+    held[grid < moves[0]] = codes[0] ^ (codes[0] >> 1)
+    columns = {}
+    for bit in range(4):
+        bits = [((codes[0] ^ (codes[0] >> 1)) >> bit) & 1]
+        times, values = [grid[0]], [bits[0] * SUPPLY]
+        for move, code in zip(moves, codes[1:]):
+            value = ((code ^ (code >> 1)) >> bit) & 1
+            if value != bits[-1]:
+                times += [move - 10.0, move + 10.0]
+                values += [bits[-1] * SUPPLY, value * SUPPLY]
+            bits.append(value)
+        times.append(grid[-1])
+        values.append(values[-1])
+        level = np.interp(grid, times, values)
+        columns[f"s{bit}"] = level
+        late = np.array(times) + np.where(np.arange(len(times)) > 0, skew, 0.0)
+        complement = np.interp(grid, late, values)
+        columns[f"s{bit}_n"] = SUPPLY - complement
+    phase_index = np.array([binary(address) for address in range(16)])
+    stack = np.vstack(phases)
+    rows = np.arange(len(grid))
+    for bit, names in ((1, [f"n0_{i}" for i in range(8)]), (2, [f"m{i}" for i in range(4)]),
+                       (3, ["n2_0", "n2_1"])):
+        for i, name in enumerate(names):
+            address = (i << bit) | (held & ((1 << bit) - 1))
+            wave = stack[phase_index[address], rows]
+            columns[name] = SUPPLY - wave if bit >= 2 else wave
+    names = (["time"] + [f"v(xmux.s{bit})" for bit in range(4)] + [f"v(xmux.s{bit}_n)" for bit in range(4)]
+             + [f"v(p{k})" for k in range(1, 16)] + [f"v(xmux.n0_{i})" for i in range(8)]
+             + [f"v(xmux.m{i})" for i in range(4)] + ["v(xmux.n2_0)", "v(xmux.n2_1)"])
+    table = np.column_stack([grid * 1e-12] + [columns[f"s{bit}"] for bit in range(4)]
+                            + [columns[f"s{bit}_n"] for bit in range(4)] + phases[1:]
+                            + [columns[name] for name in [f"n0_{i}" for i in range(8)]]
+                            + [columns[f"m{i}"] for i in range(4)] + [columns["n2_0"], columns["n2_1"]])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.9e")
+
+
 def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
-                drop_clk=None, reverse=False, short_high=None):
+                drop_clk=None, reverse=False, short_high=None, select_at=None, skew=10.0):
     stop = START + len(CODES) * HOLD
     grid = np.arange(0.0, stop, 5.0)
     p0_rises = np.arange(1000.0, stop - PERIOD, PERIOD)
@@ -85,6 +153,7 @@ def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, table, fmt="%.9e")
+    write_selects(Path(path).parent / "phasemux_select.txt", grid, CODES, changes, select_at or {}, skew)
     return clk_rises
 
 
@@ -110,6 +179,7 @@ def test_clean_nominal_steps(tmp_path):
     assert values["clk_delay_min_ps"] == pytest.approx(180, abs=1)
     assert values["clk_delay_max_ps"] == pytest.approx(180, abs=1)
     assert values["clk_duty_min_pct"] == pytest.approx(50, abs=0.5)
+    assert values["select_margin_ps"] == pytest.approx(546.875 / 2 - 10, abs=1)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -158,6 +228,53 @@ def test_broken_clock_counted(tmp_path, fault, expected):
     assert values["glitches"] == expected
 
 
+# the complement select moves 10 ps after the true one, so a late margin is 10 ps less
+@pytest.mark.parametrize("select_at", [
+    {3: 60.0, 20: 546.875 - 100.0},
+    {3: 546.875 - 70.0, 20: 90.0},
+])
+def test_select_margin_worst_either_order(tmp_path, select_at):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, select_at=select_at)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["select_margin_ps"] == pytest.approx(60.0, abs=1)
+
+
+@pytest.mark.parametrize("select_at", [{10: -30.0}, {25: 546.875 + 20.0}])
+def test_select_outside_window_negative(tmp_path, select_at):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, select_at=select_at)
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["select_margin_ps"] == pytest.approx(-30.0, abs=1)
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_select_margin_known_window(inverted):
+    time = np.arange(0.0, 2000.0, 1.0)
+    first = trapezoids(time, [-1000.0, 1000.0], [300.0, 1625.0])
+    second = trapezoids(time, [-1000.0, 800.0], [0.0, 1425.0])
+    select = trapezoids(time, [350.0], [5000.0], edge=20.0)
+    complement = SUPPLY - trapezoids(time, [370.0], [5000.0], edge=20.0)
+    if inverted:
+        first, second = SUPPLY - first, SUPPLY - second
+    inputs = (first, second)
+    margin = post.select_margin(time, (select, complement), inputs, inverted, SUPPLY, 100.0, 1500.0)
+    assert margin == pytest.approx(50.0, abs=0.5)
+    late = trapezoids(time, [760.0], [5000.0], edge=20.0)
+    margin = post.select_margin(time, (late, SUPPLY - late), inputs, inverted, SUPPLY, 100.0, 1500.0)
+    assert margin == pytest.approx(40.0, abs=0.5)
+
+
+def test_select_that_never_moves_fails():
+    time = np.arange(0.0, 2000.0, 1.0)
+    still = np.zeros_like(time)
+    phase = trapezoids(time, [1000.0], [1625.0])
+    with pytest.raises(post.BenchError):
+        post.select_margin(time, (still, still + SUPPLY), (phase, phase), False, SUPPLY, 0.0, 2000.0)
+
+
 def test_edge_errors_order():
     clean = [1250.0 * n for n in range(10)]
     assert post.edge_errors(clean, 1250.0) == 0
@@ -199,6 +316,37 @@ def test_missing_column_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[0] = lines[0].replace("v(div)", "v(dvi)")
     path.write_text("\n".join(lines) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0
+
+
+def test_missing_select_file_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    (tmp_path / "phasemux_select.txt").unlink()
+    code, values, _ = figures(path)
+    assert code != 0
+    assert not values
+
+
+def test_garbled_select_file_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    select = tmp_path / "phasemux_select.txt"
+    lines = select.read_text().splitlines()
+    lines[900] = lines[900].replace("e", "#", 2)
+    select.write_text("\n".join(lines) + "\n")
+    code, values, _ = figures(path)
+    assert code != 0
+    assert not values
+
+
+def test_select_file_of_other_run_fails(tmp_path):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path)
+    select = tmp_path / "phasemux_select.txt"
+    lines = select.read_text().splitlines()
+    select.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
     code, values, _ = figures(path)
     assert code != 0
 
