@@ -1,0 +1,149 @@
+import fcntl
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "letnull_model"
+CASES = ROOT / "tests" / "cases" / "model"
+KNOWN = CASES / "known.json"
+
+
+@pytest.fixture(scope="session")
+def model():
+    # The build is part of the test: a model that does not build fails here.
+    # Parallel test workers share one build folder, so the build runs under a lock.
+    env = dict(os.environ, JOBS="2")
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+    with open(BINARY.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        build = subprocess.run(["make", "-s", "-C", str(ROOT / "model")], capture_output=True, text=True, env=env)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert BINARY.is_file()
+    return BINARY
+
+
+def run(model, *args):
+    return subprocess.run([str(model), *map(str, args)], capture_output=True, text=True, cwd=ROOT, timeout=600)
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def replay(model, bits, params=KNOWN, codes=CASES / "codes.json", *extra):
+    return run(model, "replay", "--params", params, "--codes", codes, "--bits", bits, *extra)
+
+
+# REFUSALS
+
+@pytest.mark.parametrize("command", [
+    ["train", "--codes-out", "/dev/null"],
+    ["bench"],
+    ["logic"],
+    ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"],
+])
+def test_missing_parameter_file_is_refused(model, command):
+    result = run(model, command[0], "--params", CASES / "absent.json", *command[1:])
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.json", "JSON: unexpected end"),
+    ("short_row.json", "integrator.a.011 has 2 values for 3 offsets"),
+    ("nokit.json", "not a SKY130 process corner"),
+    ("no_integrator.json", "has no integrator table"),
+    ("no_clock.json", "has no clock.a table"),
+])
+def test_bad_parameter_file_is_refused(model, case, message):
+    for command in (["logic"], ["bench"], ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"]):
+        result = run(model, command[0], "--params", CASES / case, *command[1:])
+        assert result.returncode != 0
+        assert message in result.stderr
+        assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("codes, message", [
+    ("codes_out_of_range.json", "code 128 is out of range"),
+    ("codes_bad_phase.json", "phase must be an integer 0..15"),
+])
+def test_bad_codes_are_refused(model, codes, message):
+    result = replay(model, CASES / "bits.txt", KNOWN, CASES / codes)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_garbled_bits_are_refused(model):
+    result = replay(model, CASES / "bits_garbled.txt")
+    assert result.returncode != 0
+    assert "not 0 or 1" in result.stderr
+
+
+def test_unknown_option_is_refused(model):
+    result = run(model, "bench", "--params", KNOWN, "--speed", "2")
+    assert result.returncode != 0
+    assert "unknown option --speed" in result.stderr
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("half, history, offset, expected", [
+    ("a", "001", 50, -220.0),     # between -240 and -200
+    ("a", "001", -50, -245.0),    # between -250 and -240
+    ("a", "001", 150, -200.0),    # held at the last offset
+    ("a", "110", 50, 225.0),
+    ("a", "110", -50, 250.0),
+    ("b", "001", 50, -176.0),     # half b's table is 0.8 of half a's
+])
+def test_level_interpolation(model, half, history, offset, expected):
+    result = run(model, "level", "--params", KNOWN, "--half", half, "--history", history, "--offset-ps", offset)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["level_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+# Windows sit 50 ps late in half a and 50 ps early in half b. The worst one is a middle
+# bit in one list and an end bit in the other, and the worst zero moves the same way.
+@pytest.mark.parametrize("bits, extra, margin, eye", [
+    ("bits.txt", [], 172.0, 372.0),
+    ("bits.txt", ["--first-half", "b"], 176.0, 352.0),
+    ("bits_reversed.txt", [], 176.0, 372.0),
+])
+def test_margin_known_answer(model, bits, extra, margin, eye):
+    result = replay(model, CASES / bits, KNOWN, CASES / "codes.json", *extra)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["margin_mv"] == pytest.approx(margin, abs=1e-3)
+    assert values["eye_height_mv"] == pytest.approx(eye, abs=1e-3)
+    assert values["bits_compared"] == 8
+    assert "half a: window centre 50.0 ps" in result.stdout
+    assert "half b: window centre -50.0 ps" in result.stdout
+
+
+# LANE EQUATIONS WITHOUT THE LOGIC
+
+# In late_loss.json a window that runs late takes the next bit's level and an early one
+# loses nothing. Phase 2 puts the windows 184 ps early and phase 7 207 ps late, so only
+# phase 7 errs, on the bits followed by a different bit (half of them). The nibbles of
+# both halves, read half A first, must give back the sent bits in order.
+@pytest.mark.parametrize("phase, low, high", [(2, 0.0, 0.0), (7, 0.4, 0.6)])
+def test_lane_errors_follow_the_window(model, phase, low, high):
+    result = run(model, "lane", "--params", CASES / "late_loss.json", "--phase", phase)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["bits_compared"] > 50000
+    assert low <= values["bit_errors"] / values["bits_compared"] <= high
+    assert values["deser_errors"] == 0
+    assert values["order_errors"] == 0
+
+
+def test_logic_bench_reports_every_case(model):
+    result = run(model, "logic", "--params", CASES / "nominal.json")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cases"] == 10
+    assert values["failures"] == len(re.findall(r"^  \S+: FAIL ", result.stdout, re.M))
+    assert len(re.findall(r"^case ", result.stdout, re.M)) == 10
