@@ -1,22 +1,42 @@
 .subckt letnull_clkgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss
 
 * INPUT AND PHASE SPLIT
-XMN1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives split and delays
-XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives split and delays
-XMN2 clkt clkn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ ratio sets int_a duty
-XMP2 clkt clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ true path
-XMN3 clkn vdd clkd vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ delay of one inverter
-XMP3 clkn vss clkd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ delay of one inverter
-XMN4 phn clkt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 4
-XMP4 phn clkt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 4
-XMN5 php clkd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 4
-XMP5 php clkd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 4
+XMN1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives split and delays
+XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives split and delays
+XMN2 clkt clkn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ balances clkt against clkd
+XMP2 clkt clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=8.18 ps=8.18 $ true path
+XMN3 clkn vdd clkd vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ delay of one inverter
+XMP3 clkn vss clkd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ delay of one inverter
+XMN4 phn clkt vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ smp_b after int_b closes
+XMP4 phn clkt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN5 php clkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smp_a after int_a closes
+XMP5 php clkd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WINDOW GATES
+* A window closes with its clock phase, and the other half's window opens two light stages
+* later, so the gap between them is two gate delays and follows the edge time over the corners.
+XMN52 delay_a clkt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two light stages open the window
+XMP47 delay_a clkt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN53 late_a delay_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gate
+XMP48 late_a delay_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN54 delay_b clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two light stages open the window
+XMP49 delay_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN55 late_b delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gate
+XMP50 late_b delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN48 window_a_n late_a window_a_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ late input at the output
+XMN49 window_a_x clkt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=0.58 ps=4.58
+XMP43 window_a_n late_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP44 window_a_n clkt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast close
+XMN50 window_b_n late_b window_b_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ late input at the output
+XMN51 window_b_x clkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=0.58 ps=4.58
+XMP45 window_b_n late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP46 window_b_n clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast close
 
 * WINDOW AND SAMPLER DRIVERS
-XMN6 int_a phn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 10 fF window switches
-XMP6 int_a phn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 10 fF window switches
-XMN7 int_b php vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 10 fF window switches
-XMP7 int_b php vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 10 fF window switches
+XMN6 int_a window_a_n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 13 fF switches and 3 fF wire
+XMP6 int_a window_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 13 fF switches and 3 fF wire
+XMN7 int_b window_b_n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 13 fF switches and 3 fF wire
+XMP7 int_b window_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 13 fF switches and 3 fF wire
 XMN8 smp_a php vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 45 fF sampler clocks
 XMP8 smp_a php vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 45 fF sampler clocks
 XMN9 smp_b phn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 45 fF sampler clocks
@@ -26,22 +46,22 @@ XMP9 smp_b phn vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 p
 * The hold is set by a weak long pmos and sensed by a wide nmos stack, because its
 * delay spreads less over the corners than a chain of inverters.
 XMN10 hold_a clkt vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ fast reset
-XMP10 hold_a clkt vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of a
+XMP10 hold_a clkt vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.37 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of a
 XMN11 hold_b clkd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ fast reset
-XMP11 hold_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.36 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of b
+XMP11 hold_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.44 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of b
 
 * PRECHARGE
-XMP12 rsta_n clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ early end of precharge
+XMP12 rsta_n clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ precharge ends as the window gate starts
 XMP13 rsta_n hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN12 rsta_n hold_a rsta_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for hold
-XMN13 rsta_x clkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN14 rst_a rsta_n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ fast fall, 12 fF and flops
+XMN13 rsta_x clkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN14 rst_a rsta_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slower fall lengthens precharge
 XMP14 rst_a rsta_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 12 fF and three flops
-XMP15 rstb_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ early end of precharge
+XMP15 rstb_n clkt vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ precharge ends as the window gate starts
 XMP16 rstb_n hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN15 rstb_n hold_b rstb_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for hold
-XMN16 rstb_x clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN17 rst_b rstb_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall trims margin
+XMN16 rstb_x clkt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN17 rst_b rstb_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends precharge before the window
 XMP17 rst_b rstb_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 12 fF
 
 * SLIP EDGE
@@ -112,6 +132,8 @@ XMP42 div cnt0_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 * WIRE ESTIMATES
 Cw_phn phn vss 2f
 Cw_php php vss 2f
+Cw_window_a window_a_n vss 1f
+Cw_window_b window_b_n vss 1f
 Cw_rst_a rst_a vss 1f
 Cw_cnt_clk cnt_clk vss 1f
 .ends

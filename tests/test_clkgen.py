@@ -12,10 +12,12 @@ from corner import corners, header  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "clkgen"
 NETLISTS = ROOT / "netlists"
 PERIOD = 1250e-12
+UI = PERIOD / 2
 EDGE = 50e-12
 STEP = "5p"
 TIMEOUT = 600
-CORNERS = ("ss_hot", "ff_cold")
+CORNERS = ("ss_hot", "ff_cold")  # divider and deserialiser
+WINDOW_CORNERS = ("tt",) + CORNERS
 
 BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -118,8 +120,8 @@ def clkgen_bench(corner, stop, start, sync_time, slips, loads=True):
         changes += [(rise, 1), (fall, 0)]
     deck.append(buffered("slip", level_source("slip", "slip_src", changes)).rstrip())
     deck.append("Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vgen 0 letnull_clkgen")
-    deck.append("* integrator switches, precharge and wire")
-    deck += ["Cload_int_a int_a 0 10f", "Cload_int_b int_b 0 10f",
+    deck.append("* integrator window switches and dump gates, precharge, wire")
+    deck += ["Cload_int_a int_a 0 16f", "Cload_int_b int_b 0 16f",
              "Cload_rst_a rst_a 0 12f", "Cload_rst_b rst_b 0 12f"]
     if loads:
         deck += ["* three sampler clocks and a deserialiser clock, six deserialisers",
@@ -160,13 +162,17 @@ VECTORS = ["v(clk)", "v(int_a)", "v(rst_a)", "v(smp_a)", "v(int_b)", "v(rst_b)",
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    jobs = {}
-    for corner in CORNERS:
-        folder = tmp_path_factory.mktemp(corner)
-        deck = clkgen_bench(corner, STOP, START, SYNC, SLIPS) + control(STOP, "clkgen.txt", VECTORS)
-        jobs[corner] = (start_run(deck, folder, "clkgen"), folder)
-    return {corner: finish_run(process, folder, "clkgen", "clkgen.txt", STOP)
-            for corner, (process, folder) in jobs.items()}
+    waves = {}
+    # two simulations at a time
+    for first in range(0, len(WINDOW_CORNERS), 2):
+        jobs = {}
+        for corner in WINDOW_CORNERS[first:first + 2]:
+            folder = tmp_path_factory.mktemp(corner)
+            deck = clkgen_bench(corner, STOP, START, SYNC, SLIPS) + control(STOP, "clkgen.txt", VECTORS)
+            jobs[corner] = (start_run(deck, folder, "clkgen"), folder)
+        for corner, (process, folder) in jobs.items():
+            waves[corner] = finish_run(process, folder, "clkgen", "clkgen.txt", STOP)
+    return waves
 
 
 def edges(waves, corner, name, rising, after=SETTLE):
@@ -226,25 +232,41 @@ def test_helpers_reject_bad_files(tmp_path):
 
 # WINDOWS, HOLD AND PRECHARGE
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", WINDOW_CORNERS)
 @pytest.mark.parametrize("half", "ab")
 def test_window(runs, corner, half):
     waves = runs[corner]
     rise, fall = edges(waves, corner, f"int_{half}", True), edges(waves, corner, f"int_{half}", False)
     width = delays(rise, fall)
     assert len(width) >= 25
-    assert width.min() > 575e-12 and width.max() < 650e-12, width
+    assert width.min() > 545e-12 and width.max() < 605e-12, width
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_windows_contiguous(runs, corner):
+@pytest.mark.parametrize("corner", WINDOW_CORNERS)
+def test_gap_between_windows(runs, corner):
     waves = runs[corner]
     for first, second in (("a", "b"), ("b", "a")):
-        gap = nearest(edges(waves, corner, f"int_{first}", False), edges(waves, corner, f"int_{second}", True))
-        assert gap.max() < 50e-12 and gap.min() > -30e-12, (first, gap)
+        gap = delays(edges(waves, corner, f"int_{first}", False), edges(waves, corner, f"int_{second}", True))
+        assert len(gap) >= 25
+        assert gap.min() > 25e-12 and gap.max() < 90e-12, (first, gap)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", WINDOW_CORNERS)
+def test_window_centres_alike(runs, corner):
+    # the model places both halves' windows at one offset from their clock edges
+    waves = runs[corner]
+    offsets = {}
+    for half, opening in (("a", True), ("b", False)):
+        rise, fall = edges(waves, corner, f"int_{half}", True), edges(waves, corner, f"int_{half}", False)
+        width = delays(rise, fall)
+        centres = rise[:len(width)] + width / 2
+        clock = edges(waves, corner, "clk", opening, after=0)
+        offsets[half] = np.array([centre - clock[clock < centre][-1] for centre in centres]) - UI / 2
+    assert abs(offsets["a"].mean() - offsets["b"].mean()) < 10e-12, offsets
+    assert np.ptp(offsets["a"]) < 2e-12 and np.ptp(offsets["b"]) < 2e-12, offsets
+
+
+@pytest.mark.parametrize("corner", WINDOW_CORNERS)
 @pytest.mark.parametrize("half", "ab")
 def test_sampler_clock(runs, corner, half):
     waves = runs[corner]
@@ -255,18 +277,18 @@ def test_sampler_clock(runs, corner, half):
     assert delays(smp_rise, smp_fall).min() > 300e-12
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", WINDOW_CORNERS)
 @pytest.mark.parametrize("half", "ab")
 def test_hold_and_precharge(runs, corner, half):
     waves = runs[corner]
     int_rise, int_fall = edges(waves, corner, f"int_{half}", True), edges(waves, corner, f"int_{half}", False)
     rst_rise, rst_fall = edges(waves, corner, f"rst_{half}", True), edges(waves, corner, f"rst_{half}", False)
     hold = delays(int_fall, rst_rise)
-    shortest = {"ss_hot": 150e-12, "ff_cold": 110e-12}[corner]
+    shortest = {"tt": 130e-12, "ss_hot": 150e-12, "ff_cold": 110e-12}[corner]
     assert hold.min() > shortest and hold.max() < 230e-12, hold
     margin = delays(rst_fall, int_rise)
     assert margin.min() > 30e-12, margin
-    assert delays(rst_rise, rst_fall).min() > 350e-12
+    assert delays(rst_rise, rst_fall).min() > 420e-12
 
 
 # DIVIDER
