@@ -1,7 +1,7 @@
 .subckt letnull_sampler inp inn clk s m6 m5 m4 m3 m2 m1 m0 q vdd vss
 
 * INPUT PAIR AND TAIL
-XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail, also carries the trim pair
+XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ stiff tail, trim pair keeps its drive at high input common mode
 XMINP xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, 4 fF input budget
 XMINN xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, 4 fF input budget
 
@@ -20,10 +20,14 @@ XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * TRIM PAIRS
 * One pair is selected by the sign and steers current into xp or xn beside the input pair.
 * Its gates move apart from a common level by the code, so at code 0 the pair is balanced.
-XMTAN xn ga fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
-XMTBP xp gb fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
-XMTAP xp ga fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
-XMTBN xn gb fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for 360 mV range
+* In use the integrator's outputs sit near 1.9 V as the samplers decide, pumped up by the
+* samplers' own precharge through the input gates, and the input pair holds the shared tail
+* high. A trim pair with gates far below that level and a weak tail turned on late and gave
+* under half the offset it gave at 1.65 V, so the tail is stiff and the gates sit at 0.78 vdd.
+XMTAN xn ga fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
+XMTBP xp gb fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
+XMTAP xp ga fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
+XMTBN xn gb fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
 XMFS1 fs1 sd tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, little degeneration
 XMFS0 fs0 sb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, little degeneration
 
@@ -35,7 +39,7 @@ XMSDP sd sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 
 * CODE LADDERS
 * The code pins drive ladder A directly (legs of 600 kohm), and the inverted bits drive ladder B,
-* so ga rises and gb falls by 0.3 vdd times code/128 from about 1.26 V.
+* so ga rises and gb falls by 0.22 vdd times code/128 from 0.78 vdd.
 XMI6N mb6 m6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
 XMI6P mb6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
 XMI5N mb5 m5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
@@ -84,9 +88,9 @@ XRBS5 nb5 gb vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
 XRBT nb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R termination
 
 * GATE LEVELS
-XRAUP vdd ga vss sky130_fd_pr__res_high_po w=0.35 l=137.48  $ ga at code 0
-XRBUP vdd gb vss sky130_fd_pr__res_high_po w=0.35 l=239.91  $ gb equal at code 0
-XRBDN gb vss vss sky130_fd_pr__res_high_po w=0.35 l=324.64  $ gb equal at code 0
+XRAUP vdd ga vss sky130_fd_pr__res_high_po w=0.35 l=90.15  $ 85 kohm, ga at 0.78 vdd at code 0
+XRBUP vdd gb vss sky130_fd_pr__res_high_po w=0.35 l=125.57  $ 118 kohm, gb equal at code 0
+XRBDN gb vss vss sky130_fd_pr__res_high_po w=0.35 l=324.72  $ 302 kohm, gb equal at code 0
 
 * OUTPUT BUFFERS
 XMBPN opi op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state

@@ -99,6 +99,7 @@ def _port_list(suffix):
 
 
 def trip_deck(header_text, netlist_text, code, levels_mv, vcm, vdd, data_path):
+    # trtol=1: with the default the trip at code 64 came out 6 % higher at a 10 ps step
     levels = [levels_mv[0]] * WARMUP + list(levels_mv)
     cycles = len(levels)
     stop = FIRST_RISE_PS + (cycles - 1) * PERIOD_PS + READ_DELAY_PS + 100.0
@@ -113,6 +114,7 @@ def trip_deck(header_text, netlist_text, code, levels_mv, vcm, vdd, data_path):
     lines += code_sources(code, vdd)
     lines += [f"Xdut inp inn clk {_port_list('')} q vdd_b vss_b letnull_sampler",
               f"Cload q 0 {LOAD_FF}f",
+              ".options trtol=1",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {stop:.0f}p", f"wrdata {data_path} v(q) v(clk)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -309,7 +311,7 @@ def timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data_path, code=0, 
                   f"Cload{tag} q{tag} 0 {LOAD_FF}f"]
     vectors = ["v(clk)", "v(qa)", "v(qb)", "v(xduta.op)", "v(xduta.on)", "v(xdutb.op)", "v(xdutb.on)",
                "v(inpc)", "v(innc)", "i(vdda)", "i(vcka)"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.0f}p", f"wrdata {data_path} " + " ".join(vectors), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 

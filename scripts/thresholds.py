@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+"""Sampler thresholds in use, on a receiver half with its clock generator and a servoed input."""
+import argparse
+import math
+import subprocess
+import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
+import lanemeas as lm  # noqa: E402
+import rawfile  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 625e-12
+PERIOD = 2 * UI
+EDGE = 50e-12
+START = 0.5e-9
+KINDS = ("d", "ep", "en")
+CELLS = ["letnull_integrator", "letnull_sampler", "letnull_clkgen"]
+
+# bench
+IBIAS_OHMS = 164e3         # one half of the lane's bias resistor
+REF_OHMS = 10e3
+SOURCE_OHMS = 1e3
+SOURCE_FF = 30.0
+SERVO_FF = 1000.0
+
+# schedule, in clock cycles
+FULL_CYCLES = 2            # full one, then full zero, for V0
+SERVO_CYCLES = 12          # per sampler
+SETTLE_CYCLES = 1          # first servo windows left out of the fit
+FIRST_STEP = 0.15          # input step of the first servo cycle (V)
+STEP_RATIO = 0.65          # each later step is this fraction of the one before
+RESET_PS = 60.0            # servo node grounded at the start of each sampler's turn
+MISPLACED = 2              # decisions allowed on the wrong side while the servo dithers
+
+InUse = namedtuple("InUse", "thresholds_mv v0_one_mv v0_zero_mv misplaced")
+
+
+class ThresholdError(RuntimeError):
+    pass
+
+
+def code_bits(code):
+    """Signed code to (s, m6..m0): code >= 0 sets s = 1."""
+    code = int(code)
+    if not -127 <= code <= 127:
+        raise ThresholdError(f"sampler code {code} out of range")
+    magnitude = abs(code)
+    return [1 if code >= 0 else 0] + [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def schedule(count):
+    """Start of each sampler's servo turn, in cycles from START; the full-level cycles come first."""
+    return [2 * FULL_CYCLES + index * SERVO_CYCLES for index in range(count)]
+
+
+def clock_pwl(name, node, stop, vdd):
+    points = [(0.0, 0.0)]
+    rise = START
+    while rise < stop:
+        for edge, before, after in ((rise, 0.0, vdd), (rise + UI, vdd, 0.0)):
+            points += [(edge - EDGE / 2, before), (edge + EDGE / 2, after)]
+        rise += PERIOD
+    body = " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
+    return f"V{name} {node} 0 pwl({body})\n"
+
+
+# DECK
+
+def deck(header, cells, vdd, codes):
+    """Deck text and stop time for up to three codes, one on each sampler of the half."""
+    codes = list(codes)
+    if not 1 <= len(codes) <= 3:
+        raise ThresholdError("one to three codes a run")
+    turns = schedule(len(codes))
+    cycles = turns[-1] + SERVO_CYCLES
+    stop = START + (cycles + 1) * PERIOD
+    full = vdd / 6
+    text = f"* sampler thresholds in use\n.include {header}\n.include {cells}\n"
+    text += f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
+    text += f"""
+* SUPPLIES, REFERENCE AND BIAS
+Vrx vdd_rx 0 {vdd}
+Vbench vdd_b 0 {vdd}
+Rref1 vdd_b ref {REF_OHMS}
+Rref2 ref 0 {REF_OHMS}
+Cref ref 0 2p
+Rbias vdd_rx ibias {IBIAS_OHMS}
+Rhi code_hi vdd_b 100
+Rlo code_lo 0 100
+Rsync sync vdd_b 1k
+Rslip slip 0 1k
+Requ equ 0 1k
+
+* CLOCK
+"""
+    text += clock_pwl("clock", "src_c", stop, vdd)
+    text += """.subckt bench_inv a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inv
+Xbc1 src_c bc1 vdd_b 0 bench_inv
+Xbc2 bc1 clk vdd_b 0 bench_inv
+Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
+Cint_b int_b 0 10f
+Crst_b rst_b 0 12f
+Csmp_b smp_b 0 45f
+Cdiv div 0 25f
+
+* INPUT
+"""
+    # full levels land mid-way through the other half's window, as data would
+    points = [(0.0, full)]
+    edge = START + FULL_CYCLES * PERIOD - PERIOD / 4
+    points += [(edge - EDGE / 2, full), (edge + EDGE / 2, -full)]
+    edge = START + 2 * FULL_CYCLES * PERIOD - PERIOD / 4
+    points += [(edge - EDGE / 2, -full), (edge + EDGE / 2, 0.0)]
+    body = " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
+    text += f"Vfull full 0 pwl({body})\n"
+    text += f"Bin in_src ref V = v(full) + v(servo)\nRin in_src in {SOURCE_OHMS}\nCin in 0 {SOURCE_FF}f\n"
+
+    # Each sampler in turn steers the servo node: a one lowers the input, a zero raises it, by
+    # steps that shrink geometrically, so the level closes in on its flip like a search. The node
+    # is grounded as a turn begins and waits one cycle for the sampler's first decision, since
+    # its output still holds the last decision of the turn before. The pump follows the output
+    # through a tanh, since a hard switch on an output that hangs near mid-rail while the
+    # sampler is slow to decide stalls the time step.
+    current = FIRST_STEP * SERVO_FF * 1e-15 / PERIOD
+    tau = PERIOD / math.log(1 / STEP_RATIO)
+    terms = []
+    resets = []
+    for index, begin in enumerate(turns):
+        first = START + begin * PERIOD - PERIOD / 4
+        pump = first + PERIOD
+        last = first + SERVO_CYCLES * PERIOD
+        kind = KINDS[index]
+        terms.append(f"(time > {pump:.4e} && time < {last:.4e} ? "
+                     f"-tanh((v({kind}) - {vdd / 2:.3f}) / 0.05) * exp(-(time - {pump:.4e}) / {tau:.4e}) : 0)")
+        resets.append(f"(time > {first - RESET_PS * 1e-12:.4e} && time < {first:.4e} ? 1 : 0)")
+    text += f"Bservo 0 servo I = {current:.4e} * ({' + '.join(terms)}) - v(servo) * 0.1 * ({' + '.join(resets)})\n"
+    text += f"Cservo servo 0 {SERVO_FF}f\nRservo servo 0 1e9\n"
+
+    text += "\n* CODES\n"
+    pins = []
+    for index, kind in enumerate(KINDS):
+        code = codes[index] if index < len(codes) else 0
+        names = [f"{kind}_s"] + [f"{kind}_m{bit}" for bit in range(6, -1, -1)]
+        for pin, bit in zip(names, code_bits(code)):
+            text += f"R{pin} {pin} {'code_hi' if bit else 'code_lo'} 1k\n"
+        pins.append(" ".join(names))
+    text += f"""
+* RECEIVER HALF
+Xhalf in ref int_a rst_a equ smp_a ibias
++ {pins[0]}
++ {pins[1]}
++ {pins[2]}
++ d ep en vdd_rx 0 letnull_rxhalf
+Cd d 0 5f
+Cep ep 0 5f
+Cen en 0 5f
+"""
+    return text, stop
+
+
+SAVES = ["v(smp_a)", "v(xhalf.outp)", "v(xhalf.outn)", "v(d)", "v(ep)", "v(en)"]
+
+
+# ANALYSIS
+
+def windows(time, smp, outp, outn, vdd):
+    """Sampling instants and the integrator's differential level at each (V)."""
+    instants = lm.crossings(time, smp, vdd / 2, "rise")
+    instants = instants[instants < time[-1] - UI]
+    if instants.size == 0:
+        raise ThresholdError("no sampling instant in the run")
+    return instants, lm.sample(time, outp, instants) - lm.sample(time, outn, instants)
+
+
+def analyse(time, smp, outp, outn, outputs, vdd, count):
+    """InUse from the waveforms of one run; outputs maps d, ep, en to their q waveforms.
+    A threshold beyond the integrator's reach (the servo never saw the sampler flip) is nan."""
+    instants, level = windows(time, smp, outp, outn, vdd)
+    cycle = np.floor((instants - START) / PERIOD).astype(int)
+    turns = schedule(count)
+    if cycle.max() < turns[-1] + SERVO_CYCLES - 1:
+        raise ThresholdError(f"run ended after cycle {cycle.max()}")
+
+    def at(index):
+        found = level[cycle == index]
+        if found.size != 1:
+            raise ThresholdError(f"{found.size} sampling instants in cycle {index}")
+        return float(found[0]) * 1e3
+
+    one = at(FULL_CYCLES - 1)
+    zero = at(2 * FULL_CYCLES - 1)
+    if not one > 0 > zero:
+        raise ThresholdError(f"full levels {one:.1f} and {zero:.1f} mV have the wrong signs")
+    found = []
+    misplaced = []
+    for index, begin in enumerate(turns):
+        kind = KINDS[index]
+        pick = (cycle >= begin + SETTLE_CYCLES) & (cycle < begin + SERVO_CYCLES)
+        reads = lm.sample(time, outputs[kind], instants[pick] + UI)
+        if np.any((reads > 0.2 * vdd) & (reads < 0.8 * vdd)):
+            raise ThresholdError(f"{kind} sampler undecided at a read")
+        decisions = (reads > vdd / 2).astype(int)
+        if decisions.all() or not decisions.any():
+            found.append(float("nan"))
+            misplaced.append(0)
+            continue
+        try:
+            value, wrong = lm.threshold(level[pick] * 1e3, decisions)
+        except lm.MeasureError as error:
+            raise ThresholdError(f"{kind} sampler: decisions on the wrong side of any threshold ({error})") from error
+        if wrong > MISPLACED:
+            raise ThresholdError(f"{kind} sampler: {wrong} decisions on the wrong side of its threshold")
+        found.append(value)
+        misplaced.append(wrong)
+    return InUse(found, one, zero, misplaced)
+
+
+def run(header, cells, vdd, codes, workdir, name):
+    workdir = Path(workdir) / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    text, stop = deck(header, cells, vdd, codes)
+    # Without the shunts the operating point at ff_cold found no solution and the transient
+    # operating point stalled; trtol=1 because with the default the trip moved by 30 mV at a
+    # 20 ps step against 5 ps and 2 ps.
+    control = (".options klu trtol=1 rshunt=1e12\n.control\nset num_threads=1\n"
+               f"tran 20e-12 {stop:.4e}\nwrite {name}.raw {' '.join(SAVES)}\n.endc\n.end\n")
+    (workdir / f"{name}.sp").write_text(text + control)
+    raw = workdir / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                                text=True, timeout=900)
+    except FileNotFoundError as error:
+        raise ThresholdError("ngspice not found") from error
+    except subprocess.TimeoutExpired as error:
+        raise ThresholdError(f"ngspice run {name} timed out") from error
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line.lower()
+              or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or errors or not raw.is_file():
+        raise ThresholdError(f"ngspice run {name} failed: {errors[:3] or result.returncode}")
+    data = rawfile.read(raw)
+    for vector in SAVES:
+        if vector not in data:
+            raise ThresholdError(f"{vector} missing from {raw}")
+    return analyse(data["time"], data["v(smp_a)"], data["v(xhalf.outp)"], data["v(xhalf.outn)"],
+                   {kind: data[f"v({kind})"] for kind in KINDS}, vdd, len(codes))
+
+
+def prepare(corner, workdir, temp=None):
+    """Header and cell files for a corner of the limits file, optionally at another temperature."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = corners.header(corner)
+    if temp is not None:
+        lines = [f".temp {temp}" if line.startswith(".temp ") else line for line in text.splitlines()]
+        text = "\n".join(lines) + "\n"
+    header = workdir / "header.spice"
+    header.write_text(text)
+    cells = workdir / "cells.spice"
+    cells.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in CELLS))
+    return header, cells, corners.corners()[corner]["vdd"]
+
+
+def thresholds_in_use(header, cells, vdd, codes, workdir, jobs=1):
+    """Thresholds in use (mV, nan beyond the integrator's reach) of the given codes, three to a
+    run on the d, ep and en samplers, with the full-bit levels of the first run."""
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise ThresholdError("no codes")
+    groups = [codes[index:index + 3] for index in range(0, len(codes), 3)]
+    names = ["codes_" + "_".join(f"{code:+d}".replace("+", "p").replace("-", "n") for code in group)
+             for group in groups]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(lambda item: run(header, cells, vdd, item[0], workdir, item[1]),
+                                zip(groups, names)))
+    found = [value for result in results for value in result.thresholds_mv]
+    wrong = [value for result in results for value in result.misplaced]
+    return InUse(found, results[0].v0_one_mv, results[0].v0_zero_mv, wrong)
+
+
+# FIGURES
+
+def step_mv(codes, values):
+    """Least-squares slope (mV per code) through the reached thresholds."""
+    codes, values = _reached(codes, values)
+    return float(np.polyfit(codes, values, 1)[0])
+
+
+def worst_deviation(codes, values):
+    """Largest distance of a reached threshold from the straight line through them, in steps."""
+    codes, values = _reached(codes, values)
+    slope, offset = np.polyfit(codes, values, 1)
+    return float(np.max(np.abs(values - (slope * codes + offset))) / abs(slope))
+
+
+def _reached(codes, values):
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape:
+        raise ThresholdError("codes and thresholds of unequal length")
+    keep = np.isfinite(values)
+    if keep.sum() < 2 or np.unique(codes[keep]).size < 2:
+        raise ThresholdError("fewer than two thresholds within reach")
+    return codes[keep], values[keep]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner")
+    parser.add_argument("--codes", default="-127,-64,0,64,127")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--dir", default=str(ROOT / "build" / "thresholds"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    folder = Path(args.dir) / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}")
+    header, cells, vdd = prepare(args.corner, folder, args.temp)
+    codes = [int(item) for item in args.codes.split(",") if item]
+    result = thresholds_in_use(header, cells, vdd, codes, folder, args.jobs)
+    print(f"v0_one_mv = {result.v0_one_mv:.1f}")
+    print(f"v0_zero_mv = {result.v0_zero_mv:.1f}")
+    for code, value, wrong in zip(codes, result.thresholds_mv, result.misplaced):
+        print(f"code {code:+4d} threshold {value:8.1f} mV, {wrong} misplaced")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"thresholds failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

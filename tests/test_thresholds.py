@@ -1,0 +1,220 @@
+import functools
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import thresholds as th  # noqa: E402
+
+VDD = 1.8
+CODES = (-40, 20, 40)
+STEP_TT_MV = 4.0
+RANGE_OF_V0 = 1.25
+LINEARITY_CODES = 3.0
+RATIO_SPREAD = 0.10
+
+
+# SYNTHETIC RUNS
+
+def synthetic(levels_mv, thresholds_mv, polarity=1):
+    """Waveforms of one run: a sampling instant per cycle with the given levels, and each
+    sampler's output from its own threshold."""
+    cycles = len(levels_mv)
+    time = np.arange(0.0, th.START + (cycles + 1) * th.PERIOD, 5e-12)
+    smp = np.zeros_like(time)
+    outp = np.full_like(time, 1.8)
+    outn = np.full_like(time, 1.8)
+    outputs = {kind: np.zeros_like(time) for kind in th.KINDS}
+    for cycle, level in enumerate(levels_mv):
+        instant = th.START + cycle * th.PERIOD + th.UI + 40e-12
+        high = (time >= instant) & (time < instant + 300e-12)
+        smp[high] = VDD
+        span = (time >= instant - 200e-12) & (time < instant + 200e-12)
+        outp[span] = 1.8 + level / 2000
+        outn[span] = 1.8 - level / 2000
+        for kind, threshold in zip(th.KINDS, thresholds_mv):
+            above = level > threshold if polarity > 0 else level <= threshold
+            outputs[kind][time >= instant + 150e-12] = VDD * above
+    return time, smp, outp, outn, outputs
+
+
+def servo_levels(thresholds_mv, one=280.0, zero=-250.0):
+    """Levels the servo would visit: full levels, then a halving search around each threshold."""
+    levels = [one] * th.FULL_CYCLES + [zero] * th.FULL_CYCLES
+    for threshold in thresholds_mv:
+        level, step = 0.0, 120.0
+        for _ in range(th.SERVO_CYCLES):
+            levels.append(level)
+            level += -step if level > threshold else step
+            step *= 0.6
+    return levels
+
+
+def analysed(levels, thresholds, polarity=1, count=3):
+    time, smp, outp, outn, outputs = synthetic(levels, thresholds, polarity)
+    return th.analyse(time, smp, outp, outn, outputs, VDD, count)
+
+
+def test_known_thresholds_are_found():
+    thresholds = [12.3, 150.0, -201.0]
+    result = analysed(servo_levels(thresholds), thresholds)
+    assert result.v0_one_mv == pytest.approx(280.0, abs=0.1)
+    assert result.v0_zero_mv == pytest.approx(-250.0, abs=0.1)
+    for found, wanted in zip(result.thresholds_mv, thresholds):
+        assert found == pytest.approx(wanted, abs=1.0)
+    assert result.misplaced == [0, 0, 0]
+
+
+def test_factor_of_two_is_caught():
+    result = analysed(servo_levels([40.0, 80.0, -80.0]), [40.0, 80.0, -80.0])
+    assert result.thresholds_mv[0] != pytest.approx(20.0, abs=5.0)
+    assert result.thresholds_mv[1] == pytest.approx(2 * result.thresholds_mv[0], abs=2.0)
+
+
+def test_swapped_polarity_raises():
+    thresholds = [10.0, 100.0, -100.0]
+    with pytest.raises(th.ThresholdError, match="wrong side"):
+        analysed(servo_levels(thresholds), thresholds, polarity=-1)
+
+
+def test_threshold_beyond_reach_is_nan():
+    levels = servo_levels([10.0, 100.0, -100.0])
+    result = analysed(levels, [10.0, 900.0, -100.0])
+    assert np.isnan(result.thresholds_mv[1])
+    assert np.isfinite(result.thresholds_mv[0]) and np.isfinite(result.thresholds_mv[2])
+
+
+def test_swapped_full_levels_raise():
+    levels = servo_levels([10.0, 100.0, -100.0], one=-250.0, zero=280.0)
+    with pytest.raises(th.ThresholdError, match="wrong signs"):
+        analysed(levels, [10.0, 100.0, -100.0])
+
+
+def test_short_run_raises():
+    levels = servo_levels([10.0, 100.0, -100.0])[:-4]
+    with pytest.raises(th.ThresholdError, match="run ended"):
+        analysed(levels, [10.0, 100.0, -100.0])
+
+
+def test_undecided_output_raises():
+    thresholds = [10.0, 100.0, -100.0]
+    time, smp, outp, outn, outputs = synthetic(servo_levels(thresholds), thresholds)
+    outputs["ep"][:] = VDD / 2
+    with pytest.raises(th.ThresholdError, match="undecided"):
+        th.analyse(time, smp, outp, outn, outputs, VDD, 3)
+
+
+def test_run_without_clock_raises():
+    thresholds = [10.0, 100.0, -100.0]
+    time, smp, outp, outn, outputs = synthetic(servo_levels(thresholds), thresholds)
+    with pytest.raises(th.ThresholdError, match="no sampling instant"):
+        th.analyse(time, np.zeros_like(smp), outp, outn, outputs, VDD, 3)
+
+
+def test_garbled_level_raises():
+    thresholds = [10.0, 100.0, -100.0]
+    time, smp, outp, outn, outputs = synthetic(servo_levels(thresholds), thresholds)
+    outp[len(outp) // 2] = np.nan
+    with pytest.raises(Exception):
+        th.analyse(time, smp, outp, outn, outputs, VDD, 3)
+
+
+@pytest.mark.parametrize("code, bits", [(0, [1] + [0] * 7), (-1, [0] * 7 + [1]), (127, [1] * 8),
+                                        (-64, [0, 1] + [0] * 6)])
+def test_code_bits(code, bits):
+    assert th.code_bits(code) == bits
+
+
+def test_code_out_of_range_raises():
+    with pytest.raises(th.ThresholdError):
+        th.code_bits(-128)
+
+
+def test_deck_sets_codes_and_turns():
+    text, stop = th.deck(Path("header.spice"), Path("cells.spice"), VDD, [5, -3])
+    assert "Rd_s d_s code_hi" in text and "Rd_m0 d_m0 code_hi" in text and "Rd_m2 d_m2 code_hi" in text
+    assert "Rep_s ep_s code_lo" in text and "Rep_m1 ep_m1 code_hi" in text
+    assert "Ren_s en_s code_hi" in text and "v(ep) -" in text and "v(en) -" not in text
+    assert stop == pytest.approx(th.START + (2 * th.FULL_CYCLES + 2 * th.SERVO_CYCLES + 1) * th.PERIOD)
+    with pytest.raises(th.ThresholdError):
+        th.deck(Path("header.spice"), Path("cells.spice"), VDD, [1, 2, 3, 4])
+
+
+# FIGURES
+
+def test_step_of_a_known_line():
+    codes = [-64, 32, 64]
+    values = [2.0 + 3.1 * code for code in codes]
+    assert th.step_mv(codes, values) == pytest.approx(3.1)
+    assert th.step_mv(codes, [-value for value in values]) == pytest.approx(-3.1)
+
+
+@pytest.mark.parametrize("bent", [0, 2])
+def test_worst_deviation_in_either_place(bent):
+    codes = [-64, 0, 32, 64]
+    values = [3.0 * code for code in codes]
+    values[bent] += 30.0
+    other = list(values)
+    other[bent] -= 30.0
+    assert th.worst_deviation(codes, values) > 1.5
+    assert th.worst_deviation(codes, other) < 0.01
+
+
+def test_figures_need_two_reached_thresholds():
+    with pytest.raises(th.ThresholdError):
+        th.step_mv([10, 20], [30.0, float("nan")])
+    with pytest.raises(th.ThresholdError):
+        th.step_mv([10, 20, 30], [1.0, 2.0])
+
+
+def test_failing_ngspice_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n.include /nonexistent/nokit.spice\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("")
+    with pytest.raises(th.ThresholdError):
+        th.run(header, cells, VDD, [0], tmp_path, "broken")
+
+
+# TRANSISTOR RUNS
+
+@functools.lru_cache(maxsize=None)
+def measured(corner, temp=None, codes=CODES):
+    if shutil.which("ngspice") is None:
+        raise th.ThresholdError("ngspice not found")
+    folder = ROOT / "build" / "tests" / "thresholds" / (corner if temp is None else f"{corner}_{temp}")
+    header, cells, vdd = th.prepare(corner, folder, temp)
+    return th.thresholds_in_use(header, cells, vdd, codes, folder)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_thresholds_in_use(corner):
+    result = measured(corner)
+    values = result.thresholds_mv
+    assert all(np.isfinite(values)), f"threshold beyond the integrator's reach: {values}"
+    step = th.step_mv(CODES, values)
+    if corner == "tt":
+        assert 0 < step <= STEP_TT_MV
+    # The integrator cannot hold a level much beyond V0, so the ends of the range come from the
+    # line through the codes within its reach, and the linearity check stands for the rest.
+    offset = float(np.polyfit(CODES, values, 1)[1])
+    assert offset + 127 * step >= RANGE_OF_V0 * result.v0_one_mv
+    assert offset - 127 * step <= RANGE_OF_V0 * result.v0_zero_mv
+    assert th.worst_deviation(CODES, values) <= LINEARITY_CODES
+
+
+def test_ratio_to_v0_over_temperature():
+    reference = measured("tt")
+    nominal = [reference.thresholds_mv[0] / reference.v0_zero_mv, reference.thresholds_mv[2] / reference.v0_one_mv]
+    ratios = {}
+    for temp in (-40, 125):
+        result = measured("tt", temp, (CODES[0], CODES[2]))
+        ratios[temp] = [result.thresholds_mv[0] / result.v0_zero_mv, result.thresholds_mv[1] / result.v0_one_mv]
+    for temp, values in ratios.items():
+        for value, centre in zip(values, nominal):
+            assert abs(value / centre - 1) <= RATIO_SPREAD, f"{temp} C: {value:.3f} against {centre:.3f}"
