@@ -1,13 +1,19 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane signoff plots clean
+.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 lane:
 	$(PYTHON) scripts/lane.py --corner $(CORNER)
+
+char:
+	$(PYTHON) scripts/characterise.py --corner $(CORNER)
+
+model-bench:
+	$(PYTHON) scripts/model_bench.py --corner $(CORNER)
 
 signoff:
 	signoff run signoff/letnull.toml
@@ -15,6 +21,21 @@ signoff:
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py build/lane/tt/eye.npz doc/eye_tt.png
+
+model:
+	$(MAKE) --no-print-directory -C model
+
+logic-bench:
+	$(MAKE) -s --no-print-directory -C model logic-bench
+
+reset-test:
+	$(MAKE) -s --no-print-directory -C tb reset
+
+rtl-units:
+	$(MAKE) -s --no-print-directory -C tb units
+
+rtl-system:
+	$(MAKE) -s --no-print-directory -C tb system ARGS="$(ARGS)"
 
 clean:
 	rm -rf build

@@ -17,7 +17,14 @@ Receiver input and integrator
 - **Windows 48 ps late in the block bench.** The bench assumed 45 ps of buffer delay where the buffers took about 110 ps, and the late windows looked like memory. The bench now measures its buffer delay, and the test checks that the windows are centred.
 - **Memory through the mirror gate.** The tail swings from ground to its working point every window and kicks the mirror gate, which recovered over about one period: a one left 0.09 to 0.12 V0 on the next bit at ss_hot. Fixed with a smaller mirror and 400 fF on ``ibias`` (at most 0.02 V0 now).
 - **Amplitude drift through the input divider.** The resistors' body capacitance delayed the resistive path, and the amplitude at the output moved ±7 % over nanoseconds. Fixed with a MIM capacitor from the pad to the joint of the upper resistors (±3 %).
-- **Slow hand-over in the pair.** With a 4 µm pair, a one 1.5 steps late kept 0.87 of its level at ss_hot, since the tail capacitance must slew between the one and zero operating points. A 2 µm pair brought it to 0.79 at ss_hot and 0.75 at tt, still above the 0.68 of a linear integrator. Not fixed further.
+- **Slow hand-over in the pair.** With a 4 µm pair, a one 1.5 steps late kept 0.87 of its level at ss_hot, since the tail capacitance must slew between the one and zero operating points. A 2 µm pair brought it to 0.79 at ss_hot and 0.75 at tt. Replaced by the rebuild below.
+- **Ones kept level that zeros lost.** With the divider at one third (±0.3 V at the pair) the tail followed the larger of ``in`` and ``ref``: 0.44 V during a one and 0.19 V during a zero at tt. A rising edge dumped the tail's charge into the one side, and after a falling edge neither device conducted until the tail current had slewed the tail down (data 1.5 steps late at tt: a one after a zero kept 0.89 V0, a zero after a one 0.70). The divider is one sixth now (±0.16 V at the pair), so the tail moves 0.13 V between a one and a zero, and the pair shares its source diffusion to cut the tail's capacitance.
+- **Tail collapse between windows.** With the NMOS window switches open the tail source pulled the tail and both drains to ground, and each window began by recharging the tail through whichever device the bit then present turned on (ss_hot: ones +189 mV against zeros −158 mV). The tail current now flows all the time and is dumped to vdd through hvt PMOS devices outside the window, so the tail keeps its working point, and the tail reset to ground is gone.
+- **Equaliser released 150 ps into the window.** The wide equaliser's gate was released by ``rst`` through two 0.84 µm PMOS in series and reached 1.48 V only 220 ps after ``int`` rose, so the outputs stayed partly shorted. The wide equaliser follows ``equ`` alone now, and a small one is released with the precharge.
+- **NMOS window switches shortened the window.** With their sources near 0.85 V they conducted only once ``int`` passed about 1.6 V, which cut 24 ps from the start and 19 ps from the end of a 575 ps window. They are PMOS switches on ``intb`` now.
+- **Drain memory.** While the current was dumped, the drain of the side that had conducted sat about 60 mV lower and cost 0.04 V0 on a differing next bit. The drains are shorted outside the window.
+- **Switches still open while the samplers decided.** With a 1 µm ``intb`` inverter PMOS, ``intb`` was still at 0.71 V 45 ps after ``int`` fell at ff_cold, after the samplers had fired. The PMOS is 2 µm now.
+- **Hand-over still short of its budget, open.** With the real clock generator's windows the integrator block runs give, at ss_hot, 0.705 to 0.718 V0 for a one after a zero with the data 1.5 steps late (budget at most 0.70), and at ff_cold 0.888 to 0.898 V0 for isolated bits of half A with the window centred (budget at least 0.90). At ss_hot ones integrate about 10 % more tail current than zeros (tail at 0.302 V for ones, 0.175 V for zeros); a tail twice as wide or twice as long left the ratio at 1.12, so the tail's output conductance is not the cause, and the mechanism is not found. At ff_cold half A's window is 596 ps and the received edges take part of it. A divider of one fifth fixed ff_cold but broke tt. Both cases stay in the integrator's test as known misses.
 
 Clock generator and deserialiser
 --------------------------------
@@ -32,6 +39,7 @@ Clock generator and deserialiser
 - **A 0.31 V bump on ``div``.** The first counter flop's output stage glitched while its input changed during evaluation. Its middle stage was widened and ``div`` is driven by a plain inverter.
 - **Divider timing spread with corner.** Long-channel inverter chains varied about 2× in delay from ff_cold to ss_hot, so ``div`` could not sit 200 to 370 ps after ``smp_a`` at both. The hold is now set by one weak PMOS stage read by a low-threshold NMOS stack, and the divider is clocked from ``rst_a``.
 - **All-ones words at ss_hot.** An NMOS-only pass gate in the deserialiser's word register wrote a high only to 0.6 to 1.0 V. Transmission gates are used there now.
+- **Windows as wide as the UI.** ``int_a`` and ``int_b`` were the two halves of the selected clock, 612 to 633 ps wide, and with the received edges inside the window the centred level fell to 0.82 to 0.83 V0 at every corner. Each window is now a NAND of its clock phase and that phase delayed by two light inverters, so it closes with its phase and the other half opens two gate delays later (gaps of 32 to 74 ps).
 - **Load pulse too long at ss_hot.** A NOR pulse timed by a long-channel PMOS overlapped half A's next shift. It is a NAND with its second input delayed through a poly resistor now.
 - **No load pulse at all** with a 0.42 µm NAND pull-down or a resistor shorter than about 10 µm. Wider NAND devices and a 16 µm resistor; the margin on the resistor length is small.
 
@@ -54,6 +62,10 @@ Phase mux
 - **Reference taken from inside the group.** The selected phase then carried the reference load, which made a 120.8 ps step at ss_hot. The reference is the complementary phase of the opposite group.
 - **Weak output inverter.** Kickback from the clock generator pulled the high level of ``clk`` to 82 % of the supply at ss_hot. The output inverter was doubled.
 
+- **Floating synchroniser nodes at start-up.** The operating point needed gmin stepping, and at ff_cold ngspice's transient fallback: the dynamic stages left six stored nodes at levels set by leakage (``b3`` and ``b2`` at 1.42 V, ``a1`` and ``a0`` at 1.71 V at tt). A clocked hold inverter on each stored node gives them a state; the operating point of the mux alone converges directly at tt and ss_hot.
+- **Keepers that could not be overwritten.** Always-on keepers with a 2 µm-long NMOS beat the clocked PMOS stack, and ``a1`` swung only from 0.05 to 0.87 V. The feedback is clocked now and off while the stage writes.
+- **Select late at ss_hot, open.** On the level-0 steps from a group's second phase to its first (1 to 0, 5 to 4, 9 to 8, 13 to 12) the select moves about 96 ps after the window in which both phases are low has closed: the path through the reference tree, the latch and the select inverter takes about 643 ps at ss_hot against a 547 ps window, and ``s_n`` lags ``s`` by one inverter. The glitch count stays 0 there, but the margin is −96 ps against the 50 ps we want. A redesign with a second latch for ``s_n`` and a reference per pair reached 21 ps at ss_hot and broke steps and glitches there, because a dangling branch of the reference tree loaded a selected phase; it was not kept.
+
 Sampler
 -------
 
@@ -71,12 +83,33 @@ Sampler
 - **Unequal sign-switch gates.** One gate from the pin and one from an inverter gave a 15 % sign asymmetry through clock kicks. Both are driven by equal inverters now.
 - **Trim gates pumped by channel charge.** A gate reached 1.93 V during precharge. 50 fF MIM capacitors hold them.
 - **Compression near full scale, still open.** The trim current through the shared tail grows with code and the reference device turns off near ±127, so the step falls from 4.9 mV to about 2 mV per code. The lane bench measures the trip at the codes it uses, so the loop is unaffected, but the step is not uniform.
+- **Trim halved on the integrator.** Code ±64 gave ±125 mV on the integrator against ±230 mV from 1 kΩ. The three samplers' precharge lifts the floating outputs through the input gates to about 1.9 V, the input pair then holds the shared tail near 1.3 V, and the trim pair (gates at 1.26 ± 0.29 V) starts late and weak. From 1 kΩ, code 64 gave 226, 88 and 60 mV at a common mode of 1.65, 1.86 and 1.98 V, while the trim's own kick on the outputs was 5 mV. Fixed with a 10 µm tail, trim ladders centred at 0.78·vdd with a swing of 0.22·vdd, and a 4.5 µm trim pair: 2.95 mV a code in use at tt, and the range covers 1.25·V0 at every corner (by 2.9 % at ff_cold).
+- **Threshold runs not converged.** At ngspice's default ``trtol`` with a 20 ps step, code 64 in use read 143 mV against 124, 112 and 110 mV at 10, 5 and 2 ps. The threshold decks run with ``trtol=1`` now (111 mV at 20 ps).
+- **Operating point failed at ff_cold** in the threshold bench, through gmin and source stepping to a stalled transient operating point. Fixed with ``rshunt=1e12``.
+- **Held code drifts with temperature, open.** At tt process a code's threshold over V0 moves +22 to +27 % from 25 to 125 °C (−6 to +1 % at −40 °C), against ±10 %: V0 falls 10 % while the trim, set by supply ratios, rises 14 %. A ``res_xhigh_po`` ladder (no temperature coefficient in the models) and 0.3 µm trim devices (inconsistent decisions) did not fix it.
+
+Offset bench
+------------
+
+- **A search restarted at every step gave wrong codes.** At tt, sample 4, the +error sampler ended at code −32 and sat at −24.6 mV in use: after each restart the clock's kick lifted its trim gates' common level from 1.44 to 1.51 V over about 15 ns, so the counted windows read a code that had not settled. The search is one continuous run now, with a blank before each step.
+- **Measures kept stale decisions.** The run stopped 2 ps before the measured sampling edge plus its read delay, so the ``meas`` fell outside the data and kept the previous trial's value. The run stops 50 ps after the read now.
+- **Level crept through the input divider.** A held trial step pulled ``ref`` through the divider's bottom leg, and the level moved 0.2 to 0.4 mV a window. The trial input goes through 1 kΩ and 30 fF instead.
+- **Residual after trim over 12 mV, open.** Over 20 mismatch samples the worst residual is 18.7 mV at tt (7 samples over 12 mV) and 20.1 mV at ss_hot (11 over). Final codes cluster at ±1, 3, 7 and 15, with larger residuals there, so the in-use step across a major carry (from 2^k − 1 to 2^k) is larger than the lower bits together under mismatch, and the search keeps every bit below the last one it cleared. A final code of +0 uses the other trim pair from the −0 that the sign step tested (median residual 4.9 against 1.5 mV at tt). The ladders' narrow ``res_high_po`` legs and a verify step that also tries the other zero are the next things to look at.
 
 Lane
 ----
 
-- **Error samplers at the wrong level in the lane.** The sampler's trip was characterised from a 1 kΩ source, where code ±64 gives about ±230 mV, but on the integrator, whose outputs float while the samplers decide, the same code gave about ±125 mV: the trim pair's kick on the floating inputs takes back about half of its offset. The first phase-detector runs therefore flagged no bit and gave no update. The lane bench now measures each threshold in use, on a receiver half with its clock generator and a stepped input, and sets the error codes from those runs. The sampler itself still loses half its range on the integrator; that is open.
+- **Error samplers at the wrong level in the lane.** The sampler's trip was characterised from a 1 kΩ source, where code ±64 gives about ±230 mV, but on the integrator, whose outputs float while the samplers decide, the same code gave about ±125 mV, because a code's offset depends on the input common mode, near 1.9 V on the integrator (see Sampler). The first phase-detector runs therefore flagged no bit and gave no update. The lane bench now measures each threshold in use, on a receiver half with its clock generator and a stepped input, and sets the error codes from those runs. The sampler was since resized for that common mode.
 
 - **Threshold sweep lost its flip at ss_hot.** The fine sweep was placed ±12 mV of input around the input that the coarse levels pointed to, but near the full-bit level the integrator is nearly flat, so a small error in level became a large one in input, and the fine sweep missed the flip; the lane bench stopped at ss_hot in the first sign-off run. The fine sweep now spans the two coarse input steps that bracket the flip, and where it still finds none the coarse threshold stands with a printed note.
 - **Ones lose too little level on an early window.** In a development run at tt with the first mux, with the data 1.5 steps late, a one after a zero kept about 0.83 of its full level while a zero after a one fell to about 0.55, so the +error sampler at 0.80 of the one level missed many ones, and the truth table turned the pattern 1 0 1 1 into a false late update: 87 % right updates and 0.34 updates per bit against 95 % and 0.35. The integrator's block runs show the same asymmetry (ones whose later neighbour differs kept 0.75 to 0.88 of their level on a late window, zeros 0.61 to 0.67), so it lies in the integrator's hand-over between the pair's devices; the exact mechanism was not isolated. Not fixed; the rows stand in ``signoff/pending``.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
+
+Logic and model
+---------------
+
+- **Retrain failed eleven wires in verify.** The search's start was gated by the state's first-word blanking, so a retrain searched from the old codes and picked the wrong sign. The start no longer waits for it, and the search unit bench holds ``active`` low during ``start`` to catch it.
+- **Checker loaded a frame late.** It waited for the framed flag, which rises one word after the marker. It loads on the framing event now.
+- **Nibble order in the model.** The logic reads each nibble pair half A first, but with the model's deserialiser loading on the rise of ``int_a``, half B's nibble still held the previous cycle's bits. The clock generator's divider counts on ``rst_a``, so a load falls after ``smp_a``; the model loads at ``smp_a`` + 150 ps, and its ``lane`` command counts order errors.
+- **Silent words passed the model's check.** With a skeleton logic whose outputs were all zero, both dies sent zeros and delivered words equalled sent words. The confirmation now needs at least 64 changing words of 128.
+

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "letnull.limits.toml"
+CROSSED = ROOT / "scripts" / "crossed_corners.toml"
 
 
 def corners(limits=LIMITS):
@@ -16,10 +17,16 @@ def corners(limits=LIMITS):
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+def crossed():
+    return corners(CROSSED)
+
+
 def header(name, limits=LIMITS):
     table = corners(limits)
+    if name not in table and limits == LIMITS:
+        table = crossed()
     if name not in table:
-        raise KeyError(f"no corner {name!r} in {limits}")
+        raise KeyError(f"no corner {name!r} in {limits} or {CROSSED}")
     corner = table[name]
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     if not kit.is_dir():

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -152,3 +155,154 @@ def test_threshold_noisy_and_bad_inputs():
     # a decision that falls with level has no 0-to-1 threshold inside the sweep
     with pytest.raises(lm.MeasureError):
         lm.threshold(levels, (levels < 0.0).astype(int))
+
+
+# LANE BENCH
+
+CASES = Path(__file__).resolve().parent / "cases" / "lane"
+
+
+def test_margin_worst_signed_level_in_both_orders():
+    import lane
+    assert lane.margin([0.30, 0.12, -0.25, -0.20], [1, 1, 0, 0]) == pytest.approx(0.12)
+    assert lane.margin([-0.20, -0.25, 0.12, 0.30], [0, 0, 1, 1]) == pytest.approx(0.12)
+    # a zero above its threshold side gives a negative margin
+    assert lane.margin([0.30, 0.05], [1, 0]) == pytest.approx(-0.05)
+    with pytest.raises(lane.LaneError):
+        lane.margin([0.1, 0.2], [1])
+    with pytest.raises(lane.LaneError):
+        lane.margin([], [])
+
+
+def test_margin_error_known_and_bad():
+    import lane
+    assert lane.margin_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.margin_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.margin_error_pct(200.0, 100.0) == pytest.approx(100.0)
+    assert lane.margin_error_pct(100.0, 200.0) == pytest.approx(50.0)
+    for model, transistors in ((100.0, 0.0), (100.0, -5.0), (float("nan"), 100.0)):
+        with pytest.raises(lane.LaneError):
+            lane.margin_error_pct(model, transistors)
+
+
+def test_pd_counts_from_decision_rows():
+    import lane
+    import prbs
+    data = prbs.prbs7(200).tolist()
+    errors = late_clock_errors(data)
+    # a lost level is +error 0 and -error 1; a full level sets both to the bit
+    rows = [(n, "ab"[n % 2], 0.0, bit, bit if error else 0, bit if error else 1)
+            for n, (bit, error) in enumerate(zip(data, errors))]
+    early, late, count = lane.pd_counts(rows)
+    assert early == 0 and count == 197
+    assert late / count == pytest.approx(0.5, abs=0.05)
+    rows = [(n, "ab"[n % 2], 0.0, bit, bit if error else 0, bit if error else 1)
+            for n, (bit, error) in enumerate(zip(data, early_clock_errors(data)))]
+    early, late, _ = lane.pd_counts(rows)
+    assert late == 0 and early > 80
+
+
+def test_read_codes_known_and_bad():
+    import lane
+    phase, codes = lane.read_codes(CASES / "codes.json")
+    assert phase == 5
+    assert codes == {"da": -5, "epa": 71, "ena": -66, "db": 3, "epb": 69, "enb": -70}
+    for name in ("codes_missing.json", "codes_out_of_range.json", "codes_bad_phase.json",
+                 "codes_garbled.json", "no_such_file.json"):
+        with pytest.raises(lane.LaneError):
+            lane.read_codes(CASES / name)
+
+
+def test_model_figures_parsed_or_failed():
+    import lane
+    names = ["train_cycles", "latency_ns", "latency_spread_ui", "peak_memory_mb"]
+    found = lane.figures((CASES / "model_bench.txt").read_text(), names)
+    assert found == {"train_cycles": 742, "latency_ns": 21.3, "latency_spread_ui": 1, "peak_memory_mb": 41.5}
+    with pytest.raises(lane.LaneError):
+        lane.figures((CASES / "model_bench_garbled.txt").read_text(), names)
+    with pytest.raises(lane.LaneError):
+        lane.figures((CASES / "model_bench_missing.txt").read_text(), names)
+    with pytest.raises(lane.LaneError):
+        lane.figures("", names)
+
+
+BENCH = {"data_buffer_ps": 40.0, "clock_buffer_ps": 90.0, "phase_buffer_ps": 70.0}
+
+
+def sine_rise(text, name):
+    fields = re.search(rf"^V{name} \S+ 0 sin\((.*)\)$", text, re.M).group(1).split()
+    phase = float(fields[5])
+    return ((-phase / 360.0) % 1.0) * 1250e-12
+
+
+def test_generated_sources_codes_and_alignment():
+    import lane
+    import characterise as ch
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    codes = {"da": -5, "epa": 71, "ena": -66, "db": 3, "epb": 69, "enb": -70}
+    text, stop = lane.sources(1.8, BENCH, 350.0, bits, 5, codes)
+    assert stop == pytest.approx(ch.START + 8 * ch.UI)
+    # phase 5 is Gray 0111
+    assert re.search(r"^Rg3 g3 code_lo 1k$", text, re.M)
+    for bit in (2, 1, 0):
+        assert re.search(rf"^Rg{bit} g{bit} code_hi 1k$", text, re.M)
+    # -5: sign 0, magnitude 0000101
+    assert re.search(r"^Rda_s da_s code_lo 1k$", text, re.M)
+    assert re.search(r"^Rda_m2 da_m2 code_hi 1k$", text, re.M)
+    assert re.search(r"^Rda_m1 da_m1 code_lo 1k$", text, re.M)
+    assert re.search(r"^Rda_m0 da_m0 code_hi 1k$", text, re.M)
+    assert re.search(r"^Repa_s epa_s code_hi 1k$", text, re.M)
+    assert len(re.findall(r"^Vp\d+ src_p\d+ 0 sin", text, re.M)) == 16
+    # the lane's bias and reference resistors are those of the block runs
+    assert f"bias_ohms={ch.IBIAS_OHMS:g}" in text and f"ref_ohms={ch.REF_OHMS:g}" in text
+    assert "{bias_ohms}" in lane.DECK.read_text() and "{ref_ohms}" in lane.DECK.read_text()
+    # the clock reaches the driver with the data, p0 rises 350 ps after it, p_i steps 78.125 ps
+    launch = ch.START + 40e-12
+    assert sine_rise(text, "clock") == pytest.approx((launch - 90e-12) % 1250e-12, abs=0.01e-12)
+    assert sine_rise(text, "p0") == pytest.approx((launch + 350e-12 - 70e-12) % 1250e-12, abs=0.01e-12)
+    assert sine_rise(text, "p5") == pytest.approx((launch + 280e-12 + 5 * 78.125e-12) % 1250e-12, abs=0.01e-12)
+    data = re.search(r"^Vdata src_d 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    assert float(data[2]) == pytest.approx(ch.START + ch.UI - 25e-12)
+    late, _ = lane.sources(1.8, BENCH, 350.0, bits, 5, codes, data_delay=117e-12)
+    data = re.search(r"^Vdata src_d 0 pwl\((.*)\)$", late, re.M).group(1).split()
+    assert float(data[2]) == pytest.approx(ch.START + ch.UI + 117e-12 - 25e-12)
+
+
+def test_generated_sources_bad_codes():
+    import lane
+    import characterise as ch
+    codes = {"da": -5, "epa": 171, "ena": -66, "db": 3, "epb": 69, "enb": -70}
+    with pytest.raises(ch.CharError):
+        lane.sources(1.8, BENCH, 350.0, [0, 1, 0, 1], 5, codes)
+    codes["epa"] = 71
+    with pytest.raises(lane.LaneError):
+        lane.sources(1.8, BENCH, 350.0, [0, 1, 0, 1], 16, codes)
+    with pytest.raises(lane.LaneError):
+        lane.sources(1.8, {"data_buffer_ps": 40.0}, 350.0, [0, 1, 0, 1], 5, codes)
+    del codes["enb"]
+    with pytest.raises(lane.LaneError):
+        lane.sources(1.8, BENCH, 350.0, [0, 1, 0, 1], 5, codes)
+
+
+def test_deck_includes_the_generated_files():
+    import lane
+    deck = lane.DECK.read_text()
+    for name in ("lane_models.spice", "lane_sources.spice", "lane_run.spice"):
+        assert f".include {name}" in deck
+    assert "set num_threads=1" in lane.run_text("main", ["v(div)"], 1e-7)
+    assert ".save v(div)" in lane.run_text("main", ["v(div)"], 1e-7)
+
+
+def test_full_levels_by_half_use_neighbours_in_time():
+    import lane
+    bits = [0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0]
+    halves = ["a", "b"] * 8 + ["a"]
+    levels = [-0.05, -0.19, -0.25, 0.05, 0.05, 0.20, 0.26, -0.05, -0.05, -0.21, -0.23, 0.05,
+              0.05, 0.22, 0.28, -0.05, -0.05]
+    full = lane.full_by_half(levels, bits, halves)
+    assert full["a"] == pytest.approx((0.27, -0.24))
+    assert full["b"] == pytest.approx((0.21, -0.20))
+    with pytest.raises(lane.LaneError):
+        lane.full_by_half([0.1, -0.1] * 4, [1, 0] * 4, ["a", "b"] * 4)
+    with pytest.raises(lane.LaneError):
+        lane.full_by_half(levels[:-1], bits, halves)

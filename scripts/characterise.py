@@ -1,0 +1,662 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
+import lanemeas as lm  # noqa: E402
+import rawfile  # noqa: E402
+import thresholds  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 625e-12
+PERIOD = 2 * UI
+STEP = PERIOD / 16
+EDGE = 50e-12
+START = 0.5e-9
+SAMPLERS = ["da", "epa", "ena", "db", "epb", "enb"]
+CELLS = ["letnull_driver", "letnull_rxin", "letnull_integrator", "letnull_sampler",
+         "letnull_phasemux", "letnull_clkgen", "letnull_deser"]
+HALVES = ("a", "b")
+HISTORIES = [f"{value:03b}" for value in range(8)]
+
+# bench, as in the lane
+IBIAS_OHMS = 82e3         # bench resistor from the receiver supply into ibias, both halves
+REF_OHMS = 10e3           # each leg of the bench reference divider
+
+# integrator levels
+PATTERN = [int(bit) for bit in "000010010110111100"]   # windows 1..16 hold every history at both parities
+LEAD = [0, 0]
+PULSE_BITS = [0] * 6 + [1] + [0] * 5
+OFFSET_STEPS = (-3, -2, -1, 0, 1, 2, 3)
+SHIFT_STEPS = tuple(range(-4, 4))   # data moves, a whole UI in steps, so every grid offset lies between two measured ones
+PULSE_SPAN = 2.5e-9
+PULSE_STEP = 5e-12
+
+# clock table: one Gray step every CODE_CYCLES periods; edges read in the last period of each,
+# since a new select moves the output only after the flop's rising edge and the latch's fall
+CODE_CYCLES = 3
+CODE_START = 2e-9
+THRESHOLD_CODES = (-127, -48, -32, -16, 0, 16, 32, 48, 127)   # the end codes lie beyond the full-bit level and come from the line
+
+NOISE = {
+    "input_mv_rms": 1.0,
+    "jitter_ps_rms": 2.0,
+    "basis": ("assumed, not simulated: ngspice's devices are silent in transient and no noise "
+              "analysis was run. 1.0 mV rms at the receiver input is about six times the kT/C "
+              "noise of the 150 fF pad (0.17 mV at 25 C); 2.0 ps rms of clock jitter is an "
+              "allowance for the phase distribution, which the bench feeds without jitter."),
+}
+
+
+class CharError(RuntimeError):
+    pass
+
+
+# WORKSPACE
+
+@dataclass
+class Setup:
+    header: Path
+    cells: Path
+    workdir: Path
+    vdd: float
+    corner: str
+    process: str
+    temp: float
+
+    def includes(self, receiver=True):
+        text = f".include {self.header}\n.include {self.cells}\n"
+        text += f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
+        if receiver:
+            text += f".include {ROOT}/netlists/letnull_rx.spice\n"
+        return text + f".include {ROOT}/channel/letnull_channel.spice\n" + BENCH_CELLS
+
+
+BENCH_CELLS = """
+* BENCH CELLS
+.subckt bench_inv a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inv
+.subckt bench_buf a y vdd vss
+X1 a m vdd vss bench_inv
+X2 m y vdd vss bench_inv
+.ends bench_buf
+"""
+
+
+def workspace(corner=None, folder=None, sub="char"):
+    """Header, cells and work folder: from signoff's environment, or for a corner of the limits
+    file when run by hand."""
+    if corner:
+        table = corners.corners()
+        if corner not in table:
+            raise CharError(f"no corner {corner!r} in the limits file")
+        workdir = Path(folder or ROOT / "build" / sub / corner).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        header.write_text(corners.header(corner))
+        cells = workdir / "cells.spice"
+        cells.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in CELLS))
+        entry = table[corner]
+        return Setup(header, cells, workdir, float(entry["vdd"]), corner, entry["process"],
+                     float(entry["temp"]))
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                "SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
+        if not os.environ.get(key):
+            raise CharError(f"{key} is not set; give --corner to run without signoff")
+    workdir = Path(folder or os.environ["SIGNOFF_DIR"]).resolve() / sub
+    workdir.mkdir(parents=True, exist_ok=True)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[key]).is_file():
+            raise CharError(f"{key} names no file: {os.environ[key]}")
+    return Setup(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), workdir,
+                 float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"],
+                 os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"]))
+
+
+def ngspice(folder, name, deck_file="run.sp", raw=None):
+    """Runs one deck in its folder and returns its CPU seconds; any error line fails the run."""
+    raw = Path(folder) / (raw or f"{name}.raw")
+    if raw.exists():
+        raw.unlink()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_file], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise CharError("ngspice not found") from error
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower() or "aborted" in line.lower()]
+    if result.returncode != 0 or errors or not raw.is_file():
+        raise CharError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+
+
+def control(name, saves, stop):
+    return (f"\n.options klu\n.save {' '.join(saves)}\n.control\nset num_threads=1\n"
+            f"tran 20p {stop:.4e}\nwrite {name}.raw\n.endc\n.end\n")
+
+
+def run(setup, name, deck, saves, stop):
+    folder = setup.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck + control(name, saves, stop))
+    ngspice(folder, name)
+    data = rawfile.read(folder / f"{name}.raw")
+    missing = [vector for vector in saves if vector.lower() not in data]
+    if missing:
+        raise CharError(f"{name}: {missing[:3]} missing from the raw file")
+    return data
+
+
+# SOURCES
+
+def data_pwl(name, node, bits, start, volts, delay=0.0):
+    """Bits from `start`, one UI each, EDGE transitions centred on the boundaries; `delay` is
+    one value or one per bit (the edge before bit n moves by delay[n])."""
+    bits = [int(bit) for bit in bits]
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise CharError("data bits must be 0 or 1")
+    delays = np.broadcast_to(np.asarray(delay, dtype=float), (len(bits),))
+    points = [(0.0, volts * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = start + index * UI + delays[index]
+            if edge - EDGE / 2 <= points[-1][0]:
+                raise CharError(f"{name}: edge of bit {index} overlaps the one before")
+            points.append((edge - EDGE / 2, volts * bits[index - 1]))
+            points.append((edge + EDGE / 2, volts * bits[index]))
+    body = " ".join(f"{time:.5e} {value:.4f}" for time, value in points)
+    return f"V{name} {node} 0 pwl({body})\n"
+
+
+def sine(name, node, volts, rise):
+    """800 MHz rail-to-rail sine rising through mid-supply at `rise` (and every PERIOD). A bench
+    buffer squares it; a sine puts no breakpoints in the run, which PWL clocks do at every edge."""
+    phase = (-360.0 * rise / PERIOD) % 360.0
+    return f"V{name} {node} 0 sin({volts / 2:.4f} {volts / 2:.4f} {1 / PERIOD:.6e} 0 0 {phase:.4f})\n"
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def code_bits(code):
+    """Signed code to (s, m6..m0): code >= 0 sets s = 1."""
+    if int(code) != code or not -127 <= code <= 127:
+        raise CharError(f"sampler code {code} out of range")
+    magnitude = abs(int(code))
+    return [1 if code >= 0 else 0] + [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def code_resistors(codes, prefixes=SAMPLERS):
+    text = ""
+    for sampler in prefixes:
+        names = [f"{sampler}_s"] + [f"{sampler}_m{bit}" for bit in range(6, -1, -1)]
+        for pin, bit in zip(names, code_bits(codes[sampler])):
+            text += f"R{pin} {pin} {'code_hi' if bit else 'code_lo'} 1k\n"
+    return text
+
+
+def supplies(vdd):
+    return (f"Vrx vdd_rx 0 {vdd}\nVdrv vdd_drv 0 {vdd}\nVck vdd_ck 0 {vdd}\n"
+            f"Vph vdd_ph 0 {vdd}\nVnb vdd_nb 0 {vdd}\nVbench vdd_b 0 {vdd}\n"
+            f"Rref1 vdd_b ref {REF_OHMS:g}\nRref2 ref 0 {REF_OHMS:g}\nCref ref 0 2p\n"
+            f"Rbias vdd_rx ibias {IBIAS_OHMS:g}\nRhi code_hi vdd_b 100\nRlo code_lo 0 100\n")
+
+
+def receiver_pins(prefix="xdut"):
+    phases = " ".join(f"p{i}" for i in range(16))
+    codes = "\n".join("+ " + " ".join([f"{s}_s"] + [f"{s}_m{b}" for b in range(6, -1, -1)])
+                      for s in SAMPLERS)
+    outputs = "\n".join(f"+ {s}_q3 {s}_q2 {s}_q1 {s}_q0" for s in SAMPLERS)
+    text = f"X{prefix[1:]} pad ref ibias equ sync slip g3 g2 g1 g0\n+ {phases}\n{codes}\n{outputs}\n+ div vdd_rx 0 letnull_rx\n"
+    text += "".join(f"Cq_{s}{b} {s}_q{b} 0 5f\n" for s in SAMPLERS for b in range(4))
+    return text + "Cdiv_logic div 0 5f\n"
+
+
+# LEVEL RUN
+
+def level_bits():
+    """Bits and the data delay of each bit: an isolated one for the pulse response, then one
+    segment per offset step, each the lead-in and the pattern with the data moved by that step."""
+    bits = list(PULSE_BITS)
+    delays = [0.0] * len(bits)
+    segments = []
+    for steps in SHIFT_STEPS:
+        first = len(bits)
+        bits += LEAD + PATTERN
+        delays += [-steps * STEP] * (len(LEAD) + len(PATTERN))
+        segments.append((first, steps))
+    bits += LEAD
+    delays += [delays[-1]] * len(LEAD)
+    return bits, np.array(delays), segments
+
+
+def level_deck(setup):
+    vdd = setup.vdd
+    bits, delays, _ = level_bits()
+    stop = START + (len(bits) + 1) * UI
+    deck = "* integrator levels, pulse response and path delays\n" + setup.includes(receiver=False)
+    deck += "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
+    deck += "Rsync sync vdd_b 1k\nRslip slip 0 1k\nRequ equ 0 1k\n"
+    deck += code_resistors({"da": 0, "epa": 64, "ena": -64, "db": 0, "epb": 64, "enb": -64})
+    deck += "\n* DATA, NEIGHBOURS STILL\n" + data_pwl("data", "src_d", bits, START, vdd, delays)
+    deck += """Xbd1 src_d bd1 vdd_b 0 bench_inv
+Xbd2 bd1 tx_d vdd_b 0 bench_inv
+Xtxd tx_d pad_tx vdd_drv 0 letnull_driver
+Vleft src_l 0 0
+Xbl1 src_l bl1 vdd_b 0 bench_inv
+Xbl2 bl1 tx_l vdd_b 0 bench_inv
+Xtxl tx_l l_tx vdd_nb 0 letnull_driver
+Vright src_r 0 0
+Xbr1 src_r br1 vdd_b 0 bench_inv
+Xbr2 br1 tx_r vdd_b 0 bench_inv
+Xtxr tx_r r_tx vdd_nb 0 letnull_driver
+Xch l_tx pad_tx r_tx l_pad pad r_pad 0 letnull_channel
+Xinl l_pad ref l_rxo vdd_nb 0 letnull_rxin
+Cl_rxo l_rxo 0 20f
+Xinr r_pad ref r_rxo vdd_nb 0 letnull_rxin
+Cr_rxo r_rxo 0 20f
+Xin pad ref rxo vdd_rx 0 letnull_rxin
+Cw_rxo rxo 0 6f
+
+* FORWARDED CLOCK
+"""
+    deck += sine("clock", "src_c", vdd, START)
+    deck += """Xbc1 src_c bc1 vdd_b 0 bench_inv
+Xbc2 bc1 tx_c vdd_b 0 bench_inv
+Xtxc tx_c ck_tx vdd_ck 0 letnull_driver
+Rqa qa 0 75
+Rqb qb 0 75
+Xchc qa ck_tx qb qa_far ck_pad qb_far 0 letnull_channel
+Xinc ck_pad ref ck_rxo vdd_nb 0 letnull_rxin
+Cck_rxo ck_rxo 0 20f
+
+* RECEIVER HALVES
+* The clock generator takes a bench phase in place of the mux: this run reads its windows and
+* sampling instants directly, and the clock table comes from the clock run.
+"""
+    deck += sine("phase", "src_k", vdd, START)
+    deck += """Xbk src_k clk vdd_ph 0 bench_buf
+Cw_clk clk 0 3f
+Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
+Xa rxo ref int_a rst_a equ smp_a ibias
++ da_s da_m6 da_m5 da_m4 da_m3 da_m2 da_m1 da_m0
++ epa_s epa_m6 epa_m5 epa_m4 epa_m3 epa_m2 epa_m1 epa_m0
++ ena_s ena_m6 ena_m5 ena_m4 ena_m3 ena_m2 ena_m1 ena_m0
++ da epa ena vdd_rx 0 letnull_rxhalf
+Xb rxo ref int_b rst_b equ smp_b ibias
++ db_s db_m6 db_m5 db_m4 db_m3 db_m2 db_m1 db_m0
++ epb_s epb_m6 epb_m5 epb_m4 epb_m3 epb_m2 epb_m1 epb_m0
++ enb_s enb_m6 enb_m5 enb_m4 enb_m3 enb_m2 enb_m1 enb_m0
++ db epb enb vdd_rx 0 letnull_rxhalf
+* deserialiser inputs and clock pins as capacitors, three flops on each sampler clock
+Cl_int_a int_a 0 3f
+Cl_int_b int_b 0 3f
+Cl_rst_a rst_a 0 3f
+Cl_rst_b rst_b 0 3f
+Cl_smp_a smp_a 0 20f
+Cl_smp_b smp_b 0 20f
+Cl_div div 0 25f
+"""
+    for sampler in SAMPLERS:
+        deck += f"Cl_{sampler} {sampler} 0 7f\n"
+    return deck, stop
+
+
+LEVEL_SAVES = ["v(src_d)", "v(tx_d)", "v(rxo)", "v(ref)", "v(src_c)", "v(tx_c)", "v(ck_pad)",
+               "v(int_a)", "v(int_b)", "v(smp_a)", "v(smp_b)",
+               "v(xa.outp)", "v(xa.outn)", "v(xb.outp)", "v(xb.outn)"]
+
+
+def edges_both(time, value, level):
+    return np.sort(np.concatenate([lm.crossings(time, value, level, "rise"),
+                                   lm.crossings(time, value, level, "fall")]))
+
+
+def matched_delay(sources, targets, skip=1):
+    """Median delay from each source edge to the first target edge after it."""
+    sources = np.asarray(sources, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    delays = []
+    for edge in sources[skip:]:
+        later = targets[targets > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if len(delays) < 2:
+        raise CharError("too few edges to measure a delay")
+    return float(np.median(delays))
+
+
+def pulse_response(time, received, edge, span=PULSE_SPAN, step=PULSE_STEP):
+    """Received level (V) on a grid from the driver-input edge of an isolated one, less the
+    all-zero level just before that edge."""
+    time = np.asarray(time, dtype=float)
+    received = np.asarray(received, dtype=float)
+    if time.shape != received.shape or time.size < 2:
+        raise CharError("pulse waveform missing or of unequal length")
+    if edge < time[0] or edge + span > time[-1]:
+        raise CharError("pulse span lies outside the run")
+    grid = edge + np.arange(0.0, span + step / 2, step)
+    base = float(np.interp(edge, time, received))
+    return np.interp(grid, time, received) - base
+
+
+def window_rows(instants, centres, halves, levels, bit_edges, data_delay, bits, usable):
+    """One row (half, history, offset, level) for each window whose bit is usable.
+
+    Bit n leaves the driver input at bit_edges[n] and is centred at the receiver input
+    data_delay + UI / 2 later; a window belongs to the bit whose centre lies nearest its own,
+    and offset = window centre - bit centre (late positive)."""
+    centres_at_rx = np.asarray(bit_edges, dtype=float) + data_delay + UI / 2
+    rows = []
+    for instant, centre, half, level in zip(instants, centres, halves, levels):
+        index = int(np.argmin(np.abs(centres_at_rx - centre)))
+        if not usable[index] or index == 0 or index + 1 >= len(bits):
+            continue
+        history = f"{bits[index - 1]}{bits[index]}{bits[index + 1]}"
+        rows.append((half, history, float(centre - centres_at_rx[index]), float(level)))
+    return rows
+
+
+def level_table(rows, grid):
+    """Level for each half and history on the offset grid, interpolated between the measured
+    offsets. A grid point outside a history's measured offsets, or a history with fewer than
+    two offsets, fails."""
+    table = {}
+    for half in HALVES:
+        table[half] = {}
+        for history in HISTORIES:
+            found = sorted((offset, level) for h, hist, offset, level in rows if h == half and hist == history)
+            if len(found) < 2:
+                raise CharError(f"half {half}, history {history}: {len(found)} windows")
+            offsets = np.array([item[0] for item in found])
+            levels = np.array([item[1] for item in found])
+            if grid[0] < offsets[0] - 1e-15 or grid[-1] > offsets[-1] + 1e-15:
+                raise CharError(f"half {half}, history {history}: offsets {offsets[0] * 1e12:.0f} to "
+                                f"{offsets[-1] * 1e12:.0f} ps do not span the grid")
+            table[half][history] = np.interp(grid, offsets, levels)
+    return table
+
+
+def window_edges(time, data, vdd, half):
+    """Sampling instants of one half with the window that each closes (centre)."""
+    mid = vdd / 2
+    instants = lm.crossings(time, data[f"v(smp_{half})"], mid, "rise")
+    rises = lm.crossings(time, data[f"v(int_{half})"], mid, "rise")
+    falls = lm.crossings(time, data[f"v(int_{half})"], mid, "fall")
+    keep = []
+    centres = []
+    for instant in instants:
+        before = falls[falls <= instant + 50e-12]
+        if before.size == 0:
+            continue
+        fall = before[-1]
+        opened = rises[rises < fall]
+        if opened.size == 0:
+            continue
+        keep.append(instant)
+        centres.append((opened[-1] + fall) / 2)
+    return np.array(keep), np.array(centres)
+
+
+def analyse_levels(setup, data):
+    vdd = setup.vdd
+    time = data["time"]
+    mid = vdd / 2
+    bits, delays, segments = level_bits()
+    ref = float(np.median(data["v(ref)"]))
+    received = data["v(rxo)"] - data["v(ref)"]
+
+    # path delays, from the segment steps that left the data in place
+    tx_edges = edges_both(time, data["v(tx_d)"], mid)
+    src_edges = edges_both(time, data["v(src_d)"], mid)
+    bench_data = matched_delay(src_edges, tx_edges)
+    rx_edges = edges_both(time, data["v(rxo)"], ref)
+    data_delay = matched_delay(tx_edges, rx_edges)
+    tx_clock = lm.crossings(time, data["v(tx_c)"], mid, "rise")
+    clock_delay = matched_delay(tx_clock, lm.crossings(time, data["v(ck_pad)"], mid, "rise"))
+    src_clock = START + PERIOD * np.arange(0, int(time[-1] / PERIOD) + 1)
+    bench_clock = matched_delay(src_clock, tx_clock)
+
+    # pulse response: the isolated one's driver-input edge
+    first_one = PULSE_BITS.index(1)
+    edge = START + first_one * UI + bench_data
+    pulse = pulse_response(time, received, edge)
+
+    # windows
+    bit_edges = START + np.arange(len(bits)) * UI + delays + bench_data
+    usable = np.zeros(len(bits), dtype=bool)
+    for first, _ in segments:
+        usable[first + len(LEAD) + 1:first + len(LEAD) + len(PATTERN) - 1] = True
+    rows = []
+    for half in HALVES:
+        instants, centres = window_edges(time, data, vdd, half)
+        instants_ok = instants < time[-1] - 10e-12
+        levels = (lm.sample(time, data[f"v(x{half}.outp)"], instants[instants_ok])
+                  - lm.sample(time, data[f"v(x{half}.outn)"], instants[instants_ok]))
+        rows += window_rows(instants[instants_ok], centres[instants_ok], [half] * int(instants_ok.sum()),
+                            levels, bit_edges, data_delay, bits, usable)
+    return {"data_delay": data_delay, "clock_delay": clock_delay, "bench_data": bench_data,
+            "bench_clock": bench_clock, "pulse": pulse, "rows": rows}
+
+
+# CLOCK RUN
+
+def code_schedule():
+    """Code change times and the read window of each code's edges."""
+    changes = [CODE_START + index * CODE_CYCLES * PERIOD for index in range(16)]
+    reads = [(change + (CODE_CYCLES - 0.5) * PERIOD, change + (CODE_CYCLES + 0.5) * PERIOD)
+             for change in changes]
+    return changes, reads
+
+
+def gray_pwl(bit, vdd):
+    changes, _ = code_schedule()
+    points = [(0.0, 0.0)]
+    level = 0
+    for index, change in enumerate(changes[1:], start=1):
+        new = (gray(index) >> bit) & 1
+        if new != level:
+            points += [(change - EDGE / 2, vdd * level), (change + EDGE / 2, vdd * new)]
+            level = new
+    body = " ".join(f"{time:.5e} {value:.4f}" for time, value in points)
+    return f"Vg{bit} g{bit}_src 0 pwl({body})\nRg{bit} g{bit}_src g{bit} 1k\n"
+
+
+def clock_deck(setup):
+    vdd = setup.vdd
+    _, reads = code_schedule()
+    stop = reads[-1][1] + 20e-12
+    deck = "* clock table: the whole receiver, its phase code walked through all 16 codes\n"
+    deck += setup.includes() + "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
+    deck += "Rsync sync vdd_b 1k\nRslip slip 0 1k\nRequ equ 0 1k\n"
+    deck += code_resistors({"da": 0, "epa": 64, "ena": -64, "db": 0, "epb": 64, "enb": -64})
+    deck += "".join(gray_pwl(bit, vdd) for bit in range(4))
+    deck += "\n* PAD AT A STILL ZERO, THROUGH THE DRIVER'S IMPEDANCE\nVpad pad_src 0 0\nRpad pad_src pad 70\nCpad pad 0 150f\n"
+    deck += "\n* BENCH PHASES\n"
+    for index in range(16):
+        deck += sine(f"p{index}", f"src_p{index}", vdd, START + index * STEP)
+        deck += f"Xph{index} src_p{index} p{index} vdd_ph 0 bench_buf\n"
+    return deck + "\n* RECEIVER\n" + receiver_pins(), stop
+
+
+CLOCK_SAVES = ["v(p0)", "v(xdut.clk)", "v(xdut.int_a)", "v(xdut.int_b)", "v(xdut.smp_a)", "v(xdut.smp_b)"]
+CLOCK_EDGES = (("int_a", "rise", "int_rise_ps", "a"), ("int_a", "fall", "int_fall_ps", "a"),
+               ("smp_a", "rise", "smp_ps", "a"), ("int_b", "rise", "int_rise_ps", "b"),
+               ("int_b", "fall", "int_fall_ps", "b"), ("smp_b", "rise", "smp_ps", "b"))
+
+
+def clock_table(p0_rises, edges, reads):
+    """Edges of each code relative to p0's rising edge (s, in [0, PERIOD)).
+
+    edges maps (signal, edge) to crossing times; reads gives each code's read window, two and a
+    half to three and a half periods after its change. The window is widened a little and the
+    last edge of each kind in it taken, so an edge on its boundary is still found. A code whose int_a rise did not move from the code before by a quarter of a nominal step to
+    three steps has not taken effect, or the mux skipped a phase, and fails."""
+    p0_rises = np.asarray(p0_rises, dtype=float)
+    if p0_rises.size < 2:
+        raise CharError("p0 has too few rising edges")
+    table = {half: {"int_rise_ps": [], "int_fall_ps": [], "smp_ps": []} for half in HALVES}
+    for code, (begin, end) in enumerate(reads):
+        for signal, edge, key, half in CLOCK_EDGES:
+            times = np.asarray(edges[(signal, edge)], dtype=float)
+            inside = times[(times >= begin - 0.2 * PERIOD) & (times < end + 0.1 * PERIOD)]
+            if inside.size == 0:
+                raise CharError(f"code {code}: no {signal} {edge} edge in its read window")
+            inside = inside[-1:]
+            before = p0_rises[p0_rises <= inside[0]]
+            if before.size == 0:
+                raise CharError(f"code {code}: no p0 edge before {signal}")
+            table[half][key].append(float((inside[0] - before[-1]) % PERIOD))
+    rises = np.array(table["a"]["int_rise_ps"])
+    steps = np.mod(np.diff(rises) + PERIOD / 2, PERIOD) - PERIOD / 2
+    outside = np.nonzero((steps < STEP / 4) | (steps > 3 * STEP))[0]
+    if outside.size:
+        code = int(outside[0])
+        raise CharError(f"int_a moves {steps[code] * 1e12:.0f} ps from code {code} to {code + 1}: "
+                        "the code did not take effect in its window, or the mux skipped a phase")
+    return {half: {key: [value * 1e12 for value in values] for key, values in kinds.items()}
+            for half, kinds in table.items()}
+
+
+def analyse_clock(setup, data):
+    time = data["time"]
+    mid = setup.vdd / 2
+    _, reads = code_schedule()
+    edges = {(signal, edge): lm.crossings(time, data[f"v(xdut.{signal})"], mid, edge)
+             for signal, edge, _, _ in CLOCK_EDGES}
+    p0 = lm.crossings(time, data["v(p0)"], mid, "rise")
+    sources = START + PERIOD * np.arange(0, int(time[-1] / PERIOD) + 1)
+    phase_buffer = matched_delay(sources, p0)
+    return clock_table(p0, edges, reads), phase_buffer
+
+
+# THRESHOLDS
+
+def threshold_table(codes, values):
+    """Thresholds against code with the unreached ones (nan) filled from the least-squares line
+    through the reached ones; fails when fewer than three are reached or when the result does
+    not rise with code."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape or codes.size < 9:
+        raise CharError("at least nine codes with one threshold each")
+    if np.any(np.diff(codes) <= 0):
+        raise CharError("codes must ascend")
+    reached = np.isfinite(values)
+    if reached.sum() < 3:
+        raise CharError(f"only {int(reached.sum())} thresholds within the integrator's reach")
+    slope, offset = np.polyfit(codes[reached], values[reached], 1)
+    filled = np.where(reached, values, slope * codes + offset)
+    if np.any(np.diff(filled) <= 0):
+        raise CharError("thresholds do not rise with code")
+    return filled.tolist(), reached.tolist(), float(slope)
+
+
+def measure_thresholds(setup, jobs):
+    found = thresholds.thresholds_in_use(setup.header, setup.cells, setup.vdd, list(THRESHOLD_CODES),
+                                         setup.workdir / "thresholds", jobs=jobs)
+    return found.thresholds_mv
+
+
+# PARAMETER FILE
+
+def parameters(setup, levels, clock, phase_buffer, threshold_values):
+    grid = np.array(OFFSET_STEPS) * STEP
+    table = level_table(levels["rows"], grid)
+    filled, reached, slope = threshold_table(THRESHOLD_CODES, threshold_values)
+    samplers = {half: {"codes": list(THRESHOLD_CODES), "threshold_mv": [round(v, 3) for v in filled],
+                       "measured": reached} for half in HALVES}
+    return {
+        "corner": setup.corner, "process": setup.process, "vdd": setup.vdd, "temp": setup.temp,
+        "source": "schematic",
+        "ui_ps": UI * 1e12,
+        "data_delay_ps": round(levels["data_delay"] * 1e12, 2),
+        "clock_delay_ps": round(levels["clock_delay"] * 1e12, 2),
+        "pulse": {"step_ps": PULSE_STEP * 1e12, "mv": [round(v * 1e3, 3) for v in levels["pulse"]]},
+        "integrator": {
+            "offsets_ps": [round(v * 1e12, 3) for v in grid],
+            **{half: {history: [round(v * 1e3, 3) for v in table[half][history]] for history in HISTORIES}
+               for half in HALVES},
+        },
+        "samplers": samplers,
+        "clock": {half: {key: [round(v, 2) for v in values] for key, values in clock[half].items()}
+                  for half in HALVES},
+        "noise": NOISE,
+        "bench": {
+            "data_buffer_ps": round(levels["bench_data"] * 1e12, 2),
+            "clock_buffer_ps": round(levels["bench_clock"] * 1e12, 2),
+            "phase_buffer_ps": round(phase_buffer * 1e12, 2),
+            "threshold_step_mv": round(slope, 4),
+            "thresholds_of_half_b": "half A's, from the same cell and bench",
+        },
+    }
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def characterise(setup, jobs=2):
+    """Runs the blocks at the corner (at most `jobs` ngspice processes) and returns the
+    parameters and the CPU seconds of all its ngspice runs."""
+    before = cpu_seconds()
+
+    def level_job():
+        deck, stop = level_deck(setup)
+        return analyse_levels(setup, run(setup, "levels", deck, LEVEL_SAVES, stop))
+
+    def clock_job():
+        deck, stop = clock_deck(setup)
+        return analyse_clock(setup, run(setup, "clock", deck, CLOCK_SAVES, stop))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        clock_future = pool.submit(clock_job)
+        level_future = pool.submit(level_job)
+        threshold_future = pool.submit(measure_thresholds, setup, 1)
+        levels = level_future.result()
+        clock_result, phase_buffer = clock_future.result()
+        threshold_values = threshold_future.result()
+    params = parameters(setup, levels, clock_result, phase_buffer, threshold_values)
+    return params, cpu_seconds() - before
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run without signoff at this corner of the limits file")
+    parser.add_argument("--dir", help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("-o", "--output", help="parameter file (default params.json in the work folder)")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    setup = workspace(args.corner, args.dir)
+    began = clock.time()
+    params, seconds = characterise(setup, args.jobs)
+    output = Path(args.output or setup.workdir / "params.json")
+    output.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"char_cpu_s = {seconds:.1f}")
+    print(f"char_wall_s = {clock.time() - began:.1f}")
+    print(f"data_delay_ps = {params['data_delay_ps']:.1f}")
+    print(f"clock_delay_ps = {params['clock_delay_ps']:.1f}")
+    print(f"parameters: {output}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"characterisation failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

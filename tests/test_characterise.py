@@ -1,0 +1,237 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+import characterise as ch
+
+PS = 1e-12
+
+
+def pwl_points(line):
+    body = re.search(r"pwl\((.*)\)", line).group(1).split()
+    values = [float(item) for item in body]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_data_pwl_edges_and_delays():
+    points = pwl_points(ch.data_pwl("d", "n", [0, 1, 1, 0], 1e-9, 1.8))
+    # edges before bits 1 and 3, 50 ps wide, centred on the boundaries
+    assert [time for time, _ in points[1:]] == pytest.approx([1600 * PS, 1650 * PS, 2850 * PS, 2900 * PS])
+    assert [value for _, value in points] == [0.0, 0.0, 1.8, 1.8, 0.0]
+    late = pwl_points(ch.data_pwl("d", "n", [0, 1, 1, 0], 1e-9, 1.8, [0, 100 * PS, 0, -50 * PS]))
+    assert late[1][0] == pytest.approx(1700 * PS)
+    assert late[3][0] == pytest.approx(2800 * PS)
+
+
+def test_data_pwl_bad_input():
+    with pytest.raises(ch.CharError):
+        ch.data_pwl("d", "n", [0, 2, 1], 1e-9, 1.8)
+    with pytest.raises(ch.CharError):
+        ch.data_pwl("d", "n", [], 1e-9, 1.8)
+    with pytest.raises(ch.CharError):
+        ch.data_pwl("d", "n", [0, 1, 0], 1e-9, 1.8, [0, 0, -600 * PS])
+
+
+@pytest.mark.parametrize("rise", [0.0, 300 * PS, 1100 * PS, 2 * ch.PERIOD + 40 * PS])
+def test_sine_rises_through_mid_supply_at_the_given_time(rise):
+    fields = re.search(r"sin\((.*)\)", ch.sine("p", "n", 1.8, rise)).group(1).split()
+    offset, amplitude, frequency, _, _, phase = (float(item) for item in fields)
+
+    def value(time):
+        return offset + amplitude * math.sin(2 * math.pi * frequency * time + math.radians(phase))
+
+    for time in (rise, rise + ch.PERIOD):
+        assert value(time) == pytest.approx(0.9, abs=1e-3)
+        assert value(time - 5 * PS) < 0.9 < value(time + 5 * PS)
+    assert frequency == pytest.approx(800e6)
+
+
+def test_code_bits_sign_and_magnitude():
+    assert ch.code_bits(-5) == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert ch.code_bits(5) == [1, 0, 0, 0, 0, 1, 0, 1]
+    assert ch.code_bits(0) == [1] + [0] * 7
+    assert ch.code_bits(-127) == [0] + [1] * 7
+    for bad in (128, -128, 2.5):
+        with pytest.raises(ch.CharError):
+            ch.code_bits(bad)
+
+
+def test_matched_delay_known_and_too_few():
+    sources = np.arange(10) * 1e-9
+    assert ch.matched_delay(sources, sources + 230 * PS) == pytest.approx(230 * PS)
+    with pytest.raises(ch.CharError):
+        ch.matched_delay(sources[:2], sources[:2] + 1 * PS)
+
+
+def test_pulse_response_subtracts_the_zero_level():
+    time = np.arange(0, 6e-9, 1 * PS)
+    edge = 1e-9
+    received = np.where((time > edge + 300 * PS) & (time < edge + 925 * PS), 0.05, -0.25)
+    pulse = ch.pulse_response(time, received, edge, span=2e-9, step=5 * PS)
+    assert pulse[0] == pytest.approx(0.0)
+    assert pulse.max() == pytest.approx(0.30)
+    assert np.argmax(pulse) * 5 == pytest.approx(305, abs=5)
+    assert pulse[-1] == pytest.approx(0.0)
+    with pytest.raises(ch.CharError):
+        ch.pulse_response(time, received, 5e-9, span=2e-9)
+    with pytest.raises(ch.CharError):
+        ch.pulse_response(time, received[:-1], edge)
+
+
+def synthetic_level(half, history, offset):
+    # a late window loses level where the next bit differs, an early one where the previous does
+    previous, current, following = (int(bit) for bit in history)
+    sign = 1 if current else -1
+    loss = 0.0
+    if offset > 0 and following != current:
+        loss = offset / (600 * PS)
+    if offset < 0 and previous != current:
+        loss = -offset / (600 * PS)
+    return sign * 0.25 * (1 - loss) + (0.01 if half == "b" else 0.0)
+
+
+def synthetic_rows(shifts=range(-4, 4)):
+    bits, delays, segments = ch.level_bits()
+    edges = np.arange(len(bits)) * ch.UI + delays
+    data_delay = 300 * PS
+    centres_rx = edges + data_delay + ch.UI / 2
+    usable = np.ones(len(bits), dtype=bool)
+    instants, centres, halves, levels = [], [], [], []
+    base = {"a": 20 * PS, "b": -30 * PS}
+    for window in range(2, len(bits) - 2):
+        half = "a" if window % 2 == 0 else "b"
+        centre = window * ch.UI + data_delay + ch.UI / 2 + base[half]
+        index = int(np.argmin(np.abs(centres_rx - centre)))
+        history = f"{bits[index - 1]}{bits[index]}{bits[index + 1]}"
+        instants.append(centre + 400 * PS)
+        centres.append(centre)
+        halves.append(half)
+        levels.append(synthetic_level(half, history, centre - centres_rx[index]))
+    return ch.window_rows(instants, centres, halves, levels, edges, data_delay, bits, usable)
+
+
+def test_level_table_known_answer_and_order():
+    rows = synthetic_rows()
+    grid = np.array(ch.OFFSET_STEPS) * ch.STEP
+    table = ch.level_table(rows, grid)
+    for half in ch.HALVES:
+        for history in ch.HISTORIES:
+            expected = [synthetic_level(half, history, offset) for offset in grid]
+            assert table[half][history] == pytest.approx(expected, abs=0.03)
+    # a late window on 0 1 0 keeps less than a full one
+    late = list(grid).index(grid[-1])
+    assert table["a"]["010"][late] < 0.2 < table["a"]["011"][late]
+    assert table["a"]["110"][late] > -0.2 > table["a"]["100"][late]
+    assert ch.level_table(rows[::-1], grid)["b"]["101"] == pytest.approx(table["b"]["101"])
+
+
+def test_level_table_missing_history_or_span_fails():
+    rows = synthetic_rows()
+    grid = np.array(ch.OFFSET_STEPS) * ch.STEP
+    with pytest.raises(ch.CharError):
+        ch.level_table([row for row in rows if not (row[0] == "b" and row[1] == "011")], grid)
+    with pytest.raises(ch.CharError):
+        ch.level_table(rows, np.array([-500 * PS, 0.0, 500 * PS]))
+
+
+def test_level_bits_cover_every_history_at_both_parities():
+    bits, delays, segments = ch.level_bits()
+    assert len(segments) == 8
+    for first, steps in segments:
+        assert delays[first] == pytest.approx(-steps * ch.STEP)
+        seen = set()
+        for k in range(first + 3, first + len(ch.LEAD) + len(ch.PATTERN) - 1):
+            seen.add((k % 2, bits[k - 1], bits[k], bits[k + 1]))
+        assert len(seen) == 16
+
+
+def clock_edges(offsets_ps, step_ps=78.0, skip=None):
+    _, reads = ch.code_schedule()
+    p0 = np.arange(0, 80e-9, ch.PERIOD)
+    edges = {}
+    for signal, edge, key, half in ch.CLOCK_EDGES:
+        times = []
+        for code, (begin, end) in enumerate(reads):
+            used = code - 1 if skip == code else code
+            offset = (offsets_ps[(signal, edge)] + used * step_ps) * PS
+            period_start = p0[p0 <= begin][-1]
+            time = period_start + offset % ch.PERIOD
+            if time < begin:
+                time += ch.PERIOD
+            times.append(time)
+        edges[(signal, edge)] = np.array(times)
+    return p0, edges, reads
+
+
+OFFSETS = {("int_a", "rise"): 300.0, ("int_a", "fall"): 880.0, ("smp_a", "rise"): 905.0,
+           ("int_b", "rise"): 925.0, ("int_b", "fall"): 255.0, ("smp_b", "rise"): 280.0}
+
+
+def test_clock_table_known_edges():
+    p0, edges, reads = clock_edges(OFFSETS)
+    table = ch.clock_table(p0, edges, reads)
+    assert table["a"]["int_rise_ps"][0] == pytest.approx(300.0, abs=0.01)
+    assert table["a"]["int_rise_ps"][5] == pytest.approx(690.0, abs=0.01)
+    assert table["b"]["int_fall_ps"][3] == pytest.approx(489.0, abs=0.01)
+    # wraps into [0, 1250)
+    assert table["a"]["int_rise_ps"][15] == pytest.approx((300 + 15 * 78) % 1250, abs=0.01)
+    assert all(0 <= value < 1250 for half in table.values() for values in half.values() for value in values)
+
+
+def test_clock_table_code_not_taken_or_edges_missing_fails():
+    p0, edges, reads = clock_edges(OFFSETS, skip=7)
+    with pytest.raises(ch.CharError):
+        ch.clock_table(p0, edges, reads)
+    p0, edges, reads = clock_edges(OFFSETS)
+    edges[("smp_b", "rise")] = edges[("smp_b", "rise")][:-1]
+    with pytest.raises(ch.CharError):
+        ch.clock_table(p0, edges, reads)
+    p0, edges, reads = clock_edges(OFFSETS)
+    edges[("int_a", "rise")] = np.delete(edges[("int_a", "rise")], 9)
+    with pytest.raises(ch.CharError):
+        ch.clock_table(p0, edges, reads)
+
+
+def test_clock_table_edge_on_the_window_start():
+    # an edge a hair before the read window opens, with the next one a period later
+    p0, edges, reads = clock_edges(OFFSETS)
+    begin = reads[11][0]
+    edges[("int_a", "fall")][11] = begin - 0.001 * PS
+    edges[("int_a", "fall")] = np.sort(np.append(edges[("int_a", "fall")], begin + ch.PERIOD - 0.002 * PS))
+    table = ch.clock_table(p0, edges, reads)
+    expected = ((begin + ch.PERIOD - 0.002 * PS) - p0[p0 <= begin + ch.PERIOD][-1]) % ch.PERIOD
+    assert table["a"]["int_fall_ps"][11] == pytest.approx(expected * 1e12, abs=0.01)
+
+
+def test_threshold_table_fills_unreached_from_the_line():
+    codes = [-127, -96, -64, -32, 0, 32, 64, 96, 127]
+    values = [float("nan"), float("nan"), -125.0, -61.0, 3.0, 67.0, 131.0, float("nan"), float("nan")]
+    filled, reached, slope = ch.threshold_table(codes, values)
+    assert slope == pytest.approx(2.0)
+    assert filled[0] == pytest.approx(3.0 - 254.0)
+    assert filled[-1] == pytest.approx(3.0 + 254.0)
+    assert filled[4] == 3.0
+    assert reached == [False, False, True, True, True, True, True, False, False]
+
+
+def test_threshold_table_bad_inputs():
+    codes = [-127, -96, -64, -32, 0, 32, 64, 96, 127]
+    nan = float("nan")
+    with pytest.raises(ch.CharError):
+        ch.threshold_table(codes, [nan] * 7 + [1.0, 2.0])
+    with pytest.raises(ch.CharError):
+        ch.threshold_table(codes, [-250, -190, -125, -61, 3, 2, 131, 195, 258])
+    with pytest.raises(ch.CharError):
+        ch.threshold_table(codes[:8], [1, 2, 3, 4, 5, 6, 7, 8])
+    with pytest.raises(ch.CharError):
+        ch.threshold_table(codes[::-1], list(range(9)))
+
+
+def test_workspace_needs_signoff_or_a_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ch.CharError):
+        ch.workspace()
+    with pytest.raises(ch.CharError):
+        ch.workspace("nokit")
