@@ -83,7 +83,7 @@ set wr_vecnames
 option numdgt=9
 tran 20p 225.9000n 0 100p
 wrdata phasemux.txt v(p0) v(clk) v(int_a) v(div) v(g3) v(g2) v(g1) v(g0) v(vdd_mux)
-wrdata phasemux_select.txt v(xmux.s0) v(xmux.s1) v(xmux.s2) v(xmux.s3) v(xmux.s0_n) v(xmux.s1_n) v(xmux.s2_n) v(xmux.s3_n) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(xmux.n0_0) v(xmux.n0_1) v(xmux.n0_2) v(xmux.n0_3) v(xmux.n0_4) v(xmux.n0_5) v(xmux.n0_6) v(xmux.n0_7) v(xmux.m0) v(xmux.m1) v(xmux.m2) v(xmux.m3) v(xmux.n2_0) v(xmux.n2_1)
+wrdata phasemux_select.txt v(xmux.s0a) v(xmux.s0b) v(xmux.s1) v(xmux.s2) v(xmux.s3) v(xmux.s0a_n) v(xmux.s0b_n) v(xmux.s1_n) v(xmux.s2_n) v(xmux.s3_n) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(xmux.n0_0) v(xmux.n0_1) v(xmux.n0_2) v(xmux.n0_3) v(xmux.n0_4) v(xmux.n0_5) v(xmux.n0_6) v(xmux.n0_7) v(xmux.m0) v(xmux.m1) v(xmux.m2) v(xmux.m3) v(xmux.n2_0) v(xmux.n2_1)
 meas tran q_mux integ i(vmux) from=8.0000n to=18.0000n
 meas tran q_buf integ i(vbuf) from=8.0000n to=18.0000n
 meas tran q_gen integ i(vgen) from=8.0000n to=18.0000n

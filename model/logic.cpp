@@ -139,7 +139,8 @@ void Bench::drift() {
   int probe = first_clear < 0 ? 0 : first_clear;
   uint32_t updates = wire_register(link, probe, kUpdates);
   uint32_t early = updates & 0xFFFF, late = updates >> 16;
-  check(late > 0, "wire " + std::to_string(probe) + " counted late updates (" + std::to_string(late) + " late, " +
+  // The data arrive later, so the window is early and the steps go to a later phase.
+  check(early > 0, "wire " + std::to_string(probe) + " counted early updates (" + std::to_string(late) + " late, " +
                       std::to_string(early) + " early)");
   uint32_t errors = 0;
   for (int w = 0; w < kWires; ++w)
@@ -232,8 +233,10 @@ void Bench::calibration_fail() {
   begin("calibration-fail");
   std::string summary;
   for (double factor : {1.2, 0.98}) {
+    // The factor applies to the sampler's whole offset, its random part included.
     Options options = this->options();
-    options.extra_offset_mv[0][0] = factor * params_.trim_range_mv(0);
+    double random_mv = Link(params_, options).offset_mv(0, 0);
+    options.extra_offset_mv[0][0] = factor * params_.trim_range_mv(0) - random_mv;
     Link link(params_, options);
     Training run = train(link, false);
     char where[64];

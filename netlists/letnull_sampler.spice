@@ -1,7 +1,7 @@
 .subckt letnull_sampler inp inn clk s m6 m5 m4 m3 m2 m1 m0 q vdd vss
 
 * INPUT PAIR AND TAIL
-XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ stiff tail, trim pair keeps its drive at high input common mode
+XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ stiff tail for input and trim pairs at high input common mode
 XMINP xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, 4 fF input budget
 XMINN xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, 4 fF input budget
 
@@ -17,29 +17,31 @@ XMRSTN on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMRSXP xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ internal reset, avoids memory
 XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ internal reset, avoids memory
 
-* TRIM PAIRS
-* One pair is selected by the sign and steers current into xp or xn beside the input pair.
-* Its gates move apart from a common level by the code, so at code 0 the pair is balanced.
-* In use the integrator's outputs sit near 1.9 V as the samplers decide, pumped up by the
-* samplers' own precharge through the input gates, and the input pair holds the shared tail
-* high. A trim pair with gates far below that level and a weak tail turned on late and gave
-* under half the offset it gave at 1.65 V, so the tail is stiff and the gates sit at 0.78 vdd.
-XMTAN xn ga fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
-XMTBP xp gb fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
-XMTAP xp ga fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
-XMTBN xn gb fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ range 1.25 V0 at ff_cold, 5 mV resolved in the hold at ss_hot
-XMFS1 fs1 sd tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, little degeneration
-XMFS0 fs0 sb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, little degeneration
+* TRIM PAIR
+* The pair sits on the tail beside the input pair, and the sign swaps its gate levels.
+* Sign switches in its sources held it off for the first 20 ps of a decision, so it ran in
+* weak inversion and its share grew with temperature (+22 to +28 % of threshold/V0 at 125 C).
+* Long devices lose gm with temperature like the integrator's V0, and the short input pair
+* less so, which holds a code's threshold to V0 within 3 % from -40 to 125 C.
+XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
+XMTN xn tn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
 
 * SIGN
+* s = 1 puts gb on the xp side, so the threshold rises with the code.
 XMSIN sb s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sign inverter
 XMSIP sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sign inverter
-XMSDN sd sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ both switch gates driven alike
-XMSDP sd sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ both switch gates driven alike
+XMGAPP ga s tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGAPN ga sb tp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGBNP gb s tn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGBNN gb sb tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGBPP gb sb tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGBPN gb s tp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGANP ga sb tn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+XMGANN ga s tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
 
 * CODE LADDERS
 * The code pins drive ladder A directly (legs of 600 kohm), and the inverted bits drive ladder B,
-* so ga rises and gb falls by 0.22 vdd times code/128 from 0.78 vdd.
+* so ga rises and gb falls by 0.1 vdd times code/128 from 0.9 vdd.
 XMI6N mb6 m6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
 XMI6P mb6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
 XMI5N mb5 m5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
@@ -88,9 +90,9 @@ XRBS5 nb5 gb vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
 XRBT nb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R termination
 
 * GATE LEVELS
-XRAUP vdd ga vss sky130_fd_pr__res_high_po w=0.35 l=90.15  $ 85 kohm, ga at 0.78 vdd at code 0
-XRBUP vdd gb vss sky130_fd_pr__res_high_po w=0.35 l=125.57  $ 118 kohm, gb equal at code 0
-XRBDN gb vss vss sky130_fd_pr__res_high_po w=0.35 l=324.72  $ 302 kohm, gb equal at code 0
+XRAUP vdd ga vss sky130_fd_pr__res_high_po w=0.35 l=34.74  $ 33 kohm, ga at 0.9 vdd at code 0, trim pair near the input pair's level
+XRBUP vdd gb vss sky130_fd_pr__res_high_po w=0.35 l=39.18  $ 37 kohm, gb equal at code 0
+XRBDN gb vss vss sky130_fd_pr__res_high_po w=0.35 l=324.46  $ 302 kohm, gb equal at code 0
 
 * OUTPUT BUFFERS
 XMBPN opi op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
@@ -118,10 +120,12 @@ Cw_q q vss 2f
 Cw_qb qb vss 1f
 Cw_ga ga vss 1f
 Cw_gb gb vss 1f
+Cw_tp tp vss 1f
+Cw_tn tn vss 1f
 
 * GATE HOLD
-* The trim devices kick ga and gb at every clock edge. The capacitors keep the kick to a few
+* The trim devices kick their gates at every clock edge. The capacitors keep the kick to a few
 * millivolts and settle a code change in about 5 ns.
-XCGA ga vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
-XCGB gb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
+XCGA tp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
+XCGB tn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
 .ends

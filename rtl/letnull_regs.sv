@@ -62,7 +62,7 @@ module letnull_regs #(parameter int WIRES = 16) (
   end
 
   assign retrain = we && addr == CTRL && wdata[0];
-  assign clear = (we && addr == CTRL && wdata[4]) || (we && addr == WIRE_SEL);
+  assign clear = (we && addr == CTRL && wdata[4]) || (we && addr == WIRE_SEL && wdata[3:0] != wire_select);
   assign phase_write = we && addr == PHASE && mode == 2'd1;
   assign phase_target = wdata[3:0];
   assign code_value = wdata[7:0];
@@ -72,7 +72,8 @@ module letnull_regs #(parameter int WIRES = 16) (
   end
 
   // COUNTERS OF THE SELECTED WIRE
-  // Only the wire in WIRE_SEL is counted, and a new selection clears the counts.
+  // Only the wire in WIRE_SEL is counted, and a new selection clears the counts. Writing
+  // the selected wire again keeps them, so a read can select its wire first.
   function automatic logic [15:0] bump(input logic [15:0] count, input logic event_seen);
     return (event_seen && count != 16'hFFFF) ? count + 16'd1 : count;
   endfunction

@@ -69,10 +69,13 @@ module letnull_search (
     logic              above;           // threshold above the input, the predicate of the search
     logic              searching;
     logic              keep;
-    logic              seen_final;
+    logic              final_above;     // threshold above the input at the final code
     logic              seen_beyond;
+    logic              toggles;         // a decision beyond the final code differs from its majority
     logic [7:0]        code;
-    logic [6:0]        bigger;
+    logic [7:0]        across;          // one LSB beyond the final code, toward the other decision
+    logic              away;            // the step beyond raises the magnitude
+    logic              at_end;
 
     // Each group of four window positions votes once for the threshold below or above
     // its full bits, and a group whose full bits disagree does not vote.
@@ -136,7 +139,9 @@ module letnull_search (
         code <= write_code;
       end else if (start && (kind == OFFSET || (kind != VERIFY && ROLE != 0))) begin
         code <= 8'h80;
-      end else if (searching && step_end && kind != VERIFY) begin
+      end else if (searching && step_end && kind == VERIFY) begin
+        if (beyond && !seen_beyond && !toggles) code <= across;
+      end else if (searching && step_end) begin
         if (step == 3'd0) begin
           code <= {~above, 7'b1000000};
         end else begin
@@ -147,24 +152,40 @@ module letnull_search (
     end
 
     // VERIFY
-    // The decisions must differ between the final code and one LSB beyond it. A
+    // One LSB beyond the final code lies on the side of the other decision, and one
+    // decision there must differ from the final code's majority. A single decision is
+    // enough because the crossing can sit on the beyond code itself, where noise
+    // splits the votes. A round beyond that does not toggle moves the final code there,
+    // because a tied vote in the last search step can leave the code one LSB short. A
     // sampler at the end of its range has no code beyond, never toggles and fails.
+    assign toggles = final_above ? rises : falls;
+
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) begin
-        seen_final <= 1'b0;
+        final_above <= 1'b0;
         seen_beyond <= 1'b0;
       end else if (start) begin
-        seen_final <= 1'b0;
+        final_above <= 1'b0;
         seen_beyond <= 1'b0;
-      end else if (searching && kind == VERIFY && step_end) begin
-        if (!beyond && above == ~code[7]) seen_final <= 1'b1;
-        if (beyond && above == code[7]) seen_beyond <= 1'b1;
+      end else if (searching && kind == VERIFY && count) begin
+        if (!beyond && step_end) final_above <= above;
+        if (beyond && toggles && !at_end) seen_beyond <= 1'b1;
       end
     end
 
-    assign bigger = (code[6:0] == 7'h7F) ? 7'h7F : code[6:0] + 7'd1;
-    assign codes[8 * i +: 8] = (active && kind == VERIFY && beyond) ? {code[7], bigger} : code;
+    // One LSB in sign and magnitude, with plus and minus zero alike and no step past 127
+    assign away = final_above != code[7];
+    assign at_end = away && (&code[6:0]);
+
+    always_comb begin
+      if (at_end) across = code;
+      else if (away) across = {code[7], code[6:0] + 7'd1};
+      else if (code[6:0] == 7'd0) across = {~code[7], 7'd1};
+      else across = {code[7], code[6:0] - 7'd1};
+    end
+
+    assign codes[8 * i +: 8] = (active && kind == VERIFY && beyond) ? across : code;
     assign held[8 * i +: 8] = code;
-    assign verified[i] = seen_final & seen_beyond;
+    assign verified[i] = seen_beyond;
   end
 endmodule

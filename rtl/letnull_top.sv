@@ -149,6 +149,16 @@ module letnull_top #(parameter int WIRES = 16) (
 
   assign sync = sequencer_sync;
 
+  logic sync_last;
+  logic sync_start;
+
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) sync_last <= 1'b0;
+    else sync_last <= sequencer_sync;
+  end
+
+  assign sync_start = sequencer_sync && !sync_last;
+
   // MODES
   logic tracking;
   logic frozen;
@@ -204,7 +214,7 @@ module letnull_top #(parameter int WIRES = 16) (
     letnull_wire #(.NUMBER(w)) wire_slice (
       .clk_cap, .clk_word, .rst_cap_n, .rst_n(rst_word_n),
       .nibbles(nibbles[w * 24 +: 24]), .tx_word(tx_words[w * 16 +: 16]),
-      .state, .state_start, .restart, .search_active, .search_kind, .search_start,
+      .state, .state_start, .restart, .sync_start, .search_active, .search_kind, .search_start,
       .search_count, .search_end, .search_step, .beyond, .keep_offsets, .plus_start,
       .minus_start, .result_valid, .result_wire, .result_op, .result_sampler, .result_code,
       .result_level, .result_fail, .fail_unverified, .fail_unsettled, .fail_unframed,

@@ -10,6 +10,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
   input  logic [3:0]  state,
   input  logic        state_start,   // first word of a state
   input  logic        restart,       // training starts again
+  input  logic        sync_start,    // sync has just risen and every div restarts
   input  logic        search_active,
   input  logic [1:0]  search_kind,
   input  logic        search_start,
@@ -223,6 +224,11 @@ module letnull_wire #(parameter int NUMBER = 0) (
   // Slips of 2 UI in the clock generator bring the marker's end to 0, 1, 8 or 9 bits
   // before the newest sample, and the word that ends there is then selected. A third
   // slip takes the capture back one deserialiser word, so it counts as one slip back.
+  // After every sync two slips put the nibble loads of both sync outcomes inside one
+  // capture window. A load that crossed a capture edge would move the word alignment,
+  // and with it the latency, by 6 UI.
+  localparam int CENTRE_SLIPS = 2;
+
   logic [1:0] slips;
   logic [1:0] gap;
 
@@ -248,17 +254,22 @@ module letnull_wire #(parameter int NUMBER = 0) (
       gap <= '0;
       slip <= 1'b0;
       is_framed <= 1'b0;
+    end else if (sync_start) begin
+      slips <= 2'(CENTRE_SLIPS);
+      gap <= '0;
+      slip <= 1'b0;
+    end else if (slips != 2'd0) begin
+      slip <= 1'b0;
+      if (gap == 2'd0 && !slip) begin
+        slip <= 1'b1;
+        slips <= slips - 2'd1;
+        gap <= 2'd3;
+      end else if (gap != 2'd0) begin
+        gap <= gap - 2'd1;
+      end
     end else if (state == FRAME && !fail && !is_framed) begin
       slip <= 1'b0;
-      if (slips != 2'd0) begin
-        if (gap == 2'd0 && !slip) begin
-          slip <= 1'b1;
-          slips <= slips - 2'd1;
-          gap <= 2'd3;
-        end else if (gap != 2'd0) begin
-          gap <= gap - 2'd1;
-        end
-      end else if (gap != 2'd0) begin
+      if (gap != 2'd0) begin
         gap <= gap - 2'd1;
       end else if (found) begin
         if (position[2:1] == 2'd0) begin
@@ -271,6 +282,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
       end
     end else begin
       slip <= 1'b0;
+      if (gap != 2'd0) gap <= gap - 2'd1;
     end
   end
 

@@ -52,9 +52,10 @@ NOISE = {
     "input_mv_rms": 1.0,
     "jitter_ps_rms": 2.0,
     "basis": ("assumed, not simulated: ngspice's devices are silent in transient and no noise "
-              "analysis was run. 1.0 mV rms at the receiver input is about six times the kT/C "
-              "noise of the 150 fF pad (0.17 mV at 25 C); 2.0 ps rms of clock jitter is an "
-              "allowance for the phase distribution, which the bench feeds without jitter."),
+              "analysis was run. 1.0 mV rms at the integrator's differential output, where the "
+              "model adds it, is about two and a half times the kT/C noise of the two 50 fF "
+              "integration nodes (0.41 mV at 25 C); 2.0 ps rms of clock jitter is an allowance for "
+              "the phase distribution, which the bench feeds without jitter."),
 }
 
 

@@ -19,9 +19,11 @@ LOW, HIGH = 0.2, 0.8          # full-swing thresholds, fraction of the supply
 SETTLED_PS = 2.0 * PERIOD_PS  # int_a edges measured in the last two cycles of a code
 MIN_CODE_PS = 4.0 * PERIOD_PS
 SPREAD_PS = 5.0               # edges of one code must agree within this
+# level 0 pairs of phases 4g,4g+1 switch on s0a, pairs 4g+2,4g+3 on s0b
+SELECTS = ("s0a", "s0b", "s1", "s2", "s3")
 SELECT_COLUMNS = (("time",)
-                  + tuple(f"v(xmux.s{bit})" for bit in range(4))
-                  + tuple(f"v(xmux.s{bit}_n)" for bit in range(4))
+                  + tuple(f"v(xmux.{name})" for name in SELECTS)
+                  + tuple(f"v(xmux.{name}_n)" for name in SELECTS)
                   + tuple(f"v(p{k})" for k in range(1, PHASES))
                   + tuple(f"v(xmux.n0_{i})" for i in range(8))
                   + tuple(f"v(xmux.m{i})" for i in range(4))
@@ -275,6 +277,13 @@ def select_margin(time, selects, inputs, inverted, supply, start, stop):
     return max(min(first - opened, closed - last) for opened, closed in windows)
 
 
+def select_name(bit, code):
+    """Select pair that moves when the Gray bit changes from this code."""
+    if bit:
+        return f"s{bit}"
+    return "s0a" if code % 4 < 2 else "s0b"
+
+
 def select_margins(waves, segments, supply):
     """Select margin of every code change, with the level and the codes."""
     time = waves["time"]
@@ -284,7 +293,8 @@ def select_margins(waves, segments, supply):
         if changed == 0 or changed & (changed - 1):
             raise BenchError(f"code {old} to {new} changes more than one Gray bit")
         bit = changed.bit_length() - 1
-        selects = (waves[f"v(xmux.s{bit})"], waves[f"v(xmux.s{bit}_n)"])
+        name = select_name(bit, old)
+        selects = (waves[f"v(xmux.{name})"], waves[f"v(xmux.{name}_n)"])
         names = LEVEL_INPUTS[bit]
         inputs = (waves[names[gray(old) >> bit]], waves[names[gray(new) >> bit]])
         margin = select_margin(time, selects, inputs, INVERTED[bit], supply, begin, stop)

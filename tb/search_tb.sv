@@ -184,6 +184,30 @@ module search_tb;
     expect_code(4, 600 - 31 - 5, "+error smallest level of half b");
     expect_code(5, -600 + 12 + 5, "-error smallest level of half b");
 
+    // VERIFY AT THE SIGN AND RANGE EDGES
+    // Codes are written, then verified: plus zero with the crossing half an LSB below,
+    // minus zero with it half an LSB above, both ends of the range from inside and
+    // from beyond, and a code two LSB short that the verify walks to the crossing.
+    offset = '{-5, 5, 1265, -1275, -25, 1285};
+    equalised = 1'b1;
+    for (int i = 0; i < 6; i++) begin
+      write = 6'(1 << i);
+      write_code = (i == 1) ? 8'h00 : (i == 2 || i == 5) ? 8'hFF : (i == 3) ? 8'h7F : 8'h80;
+      next_word();
+    end
+    write = '0;
+    verify_rounds(6);
+    expect_verified(0, 1'b1, "plus zero, crossing below");
+    expect_verified(1, 1'b1, "minus zero, crossing above");
+    expect_verified(2, 1'b1, "plus 127, crossing below");
+    expect_verified(3, 1'b0, "minus 127, crossing beyond");
+    expect_verified(4, 1'b1, "plus zero, crossing two LSB below");
+    expect_verified(5, 1'b0, "plus 127, crossing beyond");
+    expect_code(0, 0, "plus zero kept");
+    expect_code(1, 0, "minus zero kept");
+    expect_code(2, 1270, "plus 127 kept");
+    expect_code(4, -25, "code walked to the crossing");
+
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish(0);

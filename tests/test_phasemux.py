@@ -56,8 +56,10 @@ def binary(gray):
     return code
 
 
-def write_selects(path, grid, codes, changes, select_at, skew):
+def write_selects(path, grid, codes, changes, select_at, skew, lag):
     """Select pairs and tree level inputs with no tree delay, beside the main file.
+
+    lag delays the named select pairs (s0a, s0b, s1 to s3) on every change.
 
     A step's select moves select_at ps into the window where both of its phases are low,
     which opens 78.125 ps after the earlier phase falls and lasts 546.875 ps.
@@ -78,22 +80,24 @@ def write_selects(path, grid, codes, changes, select_at, skew):
         held[grid >= move] = code ^ (code >> 1)
     held[grid < moves[0]] = codes[0] ^ (codes[0] >> 1)
     columns = {}
-    for bit in range(4):
+    for name in post.SELECTS:
+        bit = int(name[1])
+        delay = lag.get(name, 0.0)
         bits = [((codes[0] ^ (codes[0] >> 1)) >> bit) & 1]
         times, values = [grid[0]], [bits[0] * SUPPLY]
         for move, code in zip(moves, codes[1:]):
             value = ((code ^ (code >> 1)) >> bit) & 1
             if value != bits[-1]:
-                times += [move - 10.0, move + 10.0]
+                times += [move + delay - 10.0, move + delay + 10.0]
                 values += [bits[-1] * SUPPLY, value * SUPPLY]
             bits.append(value)
         times.append(grid[-1])
         values.append(values[-1])
         level = np.interp(grid, times, values)
-        columns[f"s{bit}"] = level
+        columns[name] = level
         late = np.array(times) + np.where(np.arange(len(times)) > 0, skew, 0.0)
         complement = np.interp(grid, late, values)
-        columns[f"s{bit}_n"] = SUPPLY - complement
+        columns[f"{name}_n"] = SUPPLY - complement
     phase_index = np.array([binary(address) for address in range(16)])
     stack = np.vstack(phases)
     rows = np.arange(len(grid))
@@ -103,11 +107,12 @@ def write_selects(path, grid, codes, changes, select_at, skew):
             address = (i << bit) | (held & ((1 << bit) - 1))
             wave = stack[phase_index[address], rows]
             columns[name] = SUPPLY - wave if bit >= 2 else wave
-    names = (["time"] + [f"v(xmux.s{bit})" for bit in range(4)] + [f"v(xmux.s{bit}_n)" for bit in range(4)]
+    names = (["time"] + [f"v(xmux.{name})" for name in post.SELECTS]
+             + [f"v(xmux.{name}_n)" for name in post.SELECTS]
              + [f"v(p{k})" for k in range(1, 16)] + [f"v(xmux.n0_{i})" for i in range(8)]
              + [f"v(xmux.m{i})" for i in range(4)] + ["v(xmux.n2_0)", "v(xmux.n2_1)"])
-    table = np.column_stack([grid * 1e-12] + [columns[f"s{bit}"] for bit in range(4)]
-                            + [columns[f"s{bit}_n"] for bit in range(4)] + phases[1:]
+    table = np.column_stack([grid * 1e-12] + [columns[name] for name in post.SELECTS]
+                            + [columns[f"{name}_n"] for name in post.SELECTS] + phases[1:]
                             + [columns[name] for name in [f"n0_{i}" for i in range(8)]]
                             + [columns[f"m{i}"] for i in range(4)] + [columns["n2_0"], columns["n2_1"]])
     with open(path, "w") as handle:
@@ -116,7 +121,7 @@ def write_selects(path, grid, codes, changes, select_at, skew):
 
 
 def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
-                drop_clk=None, reverse=False, short_high=None, select_at=None, skew=10.0):
+                drop_clk=None, reverse=False, short_high=None, select_at=None, skew=10.0, lag=None):
     stop = START + len(CODES) * HOLD
     grid = np.arange(0.0, stop, 5.0)
     p0_rises = np.arange(1000.0, stop - PERIOD, PERIOD)
@@ -153,7 +158,8 @@ def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, table, fmt="%.9e")
-    write_selects(Path(path).parent / "phasemux_select.txt", grid, CODES, changes, select_at or {}, skew)
+    write_selects(Path(path).parent / "phasemux_select.txt", grid, CODES, changes, select_at or {}, skew,
+                  lag or {})
     return clk_rises
 
 
@@ -248,6 +254,22 @@ def test_select_outside_window_negative(tmp_path, select_at):
     code, values, errors = figures(path)
     assert code == 0, errors
     assert values["select_margin_ps"] == pytest.approx(-30.0, abs=1)
+
+
+# each level 0 pair is measured on its own select: lag one and only its steps lose margin
+@pytest.mark.parametrize("name", ["s0a", "s0b"])
+def test_select_margin_level_zero_pairs(tmp_path, name):
+    path = tmp_path / "phasemux.txt"
+    write_waves(path, lag={name: 200.0})
+    code, values, errors = figures(path)
+    assert code == 0, errors
+    assert values["select_margin_ps"] == pytest.approx(546.875 / 2 - 210.0, abs=1)
+
+
+def test_select_name_by_pair():
+    assert [post.select_name(0, code) for code in (0, 1, 2, 3, 12, 13, 14, 15)] == [
+        "s0a", "s0a", "s0b", "s0b", "s0a", "s0a", "s0b", "s0b"]
+    assert [post.select_name(bit, 5) for bit in (1, 2, 3)] == ["s1", "s2", "s3"]
 
 
 @pytest.mark.parametrize("inverted", [False, True])

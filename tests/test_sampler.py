@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases" / "sampler"
 NETLIST = ROOT / "netlists" / "letnull_sampler.spice"
 VDD = 1.8
 LSB_TT_MV = 3.5            # nominal DAC step at tt
+IN_USE_CM_TT = 1.83        # integrator outputs as the samplers fire at tt, pumped above vdd by their precharge
 
 
 # SYNTHETIC WAVEFORMS
@@ -132,8 +133,9 @@ def test_failing_ngspice_raises(tmp_path):
 def test_dac_step_sign_and_size_at_tt(tmp_path):
     text = header("tt")
     netlist = NETLIST.read_text()
-    zero = char.trip_mv(text, netlist, 0, tmp_path)
-    plus = char.trip_mv(text, netlist, 64, tmp_path)
+    # at the level the samplers see in use; 1.65 V never occurs there
+    zero = char.trip_mv(text, netlist, 0, tmp_path, vcm=IN_USE_CM_TT)
+    plus = char.trip_mv(text, netlist, 64, tmp_path, vcm=IN_USE_CM_TT)
     step = (plus - zero) / 64
     assert 2.8 <= step <= 4.0
 
