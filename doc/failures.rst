@@ -86,7 +86,7 @@ Sampler
 - **Trim halved on the integrator.** Code ±64 gave ±125 mV on the integrator against ±230 mV from 1 kΩ. The three samplers' precharge lifts the floating outputs through the input gates to about 1.9 V, the input pair then holds the shared tail near 1.3 V, and the trim pair (gates at 1.26 ± 0.29 V) starts late and weak. From 1 kΩ, code 64 gave 226, 88 and 60 mV at a common mode of 1.65, 1.86 and 1.98 V, while the trim's own kick on the outputs was 5 mV. Fixed with a 10 µm tail, trim ladders centred at 0.78·vdd with a swing of 0.22·vdd, and a 4.5 µm trim pair: 2.95 mV a code in use at tt, and the range covers 1.25·V0 at every corner (by 2.9 % at ff_cold).
 - **Threshold runs not converged.** At ngspice's default ``trtol`` with a 20 ps step, code 64 in use read 143 mV against 124, 112 and 110 mV at 10, 5 and 2 ps. The threshold decks run with ``trtol=1`` now (111 mV at 20 ps).
 - **Operating point failed at ff_cold** in the threshold bench, through gmin and source stepping to a stalled transient operating point. Fixed with ``rshunt=1e12``.
-- **Held code drifts with temperature, open.** At tt process a code's threshold over V0 moves +22 to +27 % from 25 to 125 °C (−6 to +1 % at −40 °C), against ±10 %: V0 falls 10 % while the trim, set by supply ratios, rises 14 %. A ``res_xhigh_po`` ladder (no temperature coefficient in the models) and 0.3 µm trim devices (inconsistent decisions) did not fix it.
+- **Held code drifted with temperature.** At tt process a code's threshold over V0 moved +22 to +27 % from 25 to 125 °C against ±10 %. At the decision the sign switches in the trim pair's sources barely conducted (their source node 0.2 V above the tail), so the trim pair ran in weak inversion (gm/Id of 25 against 4 to 7 for the input pair), turned on late, and earlier when hot. A ``res_xhigh_po`` ladder (no temperature coefficient in the models), ladders centred at 0.9·vdd with the switches kept (+16 to +25 %) and 0.15 µm trim devices (flat threshold while V0 moves ±11 %, −10.4 % at −40 °C) did not fix it. The sign now swaps the ladders onto the gates of one trim pair on the tail, and the trim devices are 5.6/0.35 µm, whose gm falls with temperature about as fast as V0: the held ratio moves at most 3.3 % at tt and 5.3 % at the ss and ff processes.
 
 Offset bench
 ------------

@@ -22,7 +22,7 @@ XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * Sign switches in its sources held it off for the first 20 ps of a decision, so it ran in
 * weak inversion and its share grew with temperature (+22 to +28 % of threshold/V0 at 125 C).
 * Long devices lose gm with temperature like the integrator's V0, and the short input pair
-* less so, which holds a code's threshold to V0 within 3 % from -40 to 125 C.
+* less so, which holds a code's threshold to V0 within 4 % from -40 to 125 C at tt.
 XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
 XMTN xn tn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
 
