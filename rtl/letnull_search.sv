@@ -177,11 +177,13 @@ module letnull_search (
     assign away = final_above != code[7];
     assign at_end = away && (&code[6:0]);
 
+    // A step down is a step up of the inverted magnitude
     always_comb begin
+      logic [6:0] flip;
+      flip = {7{~away}};
+      across = {code[7], flip ^ ((code[6:0] ^ flip) + 7'd1)};
       if (at_end) across = code;
-      else if (away) across = {code[7], code[6:0] + 7'd1};
-      else if (code[6:0] == 7'd0) across = {~code[7], 7'd1};
-      else across = {code[7], code[6:0] - 7'd1};
+      else if (!away && code[6:0] == 7'd0) across = {~code[7], 7'd1};
     end
 
     assign codes[8 * i +: 8] = (active && kind == VERIFY && beyond) ? across : code;
