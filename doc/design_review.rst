@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification and the locked table, and a second reading added one case (R13). Each finding is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its row or part stands in ``signoff/pending``.
+The plan was reviewed before any design work, by reading it against the specification and the locked table, a second reading added one case (R13), and a second round after the first lane (R14 to R18) reviewed framing on two dies, the front end in use, the training table and the cost of CI. Each finding is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its row or part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,65 +15,90 @@ The plan was reviewed before any design work, by reading it against the specific
    * - R1
      - high
      - Without the clock path in the model, the delay from a bench phase through the mux and the clock generator (several steps, and different at each corner) puts the lane at the model's code 2 to 6 steps off centre.
-     - The model places every window from a table of the 16 codes' ``int`` and ``smp`` edges, measured at the corner with the real loads.
-     - The lane bench already measures all 16 codes at its corner with the whole receiver as load and picks its own code from them. ``model_agreement`` and the ±2-code margin target wait for the model (not built yet).
+     - The model places every window from a table of the 16 codes' ``int`` and ``smp`` edges, measured at the corner with the whole receiver as load.
+     - The characterisation's clock run (``scripts/characterise.py``) measures the table at the corner for the ``model`` and ``lane`` benches, and ``model_agreement`` compares the model's margin with the lane's. The ±2-code sweep is not built yet (a make target with the datasheet).
    * - R2
      - high
      - PRBS7's period of 127 shares no factor with 16, so a self-synchronising checker passes at every slip and training would pass misframed.
      - Framing compares each wire's words with the sent words at a fixed word delay and searches only the bit slip.
-     - Logic bench case over the 16 bit offsets: not built yet (logic).
+     - Logic bench case ``far-bit-offsets``: the far generator at each of 16 bit offsets, delivered words against sent words bit for bit.
    * - R3
      - high
      - Latency jumped by a word across retrains when the sync outcome or the acquired code moved the last bit across a nibble boundary (26.1 ns against 25 ns).
      - Slip is done in ``letnull_clkgen``, whose divider swallows one selected-clock cycle (2 UI) per ``slip`` pulse; the word-clock divider is never reset by a retrain.
-     - The ``slip`` port is built and ``tests/test_clkgen.py`` checks that a pulse swallows exactly one cycle. The latency sweep needs the model (not built yet).
+     - ``tests/test_clkgen.py`` checks that a pulse swallows one cycle. The ``model`` bench prints ``latency_spread_ui`` over 16 retrains across drift, both sync outcomes and far-die resets at each divider phase, and the logic bench has a retrain case.
    * - R4
      - high
      - Searches counted decisions made under the previous code, since a decision reaches the word register 2 to 3 words after a code change.
      - Every search step waits the loop latency (5 words) before it counts; the searches run in parallel.
-     - Logic bench case with offsets of −37, 0, +4 and +37 LSB: not built yet (logic).
+     - Logic bench case ``offsets`` (−37, 0, +4 and +37 LSB, every code within 1 LSB), and the search unit bench in ``tb/``.
    * - R5
      - high
      - A floating integrator tail keeps charge from a one, and the next zero loses about 0.23 V0 at ss_hot, so full zeros get flagged.
-     - The tail node is reset with the outputs during precharge.
-     - ``tests/test_integrator.py`` runs all eight 3-bit histories at ss_hot (within 0.05 V0). The lane's phase-detector rows at ss_hot run in sign-off.
+     - The tail current now flows all the time and is dumped to vdd outside the window, so the tail keeps its working point; the drains are shorted outside the window.
+     - ``tests/test_integrator.py`` runs all eight 3-bit histories in both halves, with transitions just before and after the window, at the three corners, against the hand-over budget.
    * - R6
      - high
      - An update-rate run offset from a trained code that rests anywhere in the dead zone leaves a third of cases with no updates.
-     - The two phase-detector runs place the data 1.5 steps late and 1.5 steps early of the window centre measured in the main run, from the early-side and late-side transition-bit levels.
+     - The two phase-detector runs place the data 1.5 steps late and 1.5 steps early of the window centre measured in the main run.
      - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench.
    * - R7
      - medium
      - A 63-step DAC cannot hold an LSB of 8 mV and a range of ±360 mV over the spread of gm with temperature, and a cold-trained Vref sits near 1.12 V0 when hot.
-     - Sign and 7-bit magnitude, LSB at most 4 mV at tt and range at least ±360 mV at every corner; the unit current from a replica.
-     - The DAC is built as a trim pair whose gates come from two R-2R ladders, with no replica: its step follows resistor ratios and the trim-to-input width ratio, and at tt process it moved +1 % and +10 % at −40 and 125 °C (block runs). ``tests/test_sampler.py`` checks the step at tt and the ±360 mV range at ss_hot from a 1 kΩ source. On the integrator the same codes give about half that offset, so the lane bench measures every threshold in use. The model's cold-trained, hot-run target is not built yet.
+     - Sign and 7-bit magnitude, LSB at most 4 mV at tt and range at least ±1.25·V0 in use; a held code keeps its ratio to V0 within ±10 % over temperature.
+     - ``tests/test_thresholds.py`` measures step, range and the ratio over temperature in use. The ratio misses at 125 °C (+22 to +27 %) and stands as a known miss. The model's cold-trained, hot-run target is not built yet.
    * - R8
      - medium
      - A 7-step SAR always ends in time, so an offset beyond the trim range could never time out.
-     - A verify step holds the final code and waits for toggling; a sampler beyond range never toggles and times out.
-     - ``cal_fail_flagged`` and ``cal_fail_others``: not built yet (logic and model).
+     - A verify step holds the final code and waits for toggling against one LSB beyond, toward the other decision; a sampler beyond range never toggles and times out.
+     - ``cal_fail_flagged`` and ``cal_fail_others`` from the ``model`` bench, and the logic bench's calibration case at 1.2 and 0.98 of the range.
    * - R9
      - medium
      - Loading the phase counter changed several Gray bits at once, so the mux could jump and make a runt that the divider counts.
-     - A load sets a target that the counter walks one Gray step per blanking interval, and the mux steps glitch-free. The mux built here changes a select bit only while both adjacent phases are low, in both directions, which needs no OR of two phases.
-     - The ``phasemux`` bench steps through every code both ways with both wraps and counts runts and missing or extra edges at the mux output and at ``div``. The logic case is not built yet.
+     - A load sets a target that the counter walks one Gray step per blanking interval, and the mux changes a select bit only while both adjacent phases are low.
+     - The ``phasemux`` bench steps through every code both ways with both wraps and counts runts and missing or extra edges. The logic bench's frozen case checks that every successive code differs in one bit, and the Gray counter unit bench checks the wrap.
    * - R10
      - medium
      - Calibrating with the input tied to the reference trims the integrator's own offset into the samplers, and copied codes carry one sampler's residual to the others.
-     - Offset calibration integrates with the outputs equalised (``equ``) at the working common mode; each error sampler gets its own level search.
-     - The ``equ`` switch is built and checked in ``tests/test_integrator.py``. The lane bench measures each sampler's threshold in use on a receiver half (integrator, three samplers, clock generator) at its corner. The mismatch run and the model case are not built yet.
+     - Offset calibration integrates with the outputs equalised (``equ``); each error sampler gets its own level search, and the data sampler is centred between the one and zero levels.
+     - The ``offset`` bench trims a receiver half over 20 mismatch samples with the outputs equalised and measures each sampler in use. The model case at ss_hot with +12 mV residuals is not built yet.
    * - R11
      - medium
      - The flow's cell count was about 19,000, which would take CI past its 30-minute aim.
      - Slip in the divider removes three barrel shifters; budget 15,000 cells and up to 25 minutes, started first.
-     - ``flow`` bench: not built yet.
+     - The logic synthesises to about 35,000 cells today (Yosys, sky130hd), over budget; the ``flow`` bench is not built yet.
    * - R12
      - low
      - With a window shorter than the UI, Vref = 0.75·V0 leaves a dead zone of ±1.24 steps, so two codes can rest in it.
      - Vref is set from V0 by a register ratio, 0.80 by default, clamped to [0.75·V0, Vmin − 1 LSB].
-     - The lane bench sets each error sampler at 0.80 of its measured full-bit level. The model's replay sweep is not built yet.
+     - The logic sets Vref so. The model's replay sweep of the dead zone is not built yet (a make target with the datasheet).
    * - R13
      - high
-     - On a real link each die has its own logic. If the far die leaves reset three words after the near die, the near reference is 48 bits away and a 16-slip search never matches, so every wire times out. The near word-clock divider can also start on any of eight forwarded-clock cycles, which can put its edge on the fixed capture point and tear nibbles. One logic instance feeding both ends in the model hides both.
-     - The far die sends a unique word marker during training; the near word-clock divider is aligned to it once after reset, and each wire frames on it. The model runs the two dies with independent resets and divider phases.
-     - Not built yet (logic and model); listed in ``signoff/pending`` as ``framing-two-dies``.
+     - On a real link each die has its own logic. A far die leaving reset three words late puts the near reference 48 bits away, and the near word-clock divider can start on any of eight cycles, which can put its edge on the capture point. One logic instance feeding both ends hides both.
+     - The far die sends a marker word (eight ones, eight zeros) every 64 words during training; the near word-clock divider is aligned to it and each wire frames on it. The model runs two dies with independent resets and divider phases.
+     - Logic bench case ``two-dies`` (far die 3 words late, each of the 8 divider starts), and the Icarus two-die bench in ``tb/``.
+   * - R14
+     - high
+     - Alignment on wire 0's marker came before ``sync``, but the clock generator holds ``div`` low until ``sync``, so no words arrived and every training timed out.
+     - ``sync`` first, then the offset search and verify, then alignment, then ``sync`` again at a fixed point of the aligned word clock.
+     - Logic bench case ``silent-until-sync``, whose deserialiser model delivers nothing until ``sync``.
+   * - R15
+     - high
+     - With an offset beyond range on wire 0's data sampler the marker never reads on wire 0, alignment there times out and all 16 wires fail.
+     - Alignment runs after verify on the lowest wire whose fail bit is clear and moves to the next clear wire on a time-out.
+     - The ``model`` bench's calibration run places the offset on wire 0's half-A data sampler: ``cal_fail_flagged`` 1 and ``cal_fail_others`` 0.
+   * - R16
+     - high
+     - A far-die reset during operation moves the far word boundary by 2k UI; with alignment only after the first reset some k leave no wire able to frame and others move latency by 6 to 10 UI.
+     - Alignment runs at every training, retrains included, and retries on a time-out.
+     - The ``model`` bench resets the far die at each of its 8 divider phases and retrains, and ``latency_spread_ui`` covers those runs.
+   * - R17
+     - medium
+     - One code sets both trim and Vref; with a range of exactly ±V0 a sampler with −25 mV of offset at ff_cold tops out below 0.75·V0 and the clamp cannot see it.
+     - Range in use at least ±1.25·V0 at every corner, and a level search that ends at full scale fails its wire.
+     - ``tests/test_thresholds.py`` measures the range in use at the three corners (it clears 1.25·V0 by 2.9 % at ff_cold). The model case with ±25 mV offsets at ff_cold is not built yet.
+   * - R18
+     - medium
+     - The CI cost table left out the drawn block's configuration and the model-moving fault.
+     - CI is budgeted in CPU minutes, at most 180, and the README records each clean-clone run's wall and CPU minutes.
+     - ``.ci/run`` prints its wall and CPU minutes, and the README records them.
