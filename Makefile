@@ -21,6 +21,7 @@ signoff:
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py build/lane/tt/eye.npz doc/eye_tt.png
+	$(PYTHON) scripts/plot_training.py build/char/tt/params.json doc/training_tt.png
 
 model:
 	$(MAKE) --no-print-directory -C model

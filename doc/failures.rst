@@ -64,7 +64,8 @@ Phase mux
 
 - **Floating synchroniser nodes at start-up.** The operating point needed gmin stepping, and at ff_cold ngspice's transient fallback: the dynamic stages left six stored nodes at levels set by leakage (``b3`` and ``b2`` at 1.42 V, ``a1`` and ``a0`` at 1.71 V at tt). A clocked hold inverter on each stored node gives them a state; the operating point of the mux alone converges directly at tt and ss_hot.
 - **Keepers that could not be overwritten.** Always-on keepers with a 2 µm-long NMOS beat the clocked PMOS stack, and ``a1`` swung only from 0.05 to 0.87 V. The feedback is clocked now and off while the stage writes.
-- **Select late at ss_hot, open.** On the level-0 steps from a group's second phase to its first (1 to 0, 5 to 4, 9 to 8, 13 to 12) the select moves about 96 ps after the window in which both phases are low has closed: the path through the reference tree, the latch and the select inverter takes about 643 ps at ss_hot against a 547 ps window, and ``s_n`` lags ``s`` by one inverter. The glitch count stays 0 there, but the margin is −96 ps against the 50 ps we want. A redesign with a second latch for ``s_n`` and a reference per pair reached 21 ps at ss_hot and broke steps and glitches there, because a dangling branch of the reference tree loaded a selected phase; it was not kept.
+- **Select late at ss_hot.** On the level-0 steps from a group's second phase to its first (1 to 0, 5 to 4, 9 to 8, 13 to 12) the select moved about 96 ps after the window in which both phases are low had closed: the path through the reference tree, the latch and two inverters took up to 633 ps against a 537 ps window, and ``s_n`` lagged ``s`` by one inverter. A single margin figure also hid steps at 19 and 35 ps. A redesign with a second latch for ``s_n`` and a reference per pair reached 21 ps and broke steps and glitches at ss_hot, because a dangling branch of the reference tree loaded a selected phase. The select of level 0 is now split per pair of phases with a second reference tree whose leaves never reach a phase of the selected group, and ``s`` and ``s_n`` come from two latches that switch together: 117, 60 and 50 ps of margin at tt, ss_hot and ff_cold.
+- **Select late at ss_cold, open.** At ss 1.71 V −40 °C the margin is −44 ps: the reference tree node ``q3`` rises 286 ps after its phase falls and reaches only 1.47 V, loaded by six latch clocks, and the clocked NMOS stacks that it drives are slow. A buffered variant reached 46 ps at ss_cold and was not run at the other corners, so it was not installed.
 
 Sampler
 -------

@@ -98,8 +98,12 @@ int command_train(const Arguments& args) {
       std::printf("word %4lld sync %d equ %d trained %d fail %04x phase %2d codes", static_cast<long long>(l.word_cycles()),
                   l.sync(), l.equ_of(0), l.trained(), l.fail_bits(), l.phase_of(0));
       for (int s = 0; s < kSamplers; ++s) std::printf(" %4d", l.code_of(0, s));
-      std::printf(" rx %04x loads %d swallows %d slips %d\n", l.rx_word(0), l.wire(0).div_loads, l.swallows(),
+      std::printf(" rx %04x loads %d swallows %d slips %d phases", l.rx_word(0), l.wire(0).div_loads, l.swallows(),
                   l.wire(0).slips);
+      for (int w = 0; w < kWires; ++w) std::printf(" %d", l.phase_of(w));
+      std::printf(" epa");
+      for (int w = 0; w < kWires; ++w) std::printf(" %d", l.code_of(w, 1));
+      std::printf("\n");
     };
   }
   Training result = train(link, false);
