@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench
+.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed
 
 test:
 	$(PYTHON) -m pytest -q -n auto tests
@@ -37,6 +37,9 @@ rtl-units:
 
 rtl-system:
 	$(MAKE) -s --no-print-directory -C tb system ARGS="$(ARGS)"
+
+crossed:
+	$(PYTHON) scripts/crossed.py
 
 clean:
 	rm -rf build
