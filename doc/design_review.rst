@@ -41,17 +41,17 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - An update-rate run offset from a trained code that rests anywhere in the dead zone leaves a third of cases with no updates.
      - The two phase-detector runs place the data 1.5 steps late and 1.5 steps early of the window centre measured in the main run.
-     - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench.
+     - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench. Met at ss_hot; at tt and ff_cold the run with the data early misses both (``signoff/pending``).
    * - R7
      - medium
      - A 63-step DAC cannot hold an LSB of 8 mV and a range of ±360 mV over the spread of gm with temperature, and a cold-trained Vref sits near 1.12 V0 when hot.
      - Sign and 7-bit magnitude, LSB at most 4 mV at tt and range at least ±1.25·V0 in use; a held code keeps its ratio to V0 within ±10 % over temperature.
-     - ``tests/test_thresholds.py`` measures step, range and the ratio over temperature in use. The ratio misses at 125 °C (+22 to +27 %) and stands as a known miss. The model's cold-trained, hot-run target is not built yet.
+     - ``tests/test_thresholds.py`` measures step, range and the ratio over temperature in use: 3.3 to 3.7 mV a code, range beyond 1.25·V0 at every corner, and a held ratio within 3.3 % at tt and 5.3 % at the ss and ff processes. The model's cold-trained, hot-run target is not built yet.
    * - R8
      - medium
      - A 7-step SAR always ends in time, so an offset beyond the trim range could never time out.
      - A verify step holds the final code and waits for toggling against one LSB beyond, toward the other decision; a sampler beyond range never toggles and times out.
-     - ``cal_fail_flagged`` and ``cal_fail_others`` from the ``model`` bench, and the logic bench's calibration case at 1.2 and 0.98 of the range.
+     - ``cal_fail_flagged`` and ``cal_fail_others`` from the ``model`` bench (1 and 0 at every corner), the logic bench's calibration case at 1.2 and 0.98 of the range, and the search unit bench's cases at ±0 and ±127.
    * - R9
      - medium
      - Loading the phase counter changed several Gray bits at once, so the mux could jump and make a runt that the divider counts.
@@ -86,12 +86,12 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - With an offset beyond range on wire 0's data sampler the marker never reads on wire 0, alignment there times out and all 16 wires fail.
      - Alignment runs after verify on the lowest wire whose fail bit is clear and moves to the next clear wire on a time-out.
-     - The ``model`` bench's calibration run places the offset on wire 0's half-A data sampler: ``cal_fail_flagged`` 1 and ``cal_fail_others`` 0.
+     - The ``model`` bench's calibration run places the offset on wire 0's half-A data sampler: ``cal_fail_flagged`` 1 and ``cal_fail_others`` 0 at every corner.
    * - R16
      - high
      - A far-die reset during operation moves the far word boundary by 2k UI; with alignment only after the first reset some k leave no wire able to frame and others move latency by 6 to 10 UI.
      - Alignment runs at every training, retrains included, and retries on a time-out.
-     - The ``model`` bench resets the far die at each of its 8 divider phases and retrains, and ``latency_spread_ui`` covers those runs.
+     - The ``model`` bench resets the far die at each of its 8 divider phases and retrains, and ``latency_spread_ui`` covers those runs: 2.0 UI at every corner, on the limit. Two centring slips after each ``sync`` keep both sync outcomes in one capture window; without them the spread was 6 UI.
    * - R17
      - medium
      - One code sets both trim and Vref; with a range of exactly ±V0 a sampler with −25 mV of offset at ff_cold tops out below 0.75·V0 and the clamp cannot see it.

@@ -2,35 +2,49 @@
 
 Letnull is the receive slice of a 16-wire die-to-die link on a silicon interposer, built in SKY130. Each single-ended wire runs at 1.6 Gb/s (UI 625 ps) beside a forwarded 800 MHz clock. Two integrating receivers per wire take turns, one per clock half, and three StrongARM samplers on each decide the bit and flag a lost level against ±Vref. The phase of every wire is tracked by an integrating baud-rate Mueller-Muller phase detector built on those samples, so the slice needs no edge samplers and no delay trim set once at test.
 
-This release holds the data path of one wire on transistors (about 1,000 of them), carrying PRBS7 through the driver, pads and a 3 mm channel into the deserialisers without error at the typical, slow-hot and fast-cold corners. The logic, the model, the layout and the integration model are not built yet (see `signoff/pending`).
+This release holds the data path of one wire on transistors (about 1,050 of them), the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the layout, the integration model and the datasheet are not built yet (see `signoff/pending`).
 
 ```
- far die                          interposer, 3 mm                    near die, one wire
- bits ──► driver ─► 150 fF ══ RLGC trace, two neighbours ══ 150 fF ─► rxin ─┬─► rxhalf A ─► 3 deser (d, ep, en)
- clk  ──► driver ─► 150 fF ══ RLGC trace ══════════════════ 150 fF ─► clock receiver load
-                                                16 bench phases ─► phasemux ─► clkgen ─┴─► rxhalf B ─► 3 deser
-                                                                  ▲ Gray code     int, rst, smp for each half, div
+ far die (letnull_top)            interposer, 3 mm                    near die, one wire of 16
+ tx_words ► driver ─► 150 fF ══ RLGC trace, two neighbours ══ 150 fF ─► rxin ─┬─► rxhalf A ─► 3 deser (d, ep, en) ─┐
+ clk ─────► driver ─► 150 fF ══ RLGC trace ══════════════════ 150 fF ─► clock receiver load                         │
+                                                 16 bench phases ─► phasemux ─► clkgen ─┴─► rxhalf B ─► 3 deser ────┤ nibbles
+                                                                     ▲ Gray code   ▲ sync, slip                      ▼
+                                                                     └──────── letnull_top (near die, 16 wires) ◄──┘
+                                                                              codes, equ, word_swallow, rx_words
+
+ model: far letnull_top ─► driver, trace and rxin pulse response ─► integrator levels by history and offset
+        ─► sampler thresholds in use ─► int and smp edges of all 16 codes ─► near letnull_top (both Verilated)
 ```
 
 ## Results
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| PRBS7 errors through the lane, of bits compared | 0 of 264 | 0 of 264 | 0 of 264 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | 461.6 | 358.1 | 584.1 | at least 80 |
-| Full-bit level, one / zero (mV, half A) | 276 / −249 | 228 / −191 | 336 / −310 | |
-| Energy (pJ/b) | 3.73 | 3.46 | 4.02 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off | 0.362 | 0.087 | 0.269 | at least 0.35 |
-| Updates pointing back to the centre (%) | 89.7 | 64.3 | 79.1 | at least 95 |
-| Phase step, smallest / largest (ps) | 68.4 / 92.3 | 66.8 / 93.3 | 70.4 / 88.7 | 40 / 120 |
-| Glitches over every step up and down | 0 | 0 | 0 | 0 |
-| Channel loss at 800 MHz, pads excluded (dB) | 2.000 | 2.67 | 1.53 | 1.9 to 2.1 at 25 °C |
+All figures are from one clean-clone run of `.ci/run` on this release (`signoff run signoff/letnull.toml`). "Schematic" figures come from ngspice on the hand-written netlists with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from the schematic blocks at that corner. No block is drawn yet.
 
-All lane, phase and energy figures are from the schematic, made by `signoff run signoff/letnull.toml` (benches `lane` and `phasemux`) in a clean clone of this release; the channel's loss at ss_hot and ff_cold comes from `signoff sim signoff/letnull.toml channel` at those corners, since the row binds at 25 °C only. The phase-detector rows are not met and stand in `signoff/pending` with their cause. The logic's, the model's and the layout's rows are not measured yet.
+| Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors through the lane, of bits compared | schematic, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
+| Eye height at the sampling instant (mV) | schematic, `lane` | 357.7 | 243.7 | 456.1 | at least 80 |
+| Energy (pJ/b) | schematic, `lane` | 4.18 | 3.89 | 4.54 | at most 12 at tt |
+| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | **0.331** | 0.480 | **0.346** | at least 0.35 |
+| Updates pointing back to the centre (%, worse run) | schematic, `lane` | **88.1** | 100.0 | **90.9** | at least 95 |
+| Model against transistors on sampling margin (%) | schematic and model, `lane` | 4.0 | 3.5 | 8.1 | at most 20 |
+| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; 0, 51, −47, 3, 46, −42 | 13; 0, 39, −34, 5, 38, −32 | 2; 0, 63, −60, 4, 55, −51 | |
+| Training, reset release to error-free words (word cycles) | model, `model` | 776 | 840 | 840 | at most 2,000 |
+| Latency, driver input to word register (ns) | model, `model` | 24.05 | 24.13 | 23.98 | at most 25 |
+| Latency spread over 17 trainings (UI) | model, `model` | 2.0 | 2.0 | 2.0 | at most 2 |
+| Offset beyond range: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | **43.4** | **20.0** | **14.6** | at most 12 |
+| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.6 / 104.6 | 64.8 / 106.4 | 61.8 / 104.7 | 40 / 120 |
+| Glitches over every step up and down | schematic, `phasemux` | 0 | 0 | 0 | 0 |
+| Select-timing margin of the mux (ps) | schematic, `phasemux` | 117.3 | 59.3 | **47.9** | at least 50 (architecture) |
+| Channel loss at 800 MHz, pads excluded (dB) | schematic, `channel` | 2.000 | | | 1.9 to 2.1 at 25 °C |
+| Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
+| Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-A short transistor run proves no low error rate: the lane compares a few hundred bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so these runs carry no noise.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector rows are met at ss_hot since the integrator's rebuild, and at tt and ff_cold the runs with the data early still give too few updates and some wrong ones. The offset bench misses under mismatch near major carries of the trim code. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 11 of its 28 rows fail and are listed in `signoff/pending`.
 
-Until the logic and the model exist, the lane bench chooses its own codes at each corner, and prints them. The phase code comes from the measured delays of the clock path (mux and clock generator to the `int` edges, for the codes around the predicted one) and of the data path. The samplers' thresholds are measured in use, on a receiver half with its clock generator and a stepped input, because the integrator's floating outputs take back about half of a code's offset. The data samplers sit at the code that nulls their offset. In the main run the error samplers sit near 0.80 of a nominal 250 mV, and in the two phase-detector runs at 0.80 of each half's full-bit level measured in the main run.
+A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
 ## Blocks
 
@@ -39,33 +53,79 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are th
 | Block | Ports | Function |
 |---|---|---|
 | `letnull_driver` | `in out vdd vss` | Four inverters and two `res_high_po` legs, about 70 Ω out at tt. Drives data, the forwarded clock and both neighbours. |
-| `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by three around `ref`; the pad sees no termination. |
-| `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`, switched onto the outputs while `int` is high, PMOS precharge while `rst` is high, tail reset between windows. `equ` (the architecture's `eq`, renamed since ngspice reads `eq` as an operator) shorts the outputs for offset calibration. |
-| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and a trim pair set by two R-2R ladders from the signed code. `q` = 1 when `inp - inn` exceeds `+m·LSB` (`s` = 1) or `-m·LSB` (`s` = 0). |
-| `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j, so a step moves one level between two adjacent phases. Each bit is synchronised by a flop and a latch and changes only while both adjacent phases are low, which keeps every step free of runts. |
-| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Windows, hold and precharge for both halves, sampler clocks, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
+| `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by six around `ref` (±0.16 V at the pair); the pad sees no termination. |
+| `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
+| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates come from two R-2R ladders swapped by the sign. In use 3.3 to 3.7 mV a code, range beyond ±1.25·V0 at every corner, and a held code keeps its ratio to V0 within 3.3 % from −40 to 125 °C at tt. |
+| `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
+| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays (577 / 567 ps at tt, 554 / 555 at ss_hot, 596 / 585 at ff_cold), hold 115 to 202 ps, precharge 423 to 511 ps, sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
 
 The channel (`channel/`) is our own model of the interposer: ten RLGC sections over 3 mm per wire with skin-effect and dielectric branches, copper's temperature coefficient, coupling to one neighbour on each side, and 150 fF of pad and ESD capacitance at each end. It is no model of any standard's channel.
 
+## Logic
+
+`rtl/` holds one module a file, and `letnull_top` serves either die: the transmit side sends PRBS7 words with a marker word (eight ones, eight zeros) every 64 words, and the receive side trains and tracks 16 wires on the 100 MHz word clock with a 200 MHz capture clock.
+
+| Module | Function |
+|---|---|
+| `letnull_capture` | Captures each wire's nibbles, frames on the marker (slip pulses, half swap, nibble pairing) and finishes 2:1 into 16-bit words |
+| `letnull_word_align` | Aligns the near word-clock divider to the marker on the lowest wire whose fail bit is clear |
+| `letnull_pd` | Integrating Mueller-Muller phase detector, 16 bits a word |
+| `letnull_vote` | Averaging of four, then blanking for the loop latency |
+| `letnull_phase_counter` | Gray-coded 4-bit counter that walks one step per blanking interval to a target |
+| `letnull_search` | Per-sampler SAR, verify toward the other decision, and level searches |
+| `letnull_wire` | Per-wire top: Vref from V0 by the register ratio, clamped to [0.75·V0, Vmin − 1 LSB], data sampler centred |
+| `letnull_sequencer` | Training with a time-out on every state and a fail bit per wire |
+| `letnull_prbs7` | Generator with the marker, checker with per-wire error counters |
+| `letnull_regs` | Registers |
+
+Training runs by itself after reset and on a retrain: `sync`, the offset search of all six samplers with the outputs equalised and its verify, word-clock alignment, `sync` again with two centring slips, phase acquisition, the V0 and Vmin searches of the four error samplers, relock, framing and confirmation.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL | bit 0 retrain (pulse), bit 1 send `tx_user`, bits 3:2 mode (0 tracking, 1 frozen codes, 2 loopback), bit 4 clear counters (pulse) |
+| 0x01 | STATUS | bit 0 trained, bit 1 busy, bits 7:4 sequencer state, bits 31:16 fail bits |
+| 0x02 | VREF_RATIO | bits 7:0 ratio × 256, 205 (0.80) after reset |
+| 0x03 | WIRE_SEL | bits 3:0 wire shown below; a change of wire clears its counters |
+| 0x04 | PHASE | binary phase index; a write in frozen mode sets the target |
+| 0x05 | LEVELS | bits 6:0 V0 and 14:8 Vmin of the wire's +error sampler, from its offset code |
+| 0x08 to 0x0D | CODE_DA to CODE_ENB | sampler codes {s, m6..m0}, writable in frozen mode |
+| 0x0E | ERRORS | words with a mismatch once trained |
+| 0x0F | UPDATES | bits 15:0 early and 31:16 late phase steps |
+| 0x10 | TRAIN_CYCLES | word cycles from reset release or retrain to trained |
+
+The logic synthesises to about 35,000 cells with Yosys on the sky130hd library, over the 15,000-cell budget of the flow, which is not built yet.
+
+## Model
+
+`model/` is a bit-by-bit C++ simulator around two Verilated `letnull_top` instances, the far die's and the near die's, with their own resets and divider phases. The far die's words are serialised at 1.6 Gb/s. Each half's window is placed from the measured `int` and `smp` edges of the wire's phase code, the level of a bit is the integrator's measured level for its 3-bit history at the window's offset, and each sampler compares that level with its measured threshold in use for its code plus its own offset. The deserialisers load on each wire's `div`, which follows `sync` and `slip`, and the near word clock follows `word_swallow`. The tables come from `scripts/characterise.py`, which runs the transistor blocks at the corner.
+
+| Command | Use |
+|---|---|
+| `letnull_model train` | trains 16 wires and writes wire 0's codes for the transistor lane |
+| `letnull_model bench` | training time, latency and its spread over 17 trainings, the calibration failure case, speed and memory |
+| `letnull_model replay` | the model's sampling margin on a transistor run's bits, corner and codes |
+| `letnull_model logic` | the self-checking logic bench (10 cases) |
+
+The model runs about 1.4 million wire-bits per CPU second in 37 MB. It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
+
 ## Use
 
-Run the typical lane and print its figures (about a quarter of an hour, in up to three ngspice processes):
+Run the typical lane, on the codes that the logic trains on the model (about 20 minutes in up to two ngspice processes):
 
     make lane CORNER=tt
 
-Run the tests:
-
-    make test
+Other targets: `make test` (the tests, in parallel), `make model` (builds `build/model/letnull_model`), `make char CORNER=tt` (the model's tables), `make model-bench CORNER=tt`, `make logic-bench`, `make reset-test`, `make rtl-units` and `make crossed` (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`).
 
 Sign-off needs the `signoff` command of this machine, which judges every row against `signoff/letnull.limits.toml`, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
     signoff run signoff/letnull.toml
 
-The Python packages are in `requirements.txt`; ngspice 45 and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) installs the packages, runs the tests, runs `signoff run` on each configuration and prints `signoff/pending`.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 40 wall and 227 CPU minutes on 8 cores, over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 95 CPU minutes), the offset bench (about 60) and the characterisation in each model and lane bench dominate.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
-- `doc/channel_loss.png` and `doc/eye_tt.png`: the channel's loss and the typical eye at the sampling instant, generated by `scripts/plot_channel.py` and `scripts/plot_eye.py`.
+- `doc/crossed_corners.rst`: each block at the crossed corners, written by `make crossed`.
+- `doc/channel_loss.png`, `doc/eye_tt.png` and `doc/training_tt.png`: the channel's loss, the typical eye at the sampling instant from the lane bench, and the model's training of 16 wires on the tt tables, generated by `scripts/plot_channel.py`, `scripts/plot_eye.py` and `scripts/plot_training.py`.
