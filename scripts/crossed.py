@@ -101,21 +101,7 @@ def driver(name, folder):
     found = simulate_driver(edge_folder, name, body, edges)
     rout_folder = folder / "rout"
     rout_folder.mkdir(parents=True, exist_ok=True)
-    rout_body = """Vdd vdd 0 {vdd}
-Xlow 0 out_low vdd 0 letnull_driver
-Xhigh vdd out_high vdd 0 letnull_driver
-Ilow 0 out_low 0
-Ihigh 0 out_high 0
-.control
-set num_threads=1
-dc Ilow -1m 1m 2m
-let rout_low = (v(out_low)[1] - v(out_low)[0]) / 2m
-print rout_low
-dc Ihigh -1m 1m 2m
-let rout_high = (v(out_high)[1] - v(out_high)[0]) / 2m
-print rout_high
-.endc"""
-    found.update(simulate_driver(rout_folder, name, rout_body, ["rout_low", "rout_high"]))
+    found.update(simulate_driver(rout_folder, name, test_driver.ROUT_BODY, ["rout_low", "rout_high"]))
     worst = max(found[edge] for edge in edges) * 1e12
     fastest = min(found[edge] for edge in edges) * 1e12
     return [

@@ -21,6 +21,22 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 """
 
 
+
+ROUT_BODY = """Vdd vdd 0 {vdd}
+Xlow 0 out_low vdd 0 letnull_driver
+Xhigh vdd out_high vdd 0 letnull_driver
+Ilow 0 out_low 0
+Ihigh 0 out_high 0
+.control
+set num_threads=1
+dc Ilow -1m 1m 2m
+let rout_low = (v(out_low)[1] - v(out_low)[0]) / 2m
+print rout_low
+dc Ihigh -1m 1m 2m
+let rout_high = (v(out_high)[1] - v(out_high)[0]) / 2m
+print rout_high
+.endc"""
+
 def simulate(folder, corner_name, body, names):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
@@ -75,21 +91,7 @@ def test_pad_edge_at_ss_hot(tmp_path):
 
 
 def test_output_resistance_at_tt(tmp_path):
-    body = """Vdd vdd 0 {vdd}
-Xlow 0 out_low vdd 0 letnull_driver
-Xhigh vdd out_high vdd 0 letnull_driver
-Ilow 0 out_low 0
-Ihigh 0 out_high 0
-.control
-set num_threads=1
-dc Ilow -1m 1m 2m
-let rout_low = (v(out_low)[1] - v(out_low)[0]) / 2m
-print rout_low
-dc Ihigh -1m 1m 2m
-let rout_high = (v(out_high)[1] - v(out_high)[0]) / 2m
-print rout_high
-.endc"""
-    found = simulate(tmp_path, "tt", body, ["rout_low", "rout_high"])
+    found = simulate(tmp_path, "tt", ROUT_BODY, ["rout_low", "rout_high"])
     assert 60 <= found["rout_low"] <= 95
     assert 60 <= found["rout_high"] <= 95
 
