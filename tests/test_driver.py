@@ -20,8 +20,6 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends bench_inverter
 """
 
-
-
 ROUT_BODY = """Vdd vdd 0 {vdd}
 Xlow 0 out_low vdd 0 letnull_driver
 Xhigh vdd out_high vdd 0 letnull_driver
@@ -36,6 +34,7 @@ dc Ihigh -1m 1m 2m
 let rout_high = (v(out_high)[1] - v(out_high)[0]) / 2m
 print rout_high
 .endc"""
+
 
 def simulate(folder, corner_name, body, names):
     if shutil.which("ngspice") is None:
