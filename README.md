@@ -111,7 +111,7 @@ The model runs about 1.4 million wire-bits per CPU second in 37 MB. It refuses a
 
 ## Use
 
-Run the typical lane, on the codes that the logic trains on the model (about 20 minutes in up to two ngspice processes):
+Run the typical lane, on the codes that the logic trains on the model (about half an hour in up to two ngspice processes):
 
     make lane CORNER=tt
 
