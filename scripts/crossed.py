@@ -87,15 +87,8 @@ def within(value, low=-math.inf, high=math.inf):
 # DRIVER
 
 def driver(name, folder):
-    edges = ["near_rise", "near_fall", "far_rise", "far_fall"]
-    measures = []
-    for edge in edges:
-        pad = "pad_near" if edge.startswith("near") else "pad_far"
-        if edge.endswith("rise"):
-            measures.append(f".meas tran {edge} trig v({pad}) val={{0.1*vdd}} rise=1 targ v({pad}) val={{0.9*vdd}} rise=1")
-        else:
-            measures.append(f".meas tran {edge} trig v({pad}) val={{0.9*vdd}} fall=1 targ v({pad}) val={{0.1*vdd}} fall=1")
-    body = test_driver.LINK + "\n".join(measures) + "\n.control\nset num_threads=1\ntran 1p 5n\n.endc"
+    edges = test_driver.EDGES
+    body = test_driver.edge_body()
     edge_folder = folder / "edge"
     edge_folder.mkdir(parents=True, exist_ok=True)
     found = simulate_driver(edge_folder, name, body, edges)

@@ -74,18 +74,23 @@ Crx_b b_far 0 5f
 """
 
 
-def test_pad_edge_at_ss_hot(tmp_path):
-    edges = ["near_rise", "near_fall", "far_rise", "far_fall"]
+EDGES = ["near_rise", "near_fall", "far_rise", "far_fall"]
+
+
+def edge_body():
+    """The link deck with 10-90 % measures of the pad edges at both ends."""
     measures = []
-    for edge in edges:
+    for edge in EDGES:
         pad = "pad_near" if edge.startswith("near") else "pad_far"
         if edge.endswith("rise"):
             measures.append(f".meas tran {edge} trig v({pad}) val={{0.1*vdd}} rise=1 targ v({pad}) val={{0.9*vdd}} rise=1")
         else:
             measures.append(f".meas tran {edge} trig v({pad}) val={{0.9*vdd}} fall=1 targ v({pad}) val={{0.1*vdd}} fall=1")
-    body = LINK + "\n".join(measures) + "\n.control\nset num_threads=1\ntran 1p 5n\n.endc"
-    found = simulate(tmp_path, "ss_hot", body, edges)
-    for edge in edges:
+    return LINK + "\n".join(measures) + "\n.control\nset num_threads=1\ntran 1p 5n\n.endc"
+
+def test_pad_edge_at_ss_hot(tmp_path):
+    found = simulate(tmp_path, "ss_hot", edge_body(), EDGES)
+    for edge in EDGES:
         assert 20e-12 < found[edge] <= 250e-12, (edge, found[edge])
 
 
