@@ -104,6 +104,7 @@ Lane
 
 - **Threshold sweep lost its flip at ss_hot.** The fine sweep was placed ±12 mV of input around the input that the coarse levels pointed to, but near the full-bit level the integrator is nearly flat, so a small error in level became a large one in input, and the fine sweep missed the flip; the lane bench stopped at ss_hot in the first sign-off run. The fine sweep now spans the two coarse input steps that bracket the flip, and where it still finds none the coarse threshold stands with a printed note.
 - **Ones lose too little level on an early window.** In a development run at tt with the first mux, with the data 1.5 steps late, a one after a zero kept about 0.83 of its full level while a zero after a one fell to about 0.55, so the +error sampler at 0.80 of the one level missed many ones, and the truth table turned the pattern 1 0 1 1 into a false late update: 87 % right updates and 0.34 updates per bit against 95 % and 0.35. The integrator's block runs show the same asymmetry (ones whose later neighbour differs kept 0.75 to 0.88 of their level on a late window, zeros 0.61 to 0.67), so it lies in the integrator's hand-over between the pair's devices; the exact mechanism was not isolated. Not fixed; the rows stand in ``signoff/pending``.
+- **Phase detector short of updates at tt and ff_cold, open.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Every wrong and missing update comes from half B. The characterisation measures thresholds in use on half A only and gives half B the same table, but on its own clock half B's error samplers trip about 0.07·V0 nearer zero (epb 46 at 144 mV in the lane against 158 mV in the table at tt), half B's window is shorter in the lane (548 against 590 ps at tt, 555 against 620 at ff_cold), which widens its dead zone, and ones lose less level than zeros. Half B's ones after a zero then keep about 0.75·V0 and are flagged full, and the pattern 1 0 1 1 becomes a false late update. A rerun of the tt phase-detector pair with half A's codes on half B (epb 51, enb −49), by hand and outside sign-off, gave 0.472 updates a bit and 98.3 %. Next: thresholds in use for each half on its own clock in the characterisation, then windows of equal length in the clock generator.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 
 Logic and model
