@@ -121,7 +121,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
 
     signoff run signoff/letnull.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 40 wall and 227 CPU minutes on 8 cores, over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 95 CPU minutes), the offset bench (about 60) and the characterisation in each model and lane bench dominate.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 41 wall and 259 CPU minutes on 8 cores (227 in the run before, on a quieter machine), over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 104 CPU minutes), the offset bench (about 60) and the characterisation in each model and lane bench dominate.
 
 ## Documents
 
