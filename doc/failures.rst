@@ -95,6 +95,7 @@ Offset bench
 - **A search restarted at every step gave wrong codes.** At tt, sample 4, the +error sampler ended at code −32 and sat at −24.6 mV in use: after each restart the clock's kick lifted its trim gates' common level from 1.44 to 1.51 V over about 15 ns, so the counted windows read a code that had not settled. The search is one continuous run now, with a blank before each step.
 - **Measures kept stale decisions.** The run stopped 2 ps before the measured sampling edge plus its read delay, so the ``meas`` fell outside the data and kept the previous trial's value. The run stops 50 ps after the read now.
 - **Level crept through the input divider.** A held trial step pulled ``ref`` through the divider's bottom leg, and the level moved 0.2 to 0.4 mV a window. The trial input goes through 1 kΩ and 30 fF instead.
+- **Operating point at ff_cold.** The clock generator's dynamic divider, slip and sync nodes float (near 1.0 V under gmin stepping), so every offset run needs gmin stepping there; ``.ic`` on those nodes did not cure it. The nodes are not given a defined state yet.
 - **Residual after trim over 12 mV, open.** Over 20 mismatch samples the worst residual is 18.7 mV at tt (7 samples over 12 mV) and 20.1 mV at ss_hot (11 over). Final codes cluster at ±1, 3, 7 and 15, with larger residuals there, so the in-use step across a major carry (from 2^k − 1 to 2^k) is larger than the lower bits together under mismatch, and the search keeps every bit below the last one it cleared. A final code of +0 uses the other trim pair from the −0 that the sign step tested (median residual 4.9 against 1.5 mV at tt). The ladders' narrow ``res_high_po`` legs and a verify step that also tries the other zero are the next things to look at.
 
 Lane
@@ -104,6 +105,9 @@ Lane
 
 - **Threshold sweep lost its flip at ss_hot.** The fine sweep was placed ±12 mV of input around the input that the coarse levels pointed to, but near the full-bit level the integrator is nearly flat, so a small error in level became a large one in input, and the fine sweep missed the flip; the lane bench stopped at ss_hot in the first sign-off run. The fine sweep now spans the two coarse input steps that bracket the flip, and where it still finds none the coarse threshold stands with a printed note.
 - **Ones lose too little level on an early window.** In a development run at tt with the first mux, with the data 1.5 steps late, a one after a zero kept about 0.83 of its full level while a zero after a one fell to about 0.55, so the +error sampler at 0.80 of the one level missed many ones, and the truth table turned the pattern 1 0 1 1 into a false late update: 87 % right updates and 0.34 updates per bit against 95 % and 0.35. The integrator's block runs show the same asymmetry (ones whose later neighbour differs kept 0.75 to 0.88 of their level on a late window, zeros 0.61 to 0.67), so it lies in the integrator's hand-over between the pair's devices; the exact mechanism was not isolated. Not fixed; the rows stand in ``signoff/pending``.
+- **Stale bits in the first words after sync.** The lane read 2 errors in 264 bits while every sampler decision was right: the word loaded at the second ``div`` edge after ``sync`` held old ``q3`` bits. Comparison starts at the third edge (12 ns), still 256 bits.
+- **Lane levels 17 % below the model's table.** The block runs used an 82 kΩ bias resistor while the lane deck kept 102 kΩ. The lane deck now takes the bias and reference resistors from the characterisation through a generated ``.param`` line.
+- **Operating point without gmin stepping.** Skipping gmin stepping saved about 20 s a run, but source stepping alone then failed at the 82 kΩ bias and the main run passed 18 CPU minutes; gmin stepping is back on.
 - **Phase detector short of updates at tt and ff_cold, open.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Every wrong and missing update comes from half B. The characterisation measures thresholds in use on half A only and gives half B the same table, but on its own clock half B's error samplers trip about 0.07·V0 nearer zero (epb 46 at 144 mV in the lane against 158 mV in the table at tt), half B's window is shorter in the lane (548 against 590 ps at tt, 555 against 620 at ff_cold), which widens its dead zone, and ones lose less level than zeros. Half B's ones after a zero then keep about 0.75·V0 and are flagged full, and the pattern 1 0 1 1 becomes a false late update. A rerun of the tt phase-detector pair with half A's codes on half B (epb 51, enb −49), by hand and outside sign-off, gave 0.472 updates a bit and 98.3 %. Next: thresholds in use for each half on its own clock in the characterisation, then windows of equal length in the clock generator.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 
@@ -114,4 +118,7 @@ Logic and model
 - **Checker loaded a frame late.** It waited for the framed flag, which rises one word after the marker. It loads on the framing event now.
 - **Nibble order in the model.** The logic reads each nibble pair half A first, but with the model's deserialiser loading on the rise of ``int_a``, half B's nibble still held the previous cycle's bits. The clock generator's divider counts on ``rst_a``, so a load falls after ``smp_a``; the model loads at ``smp_a`` + 150 ps, and its ``lane`` command counts order errors.
 - **Silent words passed the model's check.** With a skeleton logic whose outputs were all zero, both dies sent zeros and delivered words equalled sent words. The confirmation now needs at least 64 changing words of 128.
-
+- **Offset verify never toggled.** Wires failed verify at word 149: "one LSB beyond" was always the magnitude plus one, so for a final code of +0 whose crossing lay below, the beyond code moved the threshold away from the input. A beyond code sitting on the crossing also gave 50/50 decisions that a majority vote failed by chance, and a 2–2 tie could end the search one LSB short. The beyond code now steps toward the other decision (±0 alike), one differing decision counts as a toggle, a round that does not toggle walks the code to the beyond code, and ±127 has no beyond code.
+- **Latency followed the sync outcome.** Latency was 21.51 ns after one ``div`` start and 25.26 ns after the other (6 UI), because the later load crossed a capture edge and alignment took up the difference with three more swallows. Two centring slips after every rise of ``sync`` put both outcomes in one capture window: 24.01 or 22.76 ns, a spread of 2 UI, on the limit.
+- **UPDATES read zero.** Every write to WIRE_SEL cleared the counters, and the bench selects the wire just before reading. Only a change of wire clears them now.
+- **Calibration case at 0.98 of the range was out of range.** The model added 0.98 of the range on top of the sampler's own random offset; the factor now applies to the whole offset.
