@@ -2,10 +2,11 @@ Crossed corners
 ===============
 
 This file is written by ``make crossed`` (``python3 scripts/crossed.py``), which runs the shortest
-bench of each block once at each crossed corner, on the committed netlists of this release, and
-judges the figures against the limits that the blocks' own tests apply at the locked corners.
-Every figure comes from a schematic simulation in ngspice at the corner named in its row.
-The run took 28.5 CPU minutes of ngspice.
+bench of each block once at each crossed corner, on the netlists of this release, and judges the
+figures against the limits that the blocks' own tests apply at the locked corners.
+Every figure below comes from a schematic block run in ngspice at the corner named in its row,
+none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 1``,
+whose decks and waveforms stay in ``build/crossed``, and which took 37.7 CPU minutes of ngspice.
 
 Corners
 -------
@@ -110,84 +111,84 @@ Results
      - pass
    * - clkgen
      - ss_cold
-     - window 534 to 565 ps (miss) [545 to 605 ps]; gap 73 to 78 ps [25 to 90 ps]; hold 222 to 246 ps (miss) [150 to 230 ps]; precharge 389 ps (miss) [above 420 ps]; precharge end to window 65 ps [above 30 ps]; sampler clock lag 19.05 to 26.6 ps (miss) [0 to 20 ps]
-     - fail: window, hold, precharge, sampler clock lag
+     - window 543 to 561 ps (miss) [545 to 605 ps]; gap 66 to 80 ps [25 to 90 ps]; hold 220 to 223 ps [150 to 230 ps]; precharge 399 ps (miss) [above 420 ps]; precharge end to window 67 ps [above 30 ps]; sampler clock lag 18.63 to 19.3 ps [0 to 20 ps]
+     - fail: window, precharge
    * - clkgen
      - ff_hot_low
-     - window 578 to 579 ps [545 to 605 ps]; gap 46 to 47 ps [25 to 90 ps]; hold 121 to 144 ps [110 to 230 ps]; precharge 479 ps [above 420 ps]; precharge end to window 44 ps [above 30 ps]; sampler clock lag -0.05 to 12.8 ps (miss) [0 to 20 ps]
-     - fail: sampler clock lag
+     - window 580 to 582 ps [545 to 605 ps]; gap 41 to 47 ps [25 to 90 ps]; hold 120 to 129 ps [110 to 230 ps]; precharge 486 ps [above 420 ps]; precharge end to window 40 ps [above 30 ps]; sampler clock lag 1.96 to 5.9 ps [0 to 20 ps]
+     - pass
    * - clkgen
      - ff_rc_high
-     - window 581 to 588 ps [545 to 605 ps]; gap 39 to 42 ps [25 to 90 ps]; hold 122 to 139 ps [110 to 230 ps]; precharge 492 ps [above 420 ps]; precharge end to window 39 ps [above 30 ps]; sampler clock lag 1.24 to 13.1 ps [0 to 20 ps]
+     - window 585 to 588 ps [545 to 605 ps]; gap 36 to 40 ps [25 to 90 ps]; hold 121 to 125 ps [110 to 230 ps]; precharge 497 ps [above 420 ps]; precharge end to window 37 ps [above 30 ps]; sampler clock lag 2.88 to 6.7 ps [0 to 20 ps]
      - pass
    * - clkgen
      - ss_rc_low
-     - window 554 to 567 ps [545 to 605 ps]; gap 63 to 66 ps [25 to 90 ps]; hold 173 to 194 ps [150 to 230 ps]; precharge 444 ps [above 420 ps]; precharge end to window 58 ps [above 30 ps]; sampler clock lag 9.29 to 18.7 ps [0 to 20 ps]
+     - window 560 to 563 ps [545 to 605 ps]; gap 58 to 69 ps [25 to 90 ps]; hold 171 to 175 ps [150 to 230 ps]; precharge 451 ps [above 420 ps]; precharge end to window 57 ps [above 30 ps]; sampler clock lag 10.85 to 12.5 ps [0 to 20 ps]
      - pass
    * - deser
      - ss_cold
-     - word errors 6 of 12 (miss) [0]; slips seen 1 [1]; launch after div 1394 ps (miss) [below 600 ps]
-     - fail: word errors, launch after div
+     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 370 ps [below 600 ps]
+     - pass
    * - deser
      - ff_hot_low
-     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 233 ps [below 600 ps]
+     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 242 ps [below 600 ps]
      - pass
    * - deser
      - ff_rc_high
-     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 207 ps [below 600 ps]
+     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 213 ps [below 600 ps]
      - pass
    * - deser
      - ss_rc_low
-     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 324 ps [below 600 ps]
+     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 340 ps [below 600 ps]
      - pass
    * - integrator
      - ss_cold
-     - V0 188 mV [at least 120 mV]; centred 0.915 [at least 0.90]; lost 0.724 (miss) [at most 0.70]; full, offset 0.996 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.004 [at most 0.05]; centring +0.0 ps [within 2 ps]; window 533 to 565 ps (miss) [545 to 605 ps]; common-mode drop 0.151 V [at most 0.30 V]; equalised 5.5 mV (miss) [at most 5 mV]
+     - V0 191 mV [at least 120 mV]; centred 0.919 [at least 0.90]; lost 0.726 (miss) [at most 0.70]; full, offset 0.996 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.004 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 542 to 561 ps (miss) [545 to 605 ps]; common-mode drop 0.148 V [at most 0.30 V]; equalised 5.5 mV (miss) [at most 5 mV]
      - fail: lost, hand-over misses, window, equalised
    * - integrator
      - ff_hot_low
-     - V0 139 mV [at least 120 mV]; centred 0.899 (miss) [at least 0.90]; lost 0.687 [at most 0.70]; full, offset 0.991 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.014 [at most 0.05]; centring -0.2 ps [within 2 ps]; window 577 to 578 ps [545 to 605 ps]; common-mode drop 0.099 V [at most 0.30 V]; equalised 1.8 mV [at most 5 mV]
+     - V0 140 mV [at least 120 mV]; centred 0.895 (miss) [at least 0.90]; lost 0.692 [at most 0.70]; full, offset 0.991 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.014 [at most 0.05]; centring -0.3 ps [within 2 ps]; window 579 to 581 ps [545 to 605 ps]; common-mode drop 0.099 V [at most 0.30 V]; equalised 1.8 mV [at most 5 mV]
      - fail: centred, hand-over misses
    * - integrator
      - ff_rc_high
-     - V0 181 mV [at least 120 mV]; centred 0.898 (miss) [at least 0.90]; lost 0.683 [at most 0.70]; full, offset 0.995 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.005 [at most 0.05]; centring -0.2 ps [within 2 ps]; window 580 to 587 ps [545 to 605 ps]; common-mode drop 0.109 V [at most 0.30 V]; equalised 1.9 mV [at most 5 mV]
+     - V0 182 mV [at least 120 mV]; centred 0.898 (miss) [at least 0.90]; lost 0.690 [at most 0.70]; full, offset 0.995 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.005 [at most 0.05]; centring -0.3 ps [within 2 ps]; window 584 to 587 ps [545 to 605 ps]; common-mode drop 0.109 V [at most 0.30 V]; equalised 1.9 mV [at most 5 mV]
      - fail: centred, hand-over misses
    * - integrator
      - ss_rc_low
-     - V0 203 mV [at least 120 mV]; centred 0.911 [at least 0.90]; lost 0.703 (miss) [at most 0.70]; full, offset 0.995 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.010 [at most 0.05]; centring +0.1 ps [within 2 ps]; window 553 to 566 ps [545 to 605 ps]; common-mode drop 0.145 V [at most 0.30 V]; equalised 3.9 mV [at most 5 mV]
+     - V0 205 mV [at least 120 mV]; centred 0.915 [at least 0.90]; lost 0.708 (miss) [at most 0.70]; full, offset 0.995 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.010 [at most 0.05]; centring +0.1 ps [within 2 ps]; window 559 to 562 ps [545 to 605 ps]; common-mode drop 0.143 V [at most 0.30 V]; equalised 3.9 mV [at most 5 mV]
      - fail: lost, hand-over misses
    * - sampler
      - ss_cold
-     - thresholds reached -158.5 / 82.5 / 162.8 mV [all codes within reach]; step 4.02 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -508 to 512 mV [beyond -271 to 331 mV (1.25 V0)]; linearity 0.00 codes [at most 3 codes]; resolve 5 mV 320 ps (miss) [below the hold, 222 ps]; clock to q 499 ps (miss) [below 400 ps]
+     - thresholds reached -158.2 / 84.9 / 163.3 mV [all codes within reach]; step 4.03 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -508 to 515 mV [beyond -270 to 330 mV (1.25 V0)]; linearity 0.30 codes [at most 3 codes]; resolve 5 mV 320 ps (miss) [below the hold, 220 ps]; clock to q 499 ps (miss) [below 400 ps]
      - fail: resolve 5 mV, clock to q
    * - sampler
      - ff_hot_low
-     - thresholds reached -102.1 / 53.5 / 99.7 mV [all codes within reach]; step 2.54 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -322 to 323 mV [beyond -228 to 250 mV (1.25 V0)]; linearity 1.04 codes [at most 3 codes]; resolve 5 mV 140 ps (miss) [below the hold, 121 ps]; clock to q 237 ps [below 400 ps]
+     - thresholds reached -100.9 / 52.7 / 99.1 mV [all codes within reach]; step 2.51 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -319 to 319 mV [beyond -225 to 247 mV (1.25 V0)]; linearity 0.89 codes [at most 3 codes]; resolve 5 mV 140 ps (miss) [below the hold, 120 ps]; clock to q 237 ps [below 400 ps]
      - fail: resolve 5 mV
    * - sampler
      - ff_rc_high
-     - thresholds reached -118.3 / 63.5 / 118.5 mV [all codes within reach]; step 2.98 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -377 to 379 mV [beyond -268 to 297 mV (1.25 V0)]; linearity 0.87 codes [at most 3 codes]; resolve 5 mV 114 ps [below the hold, 122 ps]; clock to q 211 ps [below 400 ps]
+     - thresholds reached -119.6 / 63.2 / 118.6 mV [all codes within reach]; step 2.99 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -379 to 381 mV [beyond -266 to 294 mV (1.25 V0)]; linearity 0.84 codes [at most 3 codes]; resolve 5 mV 114 ps [below the hold, 121 ps]; clock to q 211 ps [below 400 ps]
      - pass
    * - sampler
      - ss_rc_low
-     - thresholds reached -161.2 / 85.0 / 163.1 mV [all codes within reach]; step 4.07 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -515 to 518 mV [beyond -310 to 355 mV (1.25 V0)]; linearity 0.45 codes [at most 3 codes]; resolve 5 mV 212 ps (miss) [below the hold, 173 ps]; clock to q 361 ps [below 400 ps]
+     - thresholds reached -163.6 / 83.2 / 163.4 mV [all codes within reach]; step 4.09 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -520 to 520 mV [beyond -306 to 350 mV (1.25 V0)]; linearity 0.24 codes [at most 3 codes]; resolve 5 mV 212 ps (miss) [below the hold, 171 ps]; clock to q 361 ps [below 400 ps]
      - fail: resolve 5 mV
    * - phasemux
      - ss_cold
-     - steps 59 to 119 ps [40 to 120 ps]; glitches 0 [0]; select margin -44 ps (miss) [at least 50 ps]
+     - steps 59 to 116 ps [40 to 120 ps]; glitches 0 [0]; select margin -2 ps (miss) [at least 50 ps]
      - fail: select margin
    * - phasemux
      - ff_hot_low
-     - steps 63 to 102 ps [40 to 120 ps]; glitches 0 [0]; select margin 86 ps [at least 50 ps]
+     - steps 63 to 100 ps [40 to 120 ps]; glitches 0 [0]; select margin 86 ps [at least 50 ps]
      - pass
    * - phasemux
      - ff_rc_high
-     - steps 62 to 105 ps [40 to 120 ps]; glitches 0 [0]; select margin 70 ps [at least 50 ps]
+     - steps 64 to 102 ps [40 to 120 ps]; glitches 0 [0]; select margin 70 ps [at least 50 ps]
      - pass
    * - phasemux
      - ss_rc_low
-     - steps 63 to 110 ps [40 to 120 ps]; glitches 0 [0]; select margin 97 ps [at least 50 ps]
+     - steps 63 to 108 ps [40 to 120 ps]; glitches 0 [0]; select margin 98 ps [at least 50 ps]
      - pass
 
 
-Rows that failed: clkgen at ss_cold, clkgen at ff_hot_low, deser at ss_cold, integrator at ss_cold, integrator at ff_hot_low, integrator at ff_rc_high, integrator at ss_rc_low, sampler at ss_cold, sampler at ff_hot_low, sampler at ss_rc_low, phasemux at ss_cold.
+Rows that failed: clkgen at ss_cold, integrator at ss_cold, integrator at ff_hot_low, integrator at ff_rc_high, integrator at ss_rc_low, sampler at ss_cold, sampler at ff_hot_low, sampler at ss_rc_low, phasemux at ss_cold.

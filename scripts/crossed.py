@@ -306,7 +306,8 @@ def integrator(name, folder):
     limits = case["limits"]
     guess = case["data_trim"][locked_of(name)]
     case["data_trim"] = {name: data_trim(name, folder / "trim", case, guess)}
-    result = ic.characterise(folder / "handover", name, case)
+    # inner nodes go to the run folder for reading a miss
+    result = ic.characterise(folder / "handover", name, case, inner=True)
     full = result["full"]
     level = min(abs(value) for value in full.values()) * 1e3
     centred, lost, full_bit = handover_extremes(*(result["ratios"][segment] for segment in ic.SEGMENTS))
@@ -486,7 +487,7 @@ BENCHES = """\
 """
 
 
-def document(rows, corners, cpu_minutes):
+def document(rows, corners, cpu_minutes, command="python3 scripts/crossed.py"):
     failed = [(block, name) for block, name, outcome in rows
               if isinstance(outcome, str) or verdict(outcome).startswith("fail")]
     corner_lines = []
@@ -498,10 +499,11 @@ def document(rows, corners, cpu_minutes):
 ===============
 
 This file is written by ``{COMMAND}`` (``python3 scripts/crossed.py``), which runs the shortest
-bench of each block once at each crossed corner, on the committed netlists of this release, and
-judges the figures against the limits that the blocks' own tests apply at the locked corners.
-Every figure comes from a schematic simulation in ngspice at the corner named in its row.
-The run took {cpu_minutes:.1f} CPU minutes of ngspice.
+bench of each block once at each crossed corner, on the netlists of this release, and judges the
+figures against the limits that the blocks' own tests apply at the locked corners.
+Every figure below comes from a schematic block run in ngspice at the corner named in its row,
+none from the model. They were written by the run ``{command}``,
+whose decks and waveforms stay in ``build/crossed``, and which took {cpu_minutes:.1f} CPU minutes of ngspice.
 
 Corners
 -------
@@ -609,7 +611,9 @@ def main(argv=None):
     rows = [(block, name, results[(block, name)]) for block in BLOCKS if block in blocks for name in names]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
-    Path(args.output).write_text(document(rows, {name: crossed_corners()[name] for name in names}, cpu_minutes))
+    command = " ".join(["python3 scripts/crossed.py"] + list(sys.argv[1:] if argv is None else argv))
+    Path(args.output).write_text(document(rows, {name: crossed_corners()[name] for name in names}, cpu_minutes,
+                                          command))
     print(f"{cpu_minutes:.1f} CPU minutes; wrote {args.output}")
     failed = [row for row in rows if isinstance(row[2], str) or verdict(row[2]).startswith("fail")]
     return 1 if failed else 0

@@ -152,6 +152,16 @@ def test_document_lists_failed_rows():
     assert "Rows that failed: clkgen at ss_cold." in text
 
 
+def test_document_names_the_run():
+    rows = [("deser", "ss_cold", [crossed.Check("word errors", "0 of 12", "0", True)])]
+    corners = {"ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40}}
+    text = crossed.document(rows, corners, 2.5, "python3 scripts/crossed.py --blocks deser --jobs 2")
+    intro = text.split("\n\n")[1]
+    assert "``python3 scripts/crossed.py --blocks deser --jobs 2``" in intro
+    assert "schematic block run" in intro and "2.5 CPU minutes" in intro
+    assert "Every row passed." in text
+
+
 def test_failing_deck_raises(tmp_path):
     with pytest.raises(crossed.CrossedError):
         crossed.run_deck(tmp_path, "broken", "* broken\nXbad a b nosuchmodel\n.control\nop\n.endc\n.end\n")
