@@ -2,10 +2,10 @@ Letnull sampler offset after trim, one mismatch sample
 .include ../netlists/letnull_rxhalf.spice
 
 * BENCH CELLS
-.subckt bench_inv a y vdd vss
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends bench_inv
+.subckt bench_stage a y vdd vss wn=1 wp=2
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w='wp' l=0.15 ad='0.29*wp' as='0.29*wp' pd='2*wp+0.58' ps='2*wp+0.58'
+XN y a vss vss sky130_fd_pr__nfet_01v8 w='wn' l=0.15 ad='0.29*wn' as='0.29*wn' pd='2*wn+0.58' ps='2*wn+0.58'
+.ends bench_stage
 
 * SUPPLIES
 Vrx vdd_rx 0 {vdd}
@@ -18,20 +18,27 @@ Cref ref 0 2p
 Rbias vdd_rx ibias 164k   $ the lane's 82 kohm feeds both halves
 
 * CLOCKS
-* The clock starts high for one short pulse, since the clock generator's dynamic nodes float
-* while it is low and the operating point then needs gmin stepping. The long low phase after
-* it precharges the outputs from ground, so the first window counts.
-Vclock src_c clock_start PULSE(0 {vdd} 1075p 50p 50p 575p 1250p)
-Vstart clock_start 0 PWL(0 {vdd} 25p {vdd} 75p 0)
-Xbc1 src_c bc1 vdd_b 0 bench_inv
-Xbc2 bc1 clk vdd_b 0 bench_inv
-Rsync sync vdd_b 1k
-Rslip slip 0 1k
-Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
-Cint_b int_b 0 10f   $ other half's window switches
-Crst_b rst_b 0 12f
-Csmp_b smp_b 0 45f   $ other half's three samplers
-Cdiv div 0 25f
+* Bench pulses drive inverters sized as the clock generator's final drivers, into its loads, with
+* the 50 % points and edge rates that it gives at tt. Relative to the rise of smp_a, int_a falls
+* 22 ps before and rises 665 ps after, rst_a rises 131 ps after and falls 602 ps after, and smp_a
+* falls 615 ps after. The pulses feed the drivers directly because their corners are breakpoints,
+* and edges made further down an inverter chain moved by up to 15 ps from window to window.
+.param period=1.25n
+Vint int_src 0 PULSE({vdd} 0 1.7019n 110p 110p 460.4p {period})
+Vrst rst_src 0 PULSE(0 {vdd} 1.6356n 110p 110p 668.1p {period})
+Vsmp smp_src 0 PULSE({vdd} 0 1.0401n 90p 120p 505.3p {period})
+Xint int_src int_a vdd_b 0 bench_stage wn=2.4 wp=6     $ window driver
+Xrst rst_src rst_a vdd_b 0 bench_stage wn=1.5 wp=4.5   $ precharge driver
+Xsmp smp_src smp_a vdd_b 0 bench_stage wn=5 wp=12.5    $ sampler driver
+Cint int_a 0 3f      $ window wire
+Crst rst_a 0 11f     $ clock generator's slip and sync flops, and wire
+
+* STEP GRID
+* Breakpoints every 4 ps from 20 ps before each counted sampling edge to 140 ps after it. With
+* the 20 to 40 ps steps that the run takes otherwise, the latches' regeneration decided thresholds
+* tens of mV away from a run at 1 ps steps, and the grid matches that run.
+Vgrid grid 0 PULSE(0 1m 1 4p 4p 4p 16p 1)
+Rgrid grid 0 1k
 
 * EQUALISE
 Vequ equ_src 0 {vdd}
@@ -45,7 +52,8 @@ Rin in_src in 1k   $ input divider, about 150 fF, near 1 kohm at 1 GHz
 Cin in 0 30f       $ divider output and wire
 
 * CODES
-Vsd s_d_src 0 0
+* The logic's codes reset to +0.
+Vsd s_d_src 0 {vdd}
 Vm6d m6_d_src 0 0
 Vm5d m5_d_src 0 0
 Vm4d m4_d_src 0 0
@@ -53,7 +61,7 @@ Vm3d m3_d_src 0 0
 Vm2d m2_d_src 0 0
 Vm1d m1_d_src 0 0
 Vm0d m0_d_src 0 0
-Vsep s_ep_src 0 0
+Vsep s_ep_src 0 {vdd}
 Vm6ep m6_ep_src 0 0
 Vm5ep m5_ep_src 0 0
 Vm4ep m4_ep_src 0 0
@@ -61,7 +69,7 @@ Vm3ep m3_ep_src 0 0
 Vm2ep m2_ep_src 0 0
 Vm1ep m1_ep_src 0 0
 Vm0ep m0_ep_src 0 0
-Vsen s_en_src 0 0
+Vsen s_en_src 0 {vdd}
 Vm6en m6_en_src 0 0
 Vm5en m5_en_src 0 0
 Vm4en m4_en_src 0 0
@@ -110,22 +118,30 @@ set num_threads=1
 * TIMING, SECONDS
 let period = 1.25e-9
 let read_delay = 0.6e-9
-let time_step = 50e-12
 let change_delay = 0.25e-9
 let edge = 50e-12
-let first_stop = 3e-9
-* A run stops a margin after each predicted read, since sampling edges move by a few ps.
+let first_stop = 3.2e-9
+let grid_before = 20e-12
+let grid_periods = 10
+* A run stops a margin after each predicted read.
 let stop_margin = 50e-12
-let t_end = 200e-9
+let t_end = 2e-6
 
-* SEARCH, WINDOWS AND LSB
-let first_blank = 10
-let sar_windows = 3
-let ladder_windows = 2.4
-let settled_lsb = 0.2
+* LOGIC'S SEARCH, IN WINDOWS
+* A word is eight windows of one half. The logic blanks five words after a code change, because
+* the trim ladders' deep bits settle with time constants of 10 to 20 ns, and then counts one
+* decision a word for four words. The bench keeps the blank and counts the next four windows,
+* which see more of the settling error than the logic's later words.
+let word = 8
+let blank_words = 5
+let votes = 4
+let verify_rounds = 6
 
 * THRESHOLD TRIALS, LEVELS IN MV, GAIN IN MV PER V
-let settle_windows = 6
+* The last verify round leaves the ladders one LSB away, often across a carry, and six windows
+* of settling left d at code 15 reading 12 mV below its settled threshold. The trials wait
+* 100 ns, where the ladders are within 0.1 LSB at ss_hot.
+let settle_windows = 80
 let reach = 12
 let finest = 1.0
 let gain_guess = 2000
@@ -136,11 +152,18 @@ let max_trials = 16
 let supply = 0
 let half = 0
 let first_smp = 0
-compose sign values 0 0 0
+compose sign values 1 1 1
 compose magnitude values 0 0 0
-compose trial values 0 0 0
-compose signed values 0 0 0
+compose code_sign values 1 1 1
+compose code_magnitude values 0 0 0
 compose ones values 0 0 0
+compose toggled values 0 0 0
+compose final_above values 0 0 0
+compose verified values 0 0 0
+compose at_end values 0 0 0
+compose across_sign values 0 0 0
+compose across_magnitude values 0 0 0
+compose signed values 0 0 0
 compose decided values 0 0 0
 let inputs = 0 * vector(max_trials)
 let levels = 0 * vector(max_trials)
@@ -149,11 +172,11 @@ compose high values 0 0 0
 compose has_low values 0 0 0
 compose has_high values 0 0 0
 let step = 0
+let round = 0
 let index = 0
+let vote = 0
 let window = 0
 let last_window = 0
-let blank = 0
-let rise = 0
 let count = 0
 let bit = 0
 let code = 0
@@ -162,6 +185,13 @@ let code_ep = 0
 let code_en = 0
 let volts = 0
 let level = 0
+let above = 0
+let keep = 0
+let away = 0
+let all_verified = 0
+let verified_d = 0
+let verified_ep = 0
+let verified_en = 0
 let input = 0
 let next_input = 0
 let target = 0
@@ -171,51 +201,55 @@ let mean_level = 0
 let spread = 0
 let nearest = 0
 let widest = 0
-let decision = 0
+let t_edge = 0
+let t_from = 0
 let t_read = 0
 let t_stop = 0
 let t_change = 0
 let t_settled = 0
 let done = 0
+let phase = 0
 echo "bench offset" > offset_trials.txt
 
 * SEARCH AND MEASUREMENT
-* One run carries the whole search and the trials. From the operating point the clock's kick
-* lifts the trim gates' common level by about 70 mV over 15 ns, and a search restarted from an
-* operating point at each step ended 8 codes away from one that waits for the gates. Steps 0
-* to 7 are the logic's search, sign then magnitude bits 6 to 0. Each step sets its trial codes,
-* blanks while the ladders settle (3 ns time constant, to a fifth of an LSB of the code step),
-* and decides on the majority of the next three windows. Step 8 holds the final codes with the
-* outputs free and brackets each threshold. Window 1 is sampled at the second rise of smp_a,
-* the first after the long precharge.
+* One run carries the search, the verify rounds and the trials, so the trim gates keep the
+* clock's kick. Phases 0 to 7 are the search steps from +0, sign then magnitude bits 6 to 0, and
+* up to six verify rounds follow, at the held code and one LSB beyond it in turn, as in the
+* logic's VERIFY state until its time-out. The last phase holds the final codes with the outputs
+* free and brackets each threshold.
 stop when time gt $&first_stop
-tran $&time_step $&t_end
+tran 50p $&t_end
 let supply = v(vdd_b)[0]
 let half = supply / 2
-meas tran smp_first when v(smp_a)=$&half rise=2 > /dev/null
+meas tran smp_first when v(smp_a)=$&half rise=1 > /dev/null
 let first_smp = smp_first
 echo "supply $&supply" >> offset_trials.txt
-while step lt 9
+let phase = 0
+while phase lt 8 + verify_rounds + 1
+  let step = phase
+  let round = phase - 8
+
+  * TRIAL CODES
   let index = 0
   while index lt 3
-    if step eq 0
-      let trial[index] = 0
-    else
-      if step lt 8
-        let trial[index] = magnitude[index] + 2^(7 - step)
-      else
-        let trial[index] = magnitude[index]
-      end
+    let code_sign[index] = sign[index]
+    let code_magnitude[index] = magnitude[index]
+    if phase gt 0 and phase lt 8
+      let code_magnitude[index] = magnitude[index] + 2^(7 - phase)
     end
-    let signed[index] = (2 * sign[index] - 1) * trial[index]
+    if phase ge 8 and phase lt 8 + verify_rounds and round - 2 * floor(round / 2) eq 1
+      let code_sign[index] = across_sign[index]
+      let code_magnitude[index] = across_magnitude[index]
+    end
+    let signed[index] = (2 * code_sign[index] - 1) * code_magnitude[index]
     let index = index + 1
   end
 
   * CODES
   let index = 0
   foreach name d ep en
-    let code = trial[index]
-    let volts = sign[index] * supply
+    let code = code_magnitude[index]
+    let volts = code_sign[index] * supply
     alter vs$name dc = $&volts
     let bit = floor(code / 64) - 2 * floor(code / 128)
     let volts = bit * supply
@@ -241,25 +275,26 @@ while step lt 9
     let index = index + 1
   end
 
-  if step lt 8
-    * SEARCH STEP
-    if step eq 0
-      let blank = first_blank
-    else
-      let blank = ceil(ladder_windows * ln(2^(7 - step) / settled_lsb))
-    end
+  if phase lt 8 + verify_rounds
+    * COUNTED WINDOWS
     let ones[0] = 0
     let ones[1] = 0
     let ones[2] = 0
-    let window = 1
-    while window le sar_windows
-      let rise = last_window + blank + window + 1
-      let t_read = first_smp + (rise - 2) * period + read_delay
-      let t_stop = t_read + stop_margin
+    let toggled[0] = 0
+    let toggled[1] = 0
+    let toggled[2] = 0
+    let vote = 1
+    while vote le votes
+      let window = last_window + blank_words * word + vote
+      let t_edge = first_smp + (window - 1) * period
+      let t_from = t_edge - grid_before
+      alter @vgrid[pulse] = [ 0 1m $&t_from 4p 4p 4p 16p $&grid_periods ]
+      let t_stop = t_edge + read_delay + stop_margin
       delete all
       stop when time gt $&t_stop
       resume
-      meas tran smp_edge when v(smp_a)=$&half rise=$&rise > /dev/null
+      let t_from = t_edge - period / 2
+      meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
       let t_read = smp_edge + read_delay
       meas tran out_p find v(xhalf.outp) at=$&smp_edge > /dev/null
       meas tran out_n find v(xhalf.outn) at=$&smp_edge > /dev/null
@@ -270,46 +305,107 @@ while step lt 9
       let code_d = signed[0]
       let code_ep = signed[1]
       let code_en = signed[2]
-      echo "sar $&step $&window $&code_d $&code_ep $&code_en $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
-      let ones[0] = ones[0] + (q_d gt half)
-      let ones[1] = ones[1] + (q_ep gt half)
-      let ones[2] = ones[2] + (q_en gt half)
-      let window = window + 1
+      if phase lt 8
+        echo "sar $&step $&vote $&code_d $&code_ep $&code_en $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+      else
+        echo "verify $&round $&vote $&code_d $&code_ep $&code_en $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+      end
+      let decided[0] = q_d gt half
+      let decided[1] = q_ep gt half
+      let decided[2] = q_en gt half
+      let index = 0
+      while index lt 3
+        let ones[index] = ones[index] + decided[index]
+        if final_above[index] eq 1 and decided[index] eq 1
+          let toggled[index] = 1
+        end
+        if final_above[index] eq 0 and decided[index] eq 0
+          let toggled[index] = 1
+        end
+        let index = index + 1
+      end
+      let vote = vote + 1
     end
-    let last_window = last_window + blank + sar_windows
+    let last_window = last_window + blank_words * word + votes
+
+    * DECISIONS
+    * A threshold above the input takes more zeros than ones, so a tie counts as below.
     let index = 0
     while index lt 3
-      let decision = ones[index] gt sar_windows / 2
-      if step eq 0
-        let sign[index] = decision
-      else
-        if decision eq sign[index]
-          let magnitude[index] = trial[index]
+      let above = 2 * ones[index] lt votes
+      if phase eq 0
+        let sign[index] = 1 - above
+      end
+      if phase gt 0 and phase lt 8
+        let keep = above
+        if sign[index] eq 1
+          let keep = 1 - above
+        end
+        if keep eq 1
+          let magnitude[index] = code_magnitude[index]
+        end
+      end
+      if phase ge 8 and round - 2 * floor(round / 2) eq 0
+        * one LSB beyond the held code, toward the other decision
+        let final_above[index] = above
+        let away = above ne sign[index]
+        let at_end[index] = away and magnitude[index] eq 127
+        let across_sign[index] = sign[index]
+        let across_magnitude[index] = magnitude[index]
+        if away eq 1 and at_end[index] eq 0
+          let across_magnitude[index] = magnitude[index] + 1
+        end
+        if away eq 0 and magnitude[index] gt 0
+          let across_magnitude[index] = magnitude[index] - 1
+        end
+        if away eq 0 and magnitude[index] eq 0
+          let across_sign[index] = 1 - sign[index]
+          let across_magnitude[index] = 1
+        end
+      end
+      if phase ge 8 and round - 2 * floor(round / 2) eq 1 and verified[index] eq 0
+        * a round beyond that does not toggle walks the held code there
+        if toggled[index] eq 1 and at_end[index] eq 0
+          let verified[index] = 1
+        end
+        if toggled[index] eq 0
+          let sign[index] = across_sign[index]
+          let magnitude[index] = across_magnitude[index]
         end
       end
       let index = index + 1
     end
+    let all_verified = verified[0] and verified[1] and verified[2]
+    if phase ge 8 and round - 2 * floor(round / 2) eq 1 and all_verified eq 1
+      let phase = 8 + verify_rounds - 1
+    end
   else
     * THRESHOLDS IN USE
-    * The outputs are free and each trial input is held for one window. An input changes just
-    * after a sampling edge, while the pair is switched off the outputs. Each trial aims at an
-    * output level: one reach past a sampler's only side, else the middle of the widest bracket.
+    * The outputs are free and each trial input is held for one window. An input changes as the
+    * run resumes after a read, while the next window opens, and its level is read at the
+    * sampling edge. Each trial aims at an output level: one reach past a sampler's only side,
+    * else the middle of the widest bracket.
     let code_d = signed[0]
     let code_ep = signed[1]
     let code_en = signed[2]
-    echo "final $&code_d $&code_ep $&code_en" >> offset_trials.txt
+    let verified_d = verified[0]
+    let verified_ep = verified[1]
+    let verified_en = verified[2]
+    echo "final $&code_d $&code_ep $&code_en $&verified_d $&verified_ep $&verified_en" >> offset_trials.txt
     alter vequ dc = 0
     let window = last_window + settle_windows + 1
     let input = 0
     let count = 0
     while count lt max_trials
-      let rise = window + 1
-      let t_read = first_smp + (window - 1) * period + read_delay
-      let t_stop = t_read + stop_margin
+      let t_edge = first_smp + (window - 1) * period
+      let t_from = t_edge - grid_before
+      alter @vgrid[pulse] = [ 0 1m $&t_from 4p 4p 4p 16p $&grid_periods ]
+      let t_stop = t_edge + read_delay + stop_margin
       delete all
       stop when time gt $&t_stop
       resume
-      meas tran smp_edge when v(smp_a)=$&half rise=$&rise > /dev/null
+      let t_from = t_edge - period / 2
+      meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
       let t_read = smp_edge + read_delay
       meas tran out_p find v(xhalf.outp) at=$&smp_edge > /dev/null
       meas tran out_n find v(xhalf.outn) at=$&smp_edge > /dev/null
@@ -403,7 +499,7 @@ while step lt 9
       let count = count + 1
     end
   end
-  let step = step + 1
+  let phase = phase + 1
 end
 echo "end" >> offset_trials.txt
 .endc

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Residual offsets of the three samplers after the offset search, from the offset bench's log."""
+"""Residual offsets of the three samplers after the offset search and verify, from the offset bench's log."""
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,9 @@ from pathlib import Path
 SAMPLERS = ("d", "ep", "en")
 SEARCH_STEPS = 8
 MAGNITUDE_BITS = 7
+LARGEST = (1 << MAGNITUDE_BITS) - 1
+VOTES = 4
+VERIFY_ROUNDS = 6             # three rounds beyond the held code before the logic's time-out
 LOW, HIGH = 0.2, 0.8          # decided levels of q, fractions of the supply
 LOG_NAME = "offset_trials.txt"
 HISTORY_SPREAD_MV = 1.0       # a threshold after one history counts when bracketed this closely
@@ -17,23 +21,46 @@ class OffsetError(Exception):
     pass
 
 
-def _numbers(fields, count, where, kinds):
+def _numbers(fields, count, where):
     if len(fields) != count:
         raise OffsetError(f"{where}: {len(fields)} fields, expected {count}")
     try:
-        return [kind(float(field)) if kind is int else float(field) for field, kind in zip(fields, kinds)]
+        values = [float(field) for field in fields]
     except ValueError:
         raise OffsetError(f"{where}: unreadable number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise OffsetError(f"{where}: unreadable number")
+    return values
 
 
 def _whole(value, where):
     if value != int(value):
-        raise OffsetError(f"{where}: code {value} is not whole")
+        raise OffsetError(f"{where}: {value} is not whole")
     return int(value)
 
 
+def _code(value, where):
+    """Sign and magnitude of a printed code, where -0 is the negative zero."""
+    magnitude = _whole(abs(value), where)
+    if magnitude > LARGEST:
+        raise OffsetError(f"{where}: code {value:g} out of range")
+    return (0 if math.copysign(1.0, value) < 0 else 1, magnitude)
+
+
+def _flag(value, where):
+    if value not in (0.0, 1.0):
+        raise OffsetError(f"{where}: flag {value:g} is not 0 or 1")
+    return int(value)
+
+
+def _window_row(values, where):
+    return {"number": _whole(values[0], where), "vote": _whole(values[1], where),
+            "codes": [_code(value, where) for value in values[2:5]],
+            "level": values[5], "q": values[6:9]}
+
+
 def read_log(path):
-    """Supply, search rows, final codes and trial rows of one run."""
+    """Supply, search and verify rows, final codes, verify flags and trial rows of one run."""
     path = Path(path)
     if not path.is_file():
         raise OffsetError(f"no bench log {path}")
@@ -42,21 +69,22 @@ def read_log(path):
         raise OffsetError(f"{path}: not an offset bench log")
     if lines[-1] != ["end"]:
         raise OffsetError(f"{path}: the run stopped before the end of its log")
-    log = {"supply": None, "search": [], "final": None, "trials": []}
+    log = {"supply": None, "search": [], "verify": [], "final": None, "verified": None, "trials": []}
     for number, fields in enumerate(lines[1:-1], start=2):
         where = f"{path}:{number}"
         kind, rest = fields[0], fields[1:]
         if kind == "supply":
-            (log["supply"],) = _numbers(rest, 1, where, [float])
+            (log["supply"],) = _numbers(rest, 1, where)
         elif kind == "sar":
-            values = _numbers(rest, 9, where, [float] * 9)
-            log["search"].append({"step": _whole(values[0], where), "window": _whole(values[1], where),
-                                  "codes": [_whole(value, where) for value in values[2:5]],
-                                  "level": values[5], "q": values[6:9]})
+            log["search"].append(_window_row(_numbers(rest, 9, where), where))
+        elif kind == "verify":
+            log["verify"].append(_window_row(_numbers(rest, 9, where), where))
         elif kind == "final":
-            log["final"] = [_whole(value, where) for value in _numbers(rest, 3, where, [float] * 3)]
+            values = _numbers(rest, 6, where)
+            log["final"] = [_code(value, where) for value in values[:3]]
+            log["verified"] = [_flag(value, where) for value in values[3:]]
         elif kind == "trial":
-            values = _numbers(rest, 7, where, [float] * 7)
+            values = _numbers(rest, 7, where)
             log["trials"].append({"count": _whole(values[0], where), "window": _whole(values[1], where),
                                   "input": values[2], "level": values[3], "q": values[4:7]})
         else:
@@ -76,40 +104,103 @@ def decision(volts, supply):
     raise OffsetError(f"q undecided at {volts:.3f} V")
 
 
+def signed(code):
+    sign, magnitude = code
+    return magnitude if sign else -magnitude
+
+
+def text(code):
+    return ("" if code[0] else "-") + str(code[1])
+
+
+def _phases(rows, count, what):
+    """Rows grouped by phase number, each phase with votes 1 to VOTES in order."""
+    numbers = sorted({row["number"] for row in rows})
+    if numbers != list(range(len(numbers))) or not count[0] <= len(numbers) <= count[1]:
+        raise OffsetError(f"{what} {numbers}, expected 0 to between {count[0] - 1} and {count[1] - 1}")
+    phases = []
+    for number in numbers:
+        own = [row for row in rows if row["number"] == number]
+        if [row["vote"] for row in own] != list(range(1, VOTES + 1)):
+            raise OffsetError(f"{what} {number}: votes {[row['vote'] for row in own]}, expected 1 to {VOTES}")
+        phases.append(own)
+    return phases
+
+
+def _check_codes(own, expected, where):
+    for row in own:
+        if row["codes"] != expected:
+            raise OffsetError(f"{where}: codes {' '.join(text(code) for code in row['codes'])}, "
+                              f"the logic gives {' '.join(text(code) for code in expected)}")
+
+
+def above(own, index, supply):
+    """Majority of the counted decisions below the input's level; a tie counts as not above."""
+    ones = sum(decision(row["q"][index], supply) for row in own)
+    return 2 * ones < VOTES
+
+
+def across(code, threshold_above):
+    """One LSB beyond a code toward the other decision, with no step past the end of the range."""
+    sign, magnitude = code
+    away = threshold_above != sign
+    if away:
+        return code if magnitude == LARGEST else (sign, magnitude + 1)
+    if magnitude == 0:
+        return (1 - sign, 1)
+    return (sign, magnitude - 1)
+
+
 def replay_search(rows, supply):
-    """Codes of the sign-magnitude search from the logged decisions, checked against the codes
-    that the bench applied. Each step takes the majority of its counted windows."""
-    steps = sorted({row["step"] for row in rows})
-    if steps != list(range(SEARCH_STEPS)):
-        raise OffsetError(f"search steps {steps}, expected 0 to {SEARCH_STEPS - 1}")
-    windows = None
-    sign = [0] * len(SAMPLERS)
-    magnitude = [0] * len(SAMPLERS)
-    for step in steps:
-        own = [row for row in rows if row["step"] == step]
-        numbers = [row["window"] for row in own]
-        if numbers != list(range(1, len(own) + 1)):
-            raise OffsetError(f"search step {step}: windows {numbers}")
-        if windows is None:
-            windows = len(own)
-            if windows % 2 == 0:
-                raise OffsetError(f"{windows} counted windows leave ties")
-        elif len(own) != windows:
-            raise OffsetError(f"search step {step}: {len(own)} windows, expected {windows}")
+    """Codes of the logic's sign-magnitude search from the logged decisions, checked against the
+    codes that the bench applied. The search starts at +0."""
+    codes = [(1, 0)] * len(SAMPLERS)
+    for step, own in enumerate(_phases(rows, (SEARCH_STEPS, SEARCH_STEPS), "search steps")):
         weight = 0 if step == 0 else 1 << (MAGNITUDE_BITS - step)
-        trial = [value + weight for value in magnitude]
-        expected = [(1 if s else -1) * value for s, value in zip(sign, trial)]
-        for row in own:
-            if row["codes"] != expected:
-                raise OffsetError(f"search step {step}: codes {row['codes']}, the search gives {expected}")
+        trial = [(sign, magnitude + weight) for sign, magnitude in codes]
+        _check_codes(own, trial, f"search step {step}")
         for index in range(len(SAMPLERS)):
-            ones = sum(decision(row["q"][index], supply) for row in own)
-            majority = int(2 * ones > windows)
+            threshold_above = above(own, index, supply)
             if step == 0:
-                sign[index] = majority
-            elif majority == sign[index]:
-                magnitude[index] = trial[index]
-    return [(1 if s else -1) * value for s, value in zip(sign, magnitude)]
+                codes[index] = (int(not threshold_above), 0)
+            elif threshold_above != trial[index][0]:
+                codes[index] = trial[index]
+    return codes
+
+
+def replay_verify(rows, codes, supply):
+    """Held codes and verify flags after the logic's verify rounds. Even rounds count at the held
+    code, odd rounds one LSB beyond it. A round beyond in which no decision differs from the held
+    code's majority walks the held code there, and one that differs verifies the sampler."""
+    codes = list(codes)
+    phases = _phases(rows, (2, VERIFY_ROUNDS), "verify rounds")
+    if len(phases) % 2:
+        raise OffsetError(f"{len(phases)} verify rounds, expected an even count")
+    held_above = [False] * len(SAMPLERS)
+    beyond = list(codes)
+    verified = [0] * len(SAMPLERS)
+    for number, own in enumerate(phases):
+        if number % 2 == 0:
+            _check_codes(own, codes, f"verify round {number}")
+            for index in range(len(SAMPLERS)):
+                held_above[index] = above(own, index, supply)
+                beyond[index] = across(codes[index], held_above[index])
+            continue
+        _check_codes(own, beyond, f"verify round {number}")
+        for index in range(len(SAMPLERS)):
+            if verified[index]:
+                continue
+            bits = [decision(row["q"][index], supply) for row in own]
+            toggles = any(bit == int(held_above[index]) for bit in bits)
+            if toggles and beyond[index] != codes[index]:
+                verified[index] = 1
+            elif not toggles:
+                codes[index] = beyond[index]
+        if all(verified) and number < len(phases) - 1:
+            raise OffsetError(f"verify went on after round {number}, where every sampler was verified")
+    if not all(verified) and len(phases) != VERIFY_ROUNDS:
+        raise OffsetError(f"verify stopped after {len(phases)} rounds with a sampler unverified")
+    return codes, verified
 
 
 def threshold(levels, decisions):
@@ -141,12 +232,16 @@ def after_history(levels, decisions):
 
 
 def residuals(log):
-    """Final codes, and for each sampler the threshold in use farthest from zero: over all trials,
-    and over the trials after a 0 and after a 1 where those bracket it closely, since a decision
-    shifts the next one's threshold."""
-    final = replay_search(log["search"], log["supply"])
+    """Final codes, verify flags, and for each sampler the threshold in use farthest from zero:
+    over all trials, and over the trials after a 0 and after a 1 where those bracket it closely,
+    since a decision shifts the next one's threshold."""
+    searched = replay_search(log["search"], log["supply"])
+    final, verified = replay_verify(log["verify"], searched, log["supply"])
     if final != log["final"]:
-        raise OffsetError(f"final codes {log['final']}, the search gives {final}")
+        raise OffsetError(f"final codes {' '.join(text(code) for code in log['final'])}, "
+                          f"the logic gives {' '.join(text(code) for code in final)}")
+    if verified != log["verified"]:
+        raise OffsetError(f"verify flags {log['verified']}, the logic gives {verified}")
     trials = log["trials"]
     if len(trials) < 2:
         raise OffsetError(f"{len(trials)} trials, at least 2 needed")
@@ -164,7 +259,7 @@ def residuals(log):
         candidates = [overall] + [found for found in history.values() if found and found[1] <= HISTORY_SPREAD_MV]
         result[name] = {"threshold": max(candidates, key=lambda found: abs(found[0])),
                         "overall": overall, "after": history}
-    return final, result
+    return final, verified, result
 
 
 def main():
@@ -176,12 +271,15 @@ def main():
         print("error: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        final, result = residuals(read_log(Path(folder) / LOG_NAME))
+        final, verified, result = residuals(read_log(Path(folder) / LOG_NAME))
     except OffsetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, code in zip(SAMPLERS, final):
-        print(f"code_{name} = {code}")
+        print(f"code_{name} = {text(code)}")
+    for name, flag in zip(SAMPLERS, verified):
+        if not flag:
+            print(f"note: sampler {name} was not verified, so the logic raises its wire's fail bit")
     for name in SAMPLERS:
         value, spread, overlap = result[name]["threshold"]
         print(f"residual_{name}_mv = {value:.3f}")
