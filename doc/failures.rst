@@ -38,6 +38,7 @@ Clock generator and deserialiser
 - **Slow ``rst`` and ``div`` edges in the lean generator.** Minimum PMOS devices in single NOR gates gave 76 to 216 ps edges. Drivers are sized for the real loads now, with a NAND and inverter for ``rst``.
 - **A 0.31 V bump on ``div``.** The first counter flop's output stage glitched while its input changed during evaluation. Its middle stage was widened and ``div`` is driven by a plain inverter.
 - **Divider timing spread with corner.** Long-channel inverter chains varied about 2× in delay from ff_cold to ss_hot, so ``div`` could not sit 200 to 370 ps after ``smp_a`` at both. The hold is now set by one weak PMOS stage read by a low-threshold NMOS stack, and the divider is clocked from ``rst_a``.
+- **Deserialiser lost bits at ss_cold.** At ss 1.71 V −40 °C the NMOS pass gates of the shift latches stored a high a threshold short (0.85 to 1.0 V), at the next inverter's trip, so that inverter half switched and charge sharing with the next latch lost the bit: 6 of 12 words wrong in the crossed-corner run. A weak holding PMOS on each storage node could not be both weak enough to be written and quick enough to restore. Every latch pass gate is a transmission gate now, and each NOR of the non-overlap pair takes the other phase back through the two inverters that drive its PMOS gates (72 transistors, 0 wrong words at every locked and crossed corner).
 - **All-ones words at ss_hot.** An NMOS-only pass gate in the deserialiser's word register wrote a high only to 0.6 to 1.0 V. Transmission gates are used there now.
 - **Windows as wide as the UI.** ``int_a`` and ``int_b`` were the two halves of the selected clock, 612 to 633 ps wide, and with the received edges inside the window the centred level fell to 0.82 to 0.83 V0 at every corner. Each window is now a NAND of its clock phase and that phase delayed by two light inverters, so it closes with its phase and the other half opens two gate delays later (gaps of 32 to 74 ps).
 - **Load pulse too long at ss_hot.** A NOR pulse timed by a long-channel PMOS overlapped half A's next shift. It is a NAND with its second input delayed through a poly resistor now.
@@ -65,7 +66,7 @@ Phase mux
 - **Floating synchroniser nodes at start-up.** The operating point needed gmin stepping, and at ff_cold ngspice's transient fallback: the dynamic stages left six stored nodes at levels set by leakage (``b3`` and ``b2`` at 1.42 V, ``a1`` and ``a0`` at 1.71 V at tt). A clocked hold inverter on each stored node gives them a state; the operating point of the mux alone converges directly at tt and ss_hot.
 - **Keepers that could not be overwritten.** Always-on keepers with a 2 µm-long NMOS beat the clocked PMOS stack, and ``a1`` swung only from 0.05 to 0.87 V. The feedback is clocked now and off while the stage writes.
 - **Select late at ss_hot.** On the level-0 steps from a group's second phase to its first (1 to 0, 5 to 4, 9 to 8, 13 to 12) the select moved about 96 ps after the window in which both phases are low had closed: the path through the reference tree, the latch and two inverters took up to 633 ps against a 537 ps window, and ``s_n`` lagged ``s`` by one inverter. A single margin figure also hid steps at 19 and 35 ps. A redesign with a second latch for ``s_n`` and a reference per pair reached 21 ps and broke steps and glitches at ss_hot, because a dangling branch of the reference tree loaded a selected phase. The select of level 0 is now split per pair of phases with a second reference tree whose leaves never reach a phase of the selected group, and ``s`` and ``s_n`` come from two latches that switch together: 117, 60 and 50 ps of margin at tt, ss_hot and ff_cold.
-- **Select late at ss_cold, open.** At ss 1.71 V −40 °C the margin is −44 ps: the reference tree node ``q3`` rises 286 ps after its phase falls and reaches only 1.47 V, loaded by six latch clocks, and the clocked NMOS stacks that it drives are slow. A buffered variant reached 46 ps at ss_cold and was not run at the other corners, so it was not installed.
+- **Select late at ss_cold, open.** At ss 1.71 V −40 °C the margin was −44 ps. The flop's second latch of bits 0 and 2, built from minimum devices, drives the select latches of its bit and reached only 1.0 V in half a period, so ``s0a`` moved 44 ps after its window closed and ``s2`` 20 ps after. Those latches are wider now (−2 ps at ss_cold, 117 / 62 / 51 ps at tt / ss_hot / ff_cold). The rest is the reference tree node ``q3``, driven through two transmission gates into about 9 µm of latch gates: it ramps from 0.5 to 1.2 V over about 350 ps at ss_cold, and the ``s0a`` latches switch only once it passes 1.1 V. A buffer on ``q3`` (−52 ps), a skewed clock inverter for the ``s0a`` latches (−16 ps), doubled select drivers (−21 ps) and doubled gates into ``q3`` (−7.6 ps, with a 125 ps step) did not fix it. Next: a real driver on ``q3`` with the reference taken one phase earlier.
 
 Sampler
 -------
@@ -96,7 +97,12 @@ Offset bench
 - **Measures kept stale decisions.** The run stopped 2 ps before the measured sampling edge plus its read delay, so the ``meas`` fell outside the data and kept the previous trial's value. The run stops 50 ps after the read now.
 - **Level crept through the input divider.** A held trial step pulled ``ref`` through the divider's bottom leg, and the level moved 0.2 to 0.4 mV a window. The trial input goes through 1 kΩ and 30 fF instead.
 - **Operating point at ff_cold.** The clock generator's dynamic divider, slip and sync nodes float (near 1.0 V under gmin stepping), so every offset run needs gmin stepping there; ``.ic`` on those nodes did not cure it. The nodes are not given a defined state yet.
-- **Residual after trim over 12 mV, open.** Over 20 mismatch samples the worst residual is 18.7 mV at tt (7 samples over 12 mV) and 20.1 mV at ss_hot (11 over). Final codes cluster at ±1, 3, 7 and 15, with larger residuals there, so the in-use step across a major carry (from 2^k − 1 to 2^k) is larger than the lower bits together under mismatch, and the search keeps every bit below the last one it cleared. A final code of +0 uses the other trim pair from the −0 that the sign step tested (median residual 4.9 against 1.5 mV at tt). The ladders' narrow ``res_high_po`` legs and a verify step that also tries the other zero are the next things to look at.
+- **Residual after trim over 12 mV.** Over 20 mismatch samples the worst residual was 18.7 mV at tt (7 samples over 12 mV) and 20.1 mV at ss_hot, with final codes clustered at ±1, 3, 7 and 15. The bench's search did not match the logic's (three votes, no verify), and three faults of the bench itself caused the clustering, listed below. The bench now runs the logic's search and verify, four votes a step and a 2–2 tie as not above.
+- **Offset decisions were numerical.** Through the latch's regeneration the run took 20 to 40 ps steps, and thresholds landed tens of mV from a run at 1 ps steps (tt sample 18: 15 of 27 decisions differed). A breakpoint source puts a step every 4 ps from 20 ps before to 140 ps after each counted sampling edge, which matches the 1 ps run.
+- **Blanks shorter than the trim ladders' settling.** The ladders' deep bits settle in 10 to 20 ns through the 600 kΩ ``res_high_po`` legs and their body capacitance, and the old bench blanked 5 to 17 ns, so it decided on codes that had not settled. The bench now blanks the logic's 5 words (40 windows), which makes a sample cost about 195 CPU s.
+- **Trials started 6 windows after verify.** The last verify round left a ladder one LSB away, often across a carry, and ``d`` at code 15 read 12 mV off. The trials now wait 100 ns.
+- **Bench clock jitter.** Sine-driven inverter chains, and pulses parked during blanks by moving their delay, lost the breakpoints, and the edges moved by up to 15 ps between windows. The clock generator is replaced by three bench pulses into inverters sized like its final drivers (50 % points within 0.5 ps at tt).
+- **Gap between −0 and +0, open.** Every negative code swaps the two ladders onto the trim gates, and under mismatch the gates differ at code 0. At tt sample 8 the +error sampler's threshold in use was −16.1 mV at −0, +1.0 mV at +0 and +5.0 mV at +1. An input inside that gap makes the sign step decide negative, the search ends at −0 and verify tries +1, never +0, so 16.0 mV remains. Next: equal trim gates at code 0 under mismatch (or one offset-binary code without the swap), and a verify that tries the other zero.
 
 Lane
 ----
@@ -109,6 +115,7 @@ Lane
 - **Lane levels 17 % below the model's table.** The block runs used an 82 kΩ bias resistor while the lane deck kept 102 kΩ. The lane deck now takes the bias and reference resistors from the characterisation through a generated ``.param`` line.
 - **Operating point without gmin stepping.** Skipping gmin stepping saved about 20 s a run, but source stepping alone then failed at the 82 kΩ bias and the main run passed 18 CPU minutes; gmin stepping is back on.
 - **Phase detector short of updates at tt and ff_cold, open.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Every wrong and missing update comes from half B. The characterisation measures thresholds in use on half A only and gives half B the same table, but on its own clock half B's error samplers trip about 0.07·V0 nearer zero (epb 46 at 144 mV in the lane against 158 mV in the table at tt), half B's window is shorter in the lane (548 against 590 ps at tt, 555 against 620 at ff_cold), which widens its dead zone, and ones lose less level than zeros. Half B's ones after a zero then keep about 0.75·V0 and are flagged full, and the pattern 1 0 1 1 becomes a false late update. A rerun of the tt phase-detector pair with half A's codes on half B (epb 51, enb −49), by hand and outside sign-off, gave 0.472 updates a bit and 98.3 %. Next: thresholds in use for each half on its own clock in the characterisation, then windows of equal length in the clock generator.
+- **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 
 Logic and model
@@ -122,3 +129,4 @@ Logic and model
 - **Latency followed the sync outcome.** Latency was 21.51 ns after one ``div`` start and 25.26 ns after the other (6 UI), because the later load crossed a capture edge and alignment took up the difference with three more swallows. Two centring slips after every rise of ``sync`` put both outcomes in one capture window: 24.01 or 22.76 ns, a spread of 2 UI, on the limit.
 - **UPDATES read zero.** Every write to WIRE_SEL cleared the counters, and the bench selects the wire just before reading. Only a change of wire clears them now.
 - **Calibration case at 0.98 of the range was out of range.** The model added 0.98 of the range on top of the sampler's own random offset; the factor now applies to the whole offset.
+- **Calibration case of one sign.** The model bench applies only a positive offset of 1.2 times the trim half range, so a trim range that has moved upward (an ``XMTN`` drawn shorter than ``XMTP``) still flags that case, and no model row catches it; the mirrored slip on ``XMTP`` is the circuit fault that the configuration carries. Not fixed: the case should run with an offset of each sign.
