@@ -3,8 +3,9 @@ CORNER ?= tt
 
 .PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed
 
+# Each file goes whole to one worker, or every worker repeats the file's shared runs.
 test:
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 lane:
 	$(PYTHON) scripts/lane.py --corner $(CORNER)

@@ -1,25 +1,27 @@
 .subckt letnull_clkgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss
 
 * INPUT AND PHASE SPLIT
+* A difference between rise and fall delay here moves the boundary between the two windows,
+* twice over in the input inverter, so both inverters are sized for equal delays at tt.
 XMN1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives split and delays
-XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives split and delays
-XMN2 clkt clkn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ balances clkt against clkd
-XMP2 clkt clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=8.18 ps=8.18 $ true path
+XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ rise delay near fall delay
+XMN2 clkt clkn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ balances clkt against clkd
+XMP2 clkt clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ true path, rise near fall
 XMN3 clkn vdd clkd vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ delay of one inverter
 XMP3 clkn vss clkd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ delay of one inverter
-XMN4 phn clkt vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ smp_b after int_b closes
+XMN4 phn clkt vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ smp_b after int_b closes
 XMP4 phn clkt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN5 php clkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smp_a after int_a closes
+XMN5 php clkd vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ smp_a after int_a closes
 XMP5 php clkd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WINDOW GATES
 * A window closes with its clock phase, and the other half's window opens two light stages
 * later, so the gap between them is two gate delays and follows the edge time over the corners.
-XMN52 delay_a clkt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two light stages open the window
+XMN52 delay_a clkt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two light stages open the window
 XMP47 delay_a clkt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN53 late_a delay_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gate
 XMP48 late_a delay_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN54 delay_b clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two light stages open the window
+XMN54 delay_b clkd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two light stages open the window
 XMP49 delay_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN55 late_b delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gate
 XMP50 late_b delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,7 +50,7 @@ XMP9 smp_b phn vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 p
 XMN10 hold_a clkt vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ fast reset
 XMP10 hold_a clkt vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.37 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of a
 XMN11 hold_b clkd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ fast reset
-XMP11 hold_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.44 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of b
+XMP11 hold_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow rise, hold of b
 
 * PRECHARGE
 XMP12 rsta_n clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ precharge ends as the window gate starts

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -23,6 +24,7 @@ PERIOD = 2 * UI
 STEP = PERIOD / 16
 EDGE = 50e-12
 START = 0.5e-9
+SQUARING = 6.0   # tanh gain on the bench clock sines
 SAMPLERS = ["da", "epa", "ena", "db", "epb", "enb"]
 CELLS = ["letnull_driver", "letnull_rxin", "letnull_integrator", "letnull_sampler",
          "letnull_phasemux", "letnull_clkgen", "letnull_deser"]
@@ -36,7 +38,7 @@ REF_OHMS = 10e3           # each leg of the bench reference divider
 # integrator levels
 PATTERN = [int(bit) for bit in "000010010110111100"]   # windows 1..16 hold every history at both parities
 LEAD = [0, 0]
-PULSE_BITS = [0] * 6 + [1] + [0] * 5
+PULSE_BITS = [0] * 4 + [1] + [0]   # the zeros of the first segment follow, so the one stays isolated
 OFFSET_STEPS = (-3, -2, -1, 0, 1, 2, 3)
 SHIFT_STEPS = tuple(range(-4, 4))   # data moves, a whole UI in steps, so every grid offset lies between two measured ones
 PULSE_SPAN = 2.5e-9
@@ -46,7 +48,8 @@ PULSE_STEP = 5e-12
 # since a new select moves the output only after the flop's rising edge and the latch's fall
 CODE_CYCLES = 3
 CODE_START = 2e-9
-THRESHOLD_CODES = (-127, -48, -32, -16, 0, 16, 32, 48, 127)   # the end codes lie beyond the full-bit level and come from the line
+THRESHOLD_CODES = (-127, -48, -32, -16, 0, 16, 32, 48, 127)
+LINE_CODES = (-127, 127)   # beyond the full-bit level, so not run; they come from the line
 
 NOISE = {
     "input_mv_rms": 1.0,
@@ -146,7 +149,7 @@ def ngspice(folder, name, deck_file="run.sp", raw=None):
 
 def control(name, saves, stop):
     return (f"\n.options klu\n.save {' '.join(saves)}\n.control\nset num_threads=1\n"
-            f"tran 20p {stop:.4e}\nwrite {name}.raw\n.endc\n.end\n")
+            f"tran 20p {stop:.4e}\nwrite {name}.raw\nrusage all\n.endc\n.end\n")
 
 
 def run(setup, name, deck, saves, stop):
@@ -183,10 +186,14 @@ def data_pwl(name, node, bits, start, volts, delay=0.0):
 
 
 def sine(name, node, volts, rise):
-    """800 MHz rail-to-rail sine rising through mid-supply at `rise` (and every PERIOD). A bench
-    buffer squares it; a sine puts no breakpoints in the run, which PWL clocks do at every edge."""
-    phase = (-360.0 * rise / PERIOD) % 360.0
-    return f"V{name} {node} 0 sin({volts / 2:.4f} {volts / 2:.4f} {1 / PERIOD:.6e} 0 0 {phase:.4f})\n"
+    """800 MHz clock rising through mid-supply at `rise` (and every PERIOD): a sine squared by a
+    tanh into 70 ps edges, which a bench buffer then takes to real ones. A bare sine's slow
+    edges turned the buffer's trip point and edge asymmetry into duty-cycle error (28 ps more high
+    than low time at tt, 44 ps at ff_cold), which the phase mux passed on to the clock generator.
+    Unlike a PWL clock it puts no breakpoints in the run."""
+    omega = 2 * math.pi / PERIOD
+    return (f"B{name} {node} 0 V = {volts / 2:.4f} * (1 + tanh({SQUARING:g} * "
+            f"sin({omega:.6e} * (time - {rise:.5e}))))\n")
 
 
 def gray(index):
@@ -217,12 +224,12 @@ def supplies(vdd):
             f"Rbias vdd_rx ibias {IBIAS_OHMS:g}\nRhi code_hi vdd_b 100\nRlo code_lo 0 100\n")
 
 
-def receiver_pins(prefix="xdut"):
+def receiver_pins(cell="letnull_rx", prefix="xdut"):
     phases = " ".join(f"p{i}" for i in range(16))
     codes = "\n".join("+ " + " ".join([f"{s}_s"] + [f"{s}_m{b}" for b in range(6, -1, -1)])
                       for s in SAMPLERS)
     outputs = "\n".join(f"+ {s}_q3 {s}_q2 {s}_q1 {s}_q0" for s in SAMPLERS)
-    text = f"X{prefix[1:]} pad ref ibias equ sync slip g3 g2 g1 g0\n+ {phases}\n{codes}\n{outputs}\n+ div vdd_rx 0 letnull_rx\n"
+    text = f"X{prefix[1:]} pad ref ibias equ sync slip g3 g2 g1 g0\n+ {phases}\n{codes}\n{outputs}\n+ div vdd_rx 0 {cell}\n"
     text += "".join(f"Cq_{s}{b} {s}_q{b} 0 5f\n" for s in SAMPLERS for b in range(4))
     return text + "Cdiv_logic div 0 5f\n"
 
@@ -317,7 +324,7 @@ Cl_div div 0 25f
     return deck, stop
 
 
-LEVEL_SAVES = ["v(src_d)", "v(tx_d)", "v(rxo)", "v(ref)", "v(src_c)", "v(tx_c)", "v(ck_pad)",
+LEVEL_SAVES = ["v(src_d)", "v(tx_d)", "v(rxo)", "v(ref)", "v(tx_c)", "v(ck_pad)",
                "v(int_a)", "v(int_b)", "v(smp_a)", "v(smp_b)",
                "v(xa.outp)", "v(xa.outn)", "v(xb.outp)", "v(xb.outn)"]
 
@@ -477,12 +484,35 @@ def gray_pwl(bit, vdd):
     return f"Vg{bit} g{bit}_src 0 pwl({body})\nRg{bit} g{bit}_src g{bit} 1k\n"
 
 
+def clock_receiver():
+    """The receiver with its deserialisers replaced by capacitors on their clock pins: they are a
+    third of its devices, and only their clock pins load the edges this run reads."""
+    lines = []
+    for line in (ROOT / "netlists" / "letnull_rx.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            line = line.replace(fields[1], "letnull_rx_clock", 1)
+        if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_deser":
+            continue
+        if fields and fields[0].lower().startswith(".ends"):
+            lines += ["", "* DESERIALISER CLOCK PINS", "Cl_smp_a smp_a vss 12f", "Cl_smp_b smp_b vss 12f",
+                      "Cl_div div vss 25f"]
+            lines += [f"Rq_{sampler}{bit} {sampler}_q{bit} vss 1meg" for sampler in SAMPLERS for bit in range(4)]
+            line = ".ends letnull_rx_clock"
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "letnull_rx_clock" not in text or "letnull_deser" in text:
+        raise CharError("letnull_rx.spice: receiver subcircuit or its deserialisers not found")
+    return text
+
+
 def clock_deck(setup):
     vdd = setup.vdd
     _, reads = code_schedule()
     stop = reads[-1][1] + 20e-12
-    deck = "* clock table: the whole receiver, its phase code walked through all 16 codes\n"
-    deck += setup.includes() + "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
+    deck = "* clock table: the receiver, its phase code walked through all 16 codes\n"
+    deck += setup.includes(receiver=False) + clock_receiver()
+    deck += "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
     deck += "Rsync sync vdd_b 1k\nRslip slip 0 1k\nRequ equ 0 1k\n"
     deck += code_resistors({"da": 0, "epa": 64, "ena": -64, "db": 0, "epb": 64, "enb": -64})
     deck += "".join(gray_pwl(bit, vdd) for bit in range(4))
@@ -491,10 +521,10 @@ def clock_deck(setup):
     for index in range(16):
         deck += sine(f"p{index}", f"src_p{index}", vdd, START + index * STEP)
         deck += f"Xph{index} src_p{index} p{index} vdd_ph 0 bench_buf\n"
-    return deck + "\n* RECEIVER\n" + receiver_pins(), stop
+    return deck + "\n* RECEIVER\n" + receiver_pins("letnull_rx_clock"), stop
 
 
-CLOCK_SAVES = ["v(p0)", "v(xdut.clk)", "v(xdut.int_a)", "v(xdut.int_b)", "v(xdut.smp_a)", "v(xdut.smp_b)"]
+CLOCK_SAVES = ["v(p0)", "v(xdut.int_a)", "v(xdut.int_b)", "v(xdut.smp_a)", "v(xdut.smp_b)"]
 CLOCK_EDGES = (("int_a", "rise", "int_rise_ps", "a"), ("int_a", "fall", "int_fall_ps", "a"),
                ("smp_a", "rise", "smp_ps", "a"), ("int_b", "rise", "int_rise_ps", "b"),
                ("int_b", "fall", "int_fall_ps", "b"), ("smp_b", "rise", "smp_ps", "b"))
@@ -567,20 +597,42 @@ def threshold_table(codes, values):
     return filled.tolist(), reached.tolist(), float(slope)
 
 
-def measure_thresholds(setup, jobs):
-    found = thresholds.thresholds_in_use(setup.header, setup.cells, setup.vdd, list(THRESHOLD_CODES),
-                                         setup.workdir / "thresholds", jobs=jobs)
-    return found.thresholds_mv
+def measure_thresholds(setup):
+    """Thresholds in use of each half on its own clock phase, all codes in one run; nan for the
+    codes left to the line."""
+    codes = [code for code in THRESHOLD_CODES if code not in LINE_CODES]
+    found = thresholds.thresholds_by_half(setup.header, setup.cells, setup.vdd, codes, setup.workdir / "thresholds")
+    return {half: spread(codes, found[half].thresholds_mv) for half in HALVES}
+
+
+def spread(codes, values):
+    """Measured thresholds onto THRESHOLD_CODES, nan where a code was not run."""
+    if len(codes) != len(values):
+        raise CharError(f"{len(values)} thresholds for {len(codes)} codes")
+    measured = dict(zip(codes, values))
+    return [measured.get(code, float("nan")) for code in THRESHOLD_CODES]
 
 
 # PARAMETER FILE
 
+def sampler_tables(threshold_values):
+    """Sampler table and threshold step (mV per code) of each half from its own thresholds."""
+    missing = [half for half in HALVES if half not in threshold_values]
+    if missing:
+        raise CharError(f"no thresholds of half {', '.join(missing)}")
+    samplers, steps = {}, {}
+    for half in HALVES:
+        filled, reached, slope = threshold_table(THRESHOLD_CODES, threshold_values[half])
+        samplers[half] = {"codes": list(THRESHOLD_CODES), "threshold_mv": [round(v, 3) for v in filled],
+                          "measured": reached}
+        steps[half] = round(slope, 4)
+    return samplers, steps
+
+
 def parameters(setup, levels, clock, phase_buffer, threshold_values):
     grid = np.array(OFFSET_STEPS) * STEP
     table = level_table(levels["rows"], grid)
-    filled, reached, slope = threshold_table(THRESHOLD_CODES, threshold_values)
-    samplers = {half: {"codes": list(THRESHOLD_CODES), "threshold_mv": [round(v, 3) for v in filled],
-                       "measured": reached} for half in HALVES}
+    samplers, steps = sampler_tables(threshold_values)
     return {
         "corner": setup.corner, "process": setup.process, "vdd": setup.vdd, "temp": setup.temp,
         "source": "schematic",
@@ -601,8 +653,7 @@ def parameters(setup, levels, clock, phase_buffer, threshold_values):
             "data_buffer_ps": round(levels["bench_data"] * 1e12, 2),
             "clock_buffer_ps": round(levels["bench_clock"] * 1e12, 2),
             "phase_buffer_ps": round(phase_buffer * 1e12, 2),
-            "threshold_step_mv": round(slope, 4),
-            "thresholds_of_half_b": "half A's, from the same cell and bench",
+            "threshold_step_mv": steps,
         },
     }
 
@@ -628,7 +679,7 @@ def characterise(setup, jobs=2):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         clock_future = pool.submit(clock_job)
         level_future = pool.submit(level_job)
-        threshold_future = pool.submit(measure_thresholds, setup, 1)
+        threshold_future = pool.submit(measure_thresholds, setup)
         levels = level_future.result()
         clock_result, phase_buffer = clock_future.result()
         threshold_values = threshold_future.result()

@@ -140,7 +140,7 @@ def models_text(setup):
 
 def run_text(name, saves, stop):
     return (f".save {' '.join(saves)}\n.control\nset num_threads=1\ntran 20p {stop:.4e}\n"
-            f"write {name}.raw\n.endc\n")
+            f"write {name}.raw\nrusage all\n.endc\n")
 
 
 MAIN_SAVES = (["v(div)", "v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.outn)",

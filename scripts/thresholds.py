@@ -21,6 +21,9 @@ PERIOD = 2 * UI
 EDGE = 50e-12
 START = 0.5e-9
 KINDS = ("d", "ep", "en")
+HALVES = ("a", "b")
+SHIFT = {"a": 0.0, "b": UI}   # half B integrates while the clock is low
+MAX_TURNS = 9
 CELLS = ["letnull_integrator", "letnull_sampler", "letnull_clkgen"]
 
 # bench
@@ -73,15 +76,104 @@ def clock_pwl(name, node, stop, vdd):
 
 # DECK
 
-def deck(header, cells, vdd, codes):
-    """Deck text and stop time for up to three codes, one on each sampler of the half."""
+def node(kind, half):
+    """Sampler output or input of a half; half A keeps the bare names."""
+    return kind if half == "a" else f"{kind}_b"
+
+
+def code_pins(half, codes, turns, vdd):
+    """Code pins of the three samplers of a half. Sampler k takes codes k, k + 3, ... in its
+    turns; a pin that changes is driven by a PWL source and switches as the sampler's turn ends,
+    two turns before it is read again, so its ladder has settled."""
+    text = ""
+    pins = []
+    for index, kind in enumerate(KINDS):
+        own = codes[index::3] or [0]
+        ends = [START + (begin + SERVO_CYCLES) * PERIOD - PERIOD / 4 + SHIFT[half] for begin in turns[index::3]]
+        names = [f"{node(kind, half)}_s"] + [f"{node(kind, half)}_m{bit}" for bit in range(6, -1, -1)]
+        levels = list(zip(*(code_bits(code) for code in own)))
+        for pin, bits in zip(names, levels):
+            if len(set(bits)) == 1:
+                text += f"R{pin} {pin} {'code_hi' if bits[0] else 'code_lo'} 1k\n"
+                continue
+            points = [(0.0, bits[0])]
+            for end, before, after in zip(ends, bits, bits[1:]):
+                if before != after:
+                    points += [(end, before), (end + EDGE, after)]
+            body = " ".join(f"{time:.4e} {vdd * level:.4f}" for time, level in points)
+            text += f"V{pin} {pin} 0 pwl({body})\n"
+        pins.append(" ".join(names))
+    return text, pins
+
+
+def half_text(half, codes, turns, vdd):
+    """Input, servo, codes and receiver half of one half; its schedule runs SHIFT[half] after
+    half A's."""
+    shift = SHIFT[half]
+    full = vdd / 6
+    suffix = "" if half == "a" else "_b"
+
+    # full levels land mid-way through the other half's window, as data would
+    points = [(0.0, full)]
+    edge = START + FULL_CYCLES * PERIOD - PERIOD / 4 + shift
+    points += [(edge - EDGE / 2, full), (edge + EDGE / 2, -full)]
+    edge = START + 2 * FULL_CYCLES * PERIOD - PERIOD / 4 + shift
+    points += [(edge - EDGE / 2, -full), (edge + EDGE / 2, 0.0)]
+    body = " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
+    text = f"\n* INPUT OF HALF {half.upper()}\n"
+    text += f"Vfull{suffix} full{suffix} 0 pwl({body})\n"
+    text += (f"Bin{suffix} in_src{suffix} ref V = v(full{suffix}) + v(servo{suffix})\n"
+             f"Rin{suffix} in_src{suffix} in{suffix} {SOURCE_OHMS}\nCin{suffix} in{suffix} 0 {SOURCE_FF}f\n")
+
+    # Each sampler in turn steers the servo node: a one lowers the input, a zero raises it, by
+    # steps that shrink geometrically, so the level closes in on its flip like a search. The node
+    # is grounded as a turn begins and waits one cycle for the sampler's first decision, since
+    # its output still holds the last decision of the turn before. The pump follows the output
+    # through a tanh, since a hard switch on an output that hangs near mid-rail while the
+    # sampler is slow to decide stalls the time step.
+    current = FIRST_STEP * SERVO_FF * 1e-15 / PERIOD
+    tau = PERIOD / math.log(1 / STEP_RATIO)
+    terms = []
+    resets = []
+    for index, begin in enumerate(turns):
+        first = START + begin * PERIOD - PERIOD / 4 + shift
+        pump = first + PERIOD
+        last = first + SERVO_CYCLES * PERIOD
+        output = node(KINDS[index % 3], half)
+        terms.append(f"(time > {pump:.4e} && time < {last:.4e} ? "
+                     f"-tanh((v({output}) - {vdd / 2:.3f}) / 0.05) * exp(-(time - {pump:.4e}) / {tau:.4e}) : 0)")
+        resets.append(f"(time > {first - RESET_PS * 1e-12:.4e} && time < {first:.4e} ? 1 : 0)")
+    text += (f"Bservo{suffix} 0 servo{suffix} I = {current:.4e} * ({' + '.join(terms)}) "
+             f"- v(servo{suffix}) * 0.1 * ({' + '.join(resets)})\n")
+    text += f"Cservo{suffix} servo{suffix} 0 {SERVO_FF}f\nRservo{suffix} servo{suffix} 0 1e9\n"
+
+    pins_text, pins = code_pins(half, codes, turns, vdd)
+    outputs = " ".join(node(kind, half) for kind in KINDS)
+    text += f"\n* CODES OF HALF {half.upper()}\n" + pins_text
+    text += f"""
+* RECEIVER HALF {half.upper()}
+Xhalf{suffix} in{suffix} ref int_{half} rst_{half} equ smp_{half} ibias
++ {pins[0]}
++ {pins[1]}
++ {pins[2]}
++ {outputs} vdd_rx 0 letnull_rxhalf
+"""
+    text += "".join(f"C{name} {name} 0 5f\n" for name in outputs.split())
+    return text
+
+
+def deck(header, cells, vdd, codes, halves=("a",)):
+    """Deck text and stop time: the codes in turns on the d, ep and en samplers in rotation,
+    the same codes on each half named."""
     codes = list(codes)
-    if not 1 <= len(codes) <= 3:
-        raise ThresholdError("one to three codes a run")
+    if not 1 <= len(codes) <= MAX_TURNS:
+        raise ThresholdError(f"one to {MAX_TURNS} codes a run")
+    halves = tuple(halves)
+    if not halves or len(set(halves)) != len(halves) or any(half not in HALVES for half in halves):
+        raise ThresholdError(f"halves {halves!r}: a or b, each once")
     turns = schedule(len(codes))
     cycles = turns[-1] + SERVO_CYCLES
-    stop = START + (cycles + 1) * PERIOD
-    full = vdd / 6
+    stop = START + (cycles + 1) * PERIOD + max(SHIFT[half] for half in halves)
     text = f"* sampler thresholds in use\n.include {header}\n.include {cells}\n"
     text += f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
     text += f"""
@@ -91,7 +183,7 @@ Vbench vdd_b 0 {vdd}
 Rref1 vdd_b ref {REF_OHMS}
 Rref2 ref 0 {REF_OHMS}
 Cref ref 0 2p
-Rbias vdd_rx ibias {IBIAS_OHMS}
+Rbias vdd_rx ibias {IBIAS_OHMS / len(halves):g}
 Rhi code_hi vdd_b 100
 Rlo code_lo 0 100
 Rsync sync vdd_b 1k
@@ -108,67 +200,24 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 Xbc1 src_c bc1 vdd_b 0 bench_inv
 Xbc2 bc1 clk vdd_b 0 bench_inv
 Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
-Cint_b int_b 0 10f
-Crst_b rst_b 0 12f
-Csmp_b smp_b 0 45f
-Cdiv div 0 25f
-
-* INPUT
 """
-    # full levels land mid-way through the other half's window, as data would
-    points = [(0.0, full)]
-    edge = START + FULL_CYCLES * PERIOD - PERIOD / 4
-    points += [(edge - EDGE / 2, full), (edge + EDGE / 2, -full)]
-    edge = START + 2 * FULL_CYCLES * PERIOD - PERIOD / 4
-    points += [(edge - EDGE / 2, -full), (edge + EDGE / 2, 0.0)]
-    body = " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
-    text += f"Vfull full 0 pwl({body})\n"
-    text += f"Bin in_src ref V = v(full) + v(servo)\nRin in_src in {SOURCE_OHMS}\nCin in 0 {SOURCE_FF}f\n"
-
-    # Each sampler in turn steers the servo node: a one lowers the input, a zero raises it, by
-    # steps that shrink geometrically, so the level closes in on its flip like a search. The node
-    # is grounded as a turn begins and waits one cycle for the sampler's first decision, since
-    # its output still holds the last decision of the turn before. The pump follows the output
-    # through a tanh, since a hard switch on an output that hangs near mid-rail while the
-    # sampler is slow to decide stalls the time step.
-    current = FIRST_STEP * SERVO_FF * 1e-15 / PERIOD
-    tau = PERIOD / math.log(1 / STEP_RATIO)
-    terms = []
-    resets = []
-    for index, begin in enumerate(turns):
-        first = START + begin * PERIOD - PERIOD / 4
-        pump = first + PERIOD
-        last = first + SERVO_CYCLES * PERIOD
-        kind = KINDS[index]
-        terms.append(f"(time > {pump:.4e} && time < {last:.4e} ? "
-                     f"-tanh((v({kind}) - {vdd / 2:.3f}) / 0.05) * exp(-(time - {pump:.4e}) / {tau:.4e}) : 0)")
-        resets.append(f"(time > {first - RESET_PS * 1e-12:.4e} && time < {first:.4e} ? 1 : 0)")
-    text += f"Bservo 0 servo I = {current:.4e} * ({' + '.join(terms)}) - v(servo) * 0.1 * ({' + '.join(resets)})\n"
-    text += f"Cservo servo 0 {SERVO_FF}f\nRservo servo 0 1e9\n"
-
-    text += "\n* CODES\n"
-    pins = []
-    for index, kind in enumerate(KINDS):
-        code = codes[index] if index < len(codes) else 0
-        names = [f"{kind}_s"] + [f"{kind}_m{bit}" for bit in range(6, -1, -1)]
-        for pin, bit in zip(names, code_bits(code)):
-            text += f"R{pin} {pin} {'code_hi' if bit else 'code_lo'} 1k\n"
-        pins.append(" ".join(names))
-    text += f"""
-* RECEIVER HALF
-Xhalf in ref int_a rst_a equ smp_a ibias
-+ {pins[0]}
-+ {pins[1]}
-+ {pins[2]}
-+ d ep en vdd_rx 0 letnull_rxhalf
-Cd d 0 5f
-Cep ep 0 5f
-Cen en 0 5f
-"""
+    if "b" not in halves:
+        text += "Cint_b int_b 0 10f\nCrst_b rst_b 0 12f\nCsmp_b smp_b 0 45f\n"
+    if "a" not in halves:
+        text += "Cint_a int_a 0 10f\nCrst_a rst_a 0 12f\nCsmp_a smp_a 0 45f\n"
+    text += "Cdiv div 0 25f\n"
+    for half in halves:
+        text += half_text(half, codes, turns, vdd)
     return text, stop
 
 
-SAVES = ["v(smp_a)", "v(xhalf.outp)", "v(xhalf.outn)", "v(d)", "v(ep)", "v(en)"]
+def saves(half):
+    suffix = "" if half == "a" else "_b"
+    return ([f"v(smp_{half})", f"v(xhalf{suffix}.outp)", f"v(xhalf{suffix}.outn)"]
+            + [f"v({node(kind, half)})" for kind in KINDS])
+
+
+SAVES = saves("a")
 
 
 # ANALYSIS
@@ -182,11 +231,12 @@ def windows(time, smp, outp, outn, vdd):
     return instants, lm.sample(time, outp, instants) - lm.sample(time, outn, instants)
 
 
-def analyse(time, smp, outp, outn, outputs, vdd, count):
-    """InUse from the waveforms of one run; outputs maps d, ep, en to their q waveforms.
-    A threshold beyond the integrator's reach (the servo never saw the sampler flip) is nan."""
+def analyse(time, smp, outp, outn, outputs, vdd, count, shift=0.0):
+    """InUse from the waveforms of one half in one run; outputs maps d, ep, en to their q
+    waveforms, and shift is the half's delay on half A's schedule. A threshold beyond the
+    integrator's reach (the servo never saw the sampler flip) is nan."""
     instants, level = windows(time, smp, outp, outn, vdd)
-    cycle = np.floor((instants - START) / PERIOD).astype(int)
+    cycle = np.floor((instants - START - shift) / PERIOD).astype(int)
     turns = schedule(count)
     if cycle.max() < turns[-1] + SERVO_CYCLES - 1:
         raise ThresholdError(f"run ended after cycle {cycle.max()}")
@@ -204,7 +254,7 @@ def analyse(time, smp, outp, outn, outputs, vdd, count):
     found = []
     misplaced = []
     for index, begin in enumerate(turns):
-        kind = KINDS[index]
+        kind = KINDS[index % 3]
         pick = (cycle >= begin + SETTLE_CYCLES) & (cycle < begin + SERVO_CYCLES)
         reads = lm.sample(time, outputs[kind], instants[pick] + UI)
         if np.any((reads > 0.2 * vdd) & (reads < 0.8 * vdd)):
@@ -225,15 +275,17 @@ def analyse(time, smp, outp, outn, outputs, vdd, count):
     return InUse(found, one, zero, misplaced)
 
 
-def run(header, cells, vdd, codes, workdir, name):
+def run(header, cells, vdd, codes, workdir, name, halves=("a",)):
+    """One run; InUse of each half named, by half."""
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
-    text, stop = deck(header, cells, vdd, codes)
+    text, stop = deck(header, cells, vdd, codes, halves)
+    vectors = [vector for half in halves for vector in saves(half)]
     # Without the shunts the operating point at ff_cold found no solution and the transient
     # operating point stalled; trtol=1 because with the default the trip moved by 30 mV at a
     # 20 ps step against 5 ps and 2 ps.
     control = (".options klu trtol=1 rshunt=1e12\n.control\nset num_threads=1\n"
-               f"tran 20e-12 {stop:.4e}\nwrite {name}.raw {' '.join(SAVES)}\n.endc\n.end\n")
+               f"tran 20e-12 {stop:.4e}\nwrite {name}.raw {' '.join(vectors)}\nrusage all\n.endc\n.end\n")
     (workdir / f"{name}.sp").write_text(text + control)
     raw = workdir / f"{name}.raw"
     if raw.exists():
@@ -253,11 +305,16 @@ def run(header, cells, vdd, codes, workdir, name):
     if result.returncode != 0 or errors or not raw.is_file():
         raise ThresholdError(f"ngspice run {name} failed: {errors[:3] or result.returncode}")
     data = rawfile.read(raw)
-    for vector in SAVES:
+    for vector in vectors:
         if vector not in data:
             raise ThresholdError(f"{vector} missing from {raw}")
-    return analyse(data["time"], data["v(smp_a)"], data["v(xhalf.outp)"], data["v(xhalf.outn)"],
-                   {kind: data[f"v({kind})"] for kind in KINDS}, vdd, len(codes))
+    return {half: analyse_half(data, half, vdd, len(codes)) for half in halves}
+
+
+def analyse_half(data, half, vdd, count):
+    smp, outp, outn, *outputs = saves(half)
+    return analyse(data["time"], data[smp], data[outp], data[outn],
+                   {kind: data[vector] for kind, vector in zip(KINDS, outputs)}, vdd, count, SHIFT[half])
 
 
 def prepare(corner, workdir, temp=None):
@@ -285,11 +342,19 @@ def thresholds_in_use(header, cells, vdd, codes, workdir, jobs=1):
     names = ["codes_" + "_".join(f"{code:+d}".replace("+", "p").replace("-", "n") for code in group)
              for group in groups]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(lambda item: run(header, cells, vdd, item[0], workdir, item[1]),
+        results = list(pool.map(lambda item: run(header, cells, vdd, item[0], workdir, item[1])["a"],
                                 zip(groups, names)))
     found = [value for result in results for value in result.thresholds_mv]
     wrong = [value for result in results for value in result.misplaced]
     return InUse(found, results[0].v0_one_mv, results[0].v0_zero_mv, wrong)
+
+
+def thresholds_by_half(header, cells, vdd, codes, workdir, name="halves"):
+    """Thresholds in use of both halves, each on its own clock phase, all codes in one run."""
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise ThresholdError("no codes")
+    return run(header, cells, vdd, codes, workdir, name, HALVES)
 
 
 # FIGURES
@@ -325,15 +390,20 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--dir", default=str(ROOT / "build" / "thresholds"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--halves", action="store_true", help="both halves in one run, each on its own clock phase")
     args = parser.parse_args()
     folder = Path(args.dir) / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}")
     header, cells, vdd = prepare(args.corner, folder, args.temp)
     codes = [int(item) for item in args.codes.split(",") if item]
-    result = thresholds_in_use(header, cells, vdd, codes, folder, args.jobs)
-    print(f"v0_one_mv = {result.v0_one_mv:.1f}")
-    print(f"v0_zero_mv = {result.v0_zero_mv:.1f}")
-    for code, value, wrong in zip(codes, result.thresholds_mv, result.misplaced):
-        print(f"code {code:+4d} threshold {value:8.1f} mV, {wrong} misplaced")
+    if args.halves:
+        results = thresholds_by_half(header, cells, vdd, codes, folder)
+    else:
+        results = {"a": thresholds_in_use(header, cells, vdd, codes, folder, args.jobs)}
+    for half, result in results.items():
+        print(f"v0_one_{half}_mv = {result.v0_one_mv:.1f}")
+        print(f"v0_zero_{half}_mv = {result.v0_zero_mv:.1f}")
+        for code, value, wrong in zip(codes, result.thresholds_mv, result.misplaced):
+            print(f"half {half} code {code:+4d} threshold {value:8.1f} mV, {wrong} misplaced")
 
 
 if __name__ == "__main__":

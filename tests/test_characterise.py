@@ -34,18 +34,31 @@ def test_data_pwl_bad_input():
         ch.data_pwl("d", "n", [0, 1, 0], 1e-9, 1.8, [0, 0, -600 * PS])
 
 
+def clock_wave(line):
+    """Python function of a bench clock source line."""
+    found = re.search(r"V = ([0-9.]+) \* \(1 \+ tanh\(([0-9.]+) \* sin\(([0-9.e+-]+) \* \(time - ([0-9.e+-]+)\)\)\)\)", line)
+    half, gain, omega, rise = (float(item) for item in found.groups())
+    return lambda time: half * (1 + math.tanh(gain * math.sin(omega * (time - rise))))
+
+
 @pytest.mark.parametrize("rise", [0.0, 300 * PS, 1100 * PS, 2 * ch.PERIOD + 40 * PS])
-def test_sine_rises_through_mid_supply_at_the_given_time(rise):
-    fields = re.search(r"sin\((.*)\)", ch.sine("p", "n", 1.8, rise)).group(1).split()
-    offset, amplitude, frequency, _, _, phase = (float(item) for item in fields)
-
-    def value(time):
-        return offset + amplitude * math.sin(2 * math.pi * frequency * time + math.radians(phase))
-
+def test_clock_rises_through_mid_supply_at_the_given_time(rise):
+    value = clock_wave(ch.sine("p", "n", 1.8, rise))
     for time in (rise, rise + ch.PERIOD):
         assert value(time) == pytest.approx(0.9, abs=1e-3)
         assert value(time - 5 * PS) < 0.9 < value(time + 5 * PS)
-    assert frequency == pytest.approx(800e6)
+    # falls half a period later, so the duty cycle is even
+    assert value(rise + ch.UI) == pytest.approx(0.9, abs=1e-3)
+    assert value(rise + ch.UI - 5 * PS) > 0.9 > value(rise + ch.UI + 5 * PS)
+    assert value(rise - ch.PERIOD / 4) < 0.01 and value(rise + ch.PERIOD / 4) > 1.79
+
+
+def test_clock_edge_time():
+    value = clock_wave(ch.sine("p", "n", 1.8, 0.0))
+    grid = np.arange(-200 * PS, 200 * PS, 0.1 * PS)
+    levels = np.array([value(time) for time in grid])
+    edge = grid[np.argmax(levels > 1.62)] - grid[np.argmax(levels > 0.18)]
+    assert 60 * PS < edge < 90 * PS
 
 
 def test_code_bits_sign_and_magnitude():
@@ -235,3 +248,61 @@ def test_workspace_needs_signoff_or_a_corner(monkeypatch):
         ch.workspace()
     with pytest.raises(ch.CharError):
         ch.workspace("nokit")
+
+
+# THRESHOLDS OF EACH HALF
+
+HALF_A = [float("nan"), -160.8, -106.4, -59.0, 6.9, 60.4, 109.6, 164.5, float("nan")]
+HALF_B = [float("nan"), -150.2, -99.0, -50.3, 10.1, 52.0, 98.7, 151.3, float("nan")]
+
+
+def test_spread_places_codes_and_leaves_line_codes_empty():
+    codes = [code for code in ch.THRESHOLD_CODES if code not in ch.LINE_CODES]
+    values = ch.spread(codes, [float(code) * 3 for code in codes])
+    assert np.isnan(values[0]) and np.isnan(values[-1])
+    assert values[1:-1] == pytest.approx([code * 3.0 for code in codes])
+    with pytest.raises(ch.CharError):
+        ch.spread(codes, [1.0] * (len(codes) - 1))
+
+
+@pytest.mark.parametrize("first, second", [(HALF_A, HALF_B), (HALF_B, HALF_A)])
+def test_each_half_gets_its_own_sampler_table(first, second):
+    samplers, steps = ch.sampler_tables({"a": first, "b": second})
+    for half, values in (("a", first), ("b", second)):
+        table = samplers[half]
+        assert table["codes"] == list(ch.THRESHOLD_CODES)
+        assert table["threshold_mv"][1:-1] == pytest.approx(values[1:-1], abs=1e-3)
+        assert table["measured"] == [False] + [True] * 7 + [False]
+        slope = np.polyfit(ch.THRESHOLD_CODES[1:-1], values[1:-1], 1)[0]
+        assert steps[half] == pytest.approx(slope, abs=1e-3)
+        assert table["threshold_mv"][-1] == pytest.approx(slope * 127 + np.polyfit(
+            ch.THRESHOLD_CODES[1:-1], values[1:-1], 1)[1], abs=1e-2)
+    assert samplers["a"]["threshold_mv"] != samplers["b"]["threshold_mv"]
+
+
+def test_sampler_tables_missing_or_garbled_half_fails():
+    with pytest.raises(ch.CharError):
+        ch.sampler_tables({"a": HALF_A})
+    with pytest.raises(ch.CharError):
+        ch.sampler_tables({"a": HALF_A, "b": HALF_B[::-1][:-1] + [1.0]})
+    with pytest.raises(ch.CharError):
+        ch.sampler_tables({"a": HALF_A, "b": HALF_B[:-1]})
+
+
+def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
+    text = ch.clock_receiver()
+    receiver = (ch.ROOT / "netlists" / "letnull_rx.spice").read_text()
+    assert text.startswith(".subckt letnull_rx_clock ") and text.rstrip().endswith(".ends letnull_rx_clock")
+    assert "letnull_deser" not in text
+    for line in receiver.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "XxCc" and fields[-1] != "letnull_deser":
+            assert line in text
+    assert "Cl_smp_a smp_a vss 12f" in text and "Cl_div div vss 25f" in text
+    assert len([line for line in text.splitlines() if line.startswith("Rq_")]) == 24
+    # a receiver without its deserialisers or subcircuit line fails
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "letnull_rx.spice").write_text("* nothing\n")
+    monkeypatch.setattr(ch, "ROOT", tmp_path)
+    with pytest.raises(ch.CharError):
+        ch.clock_receiver()

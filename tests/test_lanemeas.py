@@ -230,9 +230,8 @@ BENCH = {"data_buffer_ps": 40.0, "clock_buffer_ps": 90.0, "phase_buffer_ps": 70.
 
 
 def sine_rise(text, name):
-    fields = re.search(rf"^V{name} \S+ 0 sin\((.*)\)$", text, re.M).group(1).split()
-    phase = float(fields[5])
-    return ((-phase / 360.0) % 1.0) * 1250e-12
+    rise = re.search(rf"^B{name} \S+ 0 V = .*\(time - (\S+)\)\)\)\)$", text, re.M).group(1)
+    return float(rise) % 1250e-12
 
 
 def test_generated_sources_codes_and_alignment():
@@ -252,7 +251,7 @@ def test_generated_sources_codes_and_alignment():
     assert re.search(r"^Rda_m1 da_m1 code_lo 1k$", text, re.M)
     assert re.search(r"^Rda_m0 da_m0 code_hi 1k$", text, re.M)
     assert re.search(r"^Repa_s epa_s code_hi 1k$", text, re.M)
-    assert len(re.findall(r"^Vp\d+ src_p\d+ 0 sin", text, re.M)) == 16
+    assert len(re.findall(r"^Bp\d+ src_p\d+ 0 V = ", text, re.M)) == 16
     # the lane's bias and reference resistors are those of the block runs
     assert f"bias_ohms={ch.IBIAS_OHMS:g}" in text and f"ref_ohms={ch.REF_OHMS:g}" in text
     assert "{bias_ohms}" in lane.DECK.read_text() and "{ref_ohms}" in lane.DECK.read_text()

@@ -21,25 +21,29 @@ RATIO_SPREAD = 0.10
 
 # SYNTHETIC RUNS
 
-def synthetic(levels_mv, thresholds_mv, polarity=1):
+def synthetic(levels_mv, thresholds_mv, polarity=1, shift=0.0):
     """Waveforms of one run: a sampling instant per cycle with the given levels, and each
-    sampler's output from its own threshold."""
+    sampler's output from its own threshold; thresholds_mv has one value a turn, the turns
+    rotating over d, ep and en."""
     cycles = len(levels_mv)
-    time = np.arange(0.0, th.START + (cycles + 1) * th.PERIOD, 5e-12)
+    time = np.arange(0.0, th.START + (cycles + 1) * th.PERIOD + shift, 5e-12)
     smp = np.zeros_like(time)
     outp = np.full_like(time, 1.8)
     outn = np.full_like(time, 1.8)
     outputs = {kind: np.zeros_like(time) for kind in th.KINDS}
+    turns = th.schedule(len(thresholds_mv))
     for cycle, level in enumerate(levels_mv):
-        instant = th.START + cycle * th.PERIOD + th.UI + 40e-12
+        instant = th.START + cycle * th.PERIOD + th.UI + 40e-12 + shift
         high = (time >= instant) & (time < instant + 300e-12)
         smp[high] = VDD
         span = (time >= instant - 200e-12) & (time < instant + 200e-12)
         outp[span] = 1.8 + level / 2000
         outn[span] = 1.8 - level / 2000
-        for kind, threshold in zip(th.KINDS, thresholds_mv):
+        for index, (begin, threshold) in enumerate(zip(turns, thresholds_mv)):
+            if len(thresholds_mv) > 3 and not begin <= cycle < begin + th.SERVO_CYCLES:
+                continue
             above = level > threshold if polarity > 0 else level <= threshold
-            outputs[kind][time >= instant + 150e-12] = VDD * above
+            outputs[th.KINDS[index % 3]][time >= instant + 150e-12] = VDD * above
     return time, smp, outp, outn, outputs
 
 
@@ -51,7 +55,7 @@ def servo_levels(thresholds_mv, one=280.0, zero=-250.0):
         for _ in range(th.SERVO_CYCLES):
             levels.append(level)
             level += -step if level > threshold else step
-            step *= 0.6
+            step *= th.STEP_RATIO
     return levels
 
 
@@ -68,6 +72,75 @@ def test_known_thresholds_are_found():
     for found, wanted in zip(result.thresholds_mv, thresholds):
         assert found == pytest.approx(wanted, abs=1.0)
     assert result.misplaced == [0, 0, 0]
+
+
+# BOTH HALVES
+
+HALF_THRESHOLDS = {"a": [12.0, 150.0, -201.0, -60.0, 95.0, 3.0, -150.0],
+                   "b": [5.0, 141.0, -208.0, -66.0, 88.0, -4.0, -157.0]}
+
+
+def half_data(thresholds):
+    """Raw-file vectors of a run of both halves, half B on its own phase, UI after half A."""
+    data = {}
+    for half, values in thresholds.items():
+        time, smp, outp, outn, outputs = synthetic(servo_levels(values), values, shift=th.SHIFT[half])
+        names = th.saves(half)
+        data["time"] = time
+        for name, wave in zip(names, [smp, outp, outn] + [outputs[kind] for kind in th.KINDS]):
+            data[name] = wave
+    # half A's waveforms on half B's longer time axis
+    length = len(data["time"])
+    for name in th.saves("a"):
+        data[name] = np.pad(data[name], (0, length - len(data[name])), mode="edge")
+    return data
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_each_half_reads_its_own_thresholds(order):
+    first, second = order
+    thresholds = {"a": HALF_THRESHOLDS[first], "b": HALF_THRESHOLDS[second]}
+    data = half_data(thresholds)
+    for half in th.HALVES:
+        result = th.analyse_half(data, half, VDD, len(thresholds[half]))
+        assert result.thresholds_mv == pytest.approx(thresholds[half], abs=1.0)
+        assert result.v0_one_mv == pytest.approx(280.0, abs=0.1)
+        assert result.v0_zero_mv == pytest.approx(-250.0, abs=0.1)
+
+
+def test_garbled_half_b_fails():
+    data = half_data(HALF_THRESHOLDS)
+    data["v(xhalf_b.outp)"] = data["v(xhalf_b.outp)"].copy()
+    data["v(xhalf_b.outp)"][len(data["time"]) // 2] = np.nan
+    assert th.analyse_half(data, "a", VDD, 7).thresholds_mv == pytest.approx(HALF_THRESHOLDS["a"], abs=1.0)
+    with pytest.raises(Exception):
+        th.analyse_half(data, "b", VDD, 7)
+    del data["v(d_b)"]
+    with pytest.raises(KeyError):
+        th.analyse_half(data, "b", VDD, 7)
+
+
+def test_deck_of_both_halves():
+    codes = [-48, -32, -16, 0, 16, 32, 48]
+    text, stop = th.deck(Path("header.spice"), Path("cells.spice"), VDD, codes, th.HALVES)
+    turns = th.schedule(len(codes))
+    assert stop == pytest.approx(th.START + (turns[-1] + th.SERVO_CYCLES + 1) * th.PERIOD + th.UI)
+    assert "Xhalf in ref int_a rst_a equ smp_a ibias" in text
+    assert "Xhalf_b in_b ref int_b rst_b equ smp_b ibias" in text
+    assert "Csmp_b" not in text and "Csmp_a" not in text
+    assert f"Rbias vdd_rx ibias {th.IBIAS_OHMS / 2:g}" in text
+    # d takes -48, 0, 48: its sign pin rises as its first turn ends, half B one UI later
+    for half, node in (("a", "d_s"), ("b", "d_b_s")):
+        line = next(line for line in text.splitlines() if line.startswith(f"V{node} "))
+        points = [float(item) for item in line.split("pwl(")[1].rstrip(")").split()]
+        end = th.START + (turns[0] + th.SERVO_CYCLES) * th.PERIOD - th.PERIOD / 4 + th.SHIFT[half]
+        assert points[:6] == pytest.approx([0.0, 0.0, end, 0.0, end + th.EDGE, VDD], abs=1e-12)
+    # en takes -16 and 32: every magnitude bit but m4 and m5 stays low
+    assert "Ren_b_m0 en_b_m0 code_lo" in text and "Ven_b_m5 en_b_m5 0 pwl(" in text
+    assert "v(en_b) -" in text and "v(servo_b)" in text
+    for bad in (("c",), ("a", "a"), ()):
+        with pytest.raises(th.ThresholdError):
+            th.deck(Path("header.spice"), Path("cells.spice"), VDD, codes, bad)
 
 
 def test_factor_of_two_is_caught():
@@ -142,7 +215,7 @@ def test_deck_sets_codes_and_turns():
     assert "Ren_s en_s code_hi" in text and "v(ep) -" in text and "v(en) -" not in text
     assert stop == pytest.approx(th.START + (2 * th.FULL_CYCLES + 2 * th.SERVO_CYCLES + 1) * th.PERIOD)
     with pytest.raises(th.ThresholdError):
-        th.deck(Path("header.spice"), Path("cells.spice"), VDD, [1, 2, 3, 4])
+        th.deck(Path("header.spice"), Path("cells.spice"), VDD, list(range(th.MAX_TURNS + 1)))
 
 
 # FIGURES
