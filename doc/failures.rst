@@ -24,7 +24,7 @@ Receiver input and integrator
 - **NMOS window switches shortened the window.** With their sources near 0.85 V they conducted only once ``int`` passed about 1.6 V, which cut 24 ps from the start and 19 ps from the end of a 575 ps window. They are PMOS switches on ``intb`` now.
 - **Drain memory.** While the current was dumped, the drain of the side that had conducted sat about 60 mV lower and cost 0.04 V0 on a differing next bit. The drains are shorted outside the window.
 - **Switches still open while the samplers decided.** With a 1 µm ``intb`` inverter PMOS, ``intb`` was still at 0.71 V 45 ps after ``int`` fell at ff_cold, after the samplers had fired. The PMOS is 2 µm now.
-- **Hand-over still short of its budget, open.** With the real clock generator's windows the integrator block runs give, at ss_hot, 0.705 to 0.718 V0 for a one after a zero with the data 1.5 steps late (budget at most 0.70), and at ff_cold 0.888 to 0.898 V0 for isolated bits of half A with the window centred (budget at least 0.90). At ss_hot ones integrate about 10 % more tail current than zeros (tail at 0.302 V for ones, 0.175 V for zeros); a tail twice as wide or twice as long left the ratio at 1.12, so the tail's output conductance is not the cause, and the mechanism is not found. At ff_cold half A's window is 596 ps and the received edges take part of it. A divider of one fifth fixed ff_cold but broke tt. Both cases stay in the integrator's test as known misses.
+- **Hand-over short of its budget.** With the real clock generator's windows, at ss_hot a one after a zero kept up to 0.718 V0 with the data 1.5 steps late (budget at most 0.70), and at ff_cold isolated bits of half A kept 0.885 V0 centred (budget at least 0.90). The tail follows the larger of ``in`` and ``ref`` (0.30 V for a one, 0.175 V for a zero at ss_hot), where the mirror gives 25.0 against 22.9 µA, so a zero next to a one took less off it than the reverse; longer or wider mirrors still moved 3.5 to 7 % and added tail charge, which also favours ones. At ±0.15 V the pair steered over most of the received edge, so half A's 595 ps window at ff_cold took in both neighbours' edges, and moving the window 8 ps changed nothing. The divider is one fifth now, the pair 4 µm, ``outn`` carries 8 % more capacitance than ``outp`` so both signs ramp alike, and weaker dumps start the integration on the drains earlier: 0.694 and 0.909 V0 in the block runs, and the integrator's test passes at all three corners. A rectangular window with step data keeps 0.708 V0 at ss_hot's 552 ps, so the margin is about 5 ps of window length.
 
 Clock generator and deserialiser
 --------------------------------
@@ -39,6 +39,7 @@ Clock generator and deserialiser
 - **A 0.31 V bump on ``div``.** The first counter flop's output stage glitched while its input changed during evaluation. Its middle stage was widened and ``div`` is driven by a plain inverter.
 - **Divider timing spread with corner.** Long-channel inverter chains varied about 2× in delay from ff_cold to ss_hot, so ``div`` could not sit 200 to 370 ps after ``smp_a`` at both. The hold is now set by one weak PMOS stage read by a low-threshold NMOS stack, and the divider is clocked from ``rst_a``.
 - **Deserialiser lost bits at ss_cold.** At ss 1.71 V −40 °C the NMOS pass gates of the shift latches stored a high a threshold short (0.85 to 1.0 V), at the next inverter's trip, so that inverter half switched and charge sharing with the next latch lost the bit: 6 of 12 words wrong in the crossed-corner run. A weak holding PMOS on each storage node could not be both weak enough to be written and quick enough to restore. Every latch pass gate is a transmission gate now, and each NOR of the non-overlap pair takes the other phase back through the two inverters that drive its PMOS gates (72 transistors, 0 wrong words at every locked and crossed corner).
+- **Halves' windows 42 to 65 ps apart in the lane.** Sines through the bench buffers gave the phases up to 44 ps more high time than low time (28 ps at tt, 44 ps at ff_cold), the mux passed that on to ``clk``, and the clock generator's input inverter rose 18 ps slower than it fell on the mux's 125 ps edges, which counts twice in the difference between the halves. The bench phases are now sines squared by a tanh into 70 ps edges (624/626 ps at tt), and the split and ``clkt`` inverters are sized for equal rise and fall delays, with the window-opening, sampler-clock and hold devices retuned: half A's window is 6 to 7 ps longer than half B's at tt and ff_cold in the receiver, and 19 ps longer at ss_hot, where the mux's edges are slower.
 - **All-ones words at ss_hot.** An NMOS-only pass gate in the deserialiser's word register wrote a high only to 0.6 to 1.0 V. Transmission gates are used there now.
 - **Windows as wide as the UI.** ``int_a`` and ``int_b`` were the two halves of the selected clock, 612 to 633 ps wide, and with the received edges inside the window the centred level fell to 0.82 to 0.83 V0 at every corner. Each window is now a NAND of its clock phase and that phase delayed by two light inverters, so it closes with its phase and the other half opens two gate delays later (gaps of 32 to 74 ps).
 - **Load pulse too long at ss_hot.** A NOR pulse timed by a long-channel PMOS overlapped half A's next shift. It is a NAND with its second input delayed through a poly resistor now.

@@ -1,8 +1,8 @@
 .subckt letnull_integrator in ref int rst equ outp outn ibias vdd vss
 
 * INPUT PAIR
-XMIN dn in tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58   $ low vt for tail headroom, shared source
-XMREF dp ref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58  $ small tail capacitance
+XMIN dn in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=1.16   $ low vt and wide, tail headroom for the mirror
+XMREF dp ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=1.16  $ shared source, small tail capacitance
 
 * INTEGRATE SWITCHES
 * PMOS switches run in triode, so the pair's drains sit at the outputs and a switch conducts
@@ -16,8 +16,10 @@ XMIP1 intb int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * Outside the window the tail current flows to vdd, so the tail stays at its working point
 * and no window starts with a kick from a collapsed tail. The drains are shorted meanwhile,
 * or the drain of the last bit's side would start the next window a few tens of mV lower.
-XMDN dn int vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vt lets go early on the int edge
-XMDP dp int vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, sets the window length
+* The dumps are weak, so they let go early on the int edge and the pair integrates on its
+* drains before the switches close; that start sets how much of a late neighbour is kept.
+XMDN dn int vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.25 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ weak, gate area of 1/0.15 keeps the int load
+XMDP dp int vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.25 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ weak, sets the window length
 XMDE dn int dp vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ no memory of the last bit
 
 * TAIL CURRENT
@@ -31,7 +33,7 @@ XCBIAS ibias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14      $ about 400 fF, holds
 XMPP outp rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ settles in 475 ps
 XMPN outn rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMEQR outp rstb outn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ released with the precharge
-XMEQ outp short outn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ few mV at full current
+XMEQ outp short outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ few mV at full current
 
 * CONTROL
 * The wide equaliser follows equ only. Released by rst through a series pair it stayed on for
@@ -42,8 +44,11 @@ XMQN short equ vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMQP short equ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * INTEGRATION CAPACITORS
-XCP outp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  $ about 28 fF, tops up to 51 fF
-XCN outn vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+* The tail sits about 0.13 V higher during a one than during a zero, where the mirror gives
+* it 7 to 9 % more current. outn integrates the ones, so it carries 8 % more capacitance and
+* both signs ramp alike; otherwise a one keeps level that a zero loses next to a neighbour.
+XCP outp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=4.15  $ about 33 fF, V0 as before with the wider pair
+XCN outn vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=4.85  $ about 38 fF
 
 * WIRE ESTIMATES
 Cw_outp outp vss 6f

@@ -110,7 +110,7 @@ def half_text(half, codes, turns, vdd):
     """Input, servo, codes and receiver half of one half; its schedule runs SHIFT[half] after
     half A's."""
     shift = SHIFT[half]
-    full = vdd / 6
+    full = vdd / 5
     suffix = "" if half == "a" else "_b"
 
     # full levels land mid-way through the other half's window, as data would

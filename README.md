@@ -53,7 +53,7 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are th
 | Block | Ports | Function |
 |---|---|---|
 | `letnull_driver` | `in out vdd vss` | Four inverters and two `res_high_po` legs, about 70 Ω out at tt. Drives data, the forwarded clock and both neighbours. |
-| `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by six around `ref` (±0.16 V at the pair); the pad sees no termination. |
+| `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by five around `ref` (±0.18 V at the pair); the pad sees no termination. |
 | `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
 | `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates come from two R-2R ladders swapped by the sign. In use 3.3 to 3.7 mV a code, range beyond ±1.25·V0 at every corner, and a held code keeps its ratio to V0 within 3.3 % from −40 to 125 °C at tt. |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
