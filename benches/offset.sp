@@ -128,20 +128,18 @@ let stop_margin = 50e-12
 let t_end = 2e-6
 
 * LOGIC'S SEARCH, IN WINDOWS
-* A word is eight windows of one half. The logic blanks five words after a code change, because
-* the trim ladders' deep bits settle with time constants of 10 to 20 ns, and then counts one
-* decision a word for four words. The bench keeps the blank and counts the next four windows,
-* which see more of the settling error than the logic's later words.
-let word = 8
-let blank_words = 5
+* The logic blanks four words (40 ns) after a code change and then counts one decision a word
+* for four words. A decision reaches the word register up to 21.75 ns after its window, so the
+* first one that the logic counts was made about 18.25 ns after the change. The bench counts
+* four windows from window 15 (18.75 ns), which sees the same settling in fewer windows.
+let blank_windows = 15
 let votes = 4
 let verify_rounds = 6
 
 * THRESHOLD TRIALS, LEVELS IN MV, GAIN IN MV PER V
-* The last verify round leaves the ladders one LSB away, often across a carry, and six windows
-* of settling left d at code 15 reading 12 mV below its settled threshold. The trials wait
-* 100 ns, where the ladders are within 0.1 LSB at ss_hot.
-let settle_windows = 80
+* The last verify round leaves the ladders one LSB away, often across a carry. The trials wait
+* 25 ns, where the trim gates are within 0.1 LSB at ss_hot.
+let settle_windows = 20
 let reach = 12
 let finest = 1.0
 let gain_guess = 2000
@@ -285,7 +283,7 @@ while phase lt 8 + verify_rounds + 1
     let toggled[2] = 0
     let vote = 1
     while vote le votes
-      let window = last_window + blank_words * word + vote
+      let window = last_window + blank_windows + vote
       let t_edge = first_smp + (window - 1) * period
       let t_from = t_edge - grid_before
       alter @vgrid[pulse] = [ 0 1m $&t_from 4p 4p 4p 16p $&grid_periods ]
@@ -326,7 +324,7 @@ while phase lt 8 + verify_rounds + 1
       end
       let vote = vote + 1
     end
-    let last_window = last_window + blank_words * word + votes
+    let last_window = last_window + blank_windows + votes
 
     * DECISIONS
     * A threshold above the input takes more zeros than ones, so a tie counts as below.

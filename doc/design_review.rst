@@ -30,7 +30,7 @@ The plan was reviewed before any design work, by reading it against the specific
    * - R4
      - high
      - Searches counted decisions made under the previous code, since a decision reaches the word register 2 to 3 words after a code change.
-     - Every search step waits the loop latency (5 words) before it counts; the searches run in parallel.
+     - Every search step waits 4 words before it counts, which cover the loop latency and the trim gates' settling; the searches run in parallel.
      - Logic bench case ``offsets`` (−37, 0, +4 and +37 LSB, every code within 1 LSB), and the search unit bench in ``tb/``.
    * - R5
      - high

@@ -100,7 +100,8 @@ Offset bench
 - **Operating point at ff_cold.** The clock generator's dynamic divider, slip and sync nodes float (near 1.0 V under gmin stepping), so every offset run needs gmin stepping there; ``.ic`` on those nodes did not cure it. The nodes are not given a defined state yet.
 - **Residual after trim over 12 mV.** Over 20 mismatch samples the worst residual was 18.7 mV at tt (7 samples over 12 mV) and 20.1 mV at ss_hot, with final codes clustered at ±1, 3, 7 and 15. The bench's search did not match the logic's (three votes, no verify), and three faults of the bench itself caused the clustering, listed below. The bench now runs the logic's search and verify, four votes a step and a 2–2 tie as not above.
 - **Offset decisions were numerical.** Through the latch's regeneration the run took 20 to 40 ps steps, and thresholds landed tens of mV from a run at 1 ps steps (tt sample 18: 15 of 27 decisions differed). A breakpoint source puts a step every 4 ps from 20 ps before to 140 ps after each counted sampling edge, which matches the 1 ps run.
-- **Blanks shorter than the trim ladders' settling.** The ladders' deep bits settle in 10 to 20 ns through the 600 kΩ ``res_high_po`` legs and their body capacitance, and the old bench blanked 5 to 17 ns, so it decided on codes that had not settled. The bench now blanks the logic's 5 words (40 windows), which makes a sample cost about 195 CPU s.
+- **Blanks shorter than the trim ladders' settling.** The ladders' deep bits settle in 10 to 20 ns through the 600 kΩ ``res_high_po`` legs and their body capacitance, and the old bench blanked 5 to 17 ns, so it decided on codes that had not settled. A bench that blanked the logic's 5 words cost about 195 CPU s a sample.
+- **Trim ladders too slow for the logic's search.** A decision reaches the word register up to 21.75 ns after its window, so the logic's five-word blank counted decisions made about 28 ns after a code change, and at ss_hot a 63 to 64 carry was still 3 codes off at 50 ns and needed 95 ns to reach 0.2 LSB. The legs are 80 kΩ now (80 µm, each length counting the resistor's head of about 1 kΩ so that 2R stays twice R). Fed straight from the 4 kΩ ladder outputs the trim gates relaxed within each half period and lost the clock kick's held difference, which adds to the trim, so the step fell by 13 % and the range at ff_cold to 1.22·V0. A 12 kΩ feed to each trim gate brings the step back (3.61 mV at ff_cold, range 1.38·V0), and a 64-code step settles to 0.2 LSB in 13 ns at ss_hot. The blank is four words, and the offset bench counts from the window whose decision the logic counts first (18.75 ns after the change), about 75 CPU s a sample. The ladders draw 120 µA a sampler, 0.8 pJ/b a wire.
 - **Trials started 6 windows after verify.** The last verify round left a ladder one LSB away, often across a carry, and ``d`` at code 15 read 12 mV off. The trials now wait 100 ns.
 - **Bench clock jitter.** Sine-driven inverter chains, and pulses parked during blanks by moving their delay, lost the breakpoints, and the edges moved by up to 15 ps between windows. The clock generator is replaced by three bench pulses into inverters sized like its final drivers (50 % points within 0.5 ps at tt).
 - **Gap between −0 and +0, open.** Every negative code swaps the two ladders onto the trim gates, and under mismatch the gates differ at code 0. At tt sample 8 the +error sampler's threshold in use was −16.1 mV at −0, +1.0 mV at +0 and +5.0 mV at +1. An input inside that gap makes the sign step decide negative, the search ends at −0 and verify tries +1, never +0, so 16.0 mV remains. Next: equal trim gates at code 0 under mismatch (or one offset-binary code without the swap), and a verify that tries the other zero.

@@ -40,59 +40,68 @@ XMGANP ga sb tn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XMGANN ga s tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
 
 * CODE LADDERS
-* The code pins drive ladder A directly (legs of 600 kohm), and the inverted bits drive ladder B,
-* so ga rises and gb falls by 0.1 vdd times code/128 from 0.9 vdd.
-XMI6N mb6 m6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI6P mb6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
-XMI5N mb5 m5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI5P mb5 m5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
-XMI4N mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI4P mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
-XMI3N mb3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI3P mb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
-XMI2N mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI2P mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
-XMI1N mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI1P mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
-XMI0N mb0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives a 600 kohm leg
-XMI0P mb0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives a 600 kohm leg
+* The code pins drive ladder A directly, and the inverted bits drive ladder B, so ga rises and gb
+* falls by 0.1 vdd times code/128 from 0.9 vdd. Short legs keep the ladders' body capacitance
+* small: a carry settles in a few ns at ss_hot, where legs of 600 kohm took 90 ns. Each length
+* counts the resistor's head, about 1 kohm, so 2R stays twice R.
+XMI6N mb6 m6 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI6P mb6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMI5N mb5 m5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI5P mb5 m5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMI4N mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI4P mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMI3N mb3 m3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI3P mb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMI2N mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI2P mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMI1N mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI1P mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMI0N mb0 m0 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMI0P mb0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
 
 * LADDER A, GATE ga
-XRAL0 m0 na0 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAL1 m1 na1 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAL2 m2 na2 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAL3 m3 na3 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAL4 m4 na4 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAL5 m5 na5 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAL6 m6 ga vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRAS0 na0 na1 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRAS1 na1 na2 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRAS2 na2 na3 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRAS3 na3 na4 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRAS4 na4 na5 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRAS5 na5 ga vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRAT na0 vss vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R termination
+XRAL0 m0 na0 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAL1 m1 na1 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAL2 m2 na2 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAL3 m3 na3 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAL4 m4 na4 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAL5 m5 na5 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAL6 m6 la vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRAS0 na0 na1 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRAS1 na1 na2 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRAS2 na2 na3 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRAS3 na3 na4 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRAS4 na4 na5 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRAS5 na5 la vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRAT na0 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R termination
 
 * LADDER B, GATE gb
-XRBL0 mb0 nb0 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBL1 mb1 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBL2 mb2 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBL3 mb3 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBL4 mb4 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBL5 mb5 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBL6 mb6 gb vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R
-XRBS0 nb0 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRBS1 nb1 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRBS2 nb2 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRBS3 nb3 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRBS4 nb4 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRBS5 nb5 gb vss sky130_fd_pr__res_high_po w=0.35 l=322.09  $ R, 300 kohm
-XRBT nb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=645.17  $ 2R termination
+XRBL0 mb0 nb0 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBL1 mb1 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBL2 mb2 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBL3 mb3 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBL4 mb4 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBL5 mb5 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBL6 mb6 lb vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
+XRBS0 nb0 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRBS1 nb1 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRBS2 nb2 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRBS3 nb3 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRBS4 nb4 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRBS5 nb5 lb vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRBT nb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R termination
 
 * GATE LEVELS
-XRAUP vdd ga vss sky130_fd_pr__res_high_po w=0.35 l=34.74  $ 33 kohm, ga at 0.9 vdd at code 0, trim pair near the input pair's level
-XRBUP vdd gb vss sky130_fd_pr__res_high_po w=0.35 l=39.18  $ 37 kohm, gb equal at code 0
-XRBDN gb vss vss sky130_fd_pr__res_high_po w=0.35 l=324.46  $ 302 kohm, gb equal at code 0
+XRAUP vdd la vss sky130_fd_pr__res_high_po w=0.35 l=3.50  $ 4.4 kohm with its head, ga at 0.9 vdd at code 0, trim pair near the input pair's level
+XRBUP vdd lb vss sky130_fd_pr__res_high_po w=0.35 l=4.05  $ 5.0 kohm with its head, gb equal at code 0
+XRBDN lb vss vss sky130_fd_pr__res_high_po w=0.35 l=39.72  $ 40 kohm with its head, gb equal at code 0
+
+* GATE FEEDS
+* The trim gates must not follow the ladders within a half period. The clock edges kick the two
+* gates unequally and the held difference adds to the trim; fed from the bare 4 kohm ladders the
+* step fell 13 % and the range at ff_cold to 1.22 V0.
+XRAO la ga vss sky130_fd_pr__res_high_po w=0.35 l=11.10  $ 12 kohm with its head, 16 kohm to the gate
+XRBO lb gb vss sky130_fd_pr__res_high_po w=0.35 l=11.10  $ 12 kohm with its head, 16 kohm to the gate
 
 * OUTPUT BUFFERS
 XMBPN opi op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
@@ -124,8 +133,8 @@ Cw_tp tp vss 1f
 Cw_tn tn vss 1f
 
 * GATE HOLD
-* The trim devices kick their gates at every clock edge. The capacitors keep the kick to a few
-* millivolts and settle a code change in about 5 ns.
+* The trim devices kick their gates at every clock edge. With the feeds the capacitors settle a
+* 64-code step to 0.2 LSB in 13 ns at ss_hot.
 XCGA tp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
 XCGB tn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
 .ends

@@ -51,16 +51,18 @@ module letnull_sequencer #(parameter int WIRES = 16) (
   // TIME-OUTS IN WORDS
   localparam int T_IDLE = 2;
   localparam int T_SYNC = 8;
-  localparam int T_OFFSET = 128;
-  localparam int T_VERIFY = 64;
+  localparam int T_OFFSET = 112;
+  localparam int T_VERIFY = 57;     // seven rounds of 8 words, three of them beyond the held code
   localparam int T_ALIGN = 128 * WIRES;
   localparam int T_ACQUIRE = 256;
-  localparam int T_LEVEL = 256;     // each of the two level searches, 512 together
+  localparam int T_LEVEL = 240;     // each of the two level searches, 480 together
   localparam int T_RELOCK = 128;
   localparam int T_FRAME = 192;
   localparam int T_CONFIRM = 64;
 
-  localparam int BLANK = 5;         // words from a code change until its decisions are counted
+  // A decision reaches the word register up to 21.75 ns after its window, and the trim gates
+  // settle a 64-code step to 0.2 LSB in 13 ns at ss_hot, so 4 words cover both.
+  localparam int BLANK = 4;         // words from a code change until its decisions are counted
   localparam int OFFSET_COUNT = 4;
   localparam int LEVEL_COUNT = 16;
   localparam int SETTLE_MIN = 16;
@@ -81,7 +83,7 @@ module letnull_sequencer #(parameter int WIRES = 16) (
   assign beyond = round;
 
   // SEARCH STEPS
-  // A step is a blank of 5 words, then 4 or 16 counted words; the code changes on
+  // A step is a blank of 4 words, then 4 or 16 counted words; the code changes on
   // the last counted word.
   always_comb begin
     logic [4:0] counted;
