@@ -116,8 +116,8 @@ Lane
 - **Stale bits in the first words after sync.** The lane read 2 errors in 264 bits while every sampler decision was right: the word loaded at the second ``div`` edge after ``sync`` held old ``q3`` bits. Comparison starts at the third edge (12 ns), still 256 bits.
 - **Lane levels 17 % below the model's table.** The block runs used an 82 kΩ bias resistor while the lane deck kept 102 kΩ. The lane deck now takes the bias and reference resistors from the characterisation through a generated ``.param`` line.
 - **Operating point without gmin stepping.** Skipping gmin stepping saved about 20 s a run, but source stepping alone then failed at the 82 kΩ bias and the main run passed 18 CPU minutes; gmin stepping is back on.
-- **Phase detector short of updates at tt and ff_cold, open.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Every wrong and missing update comes from half B. The characterisation measures thresholds in use on half A only and gives half B the same table, but on its own clock half B's error samplers trip about 0.07·V0 nearer zero (epb 46 at 144 mV in the lane against 158 mV in the table at tt), half B's window is shorter in the lane (548 against 590 ps at tt, 555 against 620 at ff_cold), which widens its dead zone, and ones lose less level than zeros. Half B's ones after a zero then keep about 0.75·V0 and are flagged full, and the pattern 1 0 1 1 becomes a false late update. A rerun of the tt phase-detector pair with half A's codes on half B (epb 51, enb −49), by hand and outside sign-off, gave 0.472 updates a bit and 98.3 %. Next: thresholds in use for each half on its own clock in the characterisation, then windows of equal length in the clock generator.
-- **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides.
+- **Phase detector short of updates at tt and ff_cold.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Two causes were found. The characterisation measured thresholds in use on half A only and gave half B the same table, while half B's error samplers trip about 0.07·V0 nearer zero on their own clock; both halves are now measured in one run, each on its own phase (tt then gave 0.425 and 96.3 %). The rest was numerical (see the next entry): at ff_cold, with the same parameters and codes, the phase-detector pair gave 36 updates with 3 wrong in the early run at the default ``trtol``, and 64 right updates in each run (0.504 a bit, 100 %) at ``trtol=1``, in runs by hand outside sign-off. The phase-detector runs use ``trtol=1`` now, at about twice the CPU.
+- **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides. At ff_cold the error samplers tripped 10 to 35 mV nearer zero in the lane than in the threshold runs, which already use ``trtol=1``, and their decisions overlapped by 20 to 45 mV.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 
 Logic and model

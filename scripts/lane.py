@@ -138,9 +138,15 @@ def models_text(setup):
             f".include {ROOT}/channel/letnull_channel.spice\n" + ch.BENCH_CELLS)
 
 
-def run_text(name, saves, stop):
-    return (f".save {' '.join(saves)}\n.control\nset num_threads=1\ntran 20p {stop:.4e}\n"
+def run_text(name, saves, stop, options=""):
+    return (f".save {' '.join(saves)}\n{options}.control\nset num_threads=1\ntran 20p {stop:.4e}\n"
             f"write {name}.raw\nrusage all\n.endc\n")
+
+
+# The error samplers decide bits within a few mV of their trip in these runs, and at the default
+# trtol the latch's regeneration is stepped so coarsely that the decision follows the step
+# control. The threshold runs of the characterisation use trtol=1 for the same reason.
+PD_OPTIONS = ".options trtol=1\n"
 
 
 MAIN_SAVES = (["v(div)", "v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.outn)",
@@ -150,14 +156,14 @@ PD_SAVES = (["v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.out
              "v(xdut.xb.outp)", "v(xdut.xb.outn)"] + [f"v(xdut.{s})" for s in SAMPLERS])
 
 
-def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0):
+def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options=""):
     folder = setup.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(DECK, folder / "lane.sp")
     (folder / "lane_models.spice").write_text(models_text(setup))
     text, stop = sources(setup.vdd, params["bench"], params["clock_delay_ps"], bits, phase, codes, data_delay)
     (folder / "lane_sources.spice").write_text(text)
-    (folder / "lane_run.spice").write_text(run_text(name, saves, stop))
+    (folder / "lane_run.spice").write_text(run_text(name, saves, stop, options))
     ch.ngspice(folder, name, "lane.sp")
     data = rawfile.read(folder / f"{name}.raw")
     missing = [vector for vector in saves if vector.lower() not in data]
@@ -392,7 +398,7 @@ def main():
     runs = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {direction: pool.submit(lane_run, setup, params, f"pd_{direction}", pd_sent, phase, codes,
-                                          PD_SAVES, centre_ps * 1e-12 + sign * PD_STEPS * STEP)
+                                          PD_SAVES, centre_ps * 1e-12 + sign * PD_STEPS * STEP, PD_OPTIONS)
                    for direction, sign in (("early", 1), ("late", -1))}
         for direction, future in futures.items():
             early, late, count = pd_counts(decisions(future.result(), vdd, PD_SETTLE))
