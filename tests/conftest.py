@@ -1,3 +1,6 @@
+import fcntl
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -5,6 +8,7 @@ import pytest
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "scripts"))
+MODEL = HERE.parent / "build" / "model" / "letnull_model"
 
 
 def known_misses():
@@ -23,3 +27,17 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=False))
+
+
+@pytest.fixture(scope="session")
+def model():
+    # The build is part of the test: a model that does not build fails here.
+    # Parallel test workers share one build folder, so the build runs under a lock.
+    env = dict(os.environ, JOBS="2")
+    MODEL.parent.mkdir(parents=True, exist_ok=True)
+    with open(MODEL.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        build = subprocess.run(["make", "-s", "-C", str(HERE.parent / "model")], capture_output=True, text=True, env=env)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert MODEL.is_file()
+    return MODEL

@@ -1,7 +1,5 @@
-import fcntl
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,7 +10,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-BINARY = ROOT / "build" / "model" / "letnull_model"
 NOMINAL = ROOT / "tests" / "cases" / "model" / "nominal.json"
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -67,18 +64,6 @@ def test_trace_fault_moves_the_channel_loss(tmp_path, fault, low, high):
 
 
 # SAMPLER TRIM PAIR
-
-@pytest.fixture(scope="module")
-def model():
-    # Same build and lock as the model's own tests, which may run beside these.
-    env = dict(os.environ, JOBS="2")
-    BINARY.parent.mkdir(parents=True, exist_ok=True)
-    with open(BINARY.parent / "build.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        build = subprocess.run(["make", "-s", "-C", str(ROOT / "model")], capture_output=True, text=True, env=env)
-    assert build.returncode == 0, build.stdout + build.stderr
-    return BINARY
-
 
 def trim_table(root):
     """The characterisation's threshold table from three codes measured on the copy at tt, the

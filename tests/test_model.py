@@ -1,5 +1,3 @@
-import fcntl
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -7,23 +5,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BINARY = ROOT / "build" / "model" / "letnull_model"
 CASES = ROOT / "tests" / "cases" / "model"
 KNOWN = CASES / "known.json"
-
-
-@pytest.fixture(scope="session")
-def model():
-    # The build is part of the test: a model that does not build fails here.
-    # Parallel test workers share one build folder, so the build runs under a lock.
-    env = dict(os.environ, JOBS="2")
-    BINARY.parent.mkdir(parents=True, exist_ok=True)
-    with open(BINARY.parent / "build.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        build = subprocess.run(["make", "-s", "-C", str(ROOT / "model")], capture_output=True, text=True, env=env)
-    assert build.returncode == 0, build.stdout + build.stderr
-    assert BINARY.is_file()
-    return BINARY
 
 
 def run(model, *args):
