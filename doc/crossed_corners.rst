@@ -6,7 +6,7 @@ bench of each block once at each crossed corner, on the netlists of this release
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
 none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 1``,
-whose decks and waveforms stay in ``build/crossed``, and which took 37.7 CPU minutes of ngspice.
+whose decks and waveforms stay in ``build/crossed``, and which took 36.1 CPU minutes of ngspice.
 
 Corners
 -------
@@ -143,36 +143,36 @@ Results
      - pass
    * - integrator
      - ss_cold
-     - V0 191 mV [at least 120 mV]; centred 0.919 [at least 0.90]; lost 0.726 (miss) [at most 0.70]; full, offset 0.996 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.004 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 542 to 561 ps (miss) [545 to 605 ps]; common-mode drop 0.148 V [at most 0.30 V]; equalised 5.5 mV (miss) [at most 5 mV]
-     - fail: lost, hand-over misses, window, equalised
+     - V0 207 mV [at least 120 mV]; centred 0.920 [at least 0.90]; lost 0.692 [at most 0.70]; full, offset 0.994 [at least 0.90]; hand-over misses 0 [0]; memory 0.008 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 543 to 561 ps (miss) [545 to 605 ps]; common-mode drop 0.208 V [at most 0.30 V]; equalised 4.4 mV [at most 5 mV]
+     - fail: window
    * - integrator
      - ff_hot_low
-     - V0 140 mV [at least 120 mV]; centred 0.895 (miss) [at least 0.90]; lost 0.692 [at most 0.70]; full, offset 0.991 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.014 [at most 0.05]; centring -0.3 ps [within 2 ps]; window 579 to 581 ps [545 to 605 ps]; common-mode drop 0.099 V [at most 0.30 V]; equalised 1.8 mV [at most 5 mV]
-     - fail: centred, hand-over misses
+     - V0 148 mV [at least 120 mV]; centred 0.904 [at least 0.90]; lost 0.669 [at most 0.70]; full, offset 0.985 [at least 0.90]; hand-over misses 0 [0]; memory 0.023 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 579 to 581 ps [545 to 605 ps]; common-mode drop 0.107 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - pass
    * - integrator
      - ff_rc_high
-     - V0 182 mV [at least 120 mV]; centred 0.898 (miss) [at least 0.90]; lost 0.690 [at most 0.70]; full, offset 0.995 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.005 [at most 0.05]; centring -0.3 ps [within 2 ps]; window 584 to 587 ps [545 to 605 ps]; common-mode drop 0.109 V [at most 0.30 V]; equalised 1.9 mV [at most 5 mV]
-     - fail: centred, hand-over misses
+     - V0 183 mV [at least 120 mV]; centred 0.907 [at least 0.90]; lost 0.668 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.008 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 584 to 587 ps [545 to 605 ps]; common-mode drop 0.114 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - pass
    * - integrator
      - ss_rc_low
-     - V0 205 mV [at least 120 mV]; centred 0.915 [at least 0.90]; lost 0.708 (miss) [at most 0.70]; full, offset 0.995 [at least 0.90]; hand-over misses 2 (miss) [0]; memory 0.010 [at most 0.05]; centring +0.1 ps [within 2 ps]; window 559 to 562 ps [545 to 605 ps]; common-mode drop 0.143 V [at most 0.30 V]; equalised 3.9 mV [at most 5 mV]
-     - fail: lost, hand-over misses
+     - V0 217 mV [at least 120 mV]; centred 0.921 [at least 0.90]; lost 0.679 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.014 [at most 0.05]; centring +0.0 ps [within 2 ps]; window 559 to 562 ps [545 to 605 ps]; common-mode drop 0.157 V [at most 0.30 V]; equalised 3.3 mV [at most 5 mV]
+     - pass
    * - sampler
      - ss_cold
-     - thresholds reached -158.2 / 84.9 / 163.3 mV [all codes within reach]; step 4.03 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -508 to 515 mV [beyond -270 to 330 mV (1.25 V0)]; linearity 0.30 codes [at most 3 codes]; resolve 5 mV 320 ps (miss) [below the hold, 220 ps]; clock to q 499 ps (miss) [below 400 ps]
-     - fail: resolve 5 mV, clock to q
+     - thresholds reached -172.6 / 96.6 / 181.6 mV [all codes within reach]; step 4.44 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -559 to 570 mV [beyond -269 to 314 mV (1.25 V0)]; linearity 0.49 codes [at most 3 codes]; resolve 5 mV 206 ps [below the hold, 220 ps]; clock to q 386 ps [below 400 ps]
+     - pass
    * - sampler
      - ff_hot_low
-     - thresholds reached -100.9 / 52.7 / 99.1 mV [all codes within reach]; step 2.51 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -319 to 319 mV [beyond -225 to 247 mV (1.25 V0)]; linearity 0.89 codes [at most 3 codes]; resolve 5 mV 140 ps (miss) [below the hold, 120 ps]; clock to q 237 ps [below 400 ps]
+     - thresholds reached -98.3 / 57.8 / 102.2 mV [all codes within reach]; step 2.53 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -317 to 325 mV [beyond -207 to 235 mV (1.25 V0)]; linearity 1.38 codes [at most 3 codes]; resolve 5 mV 131 ps (miss) [below the hold, 120 ps]; clock to q 231 ps [below 400 ps]
      - fail: resolve 5 mV
    * - sampler
      - ff_rc_high
-     - thresholds reached -119.6 / 63.2 / 118.6 mV [all codes within reach]; step 2.99 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -379 to 381 mV [beyond -266 to 294 mV (1.25 V0)]; linearity 0.84 codes [at most 3 codes]; resolve 5 mV 114 ps [below the hold, 121 ps]; clock to q 211 ps [below 400 ps]
+     - thresholds reached -117.4 / 63.0 / 122.2 mV [all codes within reach]; step 3.00 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -378 to 383 mV [beyond -237 to 271 mV (1.25 V0)]; linearity 0.15 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
      - pass
    * - sampler
      - ss_rc_low
-     - thresholds reached -163.6 / 83.2 / 163.4 mV [all codes within reach]; step 4.09 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -520 to 520 mV [beyond -306 to 350 mV (1.25 V0)]; linearity 0.24 codes [at most 3 codes]; resolve 5 mV 212 ps (miss) [below the hold, 171 ps]; clock to q 361 ps [below 400 ps]
-     - fail: resolve 5 mV
+     - thresholds reached -166.4 / 89.9 / 169.0 mV [all codes within reach]; step 4.21 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -532 to 537 mV [beyond -291 to 329 mV (1.25 V0)]; linearity 0.68 codes [at most 3 codes]; resolve 5 mV 156 ps [below the hold, 171 ps]; clock to q 312 ps [below 400 ps]
+     - pass
    * - phasemux
      - ss_cold
      - steps 59 to 116 ps [40 to 120 ps]; glitches 0 [0]; select margin -2 ps (miss) [at least 50 ps]
@@ -191,4 +191,4 @@ Results
      - pass
 
 
-Rows that failed: clkgen at ss_cold, integrator at ss_cold, integrator at ff_hot_low, integrator at ff_rc_high, integrator at ss_rc_low, sampler at ss_cold, sampler at ff_hot_low, sampler at ss_rc_low, phasemux at ss_cold.
+Rows that failed: clkgen at ss_cold, integrator at ss_cold, sampler at ff_hot_low, phasemux at ss_cold.
