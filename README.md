@@ -2,7 +2,7 @@
 
 Letnull is the receive slice of a 16-wire die-to-die link on a silicon interposer, built in SKY130. Each single-ended wire runs at 1.6 Gb/s (UI 625 ps) beside a forwarded 800 MHz clock. Two integrating receivers per wire take turns, one per clock half, and three StrongARM samplers on each decide the bit and flag a lost level against ±Vref. The phase of every wire is tracked by an integrating baud-rate Mueller-Muller phase detector built on those samples, so the slice needs no edge samplers and no delay trim set once at test.
 
-This release holds the data path of one wire on transistors (about 1,050 of them), the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the layout, the integration model and the datasheet are not built yet (see `signoff/pending`).
+This release holds the data path of one wire on transistors (about 1,140 of them), the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the layout, the integration model and the datasheet are not built yet (see `signoff/pending`).
 
 ```
  far die (letnull_top)            interposer, 3 mm                    near die, one wire of 16
@@ -24,25 +24,25 @@ All figures are from one clean-clone run of `.ci/run` on this release (`signoff 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors through the lane, of bits compared | schematic, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | schematic, `lane` | 357.7 | 243.7 | 456.1 | at least 80 |
-| Energy (pJ/b) | schematic, `lane` | 4.18 | 3.89 | 4.54 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | **0.331** | 0.480 | **0.346** | at least 0.35 |
-| Updates pointing back to the centre (%, worse run) | schematic, `lane` | **88.1** | 100.0 | **90.9** | at least 95 |
-| Model against transistors on sampling margin (%) | schematic and model, `lane` | 4.0 | 3.5 | 8.1 | at most 20 |
-| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; 0, 51, −47, 3, 46, −42 | 13; 0, 39, −34, 5, 38, −32 | 2; 0, 63, −60, 4, 55, −51 | |
-| Training, reset release to error-free words (word cycles) | model, `model` | 776 | 840 | 840 | at most 2,000 |
-| Latency, driver input to word register (ns) | model, `model` | 24.05 | 24.13 | 23.98 | at most 25 |
+| Eye height at the sampling instant (mV) | schematic, `lane` | 378.0 | 271.7 | 468.5 | at least 80 |
+| Energy (pJ/b) | schematic, `lane` | 4.96 | 4.52 | 5.48 | at most 12 at tt |
+| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | 0.496 | 0.394 | 0.504 | at least 0.35 |
+| Updates pointing back to the centre (%, worse run) | schematic, `lane` | 100.0 | **92.0** | 100.0 | at least 95 |
+| Model against transistors on sampling margin (%) | schematic and model, `lane` | 7.3 | 7.5 | 9.4 | at most 20 |
+| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −1, 48, −45, 4, 49, −45 | 14; 0, 38, −34, 4, 38, −35 | 2; −1, 57, −54, 4, 59, −56 | |
+| Training, reset release to error-free words (word cycles) | model, `model` | 776 | 840 | 776 | at most 2,000 |
+| Latency, driver input to word register (ns) | model, `model` | 24.04 | 24.13 | 23.98 | at most 25 |
 | Latency spread over 17 trainings (UI) | model, `model` | 2.0 | 2.0 | 2.0 | at most 2 |
 | Offset beyond range: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | **43.4** | **20.0** | **14.6** | at most 12 |
-| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.6 / 104.6 | 64.8 / 106.4 | 61.8 / 104.7 | 40 / 120 |
+| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | 11.9 | **24.9** | **14.1** | at most 12 |
+| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.8 / 103.6 | 64.5 / 104.2 | 62.7 / 104.7 | 40 / 120 |
 | Glitches over every step up and down | schematic, `phasemux` | 0 | 0 | 0 | 0 |
-| Select-timing margin of the mux (ps) | schematic, `phasemux` | 117.3 | 59.3 | **47.9** | at least 50 (architecture) |
+| Select-timing margin of the mux (ps) | schematic, `phasemux` | 117.1 | 60.8 | **48.4** | at least 50 (architecture) |
 | Channel loss at 800 MHz, pads excluded (dB) | schematic, `channel` | 2.000 | | | 1.9 to 2.1 at 25 °C |
 | Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
 | Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector rows are met at ss_hot since the integrator's rebuild, and at tt and ff_cold the runs with the data early still give too few updates and some wrong ones, all from half B, whose error samplers the model sets from half A's thresholds in use (see `doc/failures.rst`). The offset bench misses under mismatch near major carries of the trim code. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 11 of its 28 rows fail and are listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs run at `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control. At ss_hot four updates of half B point the wrong way: its window is about 20 ps shorter than half A's there, so a one after a zero keeps about 0.8 of V0 with the data 1.5 steps off. Every offset sample over 12 mV ends at code −0, below the input by the gap between the two zero codes (see `doc/failures.rst`). The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 4 of its 28 rows fail and are listed in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
@@ -55,10 +55,10 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are th
 | `letnull_driver` | `in out vdd vss` | Four inverters and two `res_high_po` legs, about 70 Ω out at tt. Drives data, the forwarded clock and both neighbours. |
 | `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by five around `ref` (±0.18 V at the pair); the pad sees no termination. |
 | `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
-| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates come from two R-2R ladders swapped by the sign. In use 3.3 to 3.7 mV a code, range beyond ±1.25·V0 at every corner, and a held code keeps its ratio to V0 within 3.3 % from −40 to 125 °C at tt. |
+| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates come from two R-2R ladders (80 kΩ legs, 12 kΩ feeds) swapped by the sign. In use 3.4 to 3.6 mV a code, range at least ±1.5·V0 at every corner, a held code keeps its ratio to V0 within 4.7 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 13 ns at ss_hot. |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
-| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays (577 / 567 ps at tt, 554 / 555 at ss_hot, 596 / 585 at ff_cold), hold 115 to 202 ps, precharge 423 to 511 ps, sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
-| `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
+| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the split inverters sized for equal rise and fall delays so that the two halves' windows differ by 6 to 7 ps at tt and ff_cold and 19 ps at ss_hot in the receiver, sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
+| `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
 
 The channel (`channel/`) is our own model of the interposer: ten RLGC sections over 3 mm per wire with skin-effect and dielectric branches, copper's temperature coefficient, coupling to one neighbour on each side, and 150 fF of pad and ESD capacitance at each end. It is no model of any standard's channel.
 
@@ -107,11 +107,11 @@ The logic synthesises to about 35,000 cells with Yosys on the sky130hd library, 
 | `letnull_model replay` | the model's sampling margin on a transistor run's bits, corner and codes |
 | `letnull_model logic` | the self-checking logic bench (10 cases) |
 
-The model runs about 1.4 million wire-bits per CPU second in 37 MB. It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
+The model runs 1.2 to 1.4 million wire-bits per CPU second in 37 to 39 MB. It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
 
 ## Use
 
-Run the typical lane, on the codes that the logic trains on the model (about half an hour in up to two ngspice processes):
+Run the typical lane, on the codes that the logic trains on the model (about 45 minutes in up to two ngspice processes):
 
     make lane CORNER=tt
 
@@ -121,7 +121,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
 
     signoff run signoff/letnull.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 41 wall and 259 CPU minutes on 8 cores (227 in the run before, on a quieter machine), over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 104 CPU minutes), the offset bench (about 60) and the characterisation in each model and lane bench dominate.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 68 wall and 345 CPU minutes on 8 cores, far over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 159 CPU minutes, most of it in the phase-detector runs at `trtol=1`), the offset bench and the characterisation in each model bench and fault rerun dominate.
 
 ## Documents
 
