@@ -42,7 +42,7 @@ All figures are from one clean-clone run of `.ci/run` on this release (`signoff 
 | Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
 | Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs run at `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control. At ss_hot four updates of half B point the wrong way: its window is about 20 ps shorter than half A's there, so a one after a zero keeps about 0.8 of V0 with the data 1.5 steps off. Every offset sample over 12 mV ends at code −0, below the input by the gap between the two zero codes (see `doc/failures.rst`). The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 4 of its 28 rows fail and are listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs use `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control. At ss_hot four updates of half B point the wrong way: its window is about 20 ps shorter than half A's there, so a one after a zero keeps about 0.8 of V0 with the data 1.5 steps off. Every offset sample over 12 mV ends at code −0, below the input by the gap between the two zero codes (see `doc/failures.rst`). The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 4 of its 28 rows fail and are listed in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
