@@ -119,6 +119,7 @@ Lane
 - **Phase detector short of updates at tt and ff_cold.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Two causes were found. The characterisation measured thresholds in use on half A only and gave half B the same table, while half B's error samplers trip about 0.07·V0 nearer zero on their own clock; both halves are now measured in one run, each on its own phase (tt then gave 0.425 and 96.3 %). The rest was numerical (see the next entry): at ff_cold, with the same parameters and codes, the phase-detector pair gave 36 updates with 3 wrong in the early run at the default ``trtol``, and 64 right updates in each run (0.504 a bit, 100 %) at ``trtol=1``, in runs by hand outside sign-off. The phase-detector runs use ``trtol=1`` now, at about twice the CPU.
 - **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides. At ff_cold the error samplers tripped 10 to 35 mV nearer zero in the lane than in the threshold runs, which already use ``trtol=1``, and their decisions overlapped by 20 to 45 mV.
 - **Wrong updates from half B at ss_hot, open.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split is balanced for the mux's edges at tt and ff_cold but leaves 19 to 21 ps at ss_hot, where the mux's edges are slower. Not fixed yet.
+- **Device bypass spoiled the operating point at ff_cold.** ``.options bypass=1`` took about 15 % off a lane run at tt, but at ff_cold the operating point came out with ``ibias`` at 0.013 V instead of 0.79 V, the bias filter then charged through 82 kΩ for about 66 ns, the integrators gave no level for the first 25 ns, and the main run had 11 errors with a −2.1 mV margin. The option was taken out of the lane deck again.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 
 Logic and model
