@@ -209,15 +209,22 @@ int command_bench(const Arguments& args) {
   }
 
   // Data sampler of wire 0, half A, offset beyond its trim range
-  Options beyond = options;
-  beyond.extra_offset_mv[0][0] = 1.2 * params.trim_range_mv(0);
-  Link failing(params, beyond);
-  Training cal = train(failing, false);
-  bits += failing.bits_simulated();
-  std::printf("calibration run: offset %.1f mV on wire 0's half-A data sampler, training %s, fail bits 0x%04x\n",
-              beyond.extra_offset_mv[0][0], cal.trained ? "finished" : "not finished", cal.fail);
-  std::printf("cal_fail_flagged = %u\n", cal.fail & 1u);
-  std::printf("cal_fail_others = %d\n", __builtin_popcount(cal.fail >> 1));
+  // Both signs are run: a trim range pushed off centre reaches one of them.
+  unsigned flagged = 1;
+  int others = 0;
+  for (double sign : {1.0, -1.0}) {
+    Options beyond = options;
+    beyond.extra_offset_mv[0][0] = sign * 1.2 * params.trim_range_mv(0);
+    Link failing(params, beyond);
+    Training cal = train(failing, false);
+    bits += failing.bits_simulated();
+    std::printf("calibration run: offset %+.1f mV on wire 0's half-A data sampler, training %s, fail bits 0x%04x\n",
+                beyond.extra_offset_mv[0][0], cal.trained ? "finished" : "not finished", cal.fail);
+    flagged &= cal.fail & 1u;
+    others = std::max(others, __builtin_popcount(cal.fail >> 1));
+  }
+  std::printf("cal_fail_flagged = %u\n", flagged);
+  std::printf("cal_fail_others = %d\n", others);
 
   double cpu = cpu_seconds() - cpu_start;
   std::printf("wire-bits simulated: %.0f in %.2f CPU s\n", bits, cpu);

@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -130,3 +131,22 @@ def test_logic_bench_reports_every_case(model):
     assert values["cases"] == 10
     assert values["failures"] == len(re.findall(r"^  \S+: FAIL ", result.stdout, re.M))
     assert len(re.findall(r"^case ", result.stdout, re.M)) == 10
+
+
+# CALIBRATION FAILURE
+
+@pytest.mark.parametrize("shift, flagged", [(0.0, 1), (-0.3, 0), (0.3, 0)])
+def test_off_centre_trim_range_clears_the_flag(model, tmp_path, shift, flagged):
+    params = json.loads((CASES / "nominal.json").read_text())
+    for half in ("a", "b"):
+        table = params["samplers"][half]["threshold_mv"]
+        offset = shift * (table[-1] - table[0]) / 2
+        params["samplers"][half]["threshold_mv"] = [value + offset for value in table]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    result = run(model, "bench", "--params", path)
+    assert result.returncode == 0, result.stderr
+    assert len(re.findall(r"^calibration run: offset [+-]\d", result.stdout, re.M)) == 2
+    values = figures(result.stdout)
+    assert values["cal_fail_flagged"] == flagged
+    assert values["cal_fail_others"] == 0
