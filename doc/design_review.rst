@@ -86,7 +86,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - With an offset beyond range on wire 0's data sampler the marker never reads on wire 0, alignment there times out and all 16 wires fail.
      - Alignment runs after verify on the lowest wire whose fail bit is clear and moves to the next clear wire on a time-out.
-     - The ``model`` bench's calibration run places the offset on wire 0's half-A data sampler: ``cal_fail_flagged`` 1 and ``cal_fail_others`` 0 at every corner.
+     - The ``model`` bench's calibration runs place the offset on wire 0's half-A data sampler, once at each sign, so that a trim range pushed off centre either way clears the flag: ``cal_fail_flagged`` 1 and ``cal_fail_others`` 0 at every corner.
    * - R16
      - high
      - A far-die reset during operation moves the far word boundary by 2k UI; with alignment only after the first reset some k leave no wire able to frame and others move latency by 6 to 10 UI.

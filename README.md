@@ -103,7 +103,7 @@ The logic synthesises to about 35,000 cells with Yosys on the sky130hd library, 
 | Command | Use |
 |---|---|
 | `letnull_model train` | trains 16 wires and writes wire 0's codes for the transistor lane |
-| `letnull_model bench` | training time, latency and its spread over 17 trainings, the calibration failure case, speed and memory |
+| `letnull_model bench` | training time, latency and its spread over 17 trainings, the calibration failure at both signs, speed and memory |
 | `letnull_model replay` | the model's sampling margin on a transistor run's bits, corner and codes |
 | `letnull_model logic` | the self-checking logic bench (10 cases) |
 
