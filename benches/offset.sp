@@ -114,6 +114,8 @@ Cen en 0 5f
 
 .control
 set num_threads=1
+option klu
+save v(vdd_b) v(smp_a) v(xhalf.outp) v(xhalf.outn) v(d) v(ep) v(en)
 
 * TIMING, SECONDS
 let period = 1.25e-9
