@@ -19,6 +19,7 @@ import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "lane.sp"
+REPLAY_DECK = ROOT / "benches" / "lane_pd.sp"
 MODEL = ROOT / "build" / "model" / "letnull_model"
 UI = ch.UI
 PERIOD = ch.PERIOD
@@ -97,44 +98,48 @@ def read_codes(path):
 
 # GENERATED INCLUDE
 
-def sources(vdd, bench, clock_delay_ps, bits, phase, codes, data_delay=0.0, stop=None):
+def sources(vdd, bench, clock_delay_ps, bits, phase, codes, data_delay=0.0, stop=None, driven=True):
     """Sources and codes of one run. The data leave the bench buffers at the driver input at
     START + bench data delay + n UI (+ data_delay), the forwarded clock rises there with every
-    other one, and p0 rises clock_delay later, as the received clock does."""
+    other one, and p0 rises clock_delay later, as the received clock does. A run on replayed
+    waveforms (driven False) takes only the divider start and the sampler codes."""
     stop = stop or START + len(bits) * UI
     missing = [name for name in SAMPLERS if name not in codes]
     missing += [name for name in ("data_buffer_ps", "clock_buffer_ps", "phase_buffer_ps") if name not in bench]
     if missing:
         raise LaneError(f"no {', '.join(missing)} for the lane's sources")
+    if not 0 <= phase <= 15:
+        raise LaneError(f"phase code {phase} out of range")
     launch = START + bench["data_buffer_ps"] * 1e-12
     left = np.roll(prbs.prbs7(len(bits) + 127), -NEIGHBOUR_OFFSETS[0])[:len(bits)]
     right = np.roll(prbs.prbs7(len(bits) + 127), -NEIGHBOUR_OFFSETS[1])[:len(bits)]
     text = f"* BENCH VALUES OF THE BLOCK RUNS\n.param ref_ohms={ch.REF_OHMS:g} bias_ohms={ch.IBIAS_OHMS:g}\n"
-    text += "\n* DATA AND NEIGHBOURS\n"
-    text += ch.data_pwl("data", "src_d", bits, START, vdd, data_delay)
-    text += ch.data_pwl("left", "src_l", left.tolist(), START, vdd, data_delay)
-    text += ch.data_pwl("right", "src_r", right.tolist(), START, vdd, data_delay)
-    text += "\n* FORWARDED CLOCK\n"
-    text += ch.sine("clock", "src_c", vdd, launch - bench["clock_buffer_ps"] * 1e-12)
-    text += "\n* BENCH PHASES\n"
-    p0 = launch + clock_delay_ps * 1e-12 - bench["phase_buffer_ps"] * 1e-12
-    for index in range(16):
-        text += ch.sine(f"p{index}", f"src_p{index}", vdd, p0 + index * STEP)
+    if driven:
+        text += "\n* DATA AND NEIGHBOURS\n"
+        text += ch.data_pwl("data", "src_d", bits, START, vdd, data_delay)
+        text += ch.data_pwl("left", "src_l", left.tolist(), START, vdd, data_delay)
+        text += ch.data_pwl("right", "src_r", right.tolist(), START, vdd, data_delay)
+        text += "\n* FORWARDED CLOCK\n"
+        text += ch.sine("clock", "src_c", vdd, launch - bench["clock_buffer_ps"] * 1e-12)
+        text += "\n* BENCH PHASES\n"
+        p0 = launch + clock_delay_ps * 1e-12 - bench["phase_buffer_ps"] * 1e-12
+        for index in range(16):
+            text += ch.sine(f"p{index}", f"src_p{index}", vdd, p0 + index * STEP)
     text += f"\n* DIVIDER START\nVsync sync_src 0 pwl(0 0 {SYNC:.4e} 0 {SYNC + EDGE:.4e} {vdd})\n"
-    text += f"\n* PHASE CODE {phase}\n"
-    if not 0 <= phase <= 15:
-        raise LaneError(f"phase code {phase} out of range")
-    for bit in (3, 2, 1, 0):
-        level = (ch.gray(phase) >> bit) & 1
-        text += f"Rg{bit} g{bit} {'code_hi' if level else 'code_lo'} 1k\n"
+    if driven:
+        text += f"\n* PHASE CODE {phase}\n"
+        for bit in (3, 2, 1, 0):
+            level = (ch.gray(phase) >> bit) & 1
+            text += f"Rg{bit} g{bit} {'code_hi' if level else 'code_lo'} 1k\n"
     text += "\n* SAMPLER CODES " + " ".join(f"{name} {codes[name]}" for name in SAMPLERS) + "\n"
     text += ch.code_resistors(codes)
     return text, stop
 
 
-def models_text(setup):
+def models_text(setup, receiver=None):
+    receiver = receiver or ROOT / "netlists" / "letnull_rx.spice"
     return (f".include {setup.header}\n.include {setup.cells}\n"
-            f".include {ROOT}/netlists/letnull_rxhalf.spice\n.include {ROOT}/netlists/letnull_rx.spice\n"
+            f".include {ROOT}/netlists/letnull_rxhalf.spice\n.include {receiver}\n"
             f".include {ROOT}/channel/letnull_channel.spice\n" + ch.BENCH_CELLS)
 
 
@@ -148,23 +153,115 @@ def run_text(name, saves, stop, options=""):
 # control. The threshold runs of the characterisation use trtol=1 for the same reason.
 PD_OPTIONS = ".options trtol=1\n"
 
+# pads of the wire, its neighbours and the forwarded clock, and the mux output, recorded in the
+# main run for the phase-detector runs
+PADS = ("pad", "l_pad", "r_pad")
+REPLAYED = [f"v({name})" for name in PADS] + ["v(ck_pad)", "v(xdut.clk)"]
 
 MAIN_SAVES = (["v(div)", "v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.outn)",
                "v(xdut.xb.outp)", "v(xdut.xb.outn)", "i(vrx)", "i(vdrv)", "i(vck)", "i(vph)"]
-              + [f"v(xdut.{s})" for s in SAMPLERS] + [f"v({s}_q{b})" for s in ("da", "db") for b in range(4)])
+              + [f"v(xdut.{s})" for s in SAMPLERS] + [f"v({s}_q{b})" for s in ("da", "db") for b in range(4)]
+              + REPLAYED)
 PD_SAVES = (["v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.outn)",
              "v(xdut.xb.outp)", "v(xdut.xb.outn)"] + [f"v(xdut.{s})" for s in SAMPLERS])
 
 
-def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options=""):
+# REPLAY
+
+DESERIALISER_FF = {"smp": 12, "div": 25, "data": 7}   # pin loads, as the characterisation's runs take them
+
+
+def replay_receiver(source=None):
+    """The receiver with the output of its phase mux as a port, for the replay, and its
+    deserialisers replaced by the loads of their pins."""
+    source = Path(source or ROOT / "netlists" / "letnull_rx.spice")
+    lines = [".subckt letnull_rx_replay pad ref ibias equ sync slip clk"]
+    lines += ["+ " + " ".join([f"{sampler}_s"] + [f"{sampler}_m{bit}" for bit in range(6, -1, -1)])
+              for sampler in SAMPLERS]
+    lines.append("+ vdd vss")
+    inside = continuing = found_mux = False
+    deserialisers = 0
+    for line in source.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == "letnull_rx"
+            continuing = True
+            continue
+        if not inside:
+            continue
+        if fields and fields[0] == "+" and continuing:
+            continue
+        continuing = False
+        if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_phasemux":
+            found_mux = True
+            continue
+        if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_deser":
+            deserialisers += 1
+            continue
+        if fields and fields[0].lower().startswith(".ends"):
+            lines += ["", "* DESERIALISER PINS",
+                      f"Cl_smp_a smp_a vss {DESERIALISER_FF['smp']:g}f", f"Cl_smp_b smp_b vss {DESERIALISER_FF['smp']:g}f",
+                      f"Cl_div div vss {DESERIALISER_FF['div']:g}f"]
+            lines += [f"Cl_{sampler} {sampler} vss {DESERIALISER_FF['data']:g}f" for sampler in SAMPLERS]
+            lines.append(".ends letnull_rx_replay")
+            inside = False
+            continue
+        lines.append(line)
+    if not found_mux or deserialisers != len(SAMPLERS) or lines[-1] != ".ends letnull_rx_replay":
+        raise LaneError(f"{source.name}: receiver, its mux or its {len(SAMPLERS)} deserialisers not found")
+    return "\n".join(lines) + "\n"
+
+
+def filesource(name, nodes, file):
+    count = len(nodes)
+    return (f"A{name} [{' '.join(f'%v({node})' for node in nodes)}] {name}_file\n"
+            f".model {name}_file filesource (file=\"{file}\" amploffset=[{' '.join(['0'] * count)}] "
+            f"amplscale=[{' '.join(['1'] * count)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
+
+
+def replay_files(recorded, shift, stop, folder):
+    """Replay sources: the recorded pads of the wire and its neighbours `shift` later, and the
+    forwarded clock's pad and the mux output as they were. Filesource interpolates without
+    breakpoints, so the recorded points do not cut the time step as a PWL source's would."""
+    time = np.asarray(recorded.get("time", []), dtype=float)
+    missing = [vector for vector in REPLAYED if vector not in recorded]
+    if missing or time.size < 2:
+        raise LaneError(f"the recorded run lacks {', '.join(missing) or 'time points'}")
+    if stop - shift > time[-1] or stop > time[-1]:
+        raise LaneError(f"the recording ends at {time[-1] * 1e9:.2f} ns, short of this run")
+    folder = Path(folder)
+    later = time + shift
+    grid = np.concatenate([[0.0], later[later > 0]])
+    columns = [np.interp(grid - shift, time, recorded[f"v({name})"]) for name in PADS]
+    np.savetxt(folder / "pads.txt", np.column_stack([grid] + columns), fmt="%.12e")
+    np.savetxt(folder / "clock.txt", np.column_stack([time, recorded["v(ck_pad)"], recorded["v(xdut.clk)"]]),
+               fmt="%.12e")
+    return (f"* PADS, DATA AND NEIGHBOURS {shift * 1e12:+.1f} ps LATER THAN IN THE MAIN RUN\n"
+            + filesource("pads", PADS, "pads.txt")
+            + "\n* FORWARDED CLOCK'S PAD AND MUX OUTPUT\n"
+            + filesource("clocks", ("ck_pad", "selected"), "clock.txt"))
+
+
+def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options="", recorded=None):
+    """One run through the drivers and traces, or, given the main run, of the receiver alone on
+    its recorded pads and mux output with the data data_delay later."""
     folder = setup.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(DECK, folder / "lane.sp")
-    (folder / "lane_models.spice").write_text(models_text(setup))
-    text, stop = sources(setup.vdd, params["bench"], params["clock_delay_ps"], bits, phase, codes, data_delay)
+    text, stop = sources(setup.vdd, params["bench"], params["clock_delay_ps"], bits, phase, codes,
+                         data_delay, driven=recorded is None)
+    if recorded is None:
+        deck = "lane.sp"
+        shutil.copyfile(DECK, folder / deck)
+        (folder / "lane_models.spice").write_text(models_text(setup))
+    else:
+        deck = "lane_pd.sp"
+        shutil.copyfile(REPLAY_DECK, folder / deck)
+        (folder / "letnull_rx_replay.spice").write_text(replay_receiver())
+        (folder / "lane_models.spice").write_text(models_text(setup, folder / "letnull_rx_replay.spice"))
+        (folder / "lane_replay.spice").write_text(replay_files(recorded, data_delay, stop, folder))
     (folder / "lane_sources.spice").write_text(text)
     (folder / "lane_run.spice").write_text(run_text(name, saves, stop, options))
-    ch.ngspice(folder, name, "lane.sp")
+    ch.ngspice(folder, name, deck)
     data = rawfile.read(folder / f"{name}.raw")
     missing = [vector for vector in saves if vector.lower() not in data]
     if missing:
@@ -392,13 +489,15 @@ def main():
         return
 
     # PHASE-DETECTOR RUNS
-    # the data 1.5 steps late and early of the window centre measured in the main run
+    # the receiver on the pads and mux output of the main run, the data 1.5 steps late and early
+    # of the window centre measured there
     cpu = cpu_seconds()
     pd_sent = prbs.prbs7(PD_BITS).tolist()
     runs = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {direction: pool.submit(lane_run, setup, params, f"pd_{direction}", pd_sent, phase, codes,
-                                          PD_SAVES, centre_ps * 1e-12 + sign * PD_STEPS * STEP, PD_OPTIONS)
+                                          PD_SAVES, centre_ps * 1e-12 + sign * PD_STEPS * STEP, PD_OPTIONS,
+                                          recorded=data)
                    for direction, sign in (("early", 1), ("late", -1))}
         for direction, future in futures.items():
             early, late, count = pd_counts(decisions(future.result(), vdd, PD_SETTLE))

@@ -306,3 +306,4 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
     monkeypatch.setattr(ch, "ROOT", tmp_path)
     with pytest.raises(ch.CharError):
         ch.clock_receiver()
+

@@ -305,3 +305,80 @@ def test_full_levels_by_half_use_neighbours_in_time():
         lane.full_by_half([0.1, -0.1] * 4, [1, 0] * 4, ["a", "b"] * 4)
     with pytest.raises(lane.LaneError):
         lane.full_by_half(levels[:-1], bits, halves)
+
+
+def test_sources_of_a_replayed_run_hold_only_the_divider_start_and_codes():
+    import lane
+    codes = {"da": -5, "epa": 71, "ena": -66, "db": 3, "epb": 69, "enb": -70}
+    text, _ = lane.sources(1.8, BENCH, 350.0, [0, 1, 1, 0], 5, codes, 117e-12, driven=False)
+    assert "Vdata" not in text and "Bclock" not in text and "Bp0" not in text and "Rg3" not in text
+    assert re.search(r"^Vsync sync_src 0 pwl", text, re.M)
+    assert re.search(r"^Repa_s epa_s code_hi 1k$", text, re.M)
+
+
+def test_replay_receiver_takes_the_mux_output_and_drops_the_deserialisers():
+    import lane
+    text = lane.replay_receiver()
+    header = re.match(r"(\.subckt .*?)\n(?!\+)", text, re.S).group(1).replace("+", " ").split()
+    assert header[:9] == [".subckt", "letnull_rx_replay", "pad", "ref", "ibias", "equ", "sync", "slip", "clk"]
+    assert "letnull_phasemux" not in text and "letnull_deser" not in text
+    assert "letnull_clkgen" in text and text.count("letnull_rxhalf") == 2
+    assert re.search(r"^Cl_smp_a smp_a vss 12f$", text, re.M) and re.search(r"^Cl_enb enb vss 7f$", text, re.M)
+    assert text.rstrip().endswith(".ends letnull_rx_replay")
+    # the deck's instance has as many nodes as the replay receiver's ports
+    deck = lane.REPLAY_DECK.read_text()
+    instance = re.search(r"^Xdut (.*?)letnull_rx_replay$", deck, re.M | re.S).group(1)
+    assert len(instance.replace("+", " ").split()) == len(header) - 2
+    for name in ("lane_models.spice", "lane_sources.spice", "lane_replay.spice", "lane_run.spice"):
+        assert f".include {name}" in deck
+
+
+def test_replay_receiver_of_a_garbled_netlist_fails(tmp_path):
+    import lane
+    source = tmp_path / "letnull_rx.spice"
+    text = (Path(lane.ROOT) / "netlists" / "letnull_rx.spice").read_text()
+    source.write_text(text.replace("letnull_phasemux", "other_mux"))
+    with pytest.raises(lane.LaneError):
+        lane.replay_receiver(source)
+    source.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Xsenb")))
+    with pytest.raises(lane.LaneError):
+        lane.replay_receiver(source)
+
+
+def recorded_run(stop=20e-9):
+    time = np.linspace(0, stop, 4001)
+    step = np.clip((time - 5e-9) / 50e-12, 0, 1)
+    run = {"time": time, "v(pad)": 1.8 * step, "v(l_pad)": 0.5 * step, "v(r_pad)": 0.2 * step,
+           "v(ck_pad)": 1.8 * step, "v(xdut.clk)": 0.9 * step}
+    return run
+
+
+@pytest.mark.parametrize("shift", [117e-12, -117e-12])
+def test_replayed_pads_move_by_the_shift_and_the_clocks_do_not(tmp_path, shift):
+    import lane
+    text = lane.replay_files(recorded_run(), shift, 15e-9, tmp_path)
+    pads = np.loadtxt(tmp_path / "pads.txt")
+    clocks = np.loadtxt(tmp_path / "clock.txt")
+    assert pads[0, 0] == 0.0 and np.all(np.diff(pads[:, 0]) > 0)
+    edge = lm.crossings(pads[:, 0], pads[:, 1], 0.9)[0]
+    assert edge == pytest.approx(5.025e-9 + shift, abs=0.1e-12)
+    assert lm.crossings(pads[:, 0], pads[:, 2], 0.25)[0] == pytest.approx(edge, abs=0.1e-12)
+    assert lm.crossings(clocks[:, 0], clocks[:, 1], 0.9)[0] == pytest.approx(5.025e-9, abs=0.1e-12)
+    assert lm.crossings(clocks[:, 0], clocks[:, 2], 0.45)[0] == pytest.approx(5.025e-9, abs=0.1e-12)
+    assert "Apads [%v(pad) %v(l_pad) %v(r_pad)] pads_file" in text
+    assert "Aclocks [%v(ck_pad) %v(selected)] clocks_file" in text
+    assert 'file="pads.txt"' in text and 'file="clock.txt"' in text
+
+
+def test_replay_of_a_short_or_incomplete_recording_fails(tmp_path):
+    import lane
+    with pytest.raises(lane.LaneError):
+        lane.replay_files(recorded_run(stop=10e-9), 117e-12, 15e-9, tmp_path)
+    with pytest.raises(lane.LaneError):
+        lane.replay_files(recorded_run(), -117e-12, 19.95e-9, tmp_path)
+    run = recorded_run()
+    del run["v(xdut.clk)"]
+    with pytest.raises(lane.LaneError):
+        lane.replay_files(run, 117e-12, 15e-9, tmp_path)
+    with pytest.raises(lane.LaneError):
+        lane.replay_files({}, 117e-12, 15e-9, tmp_path)
