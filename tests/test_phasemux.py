@@ -383,6 +383,27 @@ def test_short_run_fails(tmp_path):
 
 
 # MUX ON TRANSISTORS
+def gate_widths(netlist):
+    """Total device width on each gate node of the mux, in um."""
+    widths = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        width = next(float(field[2:]) for field in fields if field.startswith("w="))
+        widths[fields[2]] = widths.get(fields[2], 0.0) + width
+    return widths
+
+
+# q3 reaches the latches through two small gates; at ss 1.71 V -40 C, 8.5 um of gate on it put
+# s0a 2 ps outside its window, and 4.1 um left 104 ps
+def test_q3_carries_little():
+    widths = gate_widths(ROOT / "netlists" / "letnull_phasemux.spice")
+    assert len(widths) > 40
+    assert 1.0 < widths["q3"] <= 6.0
+    assert widths.get("hck", 0) > 0 and widths.get("jck", 0) > 0
+
+
 def mux_deck(header, netlist, waves):
     """Code 15, 0, 15: the wrap in both directions, mux alone with a clock load."""
     lines = ["phase mux wrap", f".include {header}", f".include {netlist}",
