@@ -67,7 +67,7 @@ Phase mux
 - **Floating synchroniser nodes at start-up.** The operating point needed gmin stepping, and at ff_cold ngspice's transient fallback: the dynamic stages left six stored nodes at levels set by leakage (``b3`` and ``b2`` at 1.42 V, ``a1`` and ``a0`` at 1.71 V at tt). A clocked hold inverter on each stored node gives them a state; the operating point of the mux alone converges directly at tt and ss_hot.
 - **Keepers that could not be overwritten.** Always-on keepers with a 2 µm-long NMOS beat the clocked PMOS stack, and ``a1`` swung only from 0.05 to 0.87 V. The feedback is clocked now and off while the stage writes.
 - **Select late at ss_hot.** On the level-0 steps from a group's second phase to its first (1 to 0, 5 to 4, 9 to 8, 13 to 12) the select moved about 96 ps after the window in which both phases are low had closed: the path through the reference tree, the latch and two inverters took up to 633 ps against a 537 ps window, and ``s_n`` lagged ``s`` by one inverter. A single margin figure also hid steps at 19 and 35 ps. A redesign with a second latch for ``s_n`` and a reference per pair reached 21 ps and broke steps and glitches at ss_hot, because a dangling branch of the reference tree loaded a selected phase. The select of level 0 is now split per pair of phases with a second reference tree whose leaves never reach a phase of the selected group, and ``s`` and ``s_n`` come from two latches that switch together: 117, 60 and 50 ps of margin at tt, ss_hot and ff_cold.
-- **Select late at ss_cold, open.** At ss 1.71 V −40 °C the margin was −44 ps. The flop's second latch of bits 0 and 2, built from minimum devices, drives the select latches of its bit and reached only 1.0 V in half a period, so ``s0a`` moved 44 ps after its window closed and ``s2`` 20 ps after. Those latches are wider now (−2 ps at ss_cold, 117 / 62 / 51 ps at tt / ss_hot / ff_cold). The rest is the reference tree node ``q3``, driven through two transmission gates into about 9 µm of latch gates: it ramps from 0.5 to 1.2 V over about 350 ps at ss_cold, and the ``s0a`` latches switch only once it passes 1.1 V. A buffer on ``q3`` (−52 ps), a skewed clock inverter for the ``s0a`` latches (−16 ps), doubled select drivers (−21 ps) and doubled gates into ``q3`` (−7.6 ps, with a 125 ps step) did not fix it. Next: a real driver on ``q3`` with the reference taken one phase earlier.
+- **Select late at ss_cold and early at ff_cold.** At ss 1.71 V −40 °C the margin was −44 ps. The flop's second latch of bits 0 and 2, built from minimum devices, drives the select latches of its bit and reached only 1.0 V in half a period, so ``s0a`` moved 44 ps after its window closed and ``s2`` 20 ps after. Wider latches brought it to −2 ps. The rest was the reference tree node ``q3``: it reaches its latches through two small transmission gates and carried the bit 1 flop and latches, the ``s0a`` latches and a six-latch clock inverter, 8.5 µm of gate, so at ss_cold it passed 1.1 V about 380 ps after its phase fell and the clocked keepers held the ``s0a`` latches until then. At ff_cold the worst step was on the other side: ``s1_n`` rose 51 ps after the level-1 window opened on the 10 to 9 and 2 to 1 steps, because ``d1`` fell straight on ``q3``'s rise and that window opens only 156 ps after ``q3``'s phase falls. Bit 1 now runs on ``hck`` and ``jck``, one and two inverters after ``q3``, and the ``s0a`` clock inverter drives only its two latches and trips low, so ``q3`` carries 5.6 µm. Phase mux bench: 158, 80 and 75 ps at tt, ss_hot and ff_cold, 89 ps at ss_cold and 127 ps at ff_hot_low (block runs, schematic), steps 58 to 116 ps, no glitches. Tried and dropped: a buffer on ``q3`` (−52 ps), doubled select drivers (−21 ps), doubled gates into ``q3`` (−7.6 ps), bit 1 moved to ``r3`` (−1 to 16 ps at ss_cold, 50 to 95 ps less for ``s0b``), wider level-3 gates with an unskewed clock inverter (44 ps at ss_cold).
 
 Sampler
 -------
@@ -105,6 +105,8 @@ Offset bench
 - **Trials started 6 windows after verify.** The last verify round left a ladder one LSB away, often across a carry, and ``d`` at code 15 read 12 mV off. The trials now wait 100 ns.
 - **Bench clock jitter.** Sine-driven inverter chains, and pulses parked during blanks by moving their delay, lost the breakpoints, and the edges moved by up to 15 ps between windows. The clock generator is replaced by three bench pulses into inverters sized like its final drivers (50 % points within 0.5 ps at tt).
 - **Gap between −0 and +0, open.** Every negative code swaps the two ladders onto the trim gates, and under mismatch the gates differ at code 0. At tt sample 8 the +error sampler's threshold in use was −16.1 mV at −0, +1.0 mV at +0 and +5.0 mV at +1. An input inside that gap makes the sign step decide negative, the search ends at −0 and verify tries +1, never +0, so 16.0 mV remains. Next: equal trim gates at code 0 under mismatch (or one offset-binary code without the swap), and a verify that tries the other zero.
+- **Samplers decide before the window closes, open.** In the offset bench, at the 50 % rise of ``smp_a`` the integrator's switch gate ``intb`` is only at 0.28 V at tt, 0.04 V at ss_hot and 0.55 V at ff_cold (sample 1, sign step), so both PMOS switches conduct for the first 20 to 40 ps of the decision and the pair still drives the outputs. The residual after trim follows this hand-over by picoseconds: with ``int`` moved 2.2 ps earlier the ff_cold codes moved by 2 to 5 LSB and the residuals of samples 1, 6 and 19 went from 2.4, 14.1 and 12.8 mV to 8.2, 8.3 and 3.1 mV. The bench's pulses use the tt timing at every corner. Not fixed: the window should close before the samplers' clock rises at every corner, through the clock generator's split or the integrator's switch drive.
+- **Cost.** A sample took about 110 CPU s. Of its 220 windows, 190 are the search and verify steps, each 15 blank windows and 4 counted, and about 75 of the 97 time points a window follow the 12 pulse corners. KLU and saving only the measured vectors took it to about 90 s with identical codes and residuals on 9 samples. Merging near-coincident pulse corners saved 26 % of the points but moved codes (see the entry above), and smooth clock sources made decisions flip from vote to vote.
 
 Lane
 ----
@@ -118,6 +120,7 @@ Lane
 - **Operating point without gmin stepping.** Skipping gmin stepping saved about 20 s a run, but source stepping alone then failed at the 82 kΩ bias and the main run passed 18 CPU minutes; gmin stepping is back on.
 - **Phase detector short of updates at tt and ff_cold.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Two causes were found. The characterisation measured thresholds in use on half A only and gave half B the same table, while half B's error samplers trip about 0.07·V0 nearer zero on their own clock; both halves are now measured in one run, each on its own phase (tt then gave 0.425 and 96.3 %). The rest was numerical (see the next entry): at ff_cold, with the same parameters and codes, the phase-detector pair gave 36 updates with 3 wrong in the early run at the default ``trtol``, and 64 right updates in each run (0.504 a bit, 100 %) at ``trtol=1``, in runs by hand outside sign-off. The phase-detector runs use ``trtol=1`` now, at about twice the CPU.
 - **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides. At ff_cold the error samplers tripped 10 to 35 mV nearer zero in the lane than in the threshold runs, which already use ``trtol=1``, and their decisions overlapped by 20 to 45 mV.
+- **Phase-detector runs cost half the lane.** At ``trtol=1`` the two runs took 1,300 to 2,300 CPU s a corner. They now simulate the receiver alone: its pads, the neighbours' and the forwarded clock's are replayed from the main run through ``filesource`` (a PWL source would break the step at every recorded point), the data shifted by ±1.5 steps, and the mux output replayed in place of the mux; the deserialisers stand in as their pin loads. Against the full runs at ff_cold the levels agreed within 2 mV rms, the sampling instants within 3 ps and none of 260 decisions differed, at 259 to 331 CPU s a corner. At ss_hot two +error decisions within about 1 mV of their trip changed (44 right and 4 wrong against 46 and 4).
 - **Wrong updates from half B at ss_hot, open.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split is balanced for the mux's edges at tt and ff_cold but leaves 19 to 21 ps at ss_hot, where the mux's edges are slower. Not fixed yet.
 - **Device bypass spoiled the operating point at ff_cold.** ``.options bypass=1`` took about 15 % off a lane run at tt, but at ff_cold the operating point came out with ``ibias`` at 0.013 V instead of 0.79 V, the bias filter then charged through 82 kΩ for about 66 ns, the integrators gave no level for the first 25 ns, and the main run had 11 errors with a −2.1 mV margin. The option was taken out of the lane deck again.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
