@@ -18,7 +18,7 @@ XMRSXP xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ internal reset, avoids memory
 
 * TRIM PAIR
-* The pair sits on the tail beside the input pair, and the sign swaps its gate levels.
+* The pair sits on the tail beside the input pair, and the ladders hold its gates.
 * Sign switches in its sources held it off for the first 20 ps of a decision, so it ran in
 * weak inversion and its share grew with temperature (+22 to +28 % of threshold/V0 at 125 C).
 * Long devices lose gm with temperature like the integrator's V0, and the short input pair
@@ -27,81 +27,129 @@ XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 p
 XMTN xn tn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
 
 * SIGN
-* s = 1 puts gb on the xp side, so the threshold rises with the code.
+* Sign and magnitude become one offset-binary code, s then m6..m0 for plus and s then their
+* inverse for minus, so -0 sits one step below +0 on both ladders and no switch swaps the
+* ladders. The ladders then differ at a code only by mismatch, which shifts every code alike.
 XMSIN sb s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sign inverter
 XMSIP sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sign inverter
-XMGAPP ga s tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGAPN ga sb tp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGBNP gb s tn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGBNN gb sb tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGBPP gb sb tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGBPN gb s tp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGANP ga sb tn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
-XMGANN ga s tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static gate, small
+
+* CODE BITS
+* x_i = s xor m_i: an inverter of m_i that s and sb supply, and a transmission gate that
+* passes m_i while s is low, where that inverter's levels sag by a threshold.
+XMX6P x6 m6 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX6N x6 m6 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT6N x6 sb m6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT6P x6 s m6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMX5P x5 m5 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX5N x5 m5 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT5N x5 sb m5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT5P x5 s m5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMX4P x4 m4 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX4N x4 m4 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT4N x4 sb m4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT4P x4 s m4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMX3P x3 m3 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX3N x3 m3 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT3N x3 sb m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT3P x3 s m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMX2P x2 m2 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX2N x2 m2 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT2N x2 sb m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT2P x2 s m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMX1P x1 m1 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX1N x1 m1 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT1N x1 sb m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT1P x1 s m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMX0P x0 m0 s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMX0N x0 m0 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ inverts m at s = 1
+XMT0N x0 sb m0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+XMT0P x0 s m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ passes m at s = 0
+
+* LADDER DRIVERS
+XMDN7N cn7 sb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN7P cn7 sb vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP7N cp7 cn7 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP7P cp7 cn7 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN6N cn6 x6 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN6P cn6 x6 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP6N cp6 cn6 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP6P cp6 cn6 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN5N cn5 x5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN5P cn5 x5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP5N cp5 cn5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP5P cp5 cn5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN4N cn4 x4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN4P cn4 x4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP4N cp4 cn4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP4P cp4 cn4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN3N cn3 x3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN3P cn3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP3N cp3 cn3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP3P cp3 cn3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN2N cn2 x2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN2P cn2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP2N cp2 cn2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP2P cp2 cn2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN1N cn1 x1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN1P cn1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP1N cp1 cn1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP1P cp1 cn1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDN0N cn0 x0 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDN0P cn0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+XMDP0N cp0 cn0 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
+XMDP0P cp0 cn0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
 
 * CODE LADDERS
-* The code pins drive ladder A directly, and the inverted bits drive ladder B, so ga rises and gb
-* falls by 0.1 vdd times code/128 from 0.9 vdd. Short legs keep the ladders' body capacitance
-* small: a carry settles in a few ns at ss_hot, where legs of 600 kohm took 90 ns. Each length
-* counts the resistor's head, about 1 kohm, so 2R stays twice R.
-XMI6N mb6 m6 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI6P mb6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
-XMI5N mb5 m5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI5P mb5 m5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
-XMI4N mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI4P mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
-XMI3N mb3 m3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI3P mb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
-XMI2N mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI2P mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
-XMI1N mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI1P mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
-XMI0N mb0 m0 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ on-resistance under 1 % of an 80 kohm leg
-XMI0P mb0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02  $ on-resistance under 1 % of an 80 kohm leg
+* Two equal 8-bit R-2R ladders, each pulled up by R/4: tn rises from 0.8 vdd and tp falls from
+* vdd by 0.2 vdd over the 256 ladder codes, so at -0 and +0 both sit half a step either side of
+* 0.9 vdd. Each length counts the resistor's head, about 1 kohm. A leg is 2R less its driver's
+* on-resistance; at a full 2R the step from -0 to +0, where every bit changes, was 0.27 LSB short.
+* Short legs keep the body capacitance small: legs of 600 kohm took 90 ns to settle a carry at ss_hot.
 
-* LADDER A, GATE ga
-XRAL0 m0 na0 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAL1 m1 na1 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAL2 m2 na2 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAL3 m3 na3 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAL4 m4 na4 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAL5 m5 na5 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAL6 m6 la vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRAS0 na0 na1 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRAS1 na1 na2 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRAS2 na2 na3 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRAS3 na3 na4 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRAS4 na4 na5 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRAS5 na5 la vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRAT na0 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R termination
+* LADDER N, GATE tn
+XRNL0 cn0 nn0 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL1 cn1 nn1 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL2 cn2 nn2 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL3 cn3 nn3 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL4 cn4 nn4 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL5 cn5 nn5 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL6 cn6 nn6 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNL7 cn7 ln vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRNS0 nn0 nn1 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNS1 nn1 nn2 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNS2 nn2 nn3 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNS3 nn3 nn4 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNS4 nn4 nn5 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNS5 nn5 nn6 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNS6 nn6 ln vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRNT nn0 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R termination
+XRNUP vdd ln vss sky130_fd_pr__res_high_po w=0.35 l=9.13  $ R/4, 10 kohm with its head
 
-* LADDER B, GATE gb
-XRBL0 mb0 nb0 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBL1 mb1 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBL2 mb2 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBL3 mb3 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBL4 mb4 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBL5 mb5 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBL6 mb6 lb vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R, 80 kohm with its head
-XRBS0 nb0 nb1 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRBS1 nb1 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRBS2 nb2 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRBS3 nb3 nb4 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRBS4 nb4 nb5 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRBS5 nb5 lb vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
-XRBT nb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R termination
-
-* GATE LEVELS
-XRAUP vdd la vss sky130_fd_pr__res_high_po w=0.35 l=3.50  $ 4.4 kohm with its head, ga at 0.9 vdd at code 0, trim pair near the input pair's level
-XRBUP vdd lb vss sky130_fd_pr__res_high_po w=0.35 l=4.05  $ 5.0 kohm with its head, gb equal at code 0
-XRBDN lb vss vss sky130_fd_pr__res_high_po w=0.35 l=39.72  $ 40 kohm with its head, gb equal at code 0
+* LADDER P, GATE tp
+XRPL0 cp0 np0 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL1 cp1 np1 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL2 cp2 np2 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL3 cp3 np3 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL4 cp4 np4 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL5 cp5 np5 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL6 cp6 np6 vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPL7 cp7 lp vss sky130_fd_pr__res_high_po w=0.35 l=79.54  $ 2R with its head, less the driver's 260 ohm
+XRPS0 np0 np1 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPS1 np1 np2 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPS2 np2 np3 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPS3 np3 np4 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPS4 np4 np5 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPS5 np5 np6 vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPS6 np6 lp vss sky130_fd_pr__res_high_po w=0.35 l=39.41  $ R, 40 kohm with its head
+XRPT np0 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.80  $ 2R termination
+XRPUP vdd lp vss sky130_fd_pr__res_high_po w=0.35 l=9.13  $ R/4, 10 kohm with its head
 
 * GATE FEEDS
 * The trim gates must not follow the ladders within a half period. The clock edges kick the two
 * gates unequally and the held difference adds to the trim; fed from the bare 4 kohm ladders the
-* step fell 13 % and the range at ff_cold to 1.22 V0.
-XRAO la ga vss sky130_fd_pr__res_high_po w=0.35 l=11.10  $ 12 kohm with its head, 16 kohm to the gate
-XRBO lb gb vss sky130_fd_pr__res_high_po w=0.35 l=11.10  $ 12 kohm with its head, 16 kohm to the gate
+* step fell 13 %. With the 8 kohm ladders the feed keeps 16 kohm to each gate.
+XRNO ln tn vss sky130_fd_pr__res_high_po w=0.35 l=7.06  $ 8 kohm with its head
+XRPO lp tp vss sky130_fd_pr__res_high_po w=0.35 l=7.06  $ 8 kohm with its head
 
 * OUTPUT BUFFERS
 XMBPN opi op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, hides latch state
@@ -127,14 +175,14 @@ Cw_op op vss 1f
 Cw_on on vss 1f
 Cw_q q vss 2f
 Cw_qb qb vss 1f
-Cw_ga ga vss 1f
-Cw_gb gb vss 1f
+Cw_ln ln vss 1f
+Cw_lp lp vss 1f
 Cw_tp tp vss 1f
 Cw_tn tn vss 1f
 
 * GATE HOLD
 * The trim devices kick their gates at every clock edge. With the feeds the capacitors settle a
-* 64-code step to 0.2 LSB in 13 ns at ss_hot.
+* 64-code step to 0.2 LSB in 9 ns at ss_hot.
 XCGA tp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
 XCGB tn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
 .ends

@@ -38,12 +38,29 @@ def header_vdd(header_text):
 
 
 def code_bits(code):
-    code = int(code)
+    """Sign and magnitude bits of a signed code; the text "-0" is the negative zero."""
+    negative = isinstance(code, str) and code.strip().startswith("-")
+    try:
+        code = int(code)
+    except ValueError:
+        raise SamplerCharError(f"unreadable code {code!r}") from None
     if not -127 <= code <= 127:
         raise SamplerCharError(f"code {code} outside -127..127")
-    sign = 1 if code >= 0 else 0
+    sign = 0 if negative or code < 0 else 1
     magnitude = abs(code)
     return sign, [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def offset_binary(code):
+    """Ladder code of a signed code: +m is 128 + m and -m is 127 - m, so -0 lies one step below +0."""
+    sign, bits = code_bits(code)
+    magnitude = int("".join(str(bit) for bit in bits), 2)
+    return 128 + magnitude if sign else 127 - magnitude
+
+
+def code_tag(code):
+    sign, _ = code_bits(code)
+    return ("p" if sign else "n") + str(abs(int(code)))
 
 
 def _mos(name, drain, gate, source, kind, width):
@@ -218,7 +235,7 @@ def trip_mv(header_text, netlist_text, code, workdir, vcm=None):
     vdd = header_vdd(header_text)
     if vcm is None:
         vcm = vdd - 0.15
-    tag = f"trip_c{code:+d}_cm{round(vcm * 1000)}".replace("+", "p").replace("-", "n")
+    tag = f"trip_c{code_tag(code)}_cm{round(vcm * 1000)}"
     low, high = -COARSE_SPAN_MV, COARSE_SPAN_MV
     for stage, steps in enumerate(STEPS):
         levels = np.linspace(low, high, steps + 1)
@@ -246,7 +263,7 @@ def history_trip_mv(header_text, netlist_text, code, workdir, before, centre_mv,
     levels = []
     for trial in trials:
         levels += [force] * HISTORY_RUN + [trial]
-    name = f"history{before}_c{code:+d}".replace("+", "p").replace("-", "n")
+    name = f"history{before}_c{code_tag(code)}"
     workdir = Path(workdir)
     data = workdir / f"{name}.dat"
     if data.exists():
@@ -279,10 +296,62 @@ def lsb_mv(header_text, netlist_text, workdir, codes=(-64, 64), vcm=None):
     return (trips[1] - trips[0]) / (second - first)
 
 
+# TRIM GATES UNDER MISMATCH
+
+def mismatch_header(header_text, seed):
+    """Header with device mismatch on and the given seed."""
+    lines = header_text.splitlines()
+    switch = [index for index, line in enumerate(lines) if re.match(r"\s*\.param\s+MC_MM_SWITCH\s*=", line, re.I)]
+    seeds = [index for index, line in enumerate(lines) if re.match(r"\s*\.option\s+seed\s*=", line, re.I)]
+    if len(switch) != 1 or len(seeds) != 1:
+        raise SamplerCharError("header must set MC_MM_SWITCH and the seed once each")
+    lines[switch[0]] = ".param MC_MM_SWITCH=1"
+    lines[seeds[0]] = f".option seed={int(seed)}"
+    return "\n".join(lines) + "\n"
+
+
+def gate_split_mv(header_text, netlist_text, codes, workdir, name="gates", vcm=None):
+    """Held trim-gate difference v(tp) - v(tn) (mV) at each code, from operating points with the
+    clock low; it falls as the code rises."""
+    vdd = header_vdd(header_text)
+    if vcm is None:
+        vcm = vdd - 0.15
+    codes = list(codes)
+    if not codes:
+        raise SamplerCharError("no codes")
+    lines = ["* letnull_sampler trim gates", header_text, netlist_text,
+             f"Vsup vdd_b 0 {vdd}", "Vgnd vss_b 0 0", "Vclk clk 0 0", f"Vinp inp 0 {vcm}", f"Vinn inn 0 {vcm}"]
+    lines += code_sources(0, vdd)
+    lines += [f"Xdut inp inn clk {_port_list('')} q vdd_b vss_b letnull_sampler", f"Cload q 0 {LOAD_FF}f",
+              ".control", "set num_threads=1"]
+    for index, code in enumerate(codes):
+        sign, bits = code_bits(code)
+        lines.append(f"alter vs dc = {vdd * sign}")
+        lines += [f"alter vm{bit} dc = {vdd * value}" for bit, value in zip(range(6, -1, -1), bits)]
+        lines += ["op", f"echo gates {index} $&v(xdut.tp) $&v(xdut.tn)"]
+    lines += ["quit", ".endc", ".end"]
+    log = run_ngspice("\n".join(lines) + "\n", workdir, name)
+    return read_gates(log, len(codes))
+
+
+def read_gates(log, count):
+    rows = [line.split() for line in Path(log).read_text().splitlines() if line.startswith("gates ")]
+    if [row[1] for row in rows] != [str(index) for index in range(count)] or any(len(row) != 4 for row in rows):
+        raise SamplerCharError(f"expected {count} gate rows in {log}")
+    try:
+        values = [1000 * (float(row[2]) - float(row[3])) for row in rows]
+    except ValueError:
+        raise SamplerCharError(f"unparsed gate row in {log}") from None
+    if not all(np.isfinite(values)):
+        raise SamplerCharError(f"unparsed gate row in {log}")
+    return values
+
+
 # TIMING, KICKBACK AND ENERGY
 
-def timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data_path, code=0, hold_ps=HOLD_PS):
-    """Samplers a and b decide +vin and -vin after the opposite decision, c holds +vin on 50 fF alone."""
+def timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data_path, code=0, hold_ps=HOLD_PS, centre_mv=0.0):
+    """Samplers a and b decide +vin and -vin about centre_mv after the opposite decision, c holds
+    +vin on 50 fF alone."""
     rise = FIRST_RISE_PS + PERIOD_PS
     precharge = rise + hold_ps
     change = rise - INPUT_SETTLE_PS
@@ -296,11 +365,11 @@ def timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data_path, code=0, 
     for tag, sign, ohm in (("a", 1, SOURCE_OHM), ("b", -1, SOURCE_OHM), ("c", 1, 100e3)):
         lines += [f"Vck{tag} clk ck{tag} 0", f"Vdd{tag} vdd_b dd{tag} 0"]
         for side, polarity in (("p", 1), ("n", -1)):
-            level = vcm + sign * polarity * vin_mv / 2000.0
+            level = vcm + polarity * (centre_mv + sign * vin_mv) / 2000.0
             if tag == "c":
                 source = f"{level:.6f}"
             else:
-                before = vcm - sign * polarity * vin_mv / 2000.0
+                before = vcm + polarity * (centre_mv - sign * vin_mv) / 2000.0
                 source = _pwl([(0, before), (change - EDGE_PS / 2, before), (change + EDGE_PS / 2, level)])
             lines += [f"Vi{side}{tag} src{side}{tag} 0 {source}",
                       f"Ri{side}{tag} src{side}{tag} in{side}{tag} {ohm}",
@@ -333,8 +402,48 @@ def first_crossing(time, wave, threshold, start, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def timing(header_text, netlist_text, workdir, vin_mv=5.0, vcm=None, code=0, hold_ps=HOLD_PS):
-    """Resolve time (outputs vdd/2 apart), clk-to-q, kickback, energy per decision and clock charge."""
+BALANCE_PS = 3.0             # a and b resolve this close at the centre
+BALANCE_RUNS = 5
+BALANCE_STEP_MV = 0.5        # second centre, from the staircase trip
+
+
+def balanced(difference, start, step=BALANCE_STEP_MV, tolerance=BALANCE_PS, runs=BALANCE_RUNS):
+    """Centre at which difference(centre), falling with the centre, is within tolerance of zero,
+    by secant steps from start; the centre and what difference returned there."""
+    centres = [start, start + step]
+    found = [difference(start)]
+    if abs(found[0][0]) <= tolerance:
+        return start, found[0][1]
+    found.append(difference(centres[1]))
+    while abs(found[-1][0]) > tolerance:
+        if len(found) >= runs:
+            raise SamplerCharError(f"a and b still {found[-1][0]:.1f} ps apart after {runs} runs")
+        slope = (found[-1][0] - found[-2][0]) / (centres[-1] - centres[-2])
+        if not slope < 0:
+            raise SamplerCharError("resolve times do not follow the centre")
+        centres.append(centres[-1] - found[-1][0] / slope)
+        found.append(difference(centres[-1]))
+    return centres[-1], found[-1][1]
+
+
+def timing(header_text, netlist_text, workdir, vin_mv=5.0, vcm=None, code=0, hold_ps=HOLD_PS, centre_mv=None):
+    """Resolve time (outputs vdd/2 apart), clk-to-q, kickback, energy per decision and clock charge,
+    with a and b deciding vin either side of centre_mv, or else of the level where they resolve
+    equally fast."""
+    if centre_mv is not None:
+        return timing_run(header_text, netlist_text, workdir, vin_mv, vcm, code, hold_ps, centre_mv)
+
+    # No code trims to zero: -0 and +0 lie half a step either side of it, and the staircase's
+    # trip is 0.8 mV coarse, worth 15 ps at ss_cold.
+    def difference(centre):
+        result = timing_run(header_text, netlist_text, workdir, vin_mv, vcm, code, hold_ps, centre)
+        return result["a"]["resolve_ps"] - result["b"]["resolve_ps"], result
+
+    start = trip_mv(header_text, netlist_text, code, workdir, vcm)
+    return balanced(difference, start)[1]
+
+
+def timing_run(header_text, netlist_text, workdir, vin_mv, vcm, code, hold_ps, centre_mv):
     vdd = header_vdd(header_text)
     if vcm is None:
         vcm = vdd - 0.15
@@ -342,7 +451,7 @@ def timing(header_text, netlist_text, workdir, vin_mv=5.0, vcm=None, code=0, hol
     data = workdir / "timing.dat"
     if data.exists():
         data.unlink()
-    deck, vectors = timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data.name, code, hold_ps)
+    deck, vectors = timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data.name, code, hold_ps, centre_mv)
     run_ngspice(deck, workdir, "timing")
     table = read_table(data, vectors)
     time = table["time"]
@@ -350,7 +459,7 @@ def timing(header_text, netlist_text, workdir, vin_mv=5.0, vcm=None, code=0, hol
     if len(edges) != 3:
         raise SamplerCharError(f"found {len(edges)} clock rises, expected 3")
     rise = edges[1]
-    result = {}
+    result = {"centre_mv": centre_mv}
     for tag, expected in (("a", 1), ("b", 0)):
         split = np.abs(table[f"v(xdut{tag}.op)"] - table[f"v(xdut{tag}.on)"])
         resolved = first_crossing(time, split, vdd / 2, rise, True)
@@ -421,8 +530,8 @@ def main():
     args = parser.parse_args()
     header_text = Path(args.header).read_text()
     netlist_text = Path(args.netlist).read_text()
-    for code in [int(item) for item in args.codes.split(",") if item]:
-        print(f"code {code:+4d} trip {trip_mv(header_text, netlist_text, code, args.workdir, args.vcm):8.2f} mV",
+    for code in [item.strip() for item in args.codes.split(",") if item.strip()]:
+        print(f"code {code:>4} trip {trip_mv(header_text, netlist_text, code, args.workdir, args.vcm):8.2f} mV",
               flush=True)
     if args.timing:
         print(timing(header_text, netlist_text, args.workdir, vcm=args.vcm, code=args.timing_code,

@@ -95,6 +95,61 @@ def test_code_mapping(code, sign, bits):
 def test_code_out_of_range_raises():
     with pytest.raises(char.SamplerCharError):
         char.code_bits(128)
+    with pytest.raises(char.SamplerCharError):
+        char.code_bits("-x")
+
+
+def test_negative_zero():
+    assert char.code_bits("-0") == (0, [0] * 7)
+    assert char.code_bits("+0") == char.code_bits(0) == (1, [0] * 7)
+    assert char.code_tag("-0") == "n0" and char.code_tag(0) == "p0"
+
+
+@pytest.mark.parametrize("code, ladder", [
+    ("-0", 127), (0, 128), (1, 129), (-1, 126), (-127, 0), (127, 255), (-5, 122), (64, 192), (-64, 63)])
+def test_offset_binary(code, ladder):
+    assert char.offset_binary(code) == ladder
+
+
+def test_mismatch_header():
+    text = char.mismatch_header(".param MC_MM_SWITCH=0\n.option seed=1\n.param vdd=1.8\n", 7)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7" in text and "seed=1\n" not in text
+    with pytest.raises(char.SamplerCharError):
+        char.mismatch_header(".param vdd=1.8\n", 7)
+
+
+def test_gate_rows(tmp_path):
+    log = tmp_path / "gates.log"
+    log.write_text("noise\ngates 0 1.62 1.61\ngates 1 1.60 1.63\n")
+    assert char.read_gates(log, 2) == pytest.approx([10.0, -30.0])
+    for text in ("gates 0 1.62 1.61\n", "gates 0 1.62 1.61\ngates 2 1.6 1.6\n", "gates 0 1.62\ngates 1 1 1\n",
+                 "gates 0 1.62 x\ngates 1 1 1\n"):
+        log.write_text(text)
+        with pytest.raises(char.SamplerCharError):
+            char.read_gates(log, 2)
+
+
+def resolve_difference(trip_mv, tau_ps=30.0):
+    """a less b resolve time for inputs 5 mV either side of a centre, for a given trip."""
+    def difference(centre):
+        a = 200.0 - tau_ps * np.log(5.0 + centre - trip_mv)
+        b = 200.0 - tau_ps * np.log(5.0 - centre + trip_mv)
+        return a - b, centre
+    return difference
+
+
+@pytest.mark.parametrize("trip", [2.6, -1.9])
+def test_balanced_centre_finds_the_trip(trip):
+    centre, last = char.balanced(resolve_difference(trip), trip + 0.8)
+    assert centre == pytest.approx(trip, abs=0.1)
+    assert last == centre
+
+
+def test_balanced_centre_raises_when_resolve_ignores_the_input():
+    with pytest.raises(char.SamplerCharError):
+        char.balanced(lambda centre: (10.0, centre), 0.0)
+    with pytest.raises(char.SamplerCharError):
+        char.balanced(lambda centre: (10.0 + centre, centre), 0.0)
 
 
 # OUTPUT FILES
@@ -165,3 +220,16 @@ def test_five_millivolts_resolve_in_hold_at_ss_hot(tmp_path):
         assert result[tag]["correct"]
         assert result[tag]["resolve_ps"] < hold
         assert result[tag]["clk_to_q_ps"] < 400.0
+
+
+def test_zeros_one_step_apart_under_mismatch(tmp_path):
+    # With ladders swapped onto the trim gates by the sign, -0 and +0 lay up to 9 steps apart
+    # under mismatch, either way round.
+    text = header("tt")
+    netlist = NETLIST.read_text()
+    step = 0.2 * char.header_vdd(text) / 128 * 1000
+    for seed in range(1, 7):
+        split = char.gate_split_mv(char.mismatch_header(text, seed), netlist, [-1, "-0", 0, 1], tmp_path, f"gates{seed}")
+        steps = [(low - high) / step for low, high in zip(split, split[1:])]
+        assert 0.8 <= steps[0] <= 1.2 and 0.8 <= steps[2] <= 1.2, f"seed {seed}: steps {steps}"
+        assert -0.5 <= steps[1] <= 2.5, f"seed {seed}: -0 to +0 is {steps[1]:.2f} steps"
