@@ -55,7 +55,7 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are th
 | `letnull_driver` | `in out vdd vss` | Four inverters and two `res_high_po` legs, about 70 Ω out at tt. Drives data, the forwarded clock and both neighbours. |
 | `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by five around `ref` (±0.18 V at the pair); the pad sees no termination. |
 | `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
-| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates come from two R-2R ladders (80 kΩ legs, 12 kΩ feeds) swapped by the sign. In use 3.4 to 3.6 mV a code, range at least ±1.5·V0 at every corner, a held code keeps its ratio to V0 within 4.7 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 13 ns at ss_hot. |
+| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail. Sign and magnitude become one offset-binary code (bit i = s xnor m_i, top bit s) that drives two equal 8-bit R-2R ladders (80 kΩ legs, 8 kΩ feeds), one on each trim gate, so −0 sits one step below +0. In use (block runs, schematic) 3.42 to 3.55 mV a code, range at least ±1.48·V0 at every corner, a held code keeps its ratio to V0 within 2.5 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 8.5 ns at ss_hot. |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
 | `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the split inverters sized for equal rise and fall delays so that the two halves' windows differ by 6 to 7 ps at tt and ff_cold and 19 ps at ss_hot in the receiver, sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
