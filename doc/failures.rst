@@ -29,6 +29,9 @@ Receiver input and integrator
 Clock generator and deserialiser
 --------------------------------
 
+- **Half B's window 20 ps short at ss_hot behind the mux.** In the receiver half A's window was 564 ps and half B's 543 ps at ss_hot's trained code, and over the 16 codes the mean difference was 11, 20 and 11 ps at tt, ss_hot and ff_cold; in the phase-detector run a one after a zero on half B read as full (92.0 % right updates). The block bench drives ``clk`` from bench inverters and showed the halves within 9 ps. The mux's ``clk`` has 135 to 180 ps edges and its duty cycle at mid-supply moves with the corner (13 ps more low than high at tt, 22 ps more high at ss_hot), so the input inverter's trip point sets the split. Its PMOS is 8.6 µm now (was 7.5): the mean differences behind the mux are −2.7, +0.4 and −2.1 ps, and 556 against 553 ps at ss_hot's trained code (receiver clock runs, schematic). A lane run outside sign-off gave 96.3 % right updates and 0.425 updates a bit at ss_hot, and 100 % and 0.504 at ff_cold. A test now walks the 16 codes behind the mux; the mux still moves the difference by −15 to +9 ps from code to code. On the sharp bench clock half A's window at ss_hot is 543 ps, under the 545 ps floor, a listed test miss.
+- **Precharge short at ss_cold, open.** At ss 1.71 V −40 °C the window is 552 to 554 ps now, but the precharge is 405 ps against 420. The hold, set by a weak long PMOS, is 220 to 223 ps there against 174 to 182 ps at ss_hot; shortening it would take ff_cold's hold, already 104 to 114 ps in the receiver against the 110 ps floor that the sharp-clock test checks (112 to 114 ps there), further down.
+- **Floating dynamic nodes, open.** About 15 dynamic divider, slip and sync nodes have no defined state at the operating point; a keeper on each would cost 15 to 30 devices against 5 left in the clock generator's budget, and a reset tied to ``sync`` would not reach the characterisation's runs, where ``sync`` is high from the start.
 - **Hold far too long.** Six inverters at L = 0.5 µm delayed about 1 ns, so ``rst`` rose before ``int`` fell. Fixed with two stages at L = 0.31 µm and two sharpening stages.
 - **Unequal holds in the two halves.** One hold chain tapped for both polarities left the halves 40 to 60 ps apart. Fixed with one chain per half.
 - **Precharge ended late.** A small PMOS in the NAND and a loaded first inverter let ``rst_b`` fall only 16 ps before the window at tt. Fixed with a wider PMOS and a separate input inverter.
@@ -123,7 +126,7 @@ Lane
 - **Phase detector short of updates at tt and ff_cold.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Two causes were found. The characterisation measured thresholds in use on half A only and gave half B the same table, while half B's error samplers trip about 0.07·V0 nearer zero on their own clock; both halves are now measured in one run, each on its own phase (tt then gave 0.425 and 96.3 %). The rest was numerical (see the next entry): at ff_cold, with the same parameters and codes, the phase-detector pair gave 36 updates with 3 wrong in the early run at the default ``trtol``, and 64 right updates in each run (0.504 a bit, 100 %) at ``trtol=1``, in runs by hand outside sign-off. The phase-detector runs use ``trtol=1`` now, at about twice the CPU.
 - **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides. At ff_cold the error samplers tripped 10 to 35 mV nearer zero in the lane than in the threshold runs, which already use ``trtol=1``, and their decisions overlapped by 20 to 45 mV.
 - **Phase-detector runs cost half the lane.** At ``trtol=1`` the two runs took 1,300 to 2,300 CPU s a corner. They now simulate the receiver alone: its pads, the neighbours' and the forwarded clock's are replayed from the main run through ``filesource`` (a PWL source would break the step at every recorded point), the data shifted by ±1.5 steps, and the mux output replayed in place of the mux; the deserialisers stand in as their pin loads. Against the full runs at ff_cold the levels agreed within 2 mV rms, the sampling instants within 3 ps and none of 260 decisions differed, at 259 to 331 CPU s a corner. At ss_hot two +error decisions within about 1 mV of their trip changed (44 right and 4 wrong against 46 and 4).
-- **Wrong updates from half B at ss_hot, open.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split is balanced for the mux's edges at tt and ff_cold but leaves 19 to 21 ps at ss_hot, where the mux's edges are slower. Not fixed yet.
+- **Wrong updates from half B at ss_hot.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split was balanced for a sharp clock; its input inverter's trip point is now set for the mux's slow edges (see the clock generator's entry "Half B's window 20 ps short at ss_hot behind the mux").
 - **Device bypass spoiled the operating point at ff_cold.** ``.options bypass=1`` took about 15 % off a lane run at tt, but at ff_cold the operating point came out with ``ibias`` at 0.013 V instead of 0.79 V, the bias filter then charged through 82 kΩ for about 66 ns, the integrators gave no level for the first 25 ns, and the main run had 11 errors with a −2.1 mV margin. The option was taken out of the lane deck again.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 

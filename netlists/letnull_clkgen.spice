@@ -2,9 +2,11 @@
 
 * INPUT AND PHASE SPLIT
 * A difference between rise and fall delay here moves the boundary between the two windows,
-* twice over in the input inverter, so both inverters are sized for equal delays at tt.
+* twice over in the input inverter. The mux's clk has 130 to 180 ps edges, so the input
+* inverter's trip point sets the split. It is tuned for equal windows behind the mux at all
+* three corners; on a sharp bench clock half A's window is then 5 to 26 ps the shorter.
 XMN1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives split and delays
-XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ rise delay near fall delay
+XMP1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=8.6 l=0.15 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ trip point for the mux's edges
 XMN2 clkt clkn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ balances clkt against clkd
 XMP2 clkt clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ true path, rise near fall
 XMN3 clkn vdd clkd vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ delay of one inverter

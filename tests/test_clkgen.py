@@ -320,3 +320,125 @@ def test_divider_between_sampler_clocks(runs, corner):
         after_a = edge - smp_a[smp_a < edge][-1]
         assert 200e-12 < after_a < 370e-12, after_a
         assert smp_b[smp_b > edge][0] - edge > 250e-12
+
+
+# BEHIND THE PHASE MUX
+# The mux's clk has slow edges whose duty cycle at mid-supply moves with the corner, and the
+# input inverter's trip point turns that into a difference between the halves' windows. A
+# sharp bench clock hides it, so the windows are also measured on the mux's output.
+
+MUX_CORNERS = WINDOW_CORNERS
+MUX_START = 4e-9
+MUX_CYCLES = 4      # periods per code; a new code moves clk up to two and a half periods after it is set
+MUX_STOP = MUX_START + 16 * MUX_CYCLES * PERIOD + PERIOD / 2
+PHASE_START = 500e-12
+SQUARING = 6.0
+WINDOW_BALANCE = 6e-12
+
+PHASE_BUFFER = """.subckt bench_phase_buffer a y vdd vss
+XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+"""
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def code_changes():
+    return [MUX_START + index * MUX_CYCLES * PERIOD for index in range(16)]
+
+
+def phase_source(index):
+    # sines squared by a tanh: no breakpoints, and 50 % duty cycle at the buffer
+    omega = 2 * np.pi / PERIOD
+    rise = PHASE_START + index * PERIOD / 16
+    return (f"Bp{index} p{index}_src 0 V = {{vdd}} / 2 * (1 + tanh({SQUARING:g} * "
+            f"sin({omega:.6e} * (time - {rise:.5e}))))\n"
+            f"Xbp{index} p{index}_src p{index} vbench 0 bench_phase_buffer\n")
+
+
+def code_source(bit):
+    changes = [(time, (gray(index) >> bit) & 1) for index, time in enumerate(code_changes())]
+    return level_source(f"g{bit}", f"g{bit}_src", changes[1:]) + f"Rg{bit} g{bit}_src g{bit} 1k\n"
+
+
+def mux_bench(corner):
+    deck = [f"letnull_clkgen behind the phase mux {corner}", header(corner).rstrip(),
+            f".include {NETLISTS / 'letnull_phasemux.spice'}",
+            f".include {NETLISTS / 'letnull_clkgen.spice'}", PHASE_BUFFER.rstrip(),
+            "Vbench vbench 0 {vdd}", "Vmux vmux 0 {vdd}", "Vgen vgen 0 {vdd}",
+            "Rsync sync vbench 1k", "Rslip slip 0 1k"]
+    deck += [phase_source(index).rstrip() for index in range(16)]
+    deck += [code_source(bit).rstrip() for bit in range(4)]
+    phases = " ".join(f"p{index}" for index in range(16))
+    deck.append(f"Xmux {phases} g3 g2 g1 g0 clk vmux 0 letnull_phasemux")
+    deck.append("Cw_clk clk 0 3f")
+    deck.append("Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vgen 0 letnull_clkgen")
+    deck += ["Cload_int_a int_a 0 16f", "Cload_int_b int_b 0 16f",
+             "Cload_rst_a rst_a 0 12f", "Cload_rst_b rst_b 0 12f",
+             "Cload_smp_a smp_a 0 45f", "Cload_smp_b smp_b 0 45f", "Cload_div div 0 25f"]
+    return "\n".join(deck) + "\n"
+
+
+def code_windows(time, int_a, int_b, vdd):
+    """Window of each half for each code: two successive windows alike within 2 ps, the last
+    such pair among those that close between one and four and a half periods after the change.
+    The step to a new code lengthens or cuts the window it falls in."""
+    widths = {"a": [], "b": []}
+    for change in code_changes():
+        begin, end = change + PERIOD, change + (MUX_CYCLES + 1.5) * PERIOD
+        for half, wave in (("a", int_a), ("b", int_b)):
+            rise, fall = crossings(time, wave, vdd / 2, True), crossings(time, wave, vdd / 2, False)
+            closing = [edge for edge in fall[(fall >= begin) & (fall < end)] if np.any(rise < edge)]
+            found = [edge - rise[rise < edge][-1] for edge in closing]
+            settled = [(first + second) / 2 for first, second in zip(found, found[1:])
+                       if abs(first - second) < 2e-12]
+            if not settled:
+                raise ValueError(f"no settled window of half {half} after the code change at {change}")
+            widths[half].append(settled[-1])
+    return {half: np.array(values) for half, values in widths.items()}
+
+
+@pytest.fixture(scope="module")
+def mux_runs(tmp_path_factory):
+    waves = {}
+    for first in range(0, len(MUX_CORNERS), 2):
+        jobs = {}
+        for corner in MUX_CORNERS[first:first + 2]:
+            folder = tmp_path_factory.mktemp(f"mux_{corner}")
+            deck = mux_bench(corner) + control(MUX_STOP, "mux.txt", ["v(clk)", "v(int_a)", "v(int_b)"])
+            jobs[corner] = (start_run(deck, folder, "mux"), folder)
+        for corner, (process, folder) in jobs.items():
+            waves[corner] = finish_run(process, folder, "mux", "mux.txt", MUX_STOP)
+    return waves
+
+
+def test_code_windows_known_signal():
+    time = np.arange(0, MUX_STOP + 4 * PERIOD, 1e-12)
+    phase = (time - 100e-12) % PERIOD
+    int_a = np.where(phase < 570e-12, 1.8, 0.0)
+    int_b = np.where((phase >= UI + 40e-12) & (phase < UI + 600e-12), 1.8, 0.0)
+    # a code step in one window of each code lengthens it by 78 ps
+    for change in code_changes():
+        end = 670e-12 + np.ceil((change + 2 * PERIOD - 670e-12) / PERIOD) * PERIOD
+        int_a = np.where((time >= end - 1e-12) & (time < end + 78e-12), 1.8, int_a)
+    widths = code_windows(time, int_a, int_b, 1.8)
+    assert np.allclose(widths["a"], 570e-12, atol=2e-12)
+    assert np.allclose(widths["b"], 560e-12, atol=2e-12)
+    with pytest.raises(ValueError):
+        code_windows(time, int_a, 0 * int_b, 1.8)
+
+
+@pytest.mark.parametrize("corner", MUX_CORNERS)
+def test_windows_alike_behind_mux(mux_runs, corner):
+    waves = mux_runs[corner]
+    vdd = corners()[corner]["vdd"]
+    widths = code_windows(waves["time"], waves["v(int_a)"], waves["v(int_b)"], vdd)
+    difference = widths["a"] - widths["b"]
+    assert abs(difference.mean()) < WINDOW_BALANCE, difference
+    for half in "ab":
+        assert widths[half].min() > 545e-12 and widths[half].max() < 605e-12, (half, widths[half])
