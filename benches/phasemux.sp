@@ -76,6 +76,15 @@ Cl_smp_a smp_a 0 60f
 Cl_smp_b smp_b 0 60f
 Cl_div div 0 30f
 
+* SAVED VECTORS AND SOLVER
+.save v(clk) v(int_a) v(div) v(g3) v(g2) v(g1) v(g0) v(vdd_mux) i(vmux) i(vbuf) i(vgen)
+.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15)
+.save v(xmux.s0a) v(xmux.s0b) v(xmux.s1) v(xmux.s2) v(xmux.s3) v(xmux.s0a_n) v(xmux.s0b_n) v(xmux.s1_n) v(xmux.s2_n) v(xmux.s3_n)
+.save v(xmux.n0_0) v(xmux.n0_1) v(xmux.n0_2) v(xmux.n0_3) v(xmux.n0_4) v(xmux.n0_5) v(xmux.n0_6) v(xmux.n0_7) v(xmux.m0) v(xmux.m1) v(xmux.m2) v(xmux.m3) v(xmux.n2_0) v(xmux.n2_1)
+* Device bypass would take about a further quarter off, but at ff_cold it leaves the
+* operating point with every node near half supply, so it stays off.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
