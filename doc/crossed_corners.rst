@@ -5,8 +5,8 @@ This file is written by ``make crossed`` (``python3 scripts/crossed.py``), which
 bench of each block once at each crossed corner, on the netlists of this release, and judges the
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
-none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 1``,
-whose decks and waveforms stay in ``build/crossed``, and which took 36.1 CPU minutes of ngspice.
+none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 2 --output /tmp/crossed_new.rst``,
+whose decks and waveforms stay in ``build/crossed``, and which took 52.5 CPU minutes of ngspice.
 
 Corners
 -------
@@ -111,19 +111,19 @@ Results
      - pass
    * - clkgen
      - ss_cold
-     - window 543 to 561 ps (miss) [545 to 605 ps]; gap 66 to 80 ps [25 to 90 ps]; hold 220 to 223 ps [150 to 230 ps]; precharge 399 ps (miss) [above 420 ps]; precharge end to window 67 ps [above 30 ps]; sampler clock lag 18.63 to 19.3 ps [0 to 20 ps]
-     - fail: window, precharge
+     - window 552 to 554 ps [545 to 605 ps]; gap 66 to 78 ps [25 to 90 ps]; hold 220 to 223 ps [150 to 230 ps]; precharge 405 ps (miss) [above 420 ps]; precharge end to window 67 ps [above 30 ps]; sampler clock lag 17.23 to 18.7 ps [0 to 20 ps]
+     - fail: precharge
    * - clkgen
      - ff_hot_low
-     - window 580 to 582 ps [545 to 605 ps]; gap 41 to 47 ps [25 to 90 ps]; hold 120 to 129 ps [110 to 230 ps]; precharge 486 ps [above 420 ps]; precharge end to window 40 ps [above 30 ps]; sampler clock lag 1.96 to 5.9 ps [0 to 20 ps]
+     - window 573 to 589 ps [545 to 605 ps]; gap 41 to 46 ps [25 to 90 ps]; hold 120 to 129 ps [110 to 230 ps]; precharge 480 ps [above 420 ps]; precharge end to window 40 ps [above 30 ps]; sampler clock lag 1.08 to 6.0 ps [0 to 20 ps]
      - pass
    * - clkgen
      - ff_rc_high
-     - window 585 to 588 ps [545 to 605 ps]; gap 36 to 40 ps [25 to 90 ps]; hold 121 to 125 ps [110 to 230 ps]; precharge 497 ps [above 420 ps]; precharge end to window 37 ps [above 30 ps]; sampler clock lag 2.88 to 6.7 ps [0 to 20 ps]
+     - window 582 to 592 ps [545 to 605 ps]; gap 36 to 40 ps [25 to 90 ps]; hold 121 to 125 ps [110 to 230 ps]; precharge 491 ps [above 420 ps]; precharge end to window 37 ps [above 30 ps]; sampler clock lag 1.98 to 6.7 ps [0 to 20 ps]
      - pass
    * - clkgen
      - ss_rc_low
-     - window 560 to 563 ps [545 to 605 ps]; gap 58 to 69 ps [25 to 90 ps]; hold 171 to 175 ps [150 to 230 ps]; precharge 451 ps [above 420 ps]; precharge end to window 57 ps [above 30 ps]; sampler clock lag 10.85 to 12.5 ps [0 to 20 ps]
+     - window 556 to 569 ps [545 to 605 ps]; gap 58 to 67 ps [25 to 90 ps]; hold 171 to 175 ps [150 to 230 ps]; precharge 444 ps [above 420 ps]; precharge end to window 57 ps [above 30 ps]; sampler clock lag 9.37 to 12.6 ps [0 to 20 ps]
      - pass
    * - deser
      - ss_cold
@@ -143,52 +143,52 @@ Results
      - pass
    * - integrator
      - ss_cold
-     - V0 207 mV [at least 120 mV]; centred 0.920 [at least 0.90]; lost 0.692 [at most 0.70]; full, offset 0.994 [at least 0.90]; hand-over misses 0 [0]; memory 0.008 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 543 to 561 ps (miss) [545 to 605 ps]; common-mode drop 0.208 V [at most 0.30 V]; equalised 4.4 mV [at most 5 mV]
-     - fail: window
-   * - integrator
-     - ff_hot_low
-     - V0 148 mV [at least 120 mV]; centred 0.904 [at least 0.90]; lost 0.669 [at most 0.70]; full, offset 0.985 [at least 0.90]; hand-over misses 0 [0]; memory 0.023 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 579 to 581 ps [545 to 605 ps]; common-mode drop 0.107 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - V0 211 mV [at least 120 mV]; centred 0.930 [at least 0.90]; lost 0.677 [at most 0.70]; full, offset 0.994 [at least 0.90]; hand-over misses 0 [0]; memory 0.009 [at most 0.05]; centring +0.0 ps [within 2 ps]; window 553 to 554 ps [545 to 605 ps]; common-mode drop 0.219 V [at most 0.30 V]; equalised 4.5 mV [at most 5 mV]
      - pass
    * - integrator
+     - ff_hot_low
+     - V0 146 mV [at least 120 mV]; centred 0.895 (miss) [at least 0.90]; lost 0.678 [at most 0.70]; full, offset 0.985 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.023 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 572 to 588 ps [545 to 605 ps]; common-mode drop 0.108 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - fail: centred, hand-over misses
+   * - integrator
      - ff_rc_high
-     - V0 183 mV [at least 120 mV]; centred 0.907 [at least 0.90]; lost 0.668 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.008 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 584 to 587 ps [545 to 605 ps]; common-mode drop 0.114 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - V0 182 mV [at least 120 mV]; centred 0.902 [at least 0.90]; lost 0.663 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.008 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 581 to 591 ps [545 to 605 ps]; common-mode drop 0.113 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
      - pass
    * - integrator
      - ss_rc_low
-     - V0 217 mV [at least 120 mV]; centred 0.921 [at least 0.90]; lost 0.679 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.014 [at most 0.05]; centring +0.0 ps [within 2 ps]; window 559 to 562 ps [545 to 605 ps]; common-mode drop 0.157 V [at most 0.30 V]; equalised 3.3 mV [at most 5 mV]
+     - V0 216 mV [at least 120 mV]; centred 0.917 [at least 0.90]; lost 0.685 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.014 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 555 to 568 ps [545 to 605 ps]; common-mode drop 0.162 V [at most 0.30 V]; equalised 3.3 mV [at most 5 mV]
      - pass
    * - sampler
      - ss_cold
-     - thresholds reached -172.6 / 96.6 / 181.6 mV [all codes within reach]; step 4.44 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -559 to 570 mV [beyond -269 to 314 mV (1.25 V0)]; linearity 0.49 codes [at most 3 codes]; resolve 5 mV 206 ps [below the hold, 220 ps]; clock to q 386 ps [below 400 ps]
+     - thresholds reached -178.0 / 95.0 / 183.1 mV [all codes within reach]; step 4.52 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -571 to 578 mV [beyond -265 to 309 mV (1.25 V0)]; linearity 0.30 codes [at most 3 codes]; resolve 5 mV 209 ps [below the hold, 220 ps]; clock to q 391 ps [below 400 ps]
      - pass
    * - sampler
      - ff_hot_low
-     - thresholds reached -98.3 / 57.8 / 102.2 mV [all codes within reach]; step 2.53 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -317 to 325 mV [beyond -207 to 235 mV (1.25 V0)]; linearity 1.38 codes [at most 3 codes]; resolve 5 mV 131 ps (miss) [below the hold, 120 ps]; clock to q 231 ps [below 400 ps]
+     - thresholds reached -96.9 / 56.9 / 102.4 mV [all codes within reach]; step 2.51 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -315 to 323 mV [beyond -204 to 232 mV (1.25 V0)]; linearity 1.06 codes [at most 3 codes]; resolve 5 mV 131 ps (miss) [below the hold, 120 ps]; clock to q 230 ps [below 400 ps]
      - fail: resolve 5 mV
    * - sampler
      - ff_rc_high
-     - thresholds reached -117.4 / 63.0 / 122.2 mV [all codes within reach]; step 3.00 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -378 to 383 mV [beyond -237 to 271 mV (1.25 V0)]; linearity 0.15 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
+     - thresholds reached -116.3 / 62.6 / 121.9 mV [all codes within reach]; step 2.98 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -375 to 381 mV [beyond -235 to 269 mV (1.25 V0)]; linearity 0.06 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
      - pass
    * - sampler
      - ss_rc_low
-     - thresholds reached -166.4 / 89.9 / 169.0 mV [all codes within reach]; step 4.21 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -532 to 537 mV [beyond -291 to 329 mV (1.25 V0)]; linearity 0.68 codes [at most 3 codes]; resolve 5 mV 156 ps [below the hold, 171 ps]; clock to q 312 ps [below 400 ps]
+     - thresholds reached -164.2 / 88.3 / 167.3 mV [all codes within reach]; step 4.16 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -525 to 531 mV [beyond -287 to 325 mV (1.25 V0)]; linearity 0.56 codes [at most 3 codes]; resolve 5 mV 157 ps [below the hold, 171 ps]; clock to q 313 ps [below 400 ps]
      - pass
    * - phasemux
      - ss_cold
-     - steps 59 to 116 ps [40 to 120 ps]; glitches 0 [0]; select margin -2 ps (miss) [at least 50 ps]
-     - fail: select margin
+     - steps 59 to 116 ps [40 to 120 ps]; glitches 0 [0]; select margin 89 ps [at least 50 ps]
+     - pass
    * - phasemux
      - ff_hot_low
-     - steps 63 to 100 ps [40 to 120 ps]; glitches 0 [0]; select margin 86 ps [at least 50 ps]
+     - steps 63 to 99 ps [40 to 120 ps]; glitches 0 [0]; select margin 127 ps [at least 50 ps]
      - pass
    * - phasemux
      - ff_rc_high
-     - steps 64 to 102 ps [40 to 120 ps]; glitches 0 [0]; select margin 70 ps [at least 50 ps]
+     - steps 64 to 102 ps [40 to 120 ps]; glitches 0 [0]; select margin 103 ps [at least 50 ps]
      - pass
    * - phasemux
      - ss_rc_low
-     - steps 63 to 108 ps [40 to 120 ps]; glitches 0 [0]; select margin 98 ps [at least 50 ps]
+     - steps 63 to 107 ps [40 to 120 ps]; glitches 0 [0]; select margin 126 ps [at least 50 ps]
      - pass
 
 
-Rows that failed: clkgen at ss_cold, integrator at ss_cold, sampler at ff_hot_low, phasemux at ss_cold.
+Rows that failed: clkgen at ss_cold, integrator at ff_hot_low, sampler at ff_hot_low.
