@@ -112,7 +112,6 @@ Offset bench
 - **History-dependent threshold at ff_cold, open.** In one offset-bench sample at ff_cold on the new sampler, the data sampler's threshold on the receiver half depended on its last decision by at least 18 mV: the search decided 0 at +16 after zeros, verify decided 1 at +15 to +18 after ones, and the sampler ended unverified at +18 with −19.2 mV left. The sampler alone from 1 kΩ shows no such history at that code and seed, so the cause lies with the integrator's outputs or the shared tail; not isolated yet. A smaller form of it shows in every sample: each decision kicks the trim gates by an amount that depends on the decision, up to about 1 mV of gate difference (0.4 step) at ss_hot, so a sampler on a code boundary splits its votes by its history.
 - **Samplers decide before the window closes, open.** In the offset bench, at the 50 % rise of ``smp_a`` the integrator's switch gate ``intb`` is only at 0.28 V at tt, 0.04 V at ss_hot and 0.55 V at ff_cold (sample 1, sign step), so both PMOS switches conduct for the first 20 to 40 ps of the decision and the pair still drives the outputs. The residual after trim follows this hand-over by picoseconds: with ``int`` moved 2.2 ps earlier the ff_cold codes moved by 2 to 5 LSB and the residuals of samples 1, 6 and 19 went from 2.4, 14.1 and 12.8 mV to 8.2, 8.3 and 3.1 mV. The bench's pulses use the tt timing at every corner. Not fixed: the window should close before the samplers' clock rises at every corner, through the clock generator's split or the integrator's switch drive.
 - **Cost.** A sample took about 110 CPU s. Of its 220 windows, 190 are the search and verify steps, each 15 blank windows and 4 counted, and about 75 of the 97 time points a window follow the 12 pulse corners. KLU and saving only the measured vectors took it to about 90 s with identical codes and residuals on 9 samples. Merging near-coincident pulse corners saved 26 % of the points but moved codes (see the entry above), and smooth clock sources made decisions flip from vote to vote.
-
 - **Clocks parked in the blanks.** Holding the bench clocks through the blank and settle windows, and restarting them 6 windows (``smp`` 7) before each counted window, cut the Newton iterations by 34 %, but the trim gates' kicked level recovers by only a factor of about 0.44 a window at tt and 0.53 at ss_hot, and one code of ss_hot sample 20 moved by one step with two fewer verify rounds. Not adopted.
 - **Residual resolved only to its bracket.** The trials stop at 1 mV brackets and break near-ties on microvolts, so a sample's residual is reproducible only within its bracket (half-widths 0.19 to 1.6 mV); a residual of 12.06 mV against the 12 mV limit is not resolved by the bench. Not changed yet.
 
