@@ -143,4 +143,5 @@ Logic and model
 - **Latency followed the sync outcome.** Latency was 21.51 ns after one ``div`` start and 25.26 ns after the other (6 UI), because the later load crossed a capture edge and alignment took up the difference with three more swallows. Two centring slips after every rise of ``sync`` put both outcomes in one capture window: 24.01 or 22.76 ns, a spread of 2 UI, on the limit.
 - **UPDATES read zero.** Every write to WIRE_SEL cleared the counters, and the bench selects the wire just before reading. Only a change of wire clears them now.
 - **Calibration case at 0.98 of the range was out of range.** The model added 0.98 of the range on top of the sampler's own random offset; the factor now applies to the whole offset.
-- **Calibration case of one sign.** The model bench applies only a positive offset of 1.2 times the trim half range, so a trim range that has moved upward (an ``XMTN`` drawn shorter than ``XMTP``) still flags that case, and no model row catches it; the mirrored slip on ``XMTP`` is the circuit fault that the configuration carries. Not fixed: the case should run with an offset of each sign.
+- **Calibration case of one sign.** The model bench applies only a positive offset of 1.2 times the trim half range, so a trim range that has moved upward (an ``XMTN`` drawn shorter than ``XMTP``) still flags that case, and no model row catches it; the mirrored slip on ``XMTP`` is the circuit fault that the configuration carries. The case now runs once with each sign, and the flag counts only when both runs raise it; a model test pushes the trim table off centre by 0.3 of its half range each way and sees the flag clear both times.
+- **Model reads the two zeros as one, open.** The sampler now places code −m half a step below the line through the plus codes, and −0 one step below +0, while the model interpolates its threshold table over signed codes and reads −0 as +0. Near zero the model's threshold is therefore up to about one step (3.5 mV) off, and a trained −0 reaches the lane deck as +0. Next: thresholds against the offset-binary position (±(m + 0.5)) in the model and the characterisation's line, and −0 carried in the code file.
