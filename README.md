@@ -24,25 +24,25 @@ All figures are from one clean-clone run of `.ci/run` on this release (`signoff 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors through the lane, of bits compared | schematic, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | schematic, `lane` | 378.0 | 271.7 | 468.5 | at least 80 |
-| Energy (pJ/b) | schematic, `lane` | 4.96 | 4.52 | 5.48 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | 0.496 | 0.394 | 0.504 | at least 0.35 |
-| Updates pointing back to the centre (%, worse run) | schematic, `lane` | 100.0 | **92.0** | 100.0 | at least 95 |
-| Model against transistors on sampling margin (%) | schematic and model, `lane` | 7.3 | 7.5 | 9.4 | at most 20 |
-| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −1, 48, −45, 4, 49, −45 | 14; 0, 38, −34, 4, 38, −35 | 2; −1, 57, −54, 4, 59, −56 | |
-| Training, reset release to error-free words (word cycles) | model, `model` | 776 | 840 | 776 | at most 2,000 |
+| Eye height at the sampling instant (mV) | schematic, `lane` | 381.0 | 273.3 | 469.3 | at least 80 |
+| Energy (pJ/b) | schematic, `lane` | 4.88 | 4.46 | 5.37 | at most 12 at tt |
+| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | 0.500 | 0.409 | 0.504 | at least 0.35 |
+| Updates pointing back to the centre (%, worse run) | schematic, `lane` | 100.0 | **92.3** | 100.0 | at least 95 |
+| Model against transistors on sampling margin (%) | schematic and model, `lane` | 7.2 | 8.1 | 8.6 | at most 20 |
+| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −1, 48, −44, 3, 51, −47 | 14; −1, 37, −34, 3, 39, −35 | 2; 0, 59, −54, 5, 61, −56 | |
+| Training, reset release to error-free words (word cycles) | model, `model` | 776 | 776 | 776 | at most 2,000 |
 | Latency, driver input to word register (ns) | model, `model` | 24.04 | 24.13 | 23.98 | at most 25 |
 | Latency spread over 17 trainings (UI) | model, `model` | 2.0 | 2.0 | 2.0 | at most 2 |
-| Offset beyond range: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | 11.9 | **24.9** | **14.1** | at most 12 |
-| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.8 / 103.6 | 64.5 / 104.2 | 62.7 / 104.7 | 40 / 120 |
+| Offset beyond range, each sign: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | 4.9 | 5.3 | **19.2** | at most 12 |
+| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.4 / 102.8 | 64.8 / 104.1 | 63.1 / 102.0 | 40 / 120 |
 | Glitches over every step up and down | schematic, `phasemux` | 0 | 0 | 0 | 0 |
-| Select-timing margin of the mux (ps) | schematic, `phasemux` | 117.1 | 60.8 | **48.4** | at least 50 (architecture) |
+| Select-timing margin of the mux (ps) | schematic, `phasemux` | 158.6 | 80.2 | 75.2 | at least 50 (architecture) |
 | Channel loss at 800 MHz, pads excluded (dB) | schematic, `channel` | 2.000 | | | 1.9 to 2.1 at 25 °C |
 | Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
 | Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs use `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control. At ss_hot four updates of half B point the wrong way: its window is about 20 ps shorter than half A's there, so a one after a zero keeps about 0.8 of V0 with the data 1.5 steps off. Every offset sample over 12 mV ends at code −0, below the input by the gap between the two zero codes (see `doc/failures.rst`). The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 4 of its 28 rows fail and are listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs use `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control, and they simulate the receiver alone on the main run's recorded pads and selected clock, the data shifted by 1.5 steps. At ss_hot four updates point the wrong way, two on each half: with the data 1.5 steps early a one after a zero keeps 0.76 to 0.82 of V0, at the +error threshold. One offset sample at ff_cold misses: its data sampler's threshold depends on its last decision, so verify never toggles and the logic flags that wire (see `doc/failures.rst`). The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its 28 rows fail and are listed in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
@@ -57,7 +57,7 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are th
 | `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
 | `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail. Sign and magnitude become one offset-binary code (bit i = s xnor m_i, top bit s) that drives two equal 8-bit R-2R ladders (80 kΩ legs, 8 kΩ feeds), one on each trim gate, so −0 sits one step below +0. In use (block runs, schematic) 3.42 to 3.55 mV a code, range at least ±1.48·V0 at every corner, a held code keeps its ratio to V0 within 2.5 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 8.5 ns at ss_hot. |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
-| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the split inverters sized for equal rise and fall delays so that the two halves' windows differ by 6 to 7 ps at tt and ff_cold and 19 ps at ss_hot in the receiver, sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
+| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the input inverter's trip point set for the mux's slow edges so that behind the mux the two halves' windows differ by −2.7, +0.4 and −2.1 ps on average over the 16 codes at tt, ss_hot and ff_cold (receiver clock runs, schematic), sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
 
 The channel (`channel/`) is our own model of the interposer: ten RLGC sections over 3 mm per wire with skin-effect and dielectric branches, copper's temperature coefficient, coupling to one neighbour on each side, and 150 fF of pad and ESD capacitance at each end. It is no model of any standard's channel.
