@@ -267,6 +267,12 @@ def analyse(time, smp, outp, outn, outputs, vdd, count, shift=0.0):
         try:
             value, wrong = lm.threshold(level[pick] * 1e3, decisions)
         except lm.MeasureError as error:
+            # A threshold just past a full level: the servo pins the level there and the sampler
+            # dithers once or twice. Many decisions on the wrong side mean a swapped sampler.
+            if min(decisions.sum(), (1 - decisions).sum()) <= MISPLACED:
+                found.append(float("nan"))
+                misplaced.append(0)
+                continue
             raise ThresholdError(f"{kind} sampler: decisions on the wrong side of any threshold ({error})") from error
         if wrong > MISPLACED:
             raise ThresholdError(f"{kind} sampler: {wrong} decisions on the wrong side of its threshold")

@@ -162,6 +162,21 @@ def test_threshold_beyond_reach_is_nan():
     assert np.isfinite(result.thresholds_mv[0]) and np.isfinite(result.thresholds_mv[2])
 
 
+def test_threshold_at_a_full_level_is_nan():
+    # The servo pins the level at the full zero, and the sampler dithers there once.
+    thresholds = [10.0, 100.0, -100.0]
+    levels = servo_levels(thresholds)
+    time, smp, outp, outn, outputs = synthetic(levels, thresholds)
+    start = th.schedule(3)[1]
+    instants = th.START + np.arange(len(levels)) * th.PERIOD + th.UI + 40e-12
+    for cycle in range(start, start + th.SERVO_CYCLES):
+        decided = time >= instants[cycle] + 150e-12
+        outputs["ep"][decided] = VDD * (cycle != start + 5)
+    result = th.analyse(time, smp, outp, outn, outputs, VDD, 3)
+    assert np.isnan(result.thresholds_mv[1])
+    assert result.thresholds_mv[0] == pytest.approx(10.0, abs=8.0)
+
+
 def test_swapped_full_levels_raise():
     levels = servo_levels([10.0, 100.0, -100.0], one=-250.0, zero=280.0)
     with pytest.raises(th.ThresholdError, match="wrong signs"):
