@@ -121,7 +121,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
 
     signoff run signoff/letnull.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 68 wall and 345 CPU minutes on 8 cores, far over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 159 CPU minutes, most of it in the phase-detector runs at `trtol=1`), the offset bench and the characterisation in each model bench and fault rerun dominate.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 80 wall and 459 CPU minutes on 8 cores, far over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the offset bench (about 200 minutes of loaded run time for 60 samples), the lane (124 CPU minutes) and the characterisation in each model bench and fault rerun dominate.
 
 ## Documents
 
