@@ -127,7 +127,7 @@ Lane
 - **Operating point without gmin stepping.** Skipping gmin stepping saved about 20 s a run, but source stepping alone then failed at the 82 kΩ bias and the main run passed 18 CPU minutes; gmin stepping is back on.
 - **Phase detector short of updates at tt and ff_cold.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Two causes were found. The characterisation measured thresholds in use on half A only and gave half B the same table, while half B's error samplers trip about 0.07·V0 nearer zero on their own clock; both halves are now measured in one run, each on its own phase (tt then gave 0.425 and 96.3 %). The rest was numerical (see the next entry): at ff_cold, with the same parameters and codes, the phase-detector pair gave 36 updates with 3 wrong in the early run at the default ``trtol``, and 64 right updates in each run (0.504 a bit, 100 %) at ``trtol=1``, in runs by hand outside sign-off. The phase-detector runs use ``trtol=1`` now, at about twice the CPU.
 - **Phase-detector decisions at default tolerance.** Runs of the tt phase-detector pair that differed only in device bypass or the operating point's path changed 11 to 12 of 127 error decisions against a run at ``reltol=1e-4``, all of them half B's +error sampler at levels of 139 to 156 mV, and ``pd_right_pct`` moved between 92.5 and 96.7 %. The decisions there sit within about 15 mV of the trip, where the latch's regeneration through 20 ps steps decides. At ff_cold the error samplers tripped 10 to 35 mV nearer zero in the lane than in the threshold runs, which already use ``trtol=1``, and their decisions overlapped by 20 to 45 mV.
-- **Trim fault stopped the characterisation at ff_cold.** In the clean-clone run the trim-pair fault's rerun of the model bench at ff_cold failed instead of giving a figure: on the faulted netlist one error sampler's threshold lay at the full zero level, the servo pinned the level at −259 mV, and one stray decision among eleven made the threshold measurement raise. A threshold pinned at a full level with at most two stray decisions is now out of reach and filled from the line, as one with no flip at all; a swapped sampler, with many decisions on the wrong side, still raises.
+- **Trim fault stopped the characterisation at ff_cold.** In the clean-clone run the trim-pair fault's rerun of the model bench at ff_cold failed instead of giving a figure: on the faulted netlist one error sampler's threshold lay at the full zero level, the servo pinned the level at −259 mV, and one stray decision among eleven made the threshold measurement raise. A threshold pinned at a full level with at most two stray decisions is now out of reach and filled from the line, as one with no flip at all; a swapped sampler, with many decisions on the wrong side, still raises. A run of the faulted model bench at ff_cold by hand afterwards gave ``cal_fail_flagged`` 0, as tt and ss_hot had in the clean-clone run.
 - **Phase-detector runs cost half the lane.** At ``trtol=1`` the two runs took 1,300 to 2,300 CPU s a corner. They now simulate the receiver alone: its pads, the neighbours' and the forwarded clock's are replayed from the main run through ``filesource`` (a PWL source would break the step at every recorded point), the data shifted by ±1.5 steps, and the mux output replayed in place of the mux; the deserialisers stand in as their pin loads. Against the full runs at ff_cold the levels agreed within 2 mV rms, the sampling instants within 3 ps and none of 260 decisions differed, at 259 to 331 CPU s a corner. At ss_hot two +error decisions within about 1 mV of their trip changed (44 right and 4 wrong against 46 and 4).
 - **Wrong updates from half B at ss_hot.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split was balanced for a sharp clock; its input inverter's trip point is now set for the mux's slow edges (see the clock generator's entry "Half B's window 20 ps short at ss_hot behind the mux").
 - **Device bypass spoiled the operating point at ff_cold.** ``.options bypass=1`` took about 15 % off a lane run at tt, but at ff_cold the operating point came out with ``ibias`` at 0.013 V instead of 0.79 V, the bias filter then charged through 82 kΩ for about 66 ns, the integrators gave no level for the first 25 ns, and the main run had 11 errors with a −2.1 mV margin. The option was taken out of the lane deck again.
