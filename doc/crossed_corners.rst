@@ -5,7 +5,7 @@ This file is written by ``make crossed`` (``python3 scripts/crossed.py``), which
 bench of each block once at each crossed corner, on the netlists of this release, and judges the
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
-none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 2 --output /tmp/crossed_new.rst``,
+none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 2``,
 whose decks and waveforms stay in ``build/crossed``, and which took 52.5 CPU minutes of ngspice.
 
 Corners

@@ -552,6 +552,20 @@ def guarded(function, *arguments):
         return f"{type(error).__name__}: {error}"
 
 
+def recorded_command(arguments):
+    """The run's command line as the document names it. Where the document is written does not
+    change its figures, so --output is left out."""
+    kept, skip = [], False
+    for word in arguments:
+        if skip:
+            skip = False
+        elif word == "--output":
+            skip = True
+        elif not word.startswith("--output="):
+            kept.append(word)
+    return " ".join(["python3 scripts/crossed.py"] + kept)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--blocks", default=",".join(BLOCKS))
@@ -611,7 +625,7 @@ def main(argv=None):
     rows = [(block, name, results[(block, name)]) for block in BLOCKS if block in blocks for name in names]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
-    command = " ".join(["python3 scripts/crossed.py"] + list(sys.argv[1:] if argv is None else argv))
+    command = recorded_command(sys.argv[1:] if argv is None else argv)
     Path(args.output).write_text(document(rows, {name: crossed_corners()[name] for name in names}, cpu_minutes,
                                           command))
     print(f"{cpu_minutes:.1f} CPU minutes; wrote {args.output}")

@@ -165,3 +165,10 @@ def test_document_names_the_run():
 def test_failing_deck_raises(tmp_path):
     with pytest.raises(crossed.CrossedError):
         crossed.run_deck(tmp_path, "broken", "* broken\nXbad a b nosuchmodel\n.control\nop\n.endc\n.end\n")
+
+
+def test_recorded_command_leaves_out_the_output():
+    assert crossed.recorded_command(["--jobs", "2", "--output", "x.rst"]) == "python3 scripts/crossed.py --jobs 2"
+    assert crossed.recorded_command(["--output=x.rst", "--blocks", "sampler"]) == \
+        "python3 scripts/crossed.py --blocks sampler"
+    assert crossed.recorded_command([]) == "python3 scripts/crossed.py"
