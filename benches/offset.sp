@@ -52,61 +52,61 @@ Rin in_src in 1k   $ input divider, about 150 fF, near 1 kohm at 1 GHz
 Cin in 0 30f       $ divider output and wire
 
 * CODES
-* The logic's codes reset to +0.
-Vsd s_d_src 0 {vdd}
-Vm6d m6_d_src 0 0
-Vm5d m5_d_src 0 0
-Vm4d m4_d_src 0 0
-Vm3d m3_d_src 0 0
-Vm2d m2_d_src 0 0
-Vm1d m1_d_src 0 0
-Vm0d m0_d_src 0 0
-Vsep s_ep_src 0 {vdd}
-Vm6ep m6_ep_src 0 0
-Vm5ep m5_ep_src 0 0
-Vm4ep m4_ep_src 0 0
-Vm3ep m3_ep_src 0 0
-Vm2ep m2_ep_src 0 0
-Vm1ep m1_ep_src 0 0
-Vm0ep m0_ep_src 0 0
-Vsen s_en_src 0 {vdd}
-Vm6en m6_en_src 0 0
-Vm5en m5_en_src 0 0
-Vm4en m4_en_src 0 0
-Vm3en m3_en_src 0 0
-Vm2en m2_en_src 0 0
-Vm1en m1_en_src 0 0
-Vm0en m0_en_src 0 0
-Rs_d s_d_src d_s 1k
-Rm6_d m6_d_src d_m6 1k
-Rm5_d m5_d_src d_m5 1k
-Rm4_d m4_d_src d_m4 1k
-Rm3_d m3_d_src d_m3 1k
-Rm2_d m2_d_src d_m2 1k
-Rm1_d m1_d_src d_m1 1k
-Rm0_d m0_d_src d_m0 1k
-Rs_ep s_ep_src ep_s 1k
-Rm6_ep m6_ep_src ep_m6 1k
-Rm5_ep m5_ep_src ep_m5 1k
-Rm4_ep m4_ep_src ep_m4 1k
-Rm3_ep m3_ep_src ep_m3 1k
-Rm2_ep m2_ep_src ep_m2 1k
-Rm1_ep m1_ep_src ep_m1 1k
-Rm0_ep m0_ep_src ep_m0 1k
-Rs_en s_en_src en_s 1k
-Rm6_en m6_en_src en_m6 1k
-Rm5_en m5_en_src en_m5 1k
-Rm4_en m4_en_src en_m4 1k
-Rm3_en m3_en_src en_m3 1k
-Rm2_en m2_en_src en_m2 1k
-Rm1_en m1_en_src en_m1 1k
-Rm0_en m0_en_src en_m0 1k
+* The logic's codes reset to +0, ladder code 128.
+Vt7d t7_d_src 0 {vdd}
+Vt6d t6_d_src 0 0
+Vt5d t5_d_src 0 0
+Vt4d t4_d_src 0 0
+Vt3d t3_d_src 0 0
+Vt2d t2_d_src 0 0
+Vt1d t1_d_src 0 0
+Vt0d t0_d_src 0 0
+Vt7ep t7_ep_src 0 {vdd}
+Vt6ep t6_ep_src 0 0
+Vt5ep t5_ep_src 0 0
+Vt4ep t4_ep_src 0 0
+Vt3ep t3_ep_src 0 0
+Vt2ep t2_ep_src 0 0
+Vt1ep t1_ep_src 0 0
+Vt0ep t0_ep_src 0 0
+Vt7en t7_en_src 0 {vdd}
+Vt6en t6_en_src 0 0
+Vt5en t5_en_src 0 0
+Vt4en t4_en_src 0 0
+Vt3en t3_en_src 0 0
+Vt2en t2_en_src 0 0
+Vt1en t1_en_src 0 0
+Vt0en t0_en_src 0 0
+Rt7_d t7_d_src d_t7 1k
+Rt6_d t6_d_src d_t6 1k
+Rt5_d t5_d_src d_t5 1k
+Rt4_d t4_d_src d_t4 1k
+Rt3_d t3_d_src d_t3 1k
+Rt2_d t2_d_src d_t2 1k
+Rt1_d t1_d_src d_t1 1k
+Rt0_d t0_d_src d_t0 1k
+Rt7_ep t7_ep_src ep_t7 1k
+Rt6_ep t6_ep_src ep_t6 1k
+Rt5_ep t5_ep_src ep_t5 1k
+Rt4_ep t4_ep_src ep_t4 1k
+Rt3_ep t3_ep_src ep_t3 1k
+Rt2_ep t2_ep_src ep_t2 1k
+Rt1_ep t1_ep_src ep_t1 1k
+Rt0_ep t0_ep_src ep_t0 1k
+Rt7_en t7_en_src en_t7 1k
+Rt6_en t6_en_src en_t6 1k
+Rt5_en t5_en_src en_t5 1k
+Rt4_en t4_en_src en_t4 1k
+Rt3_en t3_en_src en_t3 1k
+Rt2_en t2_en_src en_t2 1k
+Rt1_en t1_en_src en_t1 1k
+Rt0_en t0_en_src en_t0 1k
 
 * RECEIVER HALF
 Xhalf in ref int_a rst_a equ smp_a ibias
-+ d_s d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0
-+ ep_s ep_m6 ep_m5 ep_m4 ep_m3 ep_m2 ep_m1 ep_m0
-+ en_s en_m6 en_m5 en_m4 en_m3 en_m2 en_m1 en_m0
++ d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
++ ep_t7 ep_t6 ep_t5 ep_t4 ep_t3 ep_t2 ep_t1 ep_t0
++ en_t7 en_t6 en_t5 en_t4 en_t3 en_t2 en_t1 en_t0
 + d ep en vdd_rx 0 letnull_rxhalf
 Cd d 0 5f    $ deserialiser input
 Cep ep 0 5f
@@ -246,32 +246,34 @@ while phase lt 8 + verify_rounds + 1
   end
 
   * CODES
+  * ladder code: +m at 128 + m, -m at 127 - m
   let index = 0
   foreach name d ep en
-    let code = code_magnitude[index]
-    let volts = code_sign[index] * supply
-    alter vs$name dc = $&volts
+    let code = 127 - code_magnitude[index] + code_sign[index] * (2 * code_magnitude[index] + 1)
+    let bit = floor(code / 128)
+    let volts = bit * supply
+    alter vt7$name dc = $&volts
     let bit = floor(code / 64) - 2 * floor(code / 128)
     let volts = bit * supply
-    alter vm6$name dc = $&volts
+    alter vt6$name dc = $&volts
     let bit = floor(code / 32) - 2 * floor(code / 64)
     let volts = bit * supply
-    alter vm5$name dc = $&volts
+    alter vt5$name dc = $&volts
     let bit = floor(code / 16) - 2 * floor(code / 32)
     let volts = bit * supply
-    alter vm4$name dc = $&volts
+    alter vt4$name dc = $&volts
     let bit = floor(code / 8) - 2 * floor(code / 16)
     let volts = bit * supply
-    alter vm3$name dc = $&volts
+    alter vt3$name dc = $&volts
     let bit = floor(code / 4) - 2 * floor(code / 8)
     let volts = bit * supply
-    alter vm2$name dc = $&volts
+    alter vt2$name dc = $&volts
     let bit = floor(code / 2) - 2 * floor(code / 4)
     let volts = bit * supply
-    alter vm1$name dc = $&volts
+    alter vt1$name dc = $&volts
     let bit = code - 2 * floor(code / 2)
     let volts = bit * supply
-    alter vm0$name dc = $&volts
+    alter vt0$name dc = $&volts
     let index = index + 1
   end
 

@@ -36,9 +36,10 @@ void set_field(Wide& wide, int lsb, int width, uint32_t value) {
   }
 }
 
+// Ladder code to signed code: +m is 128 + m and -m is 127 - m, and -0 reads as 0.
 int signed_code(uint32_t field) {
-  int magnitude = static_cast<int>(field & 0x7F);
-  return (field & 0x80) ? magnitude : -magnitude;
+  int ladder = static_cast<int>(field & 0xFF);
+  return ladder > kCodeMax ? ladder - kCodeMax - 1 : ladder - kCodeMax;
 }
 
 }  // namespace
@@ -65,6 +66,7 @@ Link::Link(const Params& params, const Options& options)
     for (int s = 0; s < kSamplers; ++s) {
       double random = options.sampler_sigma_mv * normal(fixed_rng);
       state.offset_mv[s] = (options.random_offsets ? random : 0.0) + options.extra_offset_mv[w][s];
+      state.ladders[s] = kCodeMax + 1;
     }
     state.next_base = 0;
     if (options.manual) {
@@ -218,7 +220,7 @@ void Link::process_cycle(int wire, int64_t base) {
     uint8_t sampled = 0;
     for (int kind = 0; kind < 3; ++kind) {
       int sampler = half * 3 + kind;
-      if (level > params_.threshold(half, state.codes[sampler]) + state.offset_mv[sampler])
+      if (level > params_.ladder_threshold(half, state.ladders[sampler]) + state.offset_mv[sampler])
         sampled |= 1 << kind;
     }
     if (record) {
@@ -290,7 +292,10 @@ void Link::read_near_outputs() {
       state.gray = gray;
       state.phase = gray_to_binary(gray);
     }
-    for (int s = 0; s < kSamplers; ++s) state.codes[s] = signed_code(get_field(near_->sampler_codes, w * 48 + s * 8, 8));
+    for (int s = 0; s < kSamplers; ++s) {
+      state.ladders[s] = static_cast<int>(get_field(near_->sampler_codes, w * 48 + s * 8, 8));
+      state.codes[s] = signed_code(state.ladders[s]);
+    }
     state.equ = (near_->equ >> w) & 1;
     state.sync = sync_now;
     bool slip = (near_->slip >> w) & 1;

@@ -52,6 +52,7 @@ struct WireState {
   int phase = 0;
   int gray = 0;
   std::array<int, kSamplers> codes{};
+  std::array<int, kSamplers> ladders{};      // as the samplers' pins carry them
   bool equ = false;
   bool sync = false;
   bool slip = false;

@@ -36,6 +36,12 @@ struct Params {
   // history bits: previous << 2 | current << 1 | next
   double level(int half, int history, double offset_ps) const;
   double threshold(int half, int code) const { return threshold_mv[half][code + kCodeMax]; }
+  // The tables hold signed codes, so -0 (ladder code 127) takes the midpoint of -1 and +0,
+  // its neighbours on the ladder.
+  double ladder_threshold(int half, int ladder) const {
+    if (ladder == kCodeMax) return 0.5 * (threshold(half, -1) + threshold(half, 0));
+    return threshold(half, ladder > kCodeMax ? ladder - kCodeMax - 1 : ladder - kCodeMax);
+  }
   double trim_range_mv(int half) const;
 };
 

@@ -1,11 +1,11 @@
 .subckt letnull_rx pad ref ibias equ sync slip g3 g2 g1 g0
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
-+ da_s da_m6 da_m5 da_m4 da_m3 da_m2 da_m1 da_m0
-+ epa_s epa_m6 epa_m5 epa_m4 epa_m3 epa_m2 epa_m1 epa_m0
-+ ena_s ena_m6 ena_m5 ena_m4 ena_m3 ena_m2 ena_m1 ena_m0
-+ db_s db_m6 db_m5 db_m4 db_m3 db_m2 db_m1 db_m0
-+ epb_s epb_m6 epb_m5 epb_m4 epb_m3 epb_m2 epb_m1 epb_m0
-+ enb_s enb_m6 enb_m5 enb_m4 enb_m3 enb_m2 enb_m1 enb_m0
++ da_t7 da_t6 da_t5 da_t4 da_t3 da_t2 da_t1 da_t0
++ epa_t7 epa_t6 epa_t5 epa_t4 epa_t3 epa_t2 epa_t1 epa_t0
++ ena_t7 ena_t6 ena_t5 ena_t4 ena_t3 ena_t2 ena_t1 ena_t0
++ db_t7 db_t6 db_t5 db_t4 db_t3 db_t2 db_t1 db_t0
++ epb_t7 epb_t6 epb_t5 epb_t4 epb_t3 epb_t2 epb_t1 epb_t0
++ enb_t7 enb_t6 enb_t5 enb_t4 enb_t3 enb_t2 enb_t1 enb_t0
 + da_q3 da_q2 da_q1 da_q0
 + epa_q3 epa_q2 epa_q1 epa_q0
 + ena_q3 ena_q2 ena_q1 ena_q0
@@ -23,14 +23,14 @@ Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss letnull_clkge
 
 * HALVES
 Xa rxo ref int_a rst_a equ smp_a ibias
-+ da_s da_m6 da_m5 da_m4 da_m3 da_m2 da_m1 da_m0
-+ epa_s epa_m6 epa_m5 epa_m4 epa_m3 epa_m2 epa_m1 epa_m0
-+ ena_s ena_m6 ena_m5 ena_m4 ena_m3 ena_m2 ena_m1 ena_m0
++ da_t7 da_t6 da_t5 da_t4 da_t3 da_t2 da_t1 da_t0
++ epa_t7 epa_t6 epa_t5 epa_t4 epa_t3 epa_t2 epa_t1 epa_t0
++ ena_t7 ena_t6 ena_t5 ena_t4 ena_t3 ena_t2 ena_t1 ena_t0
 + da epa ena vdd vss letnull_rxhalf
 Xb rxo ref int_b rst_b equ smp_b ibias
-+ db_s db_m6 db_m5 db_m4 db_m3 db_m2 db_m1 db_m0
-+ epb_s epb_m6 epb_m5 epb_m4 epb_m3 epb_m2 epb_m1 epb_m0
-+ enb_s enb_m6 enb_m5 enb_m4 enb_m3 enb_m2 enb_m1 enb_m0
++ db_t7 db_t6 db_t5 db_t4 db_t3 db_t2 db_t1 db_t0
++ epb_t7 epb_t6 epb_t5 epb_t4 epb_t3 epb_t2 epb_t1 epb_t0
++ enb_t7 enb_t6 enb_t5 enb_t4 enb_t3 enb_t2 enb_t1 enb_t0
 + db epb enb vdd vss letnull_rxhalf
 
 * DESERIALISERS

@@ -1,16 +1,16 @@
 .subckt letnull_rxhalf in ref int rst equ smp ibias
-+ d_s d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0
-+ ep_s ep_m6 ep_m5 ep_m4 ep_m3 ep_m2 ep_m1 ep_m0
-+ en_s en_m6 en_m5 en_m4 en_m3 en_m2 en_m1 en_m0
++ d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
++ ep_t7 ep_t6 ep_t5 ep_t4 ep_t3 ep_t2 ep_t1 ep_t0
++ en_t7 en_t6 en_t5 en_t4 en_t3 en_t2 en_t1 en_t0
 + d ep en vdd vss
 
 * INTEGRATOR
 Xint in ref int rst equ outp outn ibias vdd vss letnull_integrator
 
 * SAMPLERS
-Xd outp outn smp d_s d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d vdd vss letnull_sampler
-Xep outp outn smp ep_s ep_m6 ep_m5 ep_m4 ep_m3 ep_m2 ep_m1 ep_m0 ep vdd vss letnull_sampler
-Xen outp outn smp en_s en_m6 en_m5 en_m4 en_m3 en_m2 en_m1 en_m0 en vdd vss letnull_sampler
+Xd outp outn smp d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d vdd vss letnull_sampler
+Xep outp outn smp ep_t7 ep_t6 ep_t5 ep_t4 ep_t3 ep_t2 ep_t1 ep_t0 ep vdd vss letnull_sampler
+Xen outp outn smp en_t7 en_t6 en_t5 en_t4 en_t3 en_t2 en_t1 en_t0 en vdd vss letnull_sampler
 
 * WIRE ESTIMATES
 Cw_outp outp vss 4f   $ integrator to three samplers, 20 um

@@ -10,4 +10,9 @@ package letnull_pkg;
   localparam logic [1:0] KIND_OFFSET = 2'd0, KIND_VERIFY = 2'd1, KIND_FULL = 2'd2, KIND_SMALL = 2'd3;
 
   localparam logic [15:0] MARKER = 16'hFF00;
+
+  // Sampler ladder code, offset binary: +m is 128 + m and -m is 127 - m.
+  function automatic logic [7:0] ladder_code(input logic [7:0] code);
+    return {code[7], code[6:0] ^ {7{~code[7]}}};
+  endfunction
 endpackage

@@ -99,6 +99,7 @@ module letnull_top #(parameter int WIRES = 16) (
   logic [WIRES-1:0]    found;
   logic [WIRES*4-1:0]  position;
   logic [WIRES*16-1:0] framed;
+  logic [WIRES*48-1:0] wire_codes;     // sign and magnitude, as the searches hold them
 
   // WIRE BUS
   // One wire's state is brought out at a time: the wire under arithmetic, the wire
@@ -113,7 +114,7 @@ module letnull_top #(parameter int WIRES = 16) (
   logic [3:0]  bus_position;
 
   assign bus_wire = bus_request ? calc_wire : (state == ALIGN) ? align_wire : wire_select;
-  assign bus_codes = sampler_codes[bus_wire * 48 +: 48];
+  assign bus_codes = wire_codes[bus_wire * 48 +: 48];
   assign bus_offsets = offsets[bus_wire * 32 +: 32];
   assign bus_levels = levels[bus_wire * 28 +: 28];
   assign bus_small = small_level[bus_wire * 7 +: 7];
@@ -224,7 +225,7 @@ module letnull_top #(parameter int WIRES = 16) (
       .phase_write(phase_write && wire_select == 4'(w)), .phase_target,
       .code_write(wire_select == 4'(w) ? code_write : 6'd0), .code_value,
       .phase_gray(phase_gray[w * 4 +: 4]), .phase_index(phase_index[w * 4 +: 4]),
-      .codes(sampler_codes[w * 48 +: 48]), .equ(equ[w]), .slip(slip[w]),
+      .codes(wire_codes[w * 48 +: 48]), .equ(equ[w]), .slip(slip[w]),
       .word(rx_words[w * 16 +: 16]), .framed(framed[w * 16 +: 16]), .found(found[w]),
       .position(position[w * 4 +: 4]),
       .mismatch(mismatch[w]), .step_up(step_up[w]), .step_down(step_down[w]),
@@ -234,5 +235,10 @@ module letnull_top #(parameter int WIRES = 16) (
       .frame_event(frame_event[w]),
       .confirmed(confirmed[w]), .fail(fail[w])
     );
+
+    // SAMPLER LADDER CODES
+    for (genvar s = 0; s < 6; s++) begin : sampler
+      assign sampler_codes[w * 48 + s * 8 +: 8] = ladder_code(wire_codes[w * 48 + s * 8 +: 8]);
+    end
   end
 endmodule

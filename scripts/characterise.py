@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
+import ladder_code  # noqa: E402
 import lanemeas as lm  # noqa: E402
 import rawfile  # noqa: E402
 import thresholds  # noqa: E402
@@ -201,18 +202,17 @@ def gray(index):
 
 
 def code_bits(code):
-    """Signed code to (s, m6..m0): code >= 0 sets s = 1."""
-    if int(code) != code or not -127 <= code <= 127:
-        raise CharError(f"sampler code {code} out of range")
-    magnitude = abs(int(code))
-    return [1 if code >= 0 else 0] + [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+    """Ladder pins t7..t0 of a signed code."""
+    try:
+        return ladder_code.ladder_bits(code)
+    except ladder_code.CodeError as error:
+        raise CharError(f"sampler {error}") from None
 
 
 def code_resistors(codes, prefixes=SAMPLERS):
     text = ""
     for sampler in prefixes:
-        names = [f"{sampler}_s"] + [f"{sampler}_m{bit}" for bit in range(6, -1, -1)]
-        for pin, bit in zip(names, code_bits(codes[sampler])):
+        for pin, bit in zip(ladder_code.pin_names(sampler), code_bits(codes[sampler])):
             text += f"R{pin} {pin} {'code_hi' if bit else 'code_lo'} 1k\n"
     return text
 
@@ -226,8 +226,7 @@ def supplies(vdd):
 
 def receiver_pins(cell="letnull_rx", prefix="xdut"):
     phases = " ".join(f"p{i}" for i in range(16))
-    codes = "\n".join("+ " + " ".join([f"{s}_s"] + [f"{s}_m{b}" for b in range(6, -1, -1)])
-                      for s in SAMPLERS)
+    codes = "\n".join("+ " + " ".join(ladder_code.pin_names(s)) for s in SAMPLERS)
     outputs = "\n".join(f"+ {s}_q3 {s}_q2 {s}_q1 {s}_q0" for s in SAMPLERS)
     text = f"X{prefix[1:]} pad ref ibias equ sync slip g3 g2 g1 g0\n+ {phases}\n{codes}\n{outputs}\n+ div vdd_rx 0 {cell}\n"
     text += "".join(f"Cq_{s}{b} {s}_q{b} 0 5f\n" for s in SAMPLERS for b in range(4))
@@ -301,14 +300,14 @@ Cck_rxo ck_rxo 0 20f
 Cw_clk clk 0 3f
 Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
 Xa rxo ref int_a rst_a equ smp_a ibias
-+ da_s da_m6 da_m5 da_m4 da_m3 da_m2 da_m1 da_m0
-+ epa_s epa_m6 epa_m5 epa_m4 epa_m3 epa_m2 epa_m1 epa_m0
-+ ena_s ena_m6 ena_m5 ena_m4 ena_m3 ena_m2 ena_m1 ena_m0
++ da_t7 da_t6 da_t5 da_t4 da_t3 da_t2 da_t1 da_t0
++ epa_t7 epa_t6 epa_t5 epa_t4 epa_t3 epa_t2 epa_t1 epa_t0
++ ena_t7 ena_t6 ena_t5 ena_t4 ena_t3 ena_t2 ena_t1 ena_t0
 + da epa ena vdd_rx 0 letnull_rxhalf
 Xb rxo ref int_b rst_b equ smp_b ibias
-+ db_s db_m6 db_m5 db_m4 db_m3 db_m2 db_m1 db_m0
-+ epb_s epb_m6 epb_m5 epb_m4 epb_m3 epb_m2 epb_m1 epb_m0
-+ enb_s enb_m6 enb_m5 enb_m4 enb_m3 enb_m2 enb_m1 enb_m0
++ db_t7 db_t6 db_t5 db_t4 db_t3 db_t2 db_t1 db_t0
++ epb_t7 epb_t6 epb_t5 epb_t4 epb_t3 epb_t2 epb_t1 epb_t0
++ enb_t7 enb_t6 enb_t5 enb_t4 enb_t3 enb_t2 enb_t1 enb_t0
 + db epb enb vdd_rx 0 letnull_rxhalf
 * deserialiser inputs and clock pins as capacitors, three flops on each sampler clock
 Cl_int_a int_a 0 3f

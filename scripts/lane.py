@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise as ch  # noqa: E402
+import ladder_code  # noqa: E402
 import lanemeas as lm  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
@@ -176,7 +177,7 @@ def replay_receiver(source=None):
     deserialisers replaced by the loads of their pins."""
     source = Path(source or ROOT / "netlists" / "letnull_rx.spice")
     lines = [".subckt letnull_rx_replay pad ref ibias equ sync slip clk"]
-    lines += ["+ " + " ".join([f"{sampler}_s"] + [f"{sampler}_m{bit}" for bit in range(6, -1, -1)])
+    lines += ["+ " + " ".join(ladder_code.pin_names(sampler))
               for sampler in SAMPLERS]
     lines.append("+ vdd vss")
     inside = continuing = found_mux = False

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ladder_code  # noqa: E402
+
 PERIOD_PS = 1250.0
 HIGH_PS = 625.0
 FIRST_RISE_PS = 1000.0
@@ -24,6 +27,7 @@ HOLD_PS = 150.0
 HOLD_BY_CORNER_PS = {"tt": 149.0, "ss_hot": 203.0, "ff_cold": 110.0}   # clock generator, hold before precharge
 
 DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+LADDER_PINS = range(7, -1, -1)
 
 
 class SamplerCharError(RuntimeError):
@@ -38,29 +42,26 @@ def header_vdd(header_text):
 
 
 def code_bits(code):
-    """Sign and magnitude bits of a signed code; the text "-0" is the negative zero."""
-    negative = isinstance(code, str) and code.strip().startswith("-")
+    """Ladder pins t7..t0 of a signed code; the text "-0" is the negative zero."""
     try:
-        code = int(code)
-    except ValueError:
-        raise SamplerCharError(f"unreadable code {code!r}") from None
-    if not -127 <= code <= 127:
-        raise SamplerCharError(f"code {code} outside -127..127")
-    sign = 0 if negative or code < 0 else 1
-    magnitude = abs(code)
-    return sign, [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+        return ladder_code.ladder_bits(code)
+    except ladder_code.CodeError as error:
+        raise SamplerCharError(str(error)) from None
 
 
 def offset_binary(code):
-    """Ladder code of a signed code: +m is 128 + m and -m is 127 - m, so -0 lies one step below +0."""
-    sign, bits = code_bits(code)
-    magnitude = int("".join(str(bit) for bit in bits), 2)
-    return 128 + magnitude if sign else 127 - magnitude
+    try:
+        return ladder_code.ladder_code(code)
+    except ladder_code.CodeError as error:
+        raise SamplerCharError(str(error)) from None
 
 
 def code_tag(code):
-    sign, _ = code_bits(code)
-    return ("p" if sign else "n") + str(abs(int(code)))
+    try:
+        sign, magnitude = ladder_code.sign_and_magnitude(code)
+    except ladder_code.CodeError as error:
+        raise SamplerCharError(str(error)) from None
+    return ("p" if sign else "n") + str(magnitude)
 
 
 def _mos(name, drain, gate, source, kind, width):
@@ -104,15 +105,11 @@ def clock_buffer(source, out, vdd_node="vdd_b"):
 
 
 def code_sources(code, vdd, suffix=""):
-    sign, magnitude = code_bits(code)
-    lines = [f"Vs{suffix} s{suffix} 0 {vdd * sign}"]
-    for bit, value in zip(range(6, -1, -1), magnitude):
-        lines.append(f"Vm{bit}{suffix} m{bit}{suffix} 0 {vdd * value}")
-    return lines
+    return [f"Vt{bit}{suffix} t{bit}{suffix} 0 {vdd * value}" for bit, value in zip(LADDER_PINS, code_bits(code))]
 
 
 def _port_list(suffix):
-    return " ".join([f"s{suffix}"] + [f"m{bit}{suffix}" for bit in range(6, -1, -1)])
+    return " ".join(f"t{bit}{suffix}" for bit in LADDER_PINS)
 
 
 def trip_deck(header_text, netlist_text, code, levels_mv, vcm, vdd, data_path):
@@ -325,9 +322,7 @@ def gate_split_mv(header_text, netlist_text, codes, workdir, name="gates", vcm=N
     lines += [f"Xdut inp inn clk {_port_list('')} q vdd_b vss_b letnull_sampler", f"Cload q 0 {LOAD_FF}f",
               ".control", "set num_threads=1"]
     for index, code in enumerate(codes):
-        sign, bits = code_bits(code)
-        lines.append(f"alter vs dc = {vdd * sign}")
-        lines += [f"alter vm{bit} dc = {vdd * value}" for bit, value in zip(range(6, -1, -1), bits)]
+        lines += [f"alter vt{bit} dc = {vdd * value}" for bit, value in zip(LADDER_PINS, code_bits(code))]
         lines += ["op", f"echo gates {index} $&v(xdut.tp) $&v(xdut.tn)"]
     lines += ["quit", ".endc", ".end"]
     log = run_ngspice("\n".join(lines) + "\n", workdir, name)

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
+import ladder_code  # noqa: E402
 import lanemeas as lm  # noqa: E402
 import rawfile  # noqa: E402
 
@@ -50,12 +51,11 @@ class ThresholdError(RuntimeError):
 
 
 def code_bits(code):
-    """Signed code to (s, m6..m0): code >= 0 sets s = 1."""
-    code = int(code)
-    if not -127 <= code <= 127:
-        raise ThresholdError(f"sampler code {code} out of range")
-    magnitude = abs(code)
-    return [1 if code >= 0 else 0] + [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+    """Ladder pins t7..t0 of a signed code."""
+    try:
+        return ladder_code.ladder_bits(code)
+    except ladder_code.CodeError as error:
+        raise ThresholdError(f"sampler {error}") from None
 
 
 def schedule(count):
@@ -90,7 +90,7 @@ def code_pins(half, codes, turns, vdd):
     for index, kind in enumerate(KINDS):
         own = codes[index::3] or [0]
         ends = [START + (begin + SERVO_CYCLES) * PERIOD - PERIOD / 4 + SHIFT[half] for begin in turns[index::3]]
-        names = [f"{node(kind, half)}_s"] + [f"{node(kind, half)}_m{bit}" for bit in range(6, -1, -1)]
+        names = ladder_code.pin_names(node(kind, half))
         levels = list(zip(*(code_bits(code) for code in own)))
         for pin, bits in zip(names, levels):
             if len(set(bits)) == 1:

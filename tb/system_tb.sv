@@ -97,8 +97,11 @@ module system_tb;
     return int'(b);
   endfunction
 
+  // ladder code back to a signed code; -0 reads as 0
   function automatic int code_value(input logic [7:0] c);
-    return c[7] ? int'(c[6:0]) : -int'(c[6:0]);
+    logic [6:0] magnitude;
+    magnitude = c[7] ? c[6:0] : ~c[6:0];
+    return c[7] ? int'(magnitude) : -int'(magnitude);
   endfunction
 
   function automatic int level_uv(input int w, input int n, input int residual);

@@ -61,11 +61,12 @@ def test_clock_edge_time():
     assert 60 * PS < edge < 90 * PS
 
 
-def test_code_bits_sign_and_magnitude():
-    assert ch.code_bits(-5) == [0, 0, 0, 0, 0, 1, 0, 1]
+def test_code_bits_are_the_ladder_code():
+    assert ch.code_bits(-5) == [0, 1, 1, 1, 1, 0, 1, 0]
     assert ch.code_bits(5) == [1, 0, 0, 0, 0, 1, 0, 1]
     assert ch.code_bits(0) == [1] + [0] * 7
-    assert ch.code_bits(-127) == [0] + [1] * 7
+    assert ch.code_bits(-127) == [0] * 8
+    assert "Rda_t7 da_t7 code_lo 1k" in ch.code_resistors({"da": -5}, ["da"])
     for bad in (128, -128, 2.5):
         with pytest.raises(ch.CharError):
             ch.code_bits(bad)

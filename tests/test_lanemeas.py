@@ -245,12 +245,12 @@ def test_generated_sources_codes_and_alignment():
     assert re.search(r"^Rg3 g3 code_lo 1k$", text, re.M)
     for bit in (2, 1, 0):
         assert re.search(rf"^Rg{bit} g{bit} code_hi 1k$", text, re.M)
-    # -5: sign 0, magnitude 0000101
-    assert re.search(r"^Rda_s da_s code_lo 1k$", text, re.M)
-    assert re.search(r"^Rda_m2 da_m2 code_hi 1k$", text, re.M)
-    assert re.search(r"^Rda_m1 da_m1 code_lo 1k$", text, re.M)
-    assert re.search(r"^Rda_m0 da_m0 code_hi 1k$", text, re.M)
-    assert re.search(r"^Repa_s epa_s code_hi 1k$", text, re.M)
+    # -5: ladder code 0111 1010
+    assert re.search(r"^Rda_t7 da_t7 code_lo 1k$", text, re.M)
+    assert re.search(r"^Rda_t2 da_t2 code_lo 1k$", text, re.M)
+    assert re.search(r"^Rda_t1 da_t1 code_hi 1k$", text, re.M)
+    assert re.search(r"^Rda_t0 da_t0 code_lo 1k$", text, re.M)
+    assert re.search(r"^Repa_t7 epa_t7 code_hi 1k$", text, re.M)
     assert len(re.findall(r"^Bp\d+ src_p\d+ 0 V = ", text, re.M)) == 16
     # the lane's bias and reference resistors are those of the block runs
     assert f"bias_ohms={ch.IBIAS_OHMS:g}" in text and f"ref_ohms={ch.REF_OHMS:g}" in text
@@ -313,7 +313,7 @@ def test_sources_of_a_replayed_run_hold_only_the_divider_start_and_codes():
     text, _ = lane.sources(1.8, BENCH, 350.0, [0, 1, 1, 0], 5, codes, 117e-12, driven=False)
     assert "Vdata" not in text and "Bclock" not in text and "Bp0" not in text and "Rg3" not in text
     assert re.search(r"^Vsync sync_src 0 pwl", text, re.M)
-    assert re.search(r"^Repa_s epa_s code_hi 1k$", text, re.M)
+    assert re.search(r"^Repa_t7 epa_t7 code_hi 1k$", text, re.M)
 
 
 def test_replay_receiver_takes_the_mux_output_and_drops_the_deserialisers():

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -61,3 +62,27 @@ def test_unit_bench_catches_a_planted_fault(tmp_path, fault, unit):
     run = bench(f"unit-{unit}", tmp_path / "build", faulty_copy(tmp_path, fault))
     assert run.returncode != 0
     assert figures(run.stdout)["failures"] > 0
+
+
+def test_ladder_code_matches_the_benches(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import ladder_code
+    bench_text = """module ladder_tb;
+  import letnull_pkg::*;
+  initial begin
+    for (int code = 0; code < 256; code++) $display("code %0d %0d", code, ladder_code(8'(code)));
+    $finish(0);
+  end
+endmodule
+"""
+    (tmp_path / "ladder_tb.sv").write_text(bench_text)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ladder.vvp"), str(ROOT / "rtl" / "letnull_pkg.sv"),
+                            str(tmp_path / "ladder_tb.sv")], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "ladder.vvp")], capture_output=True, text=True, timeout=120)
+    rows = [[int(item) for item in line.split()[1:]] for line in run.stdout.splitlines() if line.startswith("code ")]
+    assert [row[0] for row in rows] == list(range(256))
+    for code, ladder in rows:
+        magnitude = code & 127
+        signed = str(magnitude) if code & 128 else f"-{magnitude}"
+        assert ladder == ladder_code.ladder_code(signed), f"sign and magnitude {code:08b}"

@@ -85,11 +85,11 @@ def test_undecided_q_raises():
         char.decisions(time, clk, q, VDD, len(levels))
 
 
-@pytest.mark.parametrize("code, sign, bits", [
-    (0, 1, [0] * 7), (64, 1, [1, 0, 0, 0, 0, 0, 0]), (-64, 0, [1, 0, 0, 0, 0, 0, 0]),
-    (-1, 0, [0, 0, 0, 0, 0, 0, 1]), (127, 1, [1] * 7), (-5, 0, [0, 0, 0, 0, 1, 0, 1])])
-def test_code_mapping(code, sign, bits):
-    assert char.code_bits(code) == (sign, bits)
+@pytest.mark.parametrize("code, bits", [
+    (0, "10000000"), (64, "11000000"), (-64, "00111111"), (-1, "01111110"), (127, "11111111"),
+    (-5, "01111010")])
+def test_code_mapping(code, bits):
+    assert char.code_bits(code) == [int(bit) for bit in bits]
 
 
 def test_code_out_of_range_raises():
@@ -97,12 +97,35 @@ def test_code_out_of_range_raises():
         char.code_bits(128)
     with pytest.raises(char.SamplerCharError):
         char.code_bits("-x")
+    with pytest.raises(char.SamplerCharError):
+        char.code_tag("-x")
 
 
 def test_negative_zero():
-    assert char.code_bits("-0") == (0, [0] * 7)
-    assert char.code_bits("+0") == char.code_bits(0) == (1, [0] * 7)
+    assert char.code_bits("-0") == [0] + [1] * 7
+    assert char.code_bits("+0") == char.code_bits(0) == [1] + [0] * 7
     assert char.code_tag("-0") == "n0" and char.code_tag(0) == "p0"
+
+
+def test_pins_are_the_ladder_bits():
+    assert NETLIST.read_text().splitlines()[0].split() == [
+        ".subckt", "letnull_sampler", "inp", "inn", "clk", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0",
+        "q", "vdd", "vss"]
+    sources = char.code_sources(-5, 1.8, "a")
+    assert sources[0] == "Vt7a t7a 0 0.0" and sources[-1] == "Vt0a t0a 0 0.0" and sources[1] == "Vt6a t6a 0 1.8"
+    assert char._port_list("a").split() == [f"t{bit}a" for bit in range(7, -1, -1)]
+
+
+def test_transistors_and_ladder_drive():
+    devices = {line.split()[0]: line.split()[1:5] for line in NETLIST.read_text().splitlines()
+               if line.startswith(("XM", "XR"))}
+    assert sum(name.startswith("XM") for name in devices) == 55
+    # t_i drives ladder P's leg through one inverter and ladder N's through two, so tn rises with the code
+    for bit in range(8):
+        for kind in "NP":
+            assert devices[f"XMDP{bit}{kind}"][:2] == [f"cp{bit}", f"t{bit}"]
+            assert devices[f"XMDN{bit}{kind}"][:2] == [f"cn{bit}", f"cp{bit}"]
+        assert devices[f"XRPL{bit}"][0] == f"cp{bit}" and devices[f"XRNL{bit}"][0] == f"cn{bit}"
 
 
 @pytest.mark.parametrize("code, ladder", [

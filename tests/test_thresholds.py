@@ -129,14 +129,15 @@ def test_deck_of_both_halves():
     assert "Xhalf_b in_b ref int_b rst_b equ smp_b ibias" in text
     assert "Csmp_b" not in text and "Csmp_a" not in text
     assert f"Rbias vdd_rx ibias {th.IBIAS_OHMS / 2:g}" in text
-    # d takes -48, 0, 48: its sign pin rises as its first turn ends, half B one UI later
-    for half, node in (("a", "d_s"), ("b", "d_b_s")):
+    # d takes -48, 0, 48: its top ladder pin rises as its first turn ends, half B one UI later
+    for half, node in (("a", "d_t7"), ("b", "d_b_t7")):
         line = next(line for line in text.splitlines() if line.startswith(f"V{node} "))
         points = [float(item) for item in line.split("pwl(")[1].rstrip(")").split()]
         end = th.START + (turns[0] + th.SERVO_CYCLES) * th.PERIOD - th.PERIOD / 4 + th.SHIFT[half]
         assert points[:6] == pytest.approx([0.0, 0.0, end, 0.0, end + th.EDGE, VDD], abs=1e-12)
-    # en takes -16 and 32: every magnitude bit but m4 and m5 stays low
-    assert "Ren_b_m0 en_b_m0 code_lo" in text and "Ven_b_m5 en_b_m5 0 pwl(" in text
+    # en takes -16 (0110 1111) and 32 (1010 0000): t5 stays high and t4 low
+    assert "Ren_b_t5 en_b_t5 code_hi" in text and "Ren_b_t4 en_b_t4 code_lo" in text
+    assert "Ven_b_t6 en_b_t6 0 pwl(" in text and "Ven_b_t0 en_b_t0 0 pwl(" in text
     assert "v(en_b) -" in text and "v(servo_b)" in text
     for bad in (("c",), ("a", "a"), ()):
         with pytest.raises(th.ThresholdError):
@@ -212,8 +213,8 @@ def test_garbled_level_raises():
         th.analyse(time, smp, outp, outn, outputs, VDD, 3)
 
 
-@pytest.mark.parametrize("code, bits", [(0, [1] + [0] * 7), (-1, [0] * 7 + [1]), (127, [1] * 8),
-                                        (-64, [0, 1] + [0] * 6)])
+@pytest.mark.parametrize("code, bits", [(0, [1] + [0] * 7), (-1, [0] + [1] * 6 + [0]), (127, [1] * 8),
+                                        (-64, [0, 0] + [1] * 6)])
 def test_code_bits(code, bits):
     assert th.code_bits(code) == bits
 
@@ -225,9 +226,11 @@ def test_code_out_of_range_raises():
 
 def test_deck_sets_codes_and_turns():
     text, stop = th.deck(Path("header.spice"), Path("cells.spice"), VDD, [5, -3])
-    assert "Rd_s d_s code_hi" in text and "Rd_m0 d_m0 code_hi" in text and "Rd_m2 d_m2 code_hi" in text
-    assert "Rep_s ep_s code_lo" in text and "Rep_m1 ep_m1 code_hi" in text
-    assert "Ren_s en_s code_hi" in text and "v(ep) -" in text and "v(en) -" not in text
+    # +5 is 1000 0101 and -3 is 0111 1100
+    assert "Rd_t7 d_t7 code_hi" in text and "Rd_t0 d_t0 code_hi" in text and "Rd_t2 d_t2 code_hi" in text
+    assert "Rd_t1 d_t1 code_lo" in text
+    assert "Rep_t7 ep_t7 code_lo" in text and "Rep_t2 ep_t2 code_hi" in text and "Rep_t1 ep_t1 code_lo" in text
+    assert "Ren_t7 en_t7 code_hi" in text and "v(ep) -" in text and "v(en) -" not in text
     assert stop == pytest.approx(th.START + (2 * th.FULL_CYCLES + 2 * th.SERVO_CYCLES + 1) * th.PERIOD)
     with pytest.raises(th.ThresholdError):
         th.deck(Path("header.spice"), Path("cells.spice"), VDD, list(range(th.MAX_TURNS + 1)))
