@@ -300,6 +300,7 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
         if fields and fields[0][0] in "XxCc" and fields[-1] != "letnull_deser":
             assert line in text
     assert "Cl_smp_a smp_a vss 12f" in text and "Cl_div div vss 25f" in text
+    assert "+ da epa ena vdd vss letnull_rxhalf_still" in text and "+ db epb enb vdd vss letnull_rxhalf_still" in text
     assert len([line for line in text.splitlines() if line.startswith("Rq_")]) == 24
     # a receiver without its deserialisers or subcircuit line fails
     (tmp_path / "netlists").mkdir()
@@ -308,3 +309,55 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
     with pytest.raises(ch.CharError):
         ch.clock_receiver()
 
+
+
+@pytest.mark.parametrize("code, high", [(0, ["cn7"] + [f"cp{bit}" for bit in range(7)]),
+                                        (64, ["cn7", "cn6"] + [f"cp{bit}" for bit in range(6)]),
+                                        (-64, ["cp7", "cp6"] + [f"cn{bit}" for bit in range(6)]),
+                                        ("-0", ["cp7"] + [f"cn{bit}" for bit in range(7)])])
+def test_ladder_inputs_of_a_code(code, high):
+    levels = ch.ladder_inputs(code)
+    assert len(levels) == 16
+    assert sorted(node for node, level in levels.items() if level) == sorted(high)
+
+
+SAMPLER = ch.ROOT / "netlists" / "letnull_sampler.spice"
+
+
+def test_still_sampler_keeps_the_signal_path():
+    name, text = ch.still_sampler(-64, SAMPLER)
+    sampler = SAMPLER.read_text()
+    assert name == "letnull_sampler_n64" and text.startswith(".subckt letnull_sampler_n64 inp inn clk ")
+    assert text.rstrip().endswith(".ends letnull_sampler_n64")
+    for line in sampler.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] == "X" and not ch.LADDER_DRIVERS.match(fields[0]):
+            assert line in text
+    assert "XMDN0N" not in text and "XMDP7P" not in text and "XMTP " in text
+    assert "Rd_cp7 cp7 vdd 260" in text and "Rd_cn7 cn7 vss 260" in text and "Rd_cn0 cn0 vdd 260" in text
+
+
+def test_still_half_places_each_code_once():
+    text = ch.still_half([0, 64, -64], SAMPLER)
+    assert text.count(".subckt letnull_sampler_") == 3 and ".subckt letnull_rxhalf_still " in text
+    assert "d vdd vss letnull_sampler_p0" in text and "en vdd vss letnull_sampler_n64" in text
+    shared = ch.still_half([64, 64, -64], SAMPLER)
+    assert shared.count(".subckt letnull_sampler_") == 2
+
+
+def test_still_sampler_of_a_changed_netlist_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SAMPLER.read_text().replace("XMDN0N", "XMBUF0N"))
+    with pytest.raises(ch.CharError):
+        ch.still_sampler(0, cells)
+    cells.write_text(SAMPLER.read_text().replace("letnull_sampler", "letnull_latch"))
+    with pytest.raises(Exception, match="no subcircuit"):
+        ch.still_sampler(0, cells)
+
+
+def test_still_sampler_comes_from_the_cells_given(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* other cells\n.subckt other a b\nR1 a b 1k\n.ends\n"
+                     + SAMPLER.read_text().replace("l=0.35", "l=0.25", 1))
+    _, text = ch.still_sampler(0, cells)
+    assert "XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.25" in text and "R1 a b" not in text
