@@ -27,6 +27,7 @@ STEP = PERIOD / 16
 EDGE = 50e-12
 START = 0.5e-9
 SQUARING = 6.0   # tanh gain on the bench clock sines
+MUX_GRID = 2e-12   # mux output period, resampled for the level run
 SAMPLERS = ["da", "epa", "ena", "db", "epb", "enb"]
 CELLS = ["letnull_driver", "letnull_rxin", "letnull_integrator", "letnull_sampler",
          "letnull_phasemux", "letnull_clkgen", "letnull_deser"]
@@ -330,7 +331,42 @@ def level_bits():
     return bits, np.array(delays), segments
 
 
-def level_deck(setup):
+def filesource(name, nodes, file):
+    """Sources that replay the columns of a text file (time first) without breakpoints."""
+    count = len(nodes)
+    return (f"A{name} [{' '.join(f'%v({node})' for node in nodes)}] {name}_file\n"
+            f".model {name}_file filesource (file=\"{file}\" amploffset=[{' '.join(['0'] * count)}] "
+            f"amplscale=[{' '.join(['1'] * count)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
+
+
+def mux_period(time, clk, vdd, after):
+    """One period of the mux output, from a quarter period after its first rise past `after`:
+    times from 0 to PERIOD on a 2 ps grid, and the rise's place in it."""
+    rises = lm.crossings(time, clk, vdd / 2, "rise")
+    rises = rises[rises >= after]
+    if rises.size == 0 or rises[0] + 1.25 * PERIOD > time[-1]:
+        raise CharError("the clock run holds no whole period of the mux output after its last code")
+    start = rises[0] + PERIOD / 4
+    grid = np.arange(0.0, PERIOD, MUX_GRID)
+    return grid, np.interp(start + grid, time, clk), rises[0] + PERIOD - start
+
+
+def tiled_clock(period, first_rise, stop):
+    """The period repeated from time 0 to `stop`, rising through mid-supply at first_rise and
+    every PERIOD after it."""
+    grid, values, rise = period
+    offset = (first_rise - rise) % PERIOD - PERIOD
+    times, points = [], []
+    while offset < stop:
+        times.append(offset + grid)
+        points.append(values)
+        offset += PERIOD
+    times, points = np.concatenate(times), np.concatenate(points)
+    keep = times > 0
+    return np.concatenate([[0.0], times[keep]]), np.concatenate([[np.interp(0.0, times, points)], points[keep]])
+
+
+def level_deck(setup, clock_period, clock_delay, folder):
     vdd = setup.vdd
     bits, delays, _ = level_bits()
     stop = START + (len(bits) + 1) * UI
@@ -371,12 +407,18 @@ Xchc qa ck_tx qb qa_far ck_pad qb_far 0 letnull_channel
 Xinc ck_pad ref ck_rxo vdd_nb 0 letnull_rxin
 Cck_rxo ck_rxo 0 20f
 
-* RECEIVER HALVES
-* The clock generator takes a bench phase in place of the mux: this run reads its windows and
-* sampling instants directly, and the clock table comes from the clock run.
+* MUX OUTPUT, REPLAYED
+* One period of the mux output at the clock run's last code, repeated, and placed as code 0's
+* output would be: p0's rise, one phase buffer and the mux's delay later. The clock generator's
+* input inverter is set for the mux's slow edges, and a sharp bench clock here left the halves'
+* windows up to 40 ps apart and V0 off by 3 to 4 %. This run reads its windows and sampling
+* instants directly; the clock table comes from the clock run.
 """
-    deck += sine("phase", "src_k", vdd, START)
-    deck += """Xbk src_k clk vdd_ph 0 bench_buf
+    times, values = tiled_clock(clock_period, START + clock_delay, stop + PERIOD)
+    np.savetxt(Path(folder) / "clock.txt", np.column_stack([times, values]), fmt="%.12e")
+    deck += filesource("clk", ["clk"], "clock.txt")
+    deck += """
+* RECEIVER HALVES
 Cw_clk clk 0 3f
 Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
 Xa rxo ref int_a rst_a equ smp_a ibias
@@ -591,7 +633,7 @@ def clock_receiver():
 def clock_deck(setup):
     vdd = setup.vdd
     _, reads = code_schedule()
-    stop = reads[-1][1] + 20e-12
+    stop = reads[-1][1] + 1.5 * PERIOD   # a whole period of the last code for the level run
     deck = "* clock table: the receiver, its phase code walked through all 16 codes\n"
     deck += setup.includes(receiver=False) + bench_half(setup.cells)
     deck += clock_receiver()
@@ -607,7 +649,7 @@ def clock_deck(setup):
     return deck + "\n* RECEIVER\n" + receiver_pins("letnull_rx_clock"), stop
 
 
-CLOCK_SAVES = ["v(p0)", "v(xdut.int_a)", "v(xdut.int_b)", "v(xdut.smp_a)", "v(xdut.smp_b)"]
+CLOCK_SAVES = ["v(p0)", "v(xdut.clk)", "v(xdut.int_a)", "v(xdut.int_b)", "v(xdut.smp_a)", "v(xdut.smp_b)"]
 CLOCK_EDGES = (("int_a", "rise", "int_rise_ps", "a"), ("int_a", "fall", "int_fall_ps", "a"),
                ("smp_a", "rise", "smp_ps", "a"), ("int_b", "rise", "int_rise_ps", "b"),
                ("int_b", "fall", "int_fall_ps", "b"), ("smp_b", "rise", "smp_ps", "b"))
@@ -655,7 +697,12 @@ def analyse_clock(setup, data):
     p0 = lm.crossings(time, data["v(p0)"], mid, "rise")
     sources = START + PERIOD * np.arange(0, int(time[-1] / PERIOD) + 1)
     phase_buffer = matched_delay(sources, p0)
-    return clock_table(p0, edges, reads), phase_buffer
+    period = mux_period(time, data["v(xdut.clk)"], setup.vdd, reads[-1][0])
+    # the last code selects p15: its delay through the mux places the level run's clock as code 0
+    rise = lm.crossings(time, data["v(xdut.clk)"], mid, "rise")
+    rise = rise[rise >= reads[-1][0]][0]
+    mux_delay = (rise - p0[p0 <= rise][-1] - (len(reads) - 1) * STEP) % PERIOD
+    return clock_table(p0, edges, reads), phase_buffer, (period, mux_delay)
 
 
 # THRESHOLDS
@@ -751,20 +798,19 @@ def characterise(setup, jobs=2):
     parameters and the CPU seconds of all its ngspice runs."""
     before = cpu_seconds()
 
-    def level_job():
-        deck, stop = level_deck(setup)
-        return analyse_levels(setup, run(setup, "levels", deck, LEVEL_SAVES, stop))
-
-    def clock_job():
+    def clock_then_levels():
         deck, stop = clock_deck(setup)
-        return analyse_clock(setup, run(setup, "clock", deck, CLOCK_SAVES, stop))
+        clock_result, phase_buffer, (period, mux_delay) = analyse_clock(
+            setup, run(setup, "clock", deck, CLOCK_SAVES, stop))
+        folder = setup.workdir / "levels"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck, stop = level_deck(setup, period, phase_buffer + mux_delay, folder)
+        return clock_result, phase_buffer, analyse_levels(setup, run(setup, "levels", deck, LEVEL_SAVES, stop))
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        clock_future = pool.submit(clock_job)
-        level_future = pool.submit(level_job)
         threshold_future = pool.submit(measure_thresholds, setup)
-        levels = level_future.result()
-        clock_result, phase_buffer = clock_future.result()
+        chain = pool.submit(clock_then_levels)
+        clock_result, phase_buffer, levels = chain.result()
         threshold_values = threshold_future.result()
     params = parameters(setup, levels, clock_result, phase_buffer, threshold_values)
     return params, cpu_seconds() - before

@@ -213,13 +213,6 @@ def replay_receiver(source=None):
     return "\n".join(lines) + "\n"
 
 
-def filesource(name, nodes, file):
-    count = len(nodes)
-    return (f"A{name} [{' '.join(f'%v({node})' for node in nodes)}] {name}_file\n"
-            f".model {name}_file filesource (file=\"{file}\" amploffset=[{' '.join(['0'] * count)}] "
-            f"amplscale=[{' '.join(['1'] * count)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
-
-
 def replay_files(recorded, shift, stop, folder):
     """Replay sources: the recorded pads of the wire and its neighbours `shift` later, and the
     forwarded clock's pad and the mux output as they were. Filesource interpolates without
@@ -238,9 +231,9 @@ def replay_files(recorded, shift, stop, folder):
     np.savetxt(folder / "clock.txt", np.column_stack([time, recorded["v(ck_pad)"], recorded["v(xdut.clk)"]]),
                fmt="%.12e")
     return (f"* PADS, DATA AND NEIGHBOURS {shift * 1e12:+.1f} ps LATER THAN IN THE MAIN RUN\n"
-            + filesource("pads", PADS, "pads.txt")
+            + ch.filesource("pads", PADS, "pads.txt")
             + "\n* FORWARDED CLOCK'S PAD AND MUX OUTPUT\n"
-            + filesource("clocks", ("ck_pad", "selected"), "clock.txt"))
+            + ch.filesource("clocks", ("ck_pad", "selected"), "clock.txt"))
 
 
 def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options="", recorded=None):

@@ -361,3 +361,41 @@ def test_still_sampler_comes_from_the_cells_given(tmp_path):
                      + SAMPLER.read_text().replace("l=0.35", "l=0.25", 1))
     _, text = ch.still_sampler(0, cells)
     assert "XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.25" in text and "R1 a b" not in text
+
+
+def square_clock(time, rise, high):
+    """Trapezoid clock of PERIOD rising through mid-supply at rise (mod PERIOD), 100 ps edges."""
+    phase = (time - rise + 50e-12) % ch.PERIOD
+    up = np.clip(phase / 100e-12, 0, 1)
+    down = np.clip((phase - high) / 100e-12, 0, 1)
+    return 1.8 * (up - down)
+
+
+def test_mux_period_starts_a_quarter_after_a_rise():
+    time = np.arange(0, 20e-9, 1e-12)
+    clk = square_clock(time, 0.3e-9, 600e-12)
+    grid, values, rise = ch.mux_period(time, clk, 1.8, 10e-9)
+    assert grid[0] == 0 and grid[-1] < ch.PERIOD and np.allclose(np.diff(grid), ch.MUX_GRID)
+    assert rise == pytest.approx(0.75 * ch.PERIOD, abs=2e-12)
+    assert np.interp(rise, grid, values) == pytest.approx(0.9, abs=0.02)
+    assert values[0] == pytest.approx(1.8) and values.min() == pytest.approx(0.0)
+
+
+def test_mux_period_needs_a_whole_period():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(ch.CharError):
+        ch.mux_period(time, square_clock(time, 0.3e-9, 600e-12), 1.8, 4.5e-9)
+    with pytest.raises(ch.CharError):
+        ch.mux_period(time, np.zeros_like(time), 1.8, 0.0)
+
+
+@pytest.mark.parametrize("first_rise", [0.2e-9, 1.9e-9])
+def test_tiled_clock_rises_where_asked(first_rise):
+    time = np.arange(0, 20e-9, 1e-12)
+    period = ch.mux_period(time, square_clock(time, 0.3e-9, 600e-12), 1.8, 10e-9)
+    times, values = ch.tiled_clock(period, first_rise, 12e-9)
+    assert times[0] == 0 and times[-1] >= 12e-9 and np.all(np.diff(times) > 0)
+    rises = ch.lm.crossings(times, values, 0.9, "rise")
+    assert np.allclose(rises, first_rise % ch.PERIOD + ch.PERIOD * np.arange(len(rises)), atol=2e-12)
+    falls = ch.lm.crossings(times, values, 0.9, "fall")
+    assert np.allclose((falls - rises[0]) % ch.PERIOD, 600e-12, atol=2e-12)
