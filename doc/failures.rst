@@ -130,6 +130,8 @@ Lane
 - **Trim fault stopped the characterisation at ff_cold.** In the clean-clone run the trim-pair fault's rerun of the model bench at ff_cold failed instead of giving a figure: on the faulted netlist one error sampler's threshold lay at the full zero level, the servo pinned the level at −259 mV, and one stray decision among eleven made the threshold measurement raise. A threshold pinned at a full level with at most two stray decisions is now out of reach and filled from the line, as one with no flip at all; a swapped sampler, with many decisions on the wrong side, still raises. A run of the faulted model bench at ff_cold by hand afterwards gave ``cal_fail_flagged`` 0, as tt and ss_hot had in the clean-clone run.
 - **Phase-detector runs cost half the lane.** At ``trtol=1`` the two runs took 1,300 to 2,300 CPU s a corner. They now simulate the receiver alone: its pads, the neighbours' and the forwarded clock's are replayed from the main run through ``filesource`` (a PWL source would break the step at every recorded point), the data shifted by ±1.5 steps, and the mux output replayed in place of the mux; the deserialisers stand in as their pin loads. Against the full runs at ff_cold the levels agreed within 2 mV rms, the sampling instants within 3 ps and none of 260 decisions differed, at 259 to 331 CPU s a corner. At ss_hot two +error decisions within about 1 mV of their trip changed (44 right and 4 wrong against 46 and 4).
 - **Wrong updates from half B at ss_hot.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split was balanced for a sharp clock; its input inverter's trip point is now set for the mux's slow edges (see the clock generator's entry "Half B's window 20 ps short at ss_hot behind the mux").
+- **Ones kept level on an early window at ss_hot.** In a lane run outside sign-off at ss_hot (schematic, 278 bits in the main run), the run with the window 1.5 steps early (the data late) gave 49 right and 4 wrong updates (92.5 %), all the pattern 1 0 1 1, and ones after a zero kept 0.74 to 0.86 of V0. The integrator is not the cause: a linear integral of the received input over the lane's own windows gives the same ratios within 0.01 for ones. Three effects add up. Ones are 21.5 ps wider than zeros at the pad, about 18 ps of it from the driver (its output stage falls 23 ps slower than it rises), so a one next to a differing bit keeps about 0.04·V0 more than the mean and a zero 0.04 less. The pad edge rises from 10 to 50 % in 44 to 59 ps and from 50 to 90 % in 106 to 150 ps, so early and late losses balance 38 ps after the centre between crossings; the lane measures its centre from that balance (design review R6), and its early run opened the windows 79 and 75 ps ahead of the crossing-centred bit, where the integrator's block test takes 117 ps. The error thresholds in use were 0.76 and 0.72 of half A's V0 in the lane, because the characterisation's level run clocked the clock generator from a sharp bench phase, where half A's window was 534 ps against 556 ps behind the mux (see the next entry). In replays of the main run's pads, removing the rise and fall skew gave 52 right and 1 wrong, and half A's codes at 0.80 of the lane's V0 as well gave 56 and 1. Timing the centre from the crossings instead only moved the miss to the late run (44 right, 4 wrong), so it was not adopted.
+- **Characterisation's V0 off behind a sharp clock.** The level run drove the clock generator from a bench phase with sharp edges, while its input inverter is set for the mux's slow edges, so at ss_hot half A's one level came out 155 mV and half B's 164 mV, against 163 and 160 mV in the lane; the error codes, set at 0.80 of those levels, landed at 0.76 to 0.79 of the lane's. The level run now replays one period of the mux output from the clock run, at the last code, placed as code 0's output would be, and gives 163.5 and 159.7 mV at ss_hot (characterisation runs outside sign-off). The whole mux in the level run gave the same levels within 4.5 mV at tt but tripled that run's CPU (254 against 83 s). The replay costs about 35 s more than the bench phase. The pulse response near its edges still differs from the run with the whole mux by up to 15 mV at tt, because the integrators' clock kick at ``rxo`` follows the clock's phase, which the replay places about 6 ps earlier than the mux at code 0.
 - **Device bypass spoiled the operating point at ff_cold.** ``.options bypass=1`` took about 15 % off a lane run at tt, but at ff_cold the operating point came out with ``ibias`` at 0.013 V instead of 0.79 V, the bias filter then charged through 82 kΩ for about 66 ns, the integrators gave no level for the first 25 ns, and the main run had 11 errors with a −2.1 mV margin. The option was taken out of the lane deck again.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 
@@ -145,4 +147,5 @@ Logic and model
 - **UPDATES read zero.** Every write to WIRE_SEL cleared the counters, and the bench selects the wire just before reading. Only a change of wire clears them now.
 - **Calibration case at 0.98 of the range was out of range.** The model added 0.98 of the range on top of the sampler's own random offset; the factor now applies to the whole offset.
 - **Calibration case of one sign.** The model bench applies only a positive offset of 1.2 times the trim half range, so a trim range that has moved upward (an ``XMTN`` drawn shorter than ``XMTP``) still flags that case, and no model row catches it; the mirrored slip on ``XMTP`` is the circuit fault that the configuration carries. The case now runs once with each sign, and the flag counts only when both runs raise it; a model test pushes the trim table off centre by 0.3 of its half range each way and sees the flag clear both times.
+- **Characterisation tolerances below its own reproducibility.** With no other change, a maximum time step of 19.5 ps instead of 20 ps moved the tt characterisation's thresholds by up to 5.1 mV, the integrator levels by 3.4 mV (6.4 mV at ff_cold), the pulse response by 3.0 mV and clock edges by 4.7 ps. The threshold servo leaves its best bracket up to 5.5 mV wide, and its path changes when one level near the trip moves by a millivolt, and clock edges move with the 20 ps grid until the next breakpoint. The cheaper characterisation (samplers held at their bench codes by their drivers' on-resistance in the level and clock runs, about 320 against 630 CPU s at tt) was therefore checked against that spread and by operating points (trim-gate voltages within 0.34 mV of the full sampler), and the model bench's figures came out the same at the three corners.
 - **Model reads the two zeros as one, partly mended.** The sampler places code −m half a step below the line through the plus codes, and −0 one step below +0, while the model interpolated its threshold table over signed codes and read −0 as +0. The model now decodes the logic's ladder code and gives −0 the midpoint of the thresholds at −1 and +0. Still open: the tables are over signed codes, so a minus code other than −0 is up to half a step (about 1.7 mV) off, and the code file carries −0 as 0, so a trained −0 reaches the lane deck as +0. Next: thresholds against the ladder position (±(m + 0.5)) in the model and the characterisation's line, and −0 in the code file.
