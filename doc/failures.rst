@@ -107,7 +107,7 @@ Offset bench
 - **Trim ladders too slow for the logic's search.** A decision reaches the word register up to 21.75 ns after its window, so the logic's five-word blank counted decisions made about 28 ns after a code change, and at ss_hot a 63 to 64 carry was still 3 codes off at 50 ns and needed 95 ns to reach 0.2 LSB. The legs are 80 kΩ now (80 µm, each length counting the resistor's head of about 1 kΩ so that 2R stays twice R). Fed straight from the 4 kΩ ladder outputs the trim gates relaxed within each half period and lost the clock kick's held difference, which adds to the trim, so the step fell by 13 % and the range at ff_cold to 1.22·V0. A 12 kΩ feed to each trim gate brings the step back (3.61 mV at ff_cold, range 1.38·V0), and a 64-code step settles to 0.2 LSB in 13 ns at ss_hot. The blank is four words, and the offset bench counts from the window whose decision the logic counts first (18.75 ns after the change), about 75 CPU s a sample. The ladders draw 120 µA a sampler, 0.8 pJ/b a wire.
 - **Trials started 6 windows after verify.** The last verify round left a ladder one LSB away, often across a carry, and ``d`` at code 15 read 12 mV off. The trials now wait 100 ns.
 - **Bench clock jitter.** Sine-driven inverter chains, and pulses parked during blanks by moving their delay, lost the breakpoints, and the edges moved by up to 15 ps between windows. The clock generator is replaced by three bench pulses into inverters sized like its final drivers (50 % points within 0.5 ps at tt).
-- **Gap between −0 and +0.** The sign swapped two different ladders onto the trim gates, and their short pull-up resistors mismatch by about 2 %, so at magnitude 0 the gates differed by that mismatch and the swap gave it opposite signs at −0 and +0. In the sign-off decks the gate difference jumped 4.0 to 11.8 steps from −0 to +0 on the five samplers that ended over or near 12 mV, against one step elsewhere, and over 20 tt mismatch seeds of the sampler alone the jump ranged from −9.3 to +7.8 steps. The search and verify never compare the two zeros, so those samplers ended at −0 up to 24.9 mV off. The sampler now makes one offset-binary code (bit i = s xnor m_i, top bit s) that drives two equal 8-bit ladders, one fixed on each trim gate, so −0 sits one step below +0 and mismatch moves every code alike: over 20 tt seeds the −0 to +0 step is 0.14 to 1.87 steps. A leg is 2R less its driver's 260 Ω, because at a full 2R the middle step, where every bit changes, came out 0.27 step short. Built into the sampler first, the conversion took 38 transistors a sampler (47 to 85) and doubled an offset sample's CPU. It now sits in the logic, whose ``sampler_codes`` port carries the ladder code, and each bit drives the two legs through one and two inverters, so the legs still see 260 Ω. The sampler has 55 transistors, an offset sample at tt takes about 68 CPU s instead of 125 (samples 1 to 3, reruns of the sign-off decks), and the trip points from 1 kΩ are unchanged at 0, −0, ±1, ±5, ±64 and ±127. Removing devices reorders the mismatch draws, so an offset sample of a given number is a different draw after the change: with 30 unconnected devices in place of the removed ones, samples 1 to 3 at tt gave the old codes and residuals exactly.
+- **Gap between −0 and +0.** The sign swapped two different ladders onto the trim gates, and their short pull-up resistors mismatch by about 2 %, so at magnitude 0 the gates differed by that mismatch and the swap gave it opposite signs at −0 and +0. In the sign-off decks the gate difference jumped 4.0 to 11.8 steps from −0 to +0 on the five samplers that ended over or near 12 mV, against one step elsewhere, and over 20 tt mismatch seeds of the sampler alone the jump ranged from −9.3 to +7.8 steps. The search and verify never compare the two zeros, so those samplers ended at −0 up to 24.9 mV off. The trim now takes one offset-binary code (bit i = s xnor m_i, top bit s) on two equal 8-bit ladders, one fixed on each trim gate, so −0 sits one step below +0 and mismatch moves every code alike: over 20 tt seeds the −0 to +0 step is 0.14 to 1.87 steps. A leg is 2R less its driver's 260 Ω, because at a full 2R the middle step, where every bit changes, came out 0.27 step short. Built into the sampler first, the conversion took 38 transistors a sampler (47 to 85) and doubled an offset sample's CPU. It now sits in the logic, whose ``sampler_codes`` port carries the ladder code, and each bit drives the two legs through one and two inverters, so the legs still see 260 Ω. The sampler has 55 transistors, an offset sample at tt takes about 68 CPU s instead of 125 (samples 1 to 3, reruns of the sign-off decks), and the trip points from 1 kΩ are unchanged at 0, −0, ±1, ±5, ±64 and ±127. Removing devices reorders the mismatch draws, so an offset sample of a given number is a different draw after the change: with 30 unconnected devices in place of the removed ones, samples 1 to 3 at tt gave the old codes and residuals exactly.
 - **Resolve measured off-centre.** With no code at zero trim, ±5 mV around code +0 gave sampler a about 1 mV of overdrive at ss_cold, and it took 327 ps. The timing bench now centres its inputs where the two sides resolve equally fast: 209 ps at ss_cold and 182 ps at ss_hot against holds of 220 and 203 ps, and 130.6 ps at ff 125 °C 1.71 V against 120 ps, still a miss (see the crossed-corner record).
 - **History-dependent threshold at ff_cold, open.** In one offset-bench sample at ff_cold on the new sampler, the data sampler's threshold on the receiver half depended on its last decision by at least 18 mV: the search decided 0 at +16 after zeros, verify decided 1 at +15 to +18 after ones, and the sampler ended unverified at +18 with −19.2 mV left. The sampler alone from 1 kΩ shows no such history at that code and seed, so the cause lies with the integrator's outputs or the shared tail; not isolated yet. A smaller form of it shows in every sample: each decision kicks the trim gates by an amount that depends on the decision, up to about 1 mV of gate difference (0.4 step) at ss_hot, so a sampler on a code boundary splits its votes by its history. With the code conversion moved into the logic the mismatch draws changed, and the 60 new samples (``signoff sim`` of the offset bench at the three corners, schematic) left at most 4.9, 5.7 and 4.0 mV at tt, ss_hot and ff_cold; the mechanism is still open, and a draw like the old sample 17 would miss again.
 - **Samplers decide before the window closes, open.** In the offset bench, at the 50 % rise of ``smp_a`` the integrator's switch gate ``intb`` is only at 0.28 V at tt, 0.04 V at ss_hot and 0.55 V at ff_cold (sample 1, sign step), so both PMOS switches conduct for the first 20 to 40 ps of the decision and the pair still drives the outputs. The residual after trim follows this hand-over by picoseconds: with ``int`` moved 2.2 ps earlier the ff_cold codes moved by 2 to 5 LSB and the residuals of samples 1, 6 and 19 went from 2.4, 14.1 and 12.8 mV to 8.2, 8.3 and 3.1 mV. The bench's pulses use the tt timing at every corner. Not fixed: the window should close before the samplers' clock rises at every corner, through the clock generator's split or the integrator's switch drive.

@@ -2,7 +2,7 @@
 
 Letnull is the receive slice of a 16-wire die-to-die link on a silicon interposer, built in SKY130. Each single-ended wire runs at 1.6 Gb/s (UI 625 ps) beside a forwarded 800 MHz clock. Two integrating receivers per wire take turns, one per clock half, and three StrongARM samplers on each decide the bit and flag a lost level against ±Vref. The phase of every wire is tracked by an integrating baud-rate Mueller-Muller phase detector built on those samples, so the slice needs no edge samplers and no delay trim set once at test.
 
-This release holds the data path of one wire on transistors (about 1,140 of them), the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the layout, the integration model and the datasheet are not built yet (see `signoff/pending`).
+This release holds the data path of one wire on transistors (about 1,200 of them), the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the layout, the integration model and the datasheet are not built yet (see `signoff/pending`).
 
 ```
  far die (letnull_top)            interposer, 3 mm                    near die, one wire of 16
@@ -55,7 +55,7 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are th
 | `letnull_driver` | `in out vdd vss` | Four inverters and two `res_high_po` legs, about 70 Ω out at tt. Drives data, the forwarded clock and both neighbours. |
 | `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by five around `ref` (±0.18 V at the pair); the pad sees no termination. |
 | `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
-| `letnull_sampler` | `inp inn clk s m6..m0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail. Sign and magnitude become one offset-binary code (bit i = s xnor m_i, top bit s) that drives two equal 8-bit R-2R ladders (80 kΩ legs, 8 kΩ feeds), one on each trim gate, so −0 sits one step below +0. In use (block runs, schematic) 3.42 to 3.55 mV a code, range at least ±1.48·V0 at every corner, a held code keeps its ratio to V0 within 2.5 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 8.5 ns at ss_hot. |
+| `letnull_sampler` | `inp inn clk t7..t0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail. The logic drives the 8-bit offset-binary ladder code (+m at 128 + m, −m at 127 − m), and each bit drives a leg of two equal R-2R ladders (80 kΩ legs, 8 kΩ feeds), one on each trim gate, through an inverter of its own, so −0 sits one step below +0. 55 transistors. In use (block runs, schematic) 3.42 to 3.55 mV a code, range at least ±1.48·V0 at every corner, a held code keeps its ratio to V0 within 2.5 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 8.5 ns at ss_hot. |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
 | `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the input inverter's trip point set for the mux's slow edges so that behind the mux the two halves' windows differ by −2.7, +0.4 and −2.1 ps on average over the 16 codes at tt, ss_hot and ff_cold (receiver clock runs, schematic), sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
@@ -89,7 +89,7 @@ Training runs by itself after reset and on a retrain: `sync`, the offset search 
 | 0x03 | WIRE_SEL | bits 3:0 wire shown below; a change of wire clears its counters |
 | 0x04 | PHASE | binary phase index; a write in frozen mode sets the target |
 | 0x05 | LEVELS | bits 6:0 V0 and 14:8 Vmin of the wire's +error sampler, from its offset code |
-| 0x08 to 0x0D | CODE_DA to CODE_ENB | sampler codes {s, m6..m0}, writable in frozen mode |
+| 0x08 to 0x0D | CODE_DA to CODE_ENB | sampler codes {s, m6..m0}, writable in frozen mode; `sampler_codes` carries them to the ladders in offset binary |
 | 0x0E | ERRORS | words with a mismatch once trained |
 | 0x0F | UPDATES | bits 15:0 early and 31:16 late phase steps |
 | 0x10 | TRAIN_CYCLES | word cycles from reset release or retrain to trained |
