@@ -122,7 +122,7 @@ Lane
 
 - **Threshold sweep lost its flip at ss_hot.** The fine sweep was placed ±12 mV of input around the input that the coarse levels pointed to, but near the full-bit level the integrator is nearly flat, so a small error in level became a large one in input, and the fine sweep missed the flip; the lane bench stopped at ss_hot in the first sign-off run. The fine sweep now spans the two coarse input steps that bracket the flip, and where it still finds none the coarse threshold stands with a printed note.
 - **Ones lose too little level on an early window.** In a development run at tt with the first mux, with the data 1.5 steps late, a one after a zero kept about 0.83 of its full level while a zero after a one fell to about 0.55, so the +error sampler at 0.80 of the one level missed many ones, and the truth table turned the pattern 1 0 1 1 into a false late update: 87 % right updates and 0.34 updates per bit against 95 % and 0.35. The integrator's block runs show the same asymmetry (ones whose later neighbour differs kept 0.75 to 0.88 of their level on a late window, zeros 0.61 to 0.67), so it lies in the integrator's hand-over between the pair's devices; the exact mechanism was not isolated. Not fixed; the rows stand in ``signoff/pending``.
-- **Stale bits in the first words after sync.** The lane read 2 errors in 264 bits while every sampler decision was right: the word loaded at the second ``div`` edge after ``sync`` held old ``q3`` bits. Comparison starts at the third edge (12 ns), still 256 bits.
+- **Stale bits in the first words after sync.** The lane read 2 errors in 264 bits while every sampler decision was right: the word loaded at the second ``div`` edge after ``sync`` held old ``q3`` bits. Comparison started at a fixed 12 ns, meant as the third edge, but the loads move with the phase code: in a lane run at ss_hot with phase 13 the second load after sync fell at 12.5 ns, and its stale bit counted as one error in 264 bits. Comparison now starts at the third ``div`` edge after sync, 256 bits at every code.
 - **Lane levels 17 % below the model's table.** The block runs used an 82 kΩ bias resistor while the lane deck kept 102 kΩ. The lane deck now takes the bias and reference resistors from the characterisation through a generated ``.param`` line.
 - **Operating point without gmin stepping.** Skipping gmin stepping saved about 20 s a run, but source stepping alone then failed at the 82 kΩ bias and the main run passed 18 CPU minutes; gmin stepping is back on.
 - **Phase detector short of updates at tt and ff_cold.** In the sign-off lane the runs with the data early gave 42 updates with 5 wrong at tt (0.331 a bit, 88.1 %) and 44 with 4 wrong at ff_cold, while ss_hot met both rows. Two causes were found. The characterisation measured thresholds in use on half A only and gave half B the same table, while half B's error samplers trip about 0.07·V0 nearer zero on their own clock; both halves are now measured in one run, each on its own phase (tt then gave 0.425 and 96.3 %). The rest was numerical (see the next entry): at ff_cold, with the same parameters and codes, the phase-detector pair gave 36 updates with 3 wrong in the early run at the default ``trtol``, and 64 right updates in each run (0.504 a bit, 100 %) at ``trtol=1``, in runs by hand outside sign-off. The phase-detector runs use ``trtol=1`` now, at about twice the CPU.

@@ -31,11 +31,12 @@ SAMPLERS = ch.SAMPLERS
 
 # bench set-up
 SYNC = 3e-9               # divider start
-SETTLE = 12e-9            # words before this are not compared; the first two loads after sync hold stale bits
+SETTLE = 12e-9            # windows and energy before this are not counted
+STALE_LOADS = 2           # the first two loads after sync hold bits from before it
 PD_SETTLE = 3e-9          # windows before this are not counted in the phase-detector runs
 NEIGHBOUR_OFFSETS = (41, 87)
 PD_STEPS = 1.5
-MAIN_BITS = 278           # 32 words, 256 bits, compared after SETTLE at every corner
+MAIN_BITS = 278           # 32 words, 256 bits, compared after the stale loads at every corner
 PD_BITS = 136             # one PRBS7 period counted after PD_SETTLE
 MODEL_SEED = 1
 
@@ -288,12 +289,14 @@ def decisions(data, vdd, first):
 
 
 def deserialised(data, vdd):
-    """Bits from the data deserialisers, read 100 ps before each div rising edge, oldest first,
-    interleaved half A then half B within each pair, and the other way round."""
+    """Bits from the data deserialisers, read 100 ps before each div rising edge from the third
+    after sync, oldest first, interleaved half A then half B within each pair, and the other way
+    round. Where the loads fall against a fixed time follows the phase code, so they are counted
+    from sync."""
     time = data["time"]
     mid = vdd / 2
     edges = lm.crossings(time, data["v(div)"], mid, "rise")
-    edges = edges[edges > SETTLE]
+    edges = edges[edges > SYNC + EDGE][STALE_LOADS:]
     if edges.size < 4:
         raise LaneError("div has too few edges")
     reads = edges - 100e-12

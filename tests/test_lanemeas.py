@@ -382,3 +382,42 @@ def test_replay_of_a_short_or_incomplete_recording_fails(tmp_path):
         lane.replay_files(run, 117e-12, 15e-9, tmp_path)
     with pytest.raises(lane.LaneError):
         lane.replay_files({}, 117e-12, 15e-9, tmp_path)
+
+
+def deserialiser_waves(first_edge, words, stale):
+    """div rising every 5 ns from first_edge, and q pins that hold word k's nibbles from just
+    after edge k-1; the loads listed in stale hold ones in place of their bits."""
+    import lane
+    time = np.arange(0, first_edge + 5e-9 * len(words) + 1e-9, 10e-12)
+    phase = (time - first_edge) % 5e-9
+    div = np.where(phase < 2.5e-9, 1.8, 0.0)
+    div[time < first_edge - 10e-12] = 0.0
+    data = {"time": time, "v(div)": div}
+    index = np.clip(np.floor((time - first_edge) / 5e-9).astype(int) + 1, 0, len(words) - 1)
+    for half, offset in (("da", 0), ("db", 1)):
+        for bit in range(4):
+            level = np.array([1 if k in stale else word[2 * (3 - bit) + offset] for k, word in enumerate(words)])
+            data[f"v({half}_q{bit})"] = 1.8 * level[index]
+    assert lane.SYNC < first_edge
+    return data
+
+
+@pytest.mark.parametrize("first_edge", [7.5e-9, 11.9e-9, 12.6e-9])
+def test_deserialised_skips_the_stale_loads_wherever_they_fall(first_edge):
+    import lane
+    rng = np.random.default_rng(3)
+    words = [list(rng.integers(0, 2, 8)) for _ in range(8)]
+    data = deserialiser_waves(first_edge, words, stale={0, 1})
+    streams = lane.deserialised(data, 1.8)
+    # the loads at the first two edges are left out, half A's nibble first in the first stream
+    expected = np.concatenate(words[2:len(words)])
+    assert np.array_equal(streams[0][:expected.size], expected)
+    swapped = np.array(words[2:]).reshape(-1, 4, 2)[:, :, ::-1].reshape(-1)
+    assert np.array_equal(streams[1][:swapped.size], swapped)
+
+
+def test_deserialised_without_edges_fails():
+    import lane
+    data = deserialiser_waves(7.5e-9, [[0] * 8] * 4, stale=set())
+    with pytest.raises(lane.LaneError):
+        lane.deserialised(data, 1.8)
