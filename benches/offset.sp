@@ -33,13 +33,6 @@ Xsmp smp_src smp_a vdd_b 0 bench_stage wn=5 wp=12.5    $ sampler driver
 Cint int_a 0 3f      $ window wire
 Crst rst_a 0 11f     $ clock generator's slip and sync flops, and wire
 
-* STEP GRID
-* Breakpoints every 4 ps from 20 ps before each counted sampling edge to 140 ps after it. With
-* the 20 to 40 ps steps that the run takes otherwise, the latches' regeneration decided thresholds
-* tens of mV away from a run at 1 ps steps, and the grid matches that run.
-Vgrid grid 0 PULSE(0 1m 1 4p 4p 4p 16p 1)
-Rgrid grid 0 1k
-
 * EQUALISE
 Vequ equ_src 0 {vdd}
 Requ equ_src equ 1k
@@ -115,6 +108,10 @@ Cen en 0 5f
 .control
 set num_threads=1
 option klu
+* Run at trtol=1. At the default the steps across the window's close and the sampling edge were
+* 17 to 28 ps, the step pattern followed the previous window, and ff_cold thresholds landed up to
+* 34 mV from a 0.5 ps run. A breakpoint grid altered during the run sets no breakpoints.
+option trtol=1
 save v(vdd_b) v(smp_a) v(xhalf.outp) v(xhalf.outn) v(d) v(ep) v(en)
 
 * TIMING, SECONDS
@@ -123,8 +120,6 @@ let read_delay = 0.6e-9
 let change_delay = 0.25e-9
 let edge = 50e-12
 let first_stop = 3.2e-9
-let grid_before = 20e-12
-let grid_periods = 10
 * A run stops a margin after each predicted read.
 let stop_margin = 50e-12
 let t_end = 2e-6
@@ -289,8 +284,6 @@ while phase lt 8 + verify_rounds + 1
     while vote le votes
       let window = last_window + blank_windows + vote
       let t_edge = first_smp + (window - 1) * period
-      let t_from = t_edge - grid_before
-      alter @vgrid[pulse] = [ 0 1m $&t_from 4p 4p 4p 16p $&grid_periods ]
       let t_stop = t_edge + read_delay + stop_margin
       delete all
       stop when time gt $&t_stop
@@ -400,8 +393,6 @@ while phase lt 8 + verify_rounds + 1
     let count = 0
     while count lt max_trials
       let t_edge = first_smp + (window - 1) * period
-      let t_from = t_edge - grid_before
-      alter @vgrid[pulse] = [ 0 1m $&t_from 4p 4p 4p 16p $&grid_periods ]
       let t_stop = t_edge + read_delay + stop_margin
       delete all
       stop when time gt $&t_stop

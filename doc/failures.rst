@@ -102,15 +102,16 @@ Offset bench
 - **Level crept through the input divider.** A held trial step pulled ``ref`` through the divider's bottom leg, and the level moved 0.2 to 0.4 mV a window. The trial input goes through 1 kΩ and 30 fF instead.
 - **Operating point at ff_cold.** The clock generator's dynamic divider, slip and sync nodes float (near 1.0 V under gmin stepping), so every offset run needs gmin stepping there; ``.ic`` on those nodes did not cure it. The nodes are not given a defined state yet.
 - **Residual after trim over 12 mV.** Over 20 mismatch samples the worst residual was 18.7 mV at tt (7 samples over 12 mV) and 20.1 mV at ss_hot, with final codes clustered at ±1, 3, 7 and 15. The bench's search did not match the logic's (three votes, no verify), and three faults of the bench itself caused the clustering, listed below. The bench now runs the logic's search and verify, four votes a step and a 2–2 tie as not above.
-- **Offset decisions were numerical.** Through the latch's regeneration the run took 20 to 40 ps steps, and thresholds landed tens of mV from a run at 1 ps steps (tt sample 18: 15 of 27 decisions differed). A breakpoint source puts a step every 4 ps from 20 ps before to 140 ps after each counted sampling edge, which matches the 1 ps run.
+- **Offset decisions were numerical.** Through the latch's regeneration the run took 20 to 40 ps steps, and thresholds landed tens of mV from a run at 1 ps steps (tt sample 18: 15 of 27 decisions differed). A breakpoint source was meant to put a step every 4 ps around each counted sampling edge, but it never acted (see the next entries but one), and the bench now runs at ``trtol=1``.
 - **Blanks shorter than the trim ladders' settling.** The ladders' deep bits settle in 10 to 20 ns through the 600 kΩ ``res_high_po`` legs and their body capacitance, and the old bench blanked 5 to 17 ns, so it decided on codes that had not settled. A bench that blanked the logic's 5 words cost about 195 CPU s a sample.
 - **Trim ladders too slow for the logic's search.** A decision reaches the word register up to 21.75 ns after its window, so the logic's five-word blank counted decisions made about 28 ns after a code change, and at ss_hot a 63 to 64 carry was still 3 codes off at 50 ns and needed 95 ns to reach 0.2 LSB. The legs are 80 kΩ now (80 µm, each length counting the resistor's head of about 1 kΩ so that 2R stays twice R). Fed straight from the 4 kΩ ladder outputs the trim gates relaxed within each half period and lost the clock kick's held difference, which adds to the trim, so the step fell by 13 % and the range at ff_cold to 1.22·V0. A 12 kΩ feed to each trim gate brings the step back (3.61 mV at ff_cold, range 1.38·V0), and a 64-code step settles to 0.2 LSB in 13 ns at ss_hot. The blank is four words, and the offset bench counts from the window whose decision the logic counts first (18.75 ns after the change), about 75 CPU s a sample. The ladders draw 120 µA a sampler, 0.8 pJ/b a wire.
 - **Trials started 6 windows after verify.** The last verify round left a ladder one LSB away, often across a carry, and ``d`` at code 15 read 12 mV off. The trials now wait 100 ns.
 - **Bench clock jitter.** Sine-driven inverter chains, and pulses parked during blanks by moving their delay, lost the breakpoints, and the edges moved by up to 15 ps between windows. The clock generator is replaced by three bench pulses into inverters sized like its final drivers (50 % points within 0.5 ps at tt).
 - **Gap between −0 and +0.** The sign swapped two different ladders onto the trim gates, and their short pull-up resistors mismatch by about 2 %, so at magnitude 0 the gates differed by that mismatch and the swap gave it opposite signs at −0 and +0. In the sign-off decks the gate difference jumped 4.0 to 11.8 steps from −0 to +0 on the five samplers that ended over or near 12 mV, against one step elsewhere, and over 20 tt mismatch seeds of the sampler alone the jump ranged from −9.3 to +7.8 steps. The search and verify never compare the two zeros, so those samplers ended at −0 up to 24.9 mV off. The trim now takes one offset-binary code (bit i = s xnor m_i, top bit s) on two equal 8-bit ladders, one fixed on each trim gate, so −0 sits one step below +0 and mismatch moves every code alike: over 20 tt seeds the −0 to +0 step is 0.14 to 1.87 steps. A leg is 2R less its driver's 260 Ω, because at a full 2R the middle step, where every bit changes, came out 0.27 step short. Built into the sampler first, the conversion took 38 transistors a sampler (47 to 85) and doubled an offset sample's CPU. It now sits in the logic, whose ``sampler_codes`` port carries the ladder code, and each bit drives the two legs through one and two inverters, so the legs still see 260 Ω. The sampler has 55 transistors, an offset sample at tt takes about 68 CPU s instead of 125 (samples 1 to 3, reruns of the sign-off decks), and the trip points from 1 kΩ are unchanged at 0, −0, ±1, ±5, ±64 and ±127. Removing devices reorders the mismatch draws, so an offset sample of a given number is a different draw after the change: with 30 unconnected devices in place of the removed ones, samples 1 to 3 at tt gave the old codes and residuals exactly.
 - **Resolve measured off-centre.** With no code at zero trim, ±5 mV around code +0 gave sampler a about 1 mV of overdrive at ss_cold, and it took 327 ps. The timing bench now centres its inputs where the two sides resolve equally fast: 209 ps at ss_cold and 182 ps at ss_hot against holds of 220 and 203 ps, and 130.6 ps at ff 125 °C 1.71 V against 120 ps, still a miss (see the crossed-corner record).
-- **History-dependent threshold at ff_cold, open.** In one offset-bench sample at ff_cold on the new sampler, the data sampler's threshold on the receiver half depended on its last decision by at least 18 mV: the search decided 0 at +16 after zeros, verify decided 1 at +15 to +18 after ones, and the sampler ended unverified at +18 with −19.2 mV left. The sampler alone from 1 kΩ shows no such history at that code and seed, so the cause lies with the integrator's outputs or the shared tail; not isolated yet. A smaller form of it shows in every sample: each decision kicks the trim gates by an amount that depends on the decision, up to about 1 mV of gate difference (0.4 step) at ss_hot, so a sampler on a code boundary splits its votes by its history. With the code conversion moved into the logic the mismatch draws changed, and the 60 new samples (``signoff sim`` of the offset bench at the three corners, schematic) left at most 4.9, 5.7 and 4.0 mV at tt, ss_hot and ff_cold; the mechanism is still open, and a draw like the old sample 17 would miss again.
-- **Samplers decide before the window closes, open.** In the offset bench, at the 50 % rise of ``smp_a`` the integrator's switch gate ``intb`` is only at 0.28 V at tt, 0.04 V at ss_hot and 0.55 V at ff_cold (sample 1, sign step), so both PMOS switches conduct for the first 20 to 40 ps of the decision and the pair still drives the outputs. The residual after trim follows this hand-over by picoseconds: with ``int`` moved 2.2 ps earlier the ff_cold codes moved by 2 to 5 LSB and the residuals of samples 1, 6 and 19 went from 2.4, 14.1 and 12.8 mV to 8.2, 8.3 and 3.1 mV. The bench's pulses use the tt timing at every corner. Not fixed: the window should close before the samplers' clock rises at every corner, through the clock generator's split or the integrator's switch drive.
+- **History-dependent threshold at ff_cold, a step artefact.** In one offset-bench sample at ff_cold the data sampler ended unverified at +18 with −19.2 mV left, as if its threshold followed its last decision by 18 mV. The bench's breakpoint grid never acted, because ``alter`` gives a PULSE source new values during a run but sets no breakpoints (a small RC deck in ngspice 45 steps at 50 ps over the altered pulses, and every 4 ps over the same pulse written in the netlist). The counted windows therefore ran with 17 to 28 ps steps across the close of the window and the rise of ``smp_a``, and 11 ps steps through regeneration, and the steps into each edge followed the window before. At +16 with the outputs equalised, two windows at the same level of −0.86 mV reached the edge with ``xp − xn`` at −9.8 and +12.7 mV and decided 1 and 0. At 0.5 ps steps the threshold in use is 13 to 17 mV at +18 after either decision, and 4.8 to 6.4 mV at +15. ``trtol=1`` gives 5.2 to 6.3 mV at a twelfth of the 0.5 ps run's CPU, while a 4 ps step limit is about 5 mV off at 2.5 times the default cost. The bench now runs at ``trtol=1`` without the grid: on the old netlist the sample ends at +13, +1 and −6, all verified, with 2.3 mV left (187 CPU s against 155), and codes at ff_cold moved by up to 9 LSB, since the search and the trials had shared the error. On the new sampler, whose mismatch draws differ, the 60 samples (``signoff sim`` of the offset bench, schematic, about 85 CPU s a sample) leave at most 4.9, 4.7 and 5.8 mV at tt, ss_hot and ff_cold.
+- **Decision memory of about 1 mV, open.** After a one, ``tp − tn`` sits 0.5 to 0.6 mV lower at ff_cold and 0.8 mV lower at ss_hot (0.16 and 0.3 LSB of gate), recovering by a factor of 0.2 to 0.35 a window, which raises the next threshold. At ss_hot sample 1 a larger term of the opposite sign moves ``ep`` at −5 from 3.4 to 3.6 mV after a one to 4.4 to 4.6 mV after a zero. It follows the decision, not the input, and stays with the output latch held and with the trim gates tied to their ladders; not isolated.
+- **Samplers decide before the window closes, open.** In the offset bench, at the 50 % rise of ``smp_a`` the integrator's switch gate ``intb`` is only at 0.28 V at tt, 0.04 V at ss_hot and 0.55 V at ff_cold (sample 1, sign step), so both PMOS switches conduct for the first 20 to 40 ps of the decision and the pair still drives the outputs. The residual after trim follows this hand-over by picoseconds: with ``int`` moved 2.2 ps earlier the ff_cold codes moved by 2 to 5 LSB and the residuals of samples 1, 6 and 19 went from 2.4, 14.1 and 12.8 mV to 8.2, 8.3 and 3.1 mV, in runs whose breakpoint grid did not act (see above), so those figures should be measured again. The bench's pulses use the tt timing at every corner. Not fixed: the window should close before the samplers' clock rises at every corner, through the clock generator's split or the integrator's switch drive.
 - **Cost.** A sample took about 110 CPU s. Of its 220 windows, 190 are the search and verify steps, each 15 blank windows and 4 counted, and about 75 of the 97 time points a window follow the 12 pulse corners. KLU and saving only the measured vectors took it to about 90 s with identical codes and residuals on 9 samples. Merging near-coincident pulse corners saved 26 % of the points but moved codes (see the entry above), and smooth clock sources made decisions flip from vote to vote.
 - **Clocks parked in the blanks.** Holding the bench clocks through the blank and settle windows, and restarting them 6 windows (``smp`` 7) before each counted window, cut the Newton iterations by 34 %, but the trim gates' kicked level recovers by only a factor of about 0.44 a window at tt and 0.53 at ss_hot, and one code of ss_hot sample 20 moved by one step with two fewer verify rounds. Not adopted.
 - **Residual resolved only to its bracket.** The trials stop at 1 mV brackets and break near-ties on microvolts, so a sample's residual is reproducible only within its bracket (half-widths 0.19 to 1.6 mV); a residual of 12.06 mV against the 12 mV limit is not resolved by the bench. Not changed yet.
