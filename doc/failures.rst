@@ -8,6 +8,7 @@ Driver and channel
 
 - **Pad edge too slow at ss_hot.** The first driver (leg about 50 Ω, NMOS 30 µm) gave a 257 ps near-end fall at ss_hot against 250 ps. Fixed with a 40 µm NMOS, a 160 µm PMOS and a larger third stage: 225 ps, with 70 to 71 Ω at tt.
 - **Trace inductance too high.** The skin branches add about 0.09 nH/mm of internal inductance, so 0.36 nH/mm external gave 1.35 nH in all. Fixed with 0.31 nH/mm external and the DC resistance retuned.
+- **Ones wider than zeros at the pad, open.** On a bench of the lane's data path (two bench inverters, driver, channel with still neighbours, receiver divider; schematic, 51 bits a corner), ones left the far pad 38.8, 37.4 and 51.4 ps wider than zeros at ss_hot, tt and ff_cold (43.7 ps in a lane run at ss_hot). At ss_hot the output stage falls 21 ps slower than it rises, because ``XMN4`` is relatively weak there; at ff_cold that stage is balanced, and the slow PMOS rises of ``n1`` and ``n3`` give the excess. Every size tried moved ss_hot 1.3 to 2.5 times more than ff_cold: a wider ``XMN4`` (m=10) evened ss_hot only (9.0, 17.1 and 38.5 ps), and the best single change, ``XMP2`` at 4.9 µm instead of 6 µm, gave −13.0, −7.7 and +14.3 ps with output resistance, input load, energy and pad edge within 1 %. With it, and the characterisation of that time, the ss_hot lane's early phase-detector run gave 45 right and 3 wrong (93.8 %), against 49 and 4 without it. The change is not in this release: the phase-detector rows were met at the three corners without it once the characterisation's level run took the mux's clock, and it still needs lane runs at every corner. A spread within a few ps at every corner needs a correction that tracks the corner.
 - **ngspice has no ``pi``.** Expressions that used it stopped the run. The constant is written out.
 - **Braces in ``meas`` inside ``.control`` are not evaluated.** Such measures printed nothing; they are ``.meas`` lines in the netlist now.
 
