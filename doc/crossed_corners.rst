@@ -6,7 +6,7 @@ bench of each block once at each crossed corner, on the netlists of this release
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
 none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 2``,
-whose decks and waveforms stay in ``build/crossed``, and which took 52.5 CPU minutes of ngspice.
+whose decks and waveforms stay in ``build/crossed``, and which took 29.2 CPU minutes of ngspice.
 
 Corners
 -------
@@ -167,11 +167,11 @@ Results
      - fail: resolve 5 mV
    * - sampler
      - ff_rc_high
-     - thresholds reached -116.3 / 62.6 / 121.9 mV [all codes within reach]; step 2.98 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -375 to 381 mV [beyond -235 to 269 mV (1.25 V0)]; linearity 0.06 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
+     - thresholds reached -116.2 / 62.6 / 121.9 mV [all codes within reach]; step 2.98 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -375 to 381 mV [beyond -235 to 269 mV (1.25 V0)]; linearity 0.06 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
      - pass
    * - sampler
      - ss_rc_low
-     - thresholds reached -164.2 / 88.3 / 167.3 mV [all codes within reach]; step 4.16 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -525 to 531 mV [beyond -287 to 325 mV (1.25 V0)]; linearity 0.56 codes [at most 3 codes]; resolve 5 mV 157 ps [below the hold, 171 ps]; clock to q 313 ps [below 400 ps]
+     - thresholds reached -164.3 / 84.8 / 166.1 mV [all codes within reach]; step 4.14 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -524 to 526 mV [beyond -287 to 325 mV (1.25 V0)]; linearity 0.19 codes [at most 3 codes]; resolve 5 mV 157 ps [below the hold, 171 ps]; clock to q 313 ps [below 400 ps]
      - pass
    * - phasemux
      - ss_cold
