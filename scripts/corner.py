@@ -8,6 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "letnull.limits.toml"
+
+# ngspice as sign-off runs it: HSPICE-compatible parsing moves the kit's devices by several
+# per cent at 125 C and -40 C. Sign-off sets its own folder, which stays.
+os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
 CROSSED = ROOT / "scripts" / "crossed_corners.toml"
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner  # noqa: E402,F401  (points ngspice at the project's init file, as sign-off runs it)
 import ladder_code  # noqa: E402
 
 PERIOD_PS = 1250.0

@@ -9,6 +9,7 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "scripts"))
 MODEL = HERE.parent / "build" / "model" / "letnull_model"
+os.environ.setdefault("SPICE_USERINIT_DIR", str(HERE.parent / "spice"))   # ngspice as sign-off runs it
 
 
 def known_misses():

@@ -1,0 +1,3 @@
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
