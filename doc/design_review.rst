@@ -41,7 +41,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - An update-rate run offset from a trained code that rests anywhere in the dead zone leaves a third of cases with no updates.
      - The two phase-detector runs place the data 1.5 steps late and 1.5 steps early of the window centre measured in the main run.
-     - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench, with the phase-detector runs at ``trtol=1`` on the receiver alone, replaying the main run's pads and selected clock. Met at tt and ff_cold; at ss_hot ``pd_direction`` misses at 92.3 %: the halves' windows now agree, but a one after a zero keeps 0.76 to 0.82 of V0 with the data 1.5 steps early (``signoff/pending``).
+     - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench, with the phase-detector runs at ``trtol=1`` on the receiver alone, replaying the main run's pads and selected clock. Met at tt and ff_cold; at ss_hot ``pd_direction`` misses at 91.8 % in the clean-clone sign-off run: with the window 1.5 steps early a one after a zero keeps level at the +error threshold, through the driver's wider ones and the pad's slow upper edge (``signoff/pending``).
    * - R7
      - medium
      - A 63-step DAC cannot hold an LSB of 8 mV and a range of ±360 mV over the spread of gm with temperature, and a cold-trained Vref sits near 1.12 V0 when hot.
@@ -61,7 +61,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - medium
      - Calibrating with the input tied to the reference trims the integrator's own offset into the samplers, and copied codes carry one sampler's residual to the others.
      - Offset calibration integrates with the outputs equalised (``equ``); each error sampler gets its own level search, and the data sampler is centred between the one and zero levels.
-     - The ``offset`` bench trims a receiver half over 20 mismatch samples with the outputs equalised, by the logic's own search and verify, and measures each sampler in use (met at tt and ss_hot since the sign and magnitude became one offset-binary code; at ff_cold one sample misses at 19.2 mV through a threshold that follows the sampler's last decision, ``signoff/pending``). The model case at ss_hot with +12 mV residuals is not built yet.
+     - The ``offset`` bench trims a receiver half over 20 mismatch samples with the outputs equalised, by the logic's own search and verify, and measures each sampler in use (met at the three corners in the clean-clone sign-off run, at most 5.8 mV, since the sign and magnitude became one offset-binary code and the bench runs at ``trtol=1``; the earlier ff_cold miss at 19.2 mV was the bench's step control). The model case at ss_hot with +12 mV residuals is not built yet.
    * - R11
      - medium
      - The flow's cell count was about 19,000, which would take CI past its 30-minute aim.

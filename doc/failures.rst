@@ -134,6 +134,7 @@ Lane
 - **Wrong updates from half B at ss_hot.** In the clean-clone sign-off run with the rebuilt integrator and the phase-detector runs at ``trtol=1``, the run with the data delayed 1.5 steps gave 46 right and 4 wrong updates at ss_hot (92.0 %), all of them half B's pattern 1 0 1 1. The one after a zero keeps 133 to 140 mV, 0.80 to 0.84 of half B's V0, against epb's threshold of 130 mV, so it reads as full. At the trained phase code half B's window is 543 ps and half A's 564 ps in the characterisation's clock table, so the same shift takes less of half B's window into the neighbour. The clock generator's split was balanced for a sharp clock; its input inverter's trip point is now set for the mux's slow edges (see the clock generator's entry "Half B's window 20 ps short at ss_hot behind the mux").
 - **Ones kept level on an early window at ss_hot.** In a lane run outside sign-off at ss_hot (schematic, 278 bits in the main run), the run with the window 1.5 steps early (the data late) gave 49 right and 4 wrong updates (92.5 %), all the pattern 1 0 1 1, and ones after a zero kept 0.74 to 0.86 of V0. The integrator is not the cause: a linear integral of the received input over the lane's own windows gives the same ratios within 0.01 for ones. Three effects add up. Ones are 21.5 ps wider than zeros at the pad, about 18 ps of it from the driver (its output stage falls 23 ps slower than it rises), so a one next to a differing bit keeps about 0.04·V0 more than the mean and a zero 0.04 less. The pad edge rises from 10 to 50 % in 44 to 59 ps and from 50 to 90 % in 106 to 150 ps, so early and late losses balance 38 ps after the centre between crossings; the lane measures its centre from that balance (design review R6), and its early run opened the windows 79 and 75 ps ahead of the crossing-centred bit, where the integrator's block test takes 117 ps. The error thresholds in use were 0.76 and 0.72 of half A's V0 in the lane, because the characterisation's level run clocked the clock generator from a sharp bench phase, where half A's window was 534 ps against 556 ps behind the mux (see the next entry). In replays of the main run's pads, removing the rise and fall skew gave 52 right and 1 wrong, and half A's codes at 0.80 of the lane's V0 as well gave 56 and 1. Timing the centre from the crossings instead only moved the miss to the late run (44 right, 4 wrong), so it was not adopted.
 - **Characterisation's V0 off behind a sharp clock.** The level run drove the clock generator from a bench phase with sharp edges, while its input inverter is set for the mux's slow edges, so at ss_hot half A's one level came out 155 mV and half B's 164 mV, against 163 and 160 mV in the lane; the error codes, set at 0.80 of those levels, landed at 0.76 to 0.79 of the lane's. The level run now replays one period of the mux output from the clock run, at the last code, placed as code 0's output would be, and gives 163.5 and 159.7 mV at ss_hot (characterisation runs outside sign-off). The whole mux in the level run gave the same levels within 4.5 mV at tt but tripled that run's CPU (254 against 83 s). The replay costs about 35 s more than the bench phase. The pulse response near its edges still differs from the run with the whole mux by up to 15 mV at tt, because the integrators' clock kick at ``rxo`` follows the clock's phase, which the replay places about 6 ps earlier than the mux at code 0.
+- **Runs by hand not as sign-off runs them.** Sign-off's ngspice reads an init file that sets ``ngbehavior=hsa``, and the project's own runs (tests, block scripts, ``make lane``) did not. The kit's devices then differ by several per cent away from 25 °C: in the integrator's block run at ss_hot V0 was 148 mV without it and 158 mV with it, and the ss_hot lane gave V0 of 161 mV by hand against 173 mV in the clean-clone sign-off run, with ``pd_direction`` at 100 % by hand and 91.8 % in sign-off on the same netlists and bench. tt agreed within 1 mV. Every by-hand figure at ss_hot and ff_cold in earlier entries carries this difference. The project's runs now point ngspice at ``spice/.spiceinit``, which sets the same behaviour, unless sign-off has set its own folder.
 - **Device bypass spoiled the operating point at ff_cold.** ``.options bypass=1`` took about 15 % off a lane run at tt, but at ff_cold the operating point came out with ``ibias`` at 0.013 V instead of 0.79 V, the bias filter then charged through 82 kΩ for about 66 ns, the integrators gave no level for the first 25 ns, and the main run had 11 errors with a −2.1 mV margin. The option was taken out of the lane deck again.
 - **Simulation far too slow.** The first whole lane (about 2,300 transistors) cost 10 s of CPU per nanosecond, and ngspice spent over two minutes per run expanding the kit's subcircuits, a cost that grows with the square of the transistor count because every instance carries its own binned model cards. The blocks were rebuilt to a budget of about 1,000 transistors for the lane, and the decks use KLU.
 

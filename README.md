@@ -24,17 +24,17 @@ All figures are from one clean-clone run of `.ci/run` on this release (`signoff 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors through the lane, of bits compared | schematic, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | schematic, `lane` | 381.0 | 273.3 | 469.3 | at least 80 |
-| Energy (pJ/b) | schematic, `lane` | 4.88 | 4.46 | 5.37 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | 0.500 | 0.409 | 0.504 | at least 0.35 |
-| Updates pointing back to the centre (%, worse run) | schematic, `lane` | 100.0 | **92.3** | 100.0 | at least 95 |
-| Model against transistors on sampling margin (%) | schematic and model, `lane` | 7.2 | 8.1 | 8.6 | at most 20 |
-| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −1, 48, −44, 3, 51, −47 | 14; −1, 37, −34, 3, 39, −35 | 2; 0, 59, −54, 5, 61, −56 | |
+| Eye height at the sampling instant (mV) | schematic, `lane` | 379.3 | 273.6 | 466.9 | at least 80 |
+| Energy (pJ/b) | schematic, `lane` | 4.91 | 4.46 | 5.38 | at most 12 at tt |
+| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | 0.504 | 0.386 | 0.504 | at least 0.35 |
+| Updates pointing back to the centre (%, worse run) | schematic, `lane` | 100.0 | **91.8** | 100.0 | at least 95 |
+| Model against transistors on sampling margin (%) | schematic and model, `lane` | 8.4 | 7.0 | 6.8 | at most 20 |
+| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −1, 49, −45, 3, 49, −45 | 14; −1, 39, −35, 4, 38, −34 | 2; −1, 59, −56, 5, 61, −56 | |
 | Training, reset release to error-free words (word cycles) | model, `model` | 776 | 776 | 776 | at most 2,000 |
-| Latency, driver input to word register (ns) | model, `model` | 24.04 | 24.13 | 23.98 | at most 25 |
+| Latency, driver input to word register (ns) | model, `model` | 24.04 | 24.13 | 23.97 | at most 25 |
 | Latency spread over 17 trainings (UI) | model, `model` | 2.0 | 2.0 | 2.0 | at most 2 |
 | Offset beyond range, each sign: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | 4.9 | 5.3 | **19.2** | at most 12 |
+| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | 4.9 | 4.7 | 5.8 | at most 12 |
 | Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.4 / 102.8 | 64.8 / 104.1 | 63.1 / 102.0 | 40 / 120 |
 | Glitches over every step up and down | schematic, `phasemux` | 0 | 0 | 0 | 0 |
 | Select-timing margin of the mux (ps) | schematic, `phasemux` | 158.6 | 80.2 | 75.2 | at least 50 (architecture) |
@@ -42,7 +42,7 @@ All figures are from one clean-clone run of `.ci/run` on this release (`signoff 
 | Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
 | Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs use `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control, and they simulate the receiver alone on the main run's recorded pads and selected clock, the data shifted by 1.5 steps. At ss_hot four updates point the wrong way, two on each half: with the data 1.5 steps early a one after a zero keeps 0.76 to 0.82 of V0, at the +error threshold. One offset sample at ff_cold misses: its data sampler's threshold depends on its last decision, so verify never toggles and the logic flags that wire (see `doc/failures.rst`). The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its 28 rows fail and are listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs use `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control, and they simulate the receiver alone on the main run's recorded pads and selected clock, the data shifted by 1.5 steps. At ss_hot four updates point the wrong way, all the pattern 1 0 1 1 with the window early: a one after a zero keeps level at the +error threshold, because the driver makes ones wider than zeros and the pad's slow upper edge places the level-balanced centre late (see `doc/failures.rst`). The offset bench runs at `trtol=1` too, since its breakpoint grid never acted. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its 28 rows fail and are listed in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
@@ -111,7 +111,7 @@ The model runs 1.2 to 1.4 million wire-bits per CPU second in 37 to 39 MB. It re
 
 ## Use
 
-Run the typical lane, on the codes that the logic trains on the model (about 45 minutes in up to two ngspice processes):
+Run the typical lane, on the codes that the logic trains on the model (about 25 minutes in up to two ngspice processes):
 
     make lane CORNER=tt
 
