@@ -6,7 +6,7 @@ bench of each block once at each crossed corner, on the netlists of this release
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
 none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 2``,
-whose decks and waveforms stay in ``build/crossed``, and which took 29.2 CPU minutes of ngspice.
+whose decks and waveforms stay in ``build/crossed``, and which took 39.1 CPU minutes of ngspice.
 
 Corners
 -------
@@ -83,11 +83,11 @@ Results
      - pass
    * - driver
      - ff_hot_low
-     - pad edge 10-90 % 167 to 213 ps [20 to 250 ps]; output resistance 81 / 72 ohm [60 to 95 ohm, judged at tt only]
+     - pad edge 10-90 % 166 to 211 ps [20 to 250 ps]; output resistance 81 / 72 ohm [60 to 95 ohm, judged at tt only]
      - pass
    * - driver
      - ff_rc_high
-     - pad edge 10-90 % 157 to 182 ps [20 to 250 ps]; output resistance 74 / 76 ohm [60 to 95 ohm, judged at tt only]
+     - pad edge 10-90 % 158 to 182 ps [20 to 250 ps]; output resistance 74 / 76 ohm [60 to 95 ohm, judged at tt only]
      - pass
    * - driver
      - ss_rc_low
@@ -111,19 +111,19 @@ Results
      - pass
    * - clkgen
      - ss_cold
-     - window 552 to 554 ps [545 to 605 ps]; gap 66 to 78 ps [25 to 90 ps]; hold 220 to 223 ps [150 to 230 ps]; precharge 405 ps (miss) [above 420 ps]; precharge end to window 67 ps [above 30 ps]; sampler clock lag 17.23 to 18.7 ps [0 to 20 ps]
+     - window 552 to 554 ps [545 to 605 ps]; gap 66 to 78 ps [25 to 90 ps]; hold 220 to 223 ps [150 to 230 ps]; precharge 405 ps (miss) [above 420 ps]; precharge end to window 67 ps [above 30 ps]; sampler clock lag 17.24 to 18.7 ps [0 to 20 ps]
      - fail: precharge
    * - clkgen
      - ff_hot_low
-     - window 573 to 589 ps [545 to 605 ps]; gap 41 to 46 ps [25 to 90 ps]; hold 120 to 129 ps [110 to 230 ps]; precharge 480 ps [above 420 ps]; precharge end to window 40 ps [above 30 ps]; sampler clock lag 1.08 to 6.0 ps [0 to 20 ps]
+     - window 573 to 589 ps [545 to 605 ps]; gap 41 to 46 ps [25 to 90 ps]; hold 121 to 129 ps [110 to 230 ps]; precharge 480 ps [above 420 ps]; precharge end to window 41 ps [above 30 ps]; sampler clock lag 1.16 to 6.0 ps [0 to 20 ps]
      - pass
    * - clkgen
      - ff_rc_high
-     - window 582 to 592 ps [545 to 605 ps]; gap 36 to 40 ps [25 to 90 ps]; hold 121 to 125 ps [110 to 230 ps]; precharge 491 ps [above 420 ps]; precharge end to window 37 ps [above 30 ps]; sampler clock lag 1.98 to 6.7 ps [0 to 20 ps]
+     - window 582 to 592 ps [545 to 605 ps]; gap 36 to 40 ps [25 to 90 ps]; hold 121 to 126 ps [110 to 230 ps]; precharge 491 ps [above 420 ps]; precharge end to window 37 ps [above 30 ps]; sampler clock lag 2.12 to 6.7 ps [0 to 20 ps]
      - pass
    * - clkgen
      - ss_rc_low
-     - window 556 to 569 ps [545 to 605 ps]; gap 58 to 67 ps [25 to 90 ps]; hold 171 to 175 ps [150 to 230 ps]; precharge 444 ps [above 420 ps]; precharge end to window 57 ps [above 30 ps]; sampler clock lag 9.37 to 12.6 ps [0 to 20 ps]
+     - window 556 to 569 ps [545 to 605 ps]; gap 58 to 67 ps [25 to 90 ps]; hold 171 to 175 ps [150 to 230 ps]; precharge 444 ps [above 420 ps]; precharge end to window 57 ps [above 30 ps]; sampler clock lag 9.38 to 12.6 ps [0 to 20 ps]
      - pass
    * - deser
      - ss_cold
@@ -131,11 +131,11 @@ Results
      - pass
    * - deser
      - ff_hot_low
-     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 242 ps [below 600 ps]
+     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 241 ps [below 600 ps]
      - pass
    * - deser
      - ff_rc_high
-     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 213 ps [below 600 ps]
+     - word errors 0 of 12 [0]; slips seen 1 [1]; launch after div 211 ps [below 600 ps]
      - pass
    * - deser
      - ss_rc_low
@@ -143,35 +143,35 @@ Results
      - pass
    * - integrator
      - ss_cold
-     - V0 211 mV [at least 120 mV]; centred 0.930 [at least 0.90]; lost 0.677 [at most 0.70]; full, offset 0.994 [at least 0.90]; hand-over misses 0 [0]; memory 0.009 [at most 0.05]; centring +0.0 ps [within 2 ps]; window 553 to 554 ps [545 to 605 ps]; common-mode drop 0.219 V [at most 0.30 V]; equalised 4.5 mV [at most 5 mV]
+     - V0 215 mV [at least 120 mV]; centred 0.930 [at least 0.90]; lost 0.677 [at most 0.70]; full, offset 0.994 [at least 0.90]; hand-over misses 0 [0]; memory 0.009 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 553 to 554 ps [545 to 605 ps]; common-mode drop 0.220 V [at most 0.30 V]; equalised 4.6 mV [at most 5 mV]
      - pass
    * - integrator
      - ff_hot_low
-     - V0 146 mV [at least 120 mV]; centred 0.895 (miss) [at least 0.90]; lost 0.678 [at most 0.70]; full, offset 0.985 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.023 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 572 to 588 ps [545 to 605 ps]; common-mode drop 0.108 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - V0 138 mV [at least 120 mV]; centred 0.895 (miss) [at least 0.90]; lost 0.679 [at most 0.70]; full, offset 0.985 [at least 0.90]; hand-over misses 1 (miss) [0]; memory 0.023 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 572 to 588 ps [545 to 605 ps]; common-mode drop 0.103 V [at most 0.30 V]; equalised 1.9 mV [at most 5 mV]
      - fail: centred, hand-over misses
    * - integrator
      - ff_rc_high
-     - V0 182 mV [at least 120 mV]; centred 0.902 [at least 0.90]; lost 0.663 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.008 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 581 to 591 ps [545 to 605 ps]; common-mode drop 0.113 V [at most 0.30 V]; equalised 2.0 mV [at most 5 mV]
+     - V0 170 mV [at least 120 mV]; centred 0.903 [at least 0.90]; lost 0.665 [at most 0.70]; full, offset 0.993 [at least 0.90]; hand-over misses 0 [0]; memory 0.007 [at most 0.05]; centring -0.6 ps [within 2 ps]; window 581 to 591 ps [545 to 605 ps]; common-mode drop 0.106 V [at most 0.30 V]; equalised 1.9 mV [at most 5 mV]
      - pass
    * - integrator
      - ss_rc_low
-     - V0 216 mV [at least 120 mV]; centred 0.917 [at least 0.90]; lost 0.685 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.014 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 555 to 568 ps [545 to 605 ps]; common-mode drop 0.162 V [at most 0.30 V]; equalised 3.3 mV [at most 5 mV]
+     - V0 229 mV [at least 120 mV]; centred 0.917 [at least 0.90]; lost 0.685 [at most 0.70]; full, offset 0.992 [at least 0.90]; hand-over misses 0 [0]; memory 0.015 [at most 0.05]; centring -0.0 ps [within 2 ps]; window 555 to 568 ps [545 to 605 ps]; common-mode drop 0.171 V [at most 0.30 V]; equalised 3.5 mV [at most 5 mV]
      - pass
    * - sampler
      - ss_cold
-     - thresholds reached -178.0 / 95.0 / 183.1 mV [all codes within reach]; step 4.52 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -571 to 578 mV [beyond -265 to 309 mV (1.25 V0)]; linearity 0.30 codes [at most 3 codes]; resolve 5 mV 209 ps [below the hold, 220 ps]; clock to q 391 ps [below 400 ps]
+     - thresholds reached -179.7 / 96.6 / 187.3 mV [all codes within reach]; step 4.59 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -579 to 587 mV [beyond -271 to 319 mV (1.25 V0)]; linearity 0.14 codes [at most 3 codes]; resolve 5 mV 209 ps [below the hold, 220 ps]; clock to q 391 ps [below 400 ps]
      - pass
    * - sampler
      - ff_hot_low
-     - thresholds reached -96.9 / 56.9 / 102.4 mV [all codes within reach]; step 2.51 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -315 to 323 mV [beyond -204 to 232 mV (1.25 V0)]; linearity 1.06 codes [at most 3 codes]; resolve 5 mV 131 ps (miss) [below the hold, 120 ps]; clock to q 230 ps [below 400 ps]
-     - fail: resolve 5 mV
+     - bench failed: resolve: ngspice run timing reported a failure, see build/crossed/sampler/ff_hot_low/resolve/timing.log
+     - fail: bench
    * - sampler
      - ff_rc_high
-     - thresholds reached -116.2 / 62.6 / 121.9 mV [all codes within reach]; step 2.98 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -375 to 381 mV [beyond -235 to 269 mV (1.25 V0)]; linearity 0.06 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
+     - thresholds reached -114.7 / 62.7 / 119.2 mV [all codes within reach]; step 2.93 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -369 to 375 mV [beyond -218 to 249 mV (1.25 V0)]; linearity 0.43 codes [at most 3 codes]; resolve 5 mV 107 ps [below the hold, 121 ps]; clock to q 206 ps [below 400 ps]
      - pass
    * - sampler
      - ss_rc_low
-     - thresholds reached -164.3 / 84.8 / 166.1 mV [all codes within reach]; step 4.14 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -524 to 526 mV [beyond -287 to 325 mV (1.25 V0)]; linearity 0.19 codes [at most 3 codes]; resolve 5 mV 157 ps [below the hold, 171 ps]; clock to q 313 ps [below 400 ps]
+     - thresholds reached -164.2 / 89.1 / 170.9 mV [all codes within reach]; step 4.20 mV [at most 4 mV, judged at tt only]; step sign positive [positive]; range -529 to 537 mV [beyond -304 to 346 mV (1.25 V0)]; linearity 0.28 codes [at most 3 codes]; resolve 5 mV 157 ps [below the hold, 171 ps]; clock to q 313 ps [below 400 ps]
      - pass
    * - phasemux
      - ss_cold
@@ -179,15 +179,15 @@ Results
      - pass
    * - phasemux
      - ff_hot_low
-     - steps 63 to 99 ps [40 to 120 ps]; glitches 0 [0]; select margin 127 ps [at least 50 ps]
+     - steps 64 to 99 ps [40 to 120 ps]; glitches 0 [0]; select margin 126 ps [at least 50 ps]
      - pass
    * - phasemux
      - ff_rc_high
-     - steps 64 to 102 ps [40 to 120 ps]; glitches 0 [0]; select margin 103 ps [at least 50 ps]
+     - steps 64 to 102 ps [40 to 120 ps]; glitches 0 [0]; select margin 102 ps [at least 50 ps]
      - pass
    * - phasemux
      - ss_rc_low
-     - steps 63 to 107 ps [40 to 120 ps]; glitches 0 [0]; select margin 126 ps [at least 50 ps]
+     - steps 63 to 107 ps [40 to 120 ps]; glitches 0 [0]; select margin 125 ps [at least 50 ps]
      - pass
 
 

@@ -456,7 +456,8 @@ def table_rst(rows):
              "   * - Block", "     - Corner", "     - Figures [limits]", "     - Result"]
     for block, name, outcome in rows:
         if isinstance(outcome, str):
-            figures, result = f"bench failed: {outcome}", "fail: bench"
+            # run folders by their path in the project, wherever it was cloned
+            figures, result = f"bench failed: {outcome.replace(str(ROOT) + '/', '')}", "fail: bench"
         else:
             figures, result = figures_text(outcome), verdict(outcome)
         lines += [f"   * - {block}", f"     - {name}", f"     - {figures}", f"     - {result}"]

@@ -172,3 +172,8 @@ def test_recorded_command_leaves_out_the_output():
     assert crossed.recorded_command(["--output=x.rst", "--blocks", "sampler"]) == \
         "python3 scripts/crossed.py --blocks sampler"
     assert crossed.recorded_command([]) == "python3 scripts/crossed.py"
+
+
+def test_failed_bench_names_its_folder_in_the_project():
+    text = crossed.table_rst([("sampler", "ff_hot_low", f"run failed, see {crossed.ROOT}/build/crossed/x.log")])
+    assert "see build/crossed/x.log" in text and str(crossed.ROOT) not in text and "fail: bench" in text
