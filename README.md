@@ -121,7 +121,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
 
     signoff run signoff/letnull.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 53 wall and 279 CPU minutes on 8 cores (SIGNOFF OPEN, 365 tests passed and 2 known misses), still over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 77 CPU minutes over three corners), the offset bench (about 85 CPU s a sample, 60 samples), the characterisation in each model bench and fault rerun, the tests and the phase mux bench make up most of it.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 53 wall and 279 CPU minutes on 8 cores (SIGNOFF OPEN, 365 tests passed and 2 known misses), still over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 82 CPU minutes over three corners), the offset bench (about 85 CPU s a sample, 60 samples), the characterisation in each model bench and fault rerun, the tests and the phase mux bench make up most of it.
 
 ## Documents
 
