@@ -107,7 +107,7 @@ The logic synthesises to about 35,000 cells with Yosys on the sky130hd library, 
 | `letnull_model replay` | the model's sampling margin on a transistor run's bits, corner and codes |
 | `letnull_model logic` | the self-checking logic bench (10 cases) |
 
-The model runs 1.2 to 1.4 million wire-bits per CPU second in 37 to 39 MB. It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
+The model runs 1.3 to 1.5 million wire-bits per CPU second in 39 to 41 MB (model bench of the clean-clone run). It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
 
 ## Use
 
