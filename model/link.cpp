@@ -36,12 +36,6 @@ void set_field(Wide& wide, int lsb, int width, uint32_t value) {
   }
 }
 
-// Ladder code to signed code: +m is 128 + m and -m is 127 - m, and -0 reads as 0.
-int signed_code(uint32_t field) {
-  int ladder = static_cast<int>(field & 0xFF);
-  return ladder > kCodeMax ? ladder - kCodeMax - 1 : ladder - kCodeMax;
-}
-
 }  // namespace
 
 Link::Link(const Params& params, const Options& options)
@@ -294,7 +288,7 @@ void Link::read_near_outputs() {
     }
     for (int s = 0; s < kSamplers; ++s) {
       state.ladders[s] = static_cast<int>(get_field(near_->sampler_codes, w * 48 + s * 8, 8));
-      state.codes[s] = signed_code(state.ladders[s]);
+      state.codes[s] = Params::signed_code(state.ladders[s]);
     }
     state.equ = (near_->equ >> w) & 1;
     state.sync = sync_now;

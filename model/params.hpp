@@ -36,11 +36,13 @@ struct Params {
   // history bits: previous << 2 | current << 1 | next
   double level(int half, int history, double offset_ps) const;
   double threshold(int half, int code) const { return threshold_mv[half][code + kCodeMax]; }
+  // Ladder code to signed code: +m is 128 + m and -m is 127 - m, and -0 reads as 0.
+  static int signed_code(int ladder) { return ladder > kCodeMax ? ladder - kCodeMax - 1 : ladder - kCodeMax; }
   // The tables hold signed codes, so -0 (ladder code 127) takes the midpoint of -1 and +0,
   // its neighbours on the ladder.
   double ladder_threshold(int half, int ladder) const {
     if (ladder == kCodeMax) return 0.5 * (threshold(half, -1) + threshold(half, 0));
-    return threshold(half, ladder > kCodeMax ? ladder - kCodeMax - 1 : ladder - kCodeMax);
+    return threshold(half, signed_code(ladder));
   }
   double trim_range_mv(int half) const;
 };
