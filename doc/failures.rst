@@ -151,4 +151,5 @@ Logic and model
 - **Calibration case at 0.98 of the range was out of range.** The model added 0.98 of the range on top of the sampler's own random offset; the factor now applies to the whole offset.
 - **Calibration case of one sign.** The model bench applies only a positive offset of 1.2 times the trim half range, so a trim range that has moved upward (an ``XMTN`` drawn shorter than ``XMTP``) still flags that case, and no model row catches it; the mirrored slip on ``XMTP`` is the circuit fault that the configuration carries. The case now runs once with each sign, and the flag counts only when both runs raise it; a model test pushes the trim table off centre by 0.3 of its half range each way and sees the flag clear both times.
 - **Characterisation tolerances below its own reproducibility.** With no other change, a maximum time step of 19.5 ps instead of 20 ps moved the tt characterisation's thresholds by up to 5.1 mV, the integrator levels by 3.4 mV (6.4 mV at ff_cold), the pulse response by 3.0 mV and clock edges by 4.7 ps. The threshold servo leaves its best bracket up to 5.5 mV wide, and its path changes when one level near the trip moves by a millivolt, and clock edges move with the 20 ps grid until the next breakpoint. The cheaper characterisation (samplers held at their bench codes by their drivers' on-resistance in the level and clock runs, about 320 against 630 CPU s at tt) was therefore checked against that spread and by operating points (trim-gate voltages within 0.34 mV of the full sampler), and the model bench's figures came out the same at the three corners.
+- **Trim fault's threshold run raises under the sign-off init file, open.** With ``ngbehavior=hsa`` the project test that carries the trim-pair fault through the characterisation's threshold run at tt (codes 0, 16 and 48 only) stops: the faulted ep sampler decides on both sides of every level the servo tries, because a faulted sampler's threshold follows its last decision. The sign-off fault, the whole model bench on the faulted netlist, still gives ``cal_fail_flagged`` 0 at the three corners in the clean-clone run. The test stays in as a listed miss; not mended.
 - **Model reads the two zeros as one, partly mended.** The sampler places code −m half a step below the line through the plus codes, and −0 one step below +0, while the model interpolated its threshold table over signed codes and read −0 as +0. The model now decodes the logic's ladder code and gives −0 the midpoint of the thresholds at −1 and +0. Still open: the tables are over signed codes, so a minus code other than −0 is up to half a step (about 1.7 mV) off, and the code file carries −0 as 0, so a trained −0 reaches the lane deck as +0. Next: thresholds against the ladder position (±(m + 0.5)) in the model and the characterisation's line, and −0 in the code file.
