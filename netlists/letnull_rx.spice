@@ -22,16 +22,19 @@ Xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 g3 g2 g1 g0 clk vdd v
 Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss letnull_clkgen
 
 * HALVES
-Xa rxo ref int_a rst_a equ smp_a ibias
-+ da_t7 da_t6 da_t5 da_t4 da_t3 da_t2 da_t1 da_t0
-+ epa_t7 epa_t6 epa_t5 epa_t4 epa_t3 epa_t2 epa_t1 epa_t0
-+ ena_t7 ena_t6 ena_t5 ena_t4 ena_t3 ena_t2 ena_t1 ena_t0
+Xa rxo ref int_a rst_a equ smp_a ibias da_tp da_tn epa_tp epa_tn ena_tp ena_tn
 + da epa ena vdd vss letnull_rxhalf
-Xb rxo ref int_b rst_b equ smp_b ibias
-+ db_t7 db_t6 db_t5 db_t4 db_t3 db_t2 db_t1 db_t0
-+ epb_t7 epb_t6 epb_t5 epb_t4 epb_t3 epb_t2 epb_t1 epb_t0
-+ enb_t7 enb_t6 enb_t5 enb_t4 enb_t3 enb_t2 enb_t1 enb_t0
+Xb rxo ref int_b rst_b equ smp_b ibias db_tp db_tn epb_tp epb_tn enb_tp enb_tn
 + db epb enb vdd vss letnull_rxhalf
+
+* TRIM DACS
+* static, one for each sampler, placed beside its half
+Xtda da_t7 da_t6 da_t5 da_t4 da_t3 da_t2 da_t1 da_t0 da_tp da_tn vdd vss letnull_trimdac
+Xtepa epa_t7 epa_t6 epa_t5 epa_t4 epa_t3 epa_t2 epa_t1 epa_t0 epa_tp epa_tn vdd vss letnull_trimdac
+Xtena ena_t7 ena_t6 ena_t5 ena_t4 ena_t3 ena_t2 ena_t1 ena_t0 ena_tp ena_tn vdd vss letnull_trimdac
+Xtdb db_t7 db_t6 db_t5 db_t4 db_t3 db_t2 db_t1 db_t0 db_tp db_tn vdd vss letnull_trimdac
+Xtepb epb_t7 epb_t6 epb_t5 epb_t4 epb_t3 epb_t2 epb_t1 epb_t0 epb_tp epb_tn vdd vss letnull_trimdac
+Xtenb enb_t7 enb_t6 enb_t5 enb_t4 enb_t3 enb_t2 enb_t1 enb_t0 enb_tp enb_tn vdd vss letnull_trimdac
 
 * DESERIALISERS
 * each half is shifted by the other half's sampler clock, mid-way through its valid data
@@ -58,4 +61,16 @@ Cw_ena ena vss 2f
 Cw_db db vss 2f
 Cw_epb epb vss 2f
 Cw_enb enb vss 2f
+Cw_trim_da_tp da_tp vss 5f   $ each trim route, DAC into the drawn half, 50 um
+Cw_trim_da_tn da_tn vss 5f
+Cw_trim_epa_tp epa_tp vss 5f
+Cw_trim_epa_tn epa_tn vss 5f
+Cw_trim_ena_tp ena_tp vss 5f
+Cw_trim_ena_tn ena_tn vss 5f
+Cw_trim_db_tp db_tp vss 5f
+Cw_trim_db_tn db_tn vss 5f
+Cw_trim_epb_tp epb_tp vss 5f
+Cw_trim_epb_tn epb_tn vss 5f
+Cw_trim_enb_tp enb_tp vss 5f
+Cw_trim_enb_tn enb_tn vss 5f
 .ends letnull_rx
