@@ -231,3 +231,353 @@ def test_deck_runs_long_enough():
     bits = (float(stop.group(1)) * 1e-9 - delay) / UI
     assert bits >= 2 * (post.SKIP_WINDOWS + post.LEAST_WINDOWS)
     assert post.LEAST_WINDOWS * 2 >= 254
+
+
+# TRIM COUPLING
+# The data sampler's threshold is searched twice in one run at ss_hot, once in windows that
+# follow a one decision and once in windows that follow a zero decision, by interleaved
+# bisections on the input: one, trial, zero, trial. Each trial's level is read at its sampling
+# instant, so the integrator's memory of the last bit is no part of the difference. A decision
+# couples into the trim gates, which sit behind 16 kohm, and a disturbance there moves the
+# threshold by about 1.2 times as much. The bound is a sixth of the 12 mV offset limit.
+
+COUPLING_CORNER = "ss_hot"
+COUPLING_BOUND_MV = 2.0
+RESOLUTION_MV = 0.2
+SEARCH_CODES = {"d": -1, "ep": 39, "en": -35}   # the lane's half A codes at ss_hot
+PRESET_VOLTS = 0.18       # a full bit at the pair, the input divider's swing
+SEARCH_SPAN = (-0.06, 0.06)
+SETTLE_WINDOWS = 8
+ROUNDS = 12
+READ_DELAY = 450e-12      # q read, and the input changed, before the next window opens
+EXTRACTED = ROOT / "build" / "extracted" / "letnull_rxhalf.spice"
+LAYOUT = ROOT / "build" / "layout" / "letnull_rxhalf.gds"
+TRIALS_NAME = "coupling_trials.txt"
+
+COUPLING_BENCH = """
+* BENCH CELLS
+.subckt bench_stage a y vdd vss wn=1 wp=2
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w='wp' l=0.15 ad='0.29*wp' as='0.29*wp' pd='2*wp+0.58' ps='2*wp+0.58'
+XN y a vss vss sky130_fd_pr__nfet_01v8 w='wn' l=0.15 ad='0.29*wn' as='0.29*wn' pd='2*wn+0.58' ps='2*wn+0.58'
+.ends bench_stage
+
+* SUPPLIES, REFERENCE AND BIAS
+Vrx vdd_rx 0 {vdd}
+Vbench vdd_b 0 {vdd}
+Rref1 vdd_b ref 10k
+Rref2 ref 0 10k
+Cref ref 0 2p
+Rbias vdd_rx ibias 164k
+Rhi code_hi vdd_b 100
+Rlo code_lo 0 100
+Requ equ 0 1k
+
+* INPUT
+* A level held around ref through the input divider's impedance at 1 GHz, changed between windows
+Vstep in_src ref dc 0.18
+Rin in_src in 1k
+Cin in 0 30f
+
+* CLOCKS, AS IN THE RXHALF BENCH
+Vint int_src 0 pulse({vdd} 0 1.7019n 110p 110p 460.4p 1.25n)
+Vrst rst_src 0 pulse(0 {vdd} 1.6356n 110p 110p 668.1p 1.25n)
+Vsmp smp_src 0 pulse({vdd} 0 1.0401n 90p 120p 505.3p 1.25n)
+Xint int_src int_a vdd_b 0 bench_stage wn=2.4 wp=6
+Xrst rst_src rst_a vdd_b 0 bench_stage wn=1.5 wp=4.5
+Xsmp smp_src smp_a vdd_b 0 bench_stage wn=5 wp=12.5
+Cw_int int_a 0 3f
+Cw_rst rst_a 0 3f
+Cflops rst_a 0 8f
+Cw_smp smp_a 0 5f
+Cdes_b smp_a 0 36f
+
+* RECEIVER HALF AND NEXT STAGES
+Xdut in ref int_a rst_a equ smp_a ibias d_tp d_tn ep_tp ep_tn en_tp en_tn d ep en vdd_rx 0
++ letnull_rxhalf
+Cdes_d d 0 9f
+Cdes_ep ep 0 9f
+Cdes_en en 0 9f
+"""
+
+COUPLING_CONTROL = """
+.options klu
+.control
+set num_threads=1
+* Threshold runs take trtol=1, or the step pattern follows the previous window.
+option trtol=1
+save v(smp_a) v(xdut.outp) v(xdut.outn) v(d)
+let supply = {supply}
+let half = supply / 2
+let period = 1.25e-9
+let read_delay = {read_delay}
+let settle = {settle}
+let windows = settle + 4 * {rounds} + 1
+let low = vector(2)
+let high = vector(2)
+let trial = vector(2)
+let low[0] = {low}
+let low[1] = {low}
+let high[0] = {high}
+let high[1] = {high}
+let inputs = vector(windows + 2)
+let levels = vector(windows + 2)
+let first_smp = 0
+let window = 0
+let last = 0
+let role = 0
+let history = 0
+let input = {preset}
+let inputs[0] = input
+let t_edge = 0
+let t_from = 0
+let t_stop = 0
+let t_read = 0
+let decided = 0
+let shown_input = 0
+let shown_level = 0
+echo "window role history input level q" > {trials}
+
+* Window w is read at the stop after its sampler edge. Its decision stays on q through the
+* precharge, so it is read just before the next window's edge, at the stop after that one.
+stop when time gt 1.6e-9
+tran 20p {stop:.4e}
+meas tran smp_first when v(smp_a)=$&half rise=1 > /dev/null
+let first_smp = smp_first
+let inputs[1] = input
+while window lt windows
+  let window = window + 1
+  let t_edge = first_smp + window * period
+  let t_stop = t_edge + read_delay
+  delete all
+  stop when time gt $&t_stop
+  resume
+  let t_from = t_edge - period / 2
+  meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
+  meas tran out_p find v(xdut.outp) at=$&smp_edge > /dev/null
+  meas tran out_n find v(xdut.outn) at=$&smp_edge > /dev/null
+  let levels[window] = out_p - out_n
+  let t_read = smp_edge - 30e-12
+  meas tran q find v(d) at=$&t_read > /dev/null
+  let decided = q gt half
+
+  * DECISION OF THE WINDOW BEFORE
+  let last = window - 1
+  let role = last - settle - 4 * floor((last - settle) / 4)
+  let history = 0
+  if last lt settle
+    let role = -1
+  end
+  if last ge settle
+    if role eq 1 or role eq 3
+      let history = (3 - role) / 2
+      if decided
+        let high[history] = trial[history]
+      else
+        let low[history] = trial[history]
+      end
+    end
+  end
+  if last ge 1
+    let shown_input = inputs[last]
+    let shown_level = levels[last]
+    echo "$&last $&role $&history $&shown_input $&shown_level $&q" >> {trials}
+  end
+
+  * INPUT OF THE NEXT WINDOW
+  let role = window + 1 - settle - 4 * floor((window + 1 - settle) / 4)
+  let input = {preset} * (1 - 2 * floor((window + 1) / 2) + 2 * floor(window / 2))
+  if window + 1 ge settle
+    if role eq 0
+      let input = {preset}
+    end
+    if role eq 2
+      let input = -{preset}
+    end
+    if role eq 1 or role eq 3
+      let history = (3 - role) / 2
+      let trial[history] = (low[history] + high[history]) / 2
+      let input = trial[history]
+    end
+  end
+  let inputs[window + 1] = input
+  alter vstep dc = $&input
+end
+.endc
+.end
+"""
+
+
+class CouplingError(RuntimeError):
+    pass
+
+
+def ladder_pins(prefix, code):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import ladder_code
+    pins = ladder_code.pin_names(prefix)
+    bits = ladder_code.ladder_bits(code)
+    lines = [f"R{pin} {pin} {'code_hi' if bit else 'code_lo'} 1k" for pin, bit in zip(pins, bits)]
+    lines.append(f"Xt{prefix} {' '.join(pins)} {prefix}_tp {prefix}_tn vdd_rx 0 letnull_trimdac")
+    lines += [f"Cw_{prefix}_tp {prefix}_tp 0 5f", f"Cw_{prefix}_tn {prefix}_tn 0 5f"]
+    return "\n".join(lines) + "\n"
+
+
+def coupling_deck(half_netlist, corner=COUPLING_CORNER):
+    from corner import corners, header
+    supply = float(corners()[corner]["vdd"])
+    windows = SETTLE_WINDOWS + 4 * ROUNDS
+    text = f"Receiver half: threshold after a one and after a zero\n{header(corner)}"
+    text += half_netlist + (ROOT / "netlists" / "letnull_trimdac.spice").read_text()
+    text += COUPLING_BENCH.replace("{vdd}", "{vdd}")
+    text += "\n* TRIM DACS\n" + "".join(ladder_pins(name, code) for name, code in SEARCH_CODES.items())
+    text += COUPLING_CONTROL.format(
+        supply=supply, read_delay=READ_DELAY, settle=SETTLE_WINDOWS, rounds=ROUNDS,
+        low=SEARCH_SPAN[0], high=SEARCH_SPAN[1], preset=PRESET_VOLTS, trials=TRIALS_NAME,
+        stop=2e-9 + (windows + 2) * 1.25e-9)
+    return text
+
+
+def read_trials(path):
+    """Rows of the trial file: window, role, history, input (V), level (V), q (V)."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("window"):
+        raise CouplingError(f"{path}: no trial header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise CouplingError(f"{path}:{number}: unreadable trial {line!r}") from None
+        if len(values) != 6 or not np.all(np.isfinite(values)):
+            raise CouplingError(f"{path}:{number}: trial {line!r} is not six numbers")
+        rows.append(values)
+    if not rows:
+        raise CouplingError(f"{path}: no trials")
+    return np.array(rows)
+
+
+def thresholds(rows, supply, settle=SETTLE_WINDOWS):
+    """Threshold (mV of level) after a zero and after a one, and the width of each bracket;
+    every preset must have decided as meant and every trial clearly."""
+    rows = rows[rows[:, 0] >= settle]
+    if rows.size == 0:
+        raise CouplingError("no windows after the settling ones")
+    role, history, level, q = rows[:, 1], rows[:, 2], rows[:, 4], rows[:, 5]
+    decided = q > supply / 2
+    if np.any((q > 0.2 * supply) & (q < 0.8 * supply)):
+        raise CouplingError("a decision was still unresolved when read")
+    if not np.all(decided[role == 0]) or np.any(decided[role == 2]):
+        raise CouplingError("a preset window did not decide as meant")
+    found = {}
+    for value, name in ((0, "zero"), (1, "one")):
+        trial = ((role == 1) | (role == 3)) & (history == value)
+        ones = level[trial & decided]
+        zeros = level[trial & ~decided]
+        if ones.size == 0 or zeros.size == 0:
+            raise CouplingError(f"the threshold after a {name} lies outside the search span")
+        if zeros.max() >= ones.min():
+            raise CouplingError(f"after a {name}, a level decided zero lies above one decided one")
+        found[name] = (500 * (zeros.max() + ones.min()), 1e3 * (ones.min() - zeros.max()))
+    return found
+
+
+def run_coupling(folder, half_netlist):
+    import subprocess
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "coupling.sp").write_text(coupling_deck(half_netlist))
+    result = subprocess.run(["ngspice", "-b", "coupling.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    (folder / "coupling.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise CouplingError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+    return read_trials(folder / TRIALS_NAME)
+
+
+def extracted_half():
+    """The drawn half's extracted netlist, built where missing or older than the layout."""
+    import subprocess
+    if not LAYOUT.is_file():
+        result = subprocess.run(["make", "layout"], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0 or not LAYOUT.is_file():
+            pytest.fail(f"make layout did not give {LAYOUT.name}: "
+                        + (result.stderr.strip().splitlines() or ["no output"])[-1])
+    if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < LAYOUT.stat().st_mtime:
+        result = subprocess.run(["signoff", "extract", "signoff/rxhalf.toml", "letnull_rxhalf"],
+                                cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0 or not EXTRACTED.is_file():
+            pytest.fail("signoff extract did not give the extracted half: "
+                        + (result.stdout + result.stderr).strip()[-300:])
+    text = EXTRACTED.read_text()
+    if not re.search(r"^\.subckt\s+letnull_rxhalf\s", text, re.MULTILINE | re.IGNORECASE):
+        pytest.fail(f"{EXTRACTED} holds no letnull_rxhalf")
+    return text
+
+
+# The schematic run at ss_hot recorded in the case file: thresholds bracketed within 0.037 mV.
+SCHEMATIC_AFTER_ZERO_MV = -1.967
+SCHEMATIC_AFTER_ONE_MV = -3.4865
+
+
+def test_thresholds_of_a_recorded_run():
+    found = thresholds(read_trials(CASES / "trials_schematic_ss_hot.txt"), 1.71)
+    assert found["zero"][0] == pytest.approx(SCHEMATIC_AFTER_ZERO_MV, abs=1e-4)
+    assert found["one"][0] == pytest.approx(SCHEMATIC_AFTER_ONE_MV, abs=1e-4)
+    assert found["zero"][1] == pytest.approx(0.036, abs=1e-3)
+
+
+def test_thresholds_follow_the_history_column():
+    rows = read_trials(CASES / "trials_schematic_ss_hot.txt")
+    trials = (rows[:, 1] == 1) | (rows[:, 1] == 3)
+    rows[trials, 2] = 1 - rows[trials, 2]
+    found = thresholds(rows, 1.71)
+    assert found["one"][0] == pytest.approx(SCHEMATIC_AFTER_ZERO_MV, abs=1e-4)
+    assert found["zero"][0] == pytest.approx(SCHEMATIC_AFTER_ONE_MV, abs=1e-4)
+
+
+def test_thresholds_scale_with_the_level():
+    rows = read_trials(CASES / "trials_schematic_ss_hot.txt")
+    rows[:, 4] *= 2
+    assert thresholds(rows, 1.71)["one"][0] == pytest.approx(2 * SCHEMATIC_AFTER_ONE_MV, abs=1e-4)
+
+
+@pytest.mark.parametrize("fault, message", [("preset", "preset"), ("span", "outside"),
+                                            ("late", "unresolved"), ("order", "lies above")])
+def test_thresholds_refuse_bad_runs(fault, message):
+    rows = read_trials(CASES / "trials_schematic_ss_hot.txt")
+    if fault == "preset":
+        rows[np.nonzero(rows[:, 1] == 2)[0][0], 5] = 1.71
+    elif fault == "span":
+        rows[rows[:, 1] == 1, 5] = 0.0
+    elif fault == "late":
+        rows[-1, 5] = 0.9
+    else:
+        one = np.nonzero((rows[:, 1] == 1) & (rows[:, 5] > 1))[0][0]
+        rows[one, 4] = -0.05
+    with pytest.raises(CouplingError, match=message):
+        thresholds(rows, 1.71)
+
+
+def test_trial_file_garbled_or_missing(tmp_path):
+    (tmp_path / "garbled.txt").write_text("window role history input level q\n9 1 1 0 x 1.7\n")
+    with pytest.raises(CouplingError, match="unreadable"):
+        read_trials(tmp_path / "garbled.txt")
+    (tmp_path / "empty.txt").write_text("window role history input level q\n")
+    with pytest.raises(CouplingError, match="no trials"):
+        read_trials(tmp_path / "empty.txt")
+    with pytest.raises(FileNotFoundError):
+        read_trials(tmp_path / "missing.txt")
+
+
+def test_trim_coupling_on_the_extracted_half(tmp_path):
+    """R23: the data sampler's threshold after a one and after a zero decision, drawn half, ss_hot."""
+    rows = run_coupling(tmp_path, extracted_half())
+    found = thresholds(rows, float(__import__("corner").corners()[COUPLING_CORNER]["vdd"]))
+    for name in ("zero", "one"):
+        assert found[name][1] <= RESOLUTION_MV, f"threshold after a {name} bracketed to {found[name][1]:.3f} mV"
+    shift = found["one"][0] - found["zero"][0]
+    print(f"threshold after a zero {found['zero'][0]:.3f} mV, after a one {found['one'][0]:.3f} mV")
+    assert abs(shift) <= COUPLING_BOUND_MV, f"threshold moves {shift:.2f} mV with the last decision"
