@@ -581,3 +581,24 @@ def test_trim_coupling_on_the_extracted_half(tmp_path):
     shift = found["one"][0] - found["zero"][0]
     print(f"threshold after a zero {found['zero'][0]:.3f} mV, after a one {found['one'][0]:.3f} mV")
     assert abs(shift) <= COUPLING_BOUND_MV, f"threshold moves {shift:.2f} mV with the last decision"
+
+
+# LAYOUT PICTURE
+
+def test_layout_picture(tmp_path):
+    import klayout.db as db
+    import plot_layout
+    layout = db.Layout()
+    top = layout.create_cell("demo")
+    top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 6000, 300))
+    top.shapes(layout.layer(69, 20)).insert(db.Box(4000, 0, 4300, 3000))
+    top.shapes(layout.layer(68, 5)).insert(db.Text("outp", db.Trans(db.Point(500, 150))))
+    layout.write(str(tmp_path / "demo.gds"))
+    assert plot_layout.main([str(tmp_path / "demo.gds"), str(tmp_path / "demo.png"), "--width", "400"]) == 0
+    image = (tmp_path / "demo.png").read_bytes()
+    assert image[:8] == b"\x89PNG\r\n\x1a\n"
+    assert int.from_bytes(image[16:20], "big") == 400
+    assert plot_layout.main([str(tmp_path / "missing.gds"), str(tmp_path / "missing.png")]) == 1
+    (tmp_path / "garbled.gds").write_bytes(b"not a layout")
+    assert plot_layout.main([str(tmp_path / "garbled.gds"), str(tmp_path / "garbled.png")]) == 1
+    assert not (tmp_path / "missing.png").exists()
