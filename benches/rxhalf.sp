@@ -120,12 +120,12 @@ Cw_ep ep 0 2f
 Cw_en en 0 2f
 
 * RUN
-* 135 windows, of which the post script skips the first 8
+* 135 windows, of which the post script skips the first 8, and the next sampler edge
 .options klu
 .save v(vdd_rx) v(src_d) v(pad) v(in) v(ref) v(int_a) v(rst_a) v(smp_a) v(xdut.outp) v(xdut.outn) v(d) v(ep) v(en)
 .control
 set num_threads=1
-tran 20p 171n
+tran 20p 171.5n
 write rxhalf.raw
 rusage all
 .endc

@@ -15,6 +15,7 @@ RAW_NAME = "rxhalf.raw"
 SKIP_WINDOWS = 8         # the first 16 bits, while bias, reference and trim gates settle
 LEAST_WINDOWS = 127      # the half's bits of 254 sent, every PRBS7 position once
 CENTRE_SLACK = UI / 4    # a window centre this far from its bit's centre fails the bench
+READ_BEFORE = 30e-12     # the data sampler's decision is read just before its next clock edge
 
 SUPPLY = "v(vdd_rx)"
 SOURCE = "v(src_d)"
@@ -24,7 +25,8 @@ WINDOW = "v(int_a)"
 SAMPLE_CLOCK = "v(smp_a)"
 OUTP = "v(xdut.outp)"
 OUTN = "v(xdut.outn)"
-VECTORS = ("time", SUPPLY, SOURCE, INPUT, REFERENCE, WINDOW, SAMPLE_CLOCK, OUTP, OUTN)
+DATA = "v(d)"
+VECTORS = ("time", SUPPLY, SOURCE, INPUT, REFERENCE, WINDOW, SAMPLE_CLOCK, OUTP, OUTN, DATA)
 
 
 class EyeError(ValueError):
@@ -65,8 +67,24 @@ def windows(time, window, clock, half):
     return found
 
 
+def decisions(time, data, clock, instants, half):
+    """The data sampler's decision of each window (1, 0, or -1 where q sits between 20 and 80 %
+    of the supply), read just before the next sampler edge; windows with no next edge are left out."""
+    rises = lm.crossings(time, clock, half, "rise")
+    reads = []
+    for instant in instants:
+        later = rises[rises > instant + UI / 2]
+        if not later.size:
+            break
+        reads.append(later[0] - READ_BEFORE)
+    q = lm.sample(time, data, np.array(reads))
+    decided = np.where(q > 1.6 * half, 1, np.where(q < 0.4 * half, 0, -1))
+    return decided
+
+
 def measure(data):
-    """Eye height and its worst one and zero (mV), and the count of windows compared."""
+    """Eye height and its worst one and zero (mV), the count of windows compared, and the data
+    sampler's errors on them."""
     missing = [name for name in VECTORS if name not in data]
     if missing:
         raise EyeError(f"raw file lacks {', '.join(missing)}")
@@ -92,11 +110,16 @@ def measure(data):
     instants = np.array([instant for _, instant in found])
     levels = lm.sample(time, data[OUTP] - data[OUTN], instants)
     height = lm.eye_height(levels, bits)
+    decided = decisions(time, data[DATA], data[SAMPLE_CLOCK], instants, half)
+    if decided.size < LEAST_WINDOWS:
+        raise EyeError(f"only {decided.size} data decisions could be read")
     return {"eye_height_mv": 1e3 * height,
             "eye_worst_one_mv": 1e3 * float(levels[bits == 1].min()),
             "eye_worst_zero_mv": 1e3 * float(levels[bits == 0].max()),
             "eye_windows": len(found),
-            "eye_window_offset_ps": 1e12 * float(np.median(off_centre))}
+            "eye_window_offset_ps": 1e12 * float(np.median(off_centre)),
+            "data_errors": int(np.count_nonzero(decided != bits[:decided.size])),
+            "data_bits": int(decided.size)}
 
 
 def main(argv):

@@ -36,8 +36,9 @@ def ramp(time, start, stop, low, high):
     return low + (high - low) * np.clip((time - start) / (stop - start), 0.0, 1.0)
 
 
-def synthetic(levels, bits, vdd=1.8, swing=0.36):
-    """Waveforms of a run whose window k holds bit 2k and reads levels[k] at its sampler edge."""
+def synthetic(levels, bits, vdd=1.8, swing=0.36, decided=None):
+    """Waveforms of a run whose window k holds bit 2k and reads levels[k] at its sampler edge;
+    the data sampler decides bits, or decided where given, 150 ps after the edge."""
     count = len(levels)
     sent = np.zeros(2 * count, dtype=int)
     sent[0::2] = bits
@@ -56,6 +57,8 @@ def synthetic(levels, bits, vdd=1.8, swing=0.36):
     window = np.zeros(time.size)
     clock = np.zeros(time.size)
     difference = np.zeros(time.size)
+    decided = np.asarray(bits if decided is None else decided)
+    q = np.full(time.size, vdd * (1 - decided[0]))
     for k in range(count):
         centre = START + DELAY + (2 * k + 0.5) * UI
         opens, closes = centre - WINDOW / 2, centre + WINDOW / 2
@@ -68,9 +71,11 @@ def synthetic(levels, bits, vdd=1.8, swing=0.36):
         difference[held] = levels[k]
         late = (time >= sampled + 100e-12) & (time < sampled + SAMPLE_HIGH + 100e-12)
         difference[late] = 0.05 - 2 * levels[k]
+        q[time >= sampled + 150e-12] = vdd * decided[k]
     return {"time": time, "v(vdd_rx)": np.full(time.size, vdd), "v(src_d)": source,
             "v(in)": received, "v(ref)": reference, "v(int_a)": window, "v(smp_a)": clock,
-            "v(xdut.outp)": vdd - 0.3 + difference / 2, "v(xdut.outn)": vdd - 0.3 - difference / 2}
+            "v(xdut.outp)": vdd - 0.3 + difference / 2, "v(xdut.outn)": vdd - 0.3 - difference / 2,
+            "v(d)": q}
 
 
 def known_levels(count=140, worst_one_first=True):
@@ -111,6 +116,20 @@ def test_known_eye(worst_one_first):
     assert figures["eye_worst_zero_mv"] == pytest.approx(-110.0, abs=0.01)
     assert figures["eye_windows"] == 140 - post.SKIP_WINDOWS
     assert abs(figures["eye_window_offset_ps"]) < 3
+    assert figures["data_errors"] == 0
+    assert figures["data_bits"] == 140 - post.SKIP_WINDOWS - 1
+
+
+def test_data_errors_counted():
+    levels, bits = known_levels()
+    decided = bits.copy()
+    for index in (post.SKIP_WINDOWS, 60, 100):
+        decided[index] = 1 - decided[index]
+    decided[post.SKIP_WINDOWS - 1] = 1 - decided[post.SKIP_WINDOWS - 1]    # skipped
+    assert post.measure(synthetic(levels, bits, decided=decided))["data_errors"] == 3
+    stuck = post.measure(synthetic(levels, bits, decided=np.ones_like(bits)))
+    assert stuck["data_errors"] == np.count_nonzero(bits[post.SKIP_WINDOWS:-1] == 0)
+    assert stuck["eye_height_mv"] == pytest.approx(260.0, abs=0.01)
 
 
 def test_swapped_outputs_give_a_closed_eye():
