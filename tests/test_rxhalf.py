@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,9 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import ladder_code  # noqa: E402
 import prbs  # noqa: E402
-import rawfile  # noqa: E402
 import rxhalf_post as post  # noqa: E402
+from corner import corners, header  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "rxhalf"
 DECK = ROOT / "benches" / "rxhalf.sp"
@@ -431,8 +433,6 @@ class CouplingError(RuntimeError):
 
 
 def ladder_pins(prefix, code):
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import ladder_code
     pins = ladder_code.pin_names(prefix)
     bits = ladder_code.ladder_bits(code)
     lines = [f"R{pin} {pin} {'code_hi' if bit else 'code_lo'} 1k" for pin, bit in zip(pins, bits)]
@@ -442,12 +442,11 @@ def ladder_pins(prefix, code):
 
 
 def coupling_deck(half_netlist, corner=COUPLING_CORNER):
-    from corner import corners, header
     supply = float(corners()[corner]["vdd"])
     windows = SETTLE_WINDOWS + 4 * ROUNDS
     text = f"Receiver half: threshold after a one and after a zero\n{header(corner)}"
     text += half_netlist + (ROOT / "netlists" / "letnull_trimdac.spice").read_text()
-    text += COUPLING_BENCH.replace("{vdd}", "{vdd}")
+    text += COUPLING_BENCH
     text += "\n* TRIM DACS\n" + "".join(ladder_pins(name, code) for name, code in SEARCH_CODES.items())
     text += COUPLING_CONTROL.format(
         supply=supply, read_delay=READ_DELAY, settle=SETTLE_WINDOWS, rounds=ROUNDS,
@@ -502,7 +501,6 @@ def thresholds(rows, supply, settle=SETTLE_WINDOWS):
 
 
 def run_coupling(folder, half_netlist):
-    import subprocess
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "coupling.sp").write_text(coupling_deck(half_netlist))
@@ -518,7 +516,6 @@ def run_coupling(folder, half_netlist):
 
 def extracted_half():
     """The drawn half's extracted netlist, built where missing or older than the layout."""
-    import subprocess
     if not LAYOUT.is_file():
         result = subprocess.run(["make", "layout"], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0 or not LAYOUT.is_file():
@@ -592,9 +589,9 @@ def test_trial_file_garbled_or_missing(tmp_path):
 
 
 def test_trim_coupling_on_the_extracted_half(tmp_path):
-    """R23: the data sampler's threshold after a one and after a zero decision, drawn half, ss_hot."""
+    """The data sampler's threshold after a one and after a zero decision, drawn half, ss_hot."""
     rows = run_coupling(tmp_path, extracted_half())
-    found = thresholds(rows, float(__import__("corner").corners()[COUPLING_CORNER]["vdd"]))
+    found = thresholds(rows, float(corners()[COUPLING_CORNER]["vdd"]))
     for name in ("zero", "one"):
         assert found[name][1] <= RESOLUTION_MV, f"threshold after a {name} bracketed to {found[name][1]:.3f} mV"
     shift = found["one"][0] - found["zero"][0]
