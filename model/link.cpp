@@ -251,17 +251,22 @@ void Link::near_analog(int wire, int64_t up_to) {
 
 // NEAR LOGIC
 
-uint32_t Link::nibbles_at(int wire, double time_ps) {
+uint32_t Link::nibbles_at(int wire, double time_ps, bool rising) {
   WireState& state = wires_[wire];
   uint32_t value = 0;
   double best = -1e18;
   for (int i = 0; i < std::min(4, state.load_count); ++i) {
     const auto& load = state.loads[i];
-    if (std::fabs(load.time - time_ps) < kHazardPs) ++capture_hazards_;
+    if (rising && std::fabs(load.time - time_ps) < kHazardPs) ++capture_hazards_;
     if (load.time <= time_ps - kSetupPs && load.time > best) {
       best = load.time;
       value = load.nibble;
     }
+  }
+  // Loads come every 4 cycles between slips, so the next one follows the one taken by 8 UI.
+  if (rising && best > -1e17) {
+    double before = time_ps - kSetupPs - best;
+    state.capture_margin_ps = std::min(state.capture_margin_ps, std::min(before, 8 * params_.ui_ps - before));
   }
   return value;
 }
@@ -318,7 +323,7 @@ void Link::near_logic(int64_t logic_cycle) {
   double time = p0(logic_cycle);
 
   if (position % 4 == 0) {
-    for (int w = 0; w < kWires; ++w) set_field(near_->nibbles, w * 24, 24, nibbles_at(w, time));
+    for (int w = 0; w < kWires; ++w) set_field(near_->nibbles, w * 24, 24, nibbles_at(w, time, true));
     near_->clk_cap = 1;
     near_->rst_n = near_rst_;
     if (position == 0) {
@@ -347,6 +352,8 @@ void Link::near_logic(int64_t logic_cycle) {
       if (on_word) on_word(*this);
     }
   } else if (position % 4 == 2) {
+    // The falling edge takes the data bits too, to place the loads for the word alignment.
+    for (int w = 0; w < kWires; ++w) set_field(near_->nibbles, w * 24, 24, nibbles_at(w, time, false));
     near_->clk_cap = 0;
     near_->eval();
   }
@@ -378,6 +385,10 @@ void Link::check_words(double time_ps) {
       state.latency_ns = found;
     }
   }
+}
+
+void Link::reset_capture_margins() {
+  for (auto& state : wires_) state.capture_margin_ps = 1e9;
 }
 
 void Link::start_checking() {

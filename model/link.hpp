@@ -84,6 +84,7 @@ struct WireState {
   uint16_t last_word = 0;
   double latency_ns = -1;
   bool latency_stable = true;
+  double capture_margin_ps = 1e9;    // nearest a load came to the capture point, either side
 };
 
 class Link {
@@ -104,12 +105,14 @@ class Link {
   // watching words against the far die's log
   void start_checking();
   void stop_checking() { checking_ = false; }
+  void reset_capture_margins();
 
   void set_drift(double target_ps, double rate_ps_per_ns);
   void set_sync_outcome(int outcome) { options_.sync_outcome = outcome; }
   double drift_ps() const { return drift_ps_; }
 
   bool trained() const;
+
   uint32_t fail_bits() const;
   bool sync() const;
   int phase_of(int wire) const { return wires_[wire].phase; }
@@ -190,7 +193,7 @@ class Link {
   void near_logic(int64_t logic_cycle);
   void read_near_outputs();
   void check_words(double time_ps);
-  uint32_t nibbles_at(int wire, double time_ps);
+  uint32_t nibbles_at(int wire, double time_ps, bool rising);
 };
 
 inline int gray_to_binary(int gray) {

@@ -17,6 +17,7 @@ module letnull_capture (
   output logic        minus_before,
   output logic [15:0] framed,        // word that the register will take
   output logic [15:0] hits,          // marker found ending 0..15 bits before the newest sample
+  output logic        fall_match,    // the falling-edge capture held the nibbles of the rising one
   output logic [15:0] word           // word register
 );
   logic [23:0] newer;
@@ -38,6 +39,22 @@ module letnull_capture (
       newer <= nibbles;
       older <= newer;
     end
+  end
+
+  // LOAD POSITION
+  // The data bits are taken again on the falling edge of clk_cap, two forwarded-clock
+  // cycles before the next rising edge. Both captures hold the same load exactly when
+  // the newest load came in the first half of the capture period.
+  logic [7:0] fall_data;
+
+  always_ff @(negedge clk_cap or negedge rst_cap_n) begin
+    if (!rst_cap_n) fall_data <= '0;
+    else fall_data <= {nibbles[15:12], nibbles[3:0]};
+  end
+
+  always_ff @(posedge clk_cap or negedge rst_cap_n) begin
+    if (!rst_cap_n) fall_match <= 1'b0;
+    else fall_match <= fall_data == {nibbles[15:12], nibbles[3:0]};
   end
 
   // SAMPLE STREAMS

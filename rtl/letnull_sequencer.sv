@@ -14,6 +14,7 @@ module letnull_sequencer #(parameter int WIRES = 16) (
   output logic             state_start,
   output logic             restart,
   output logic             align_start,
+  output logic             home_set,     // the wires keep their phase as the alignment's start code
   output logic             search_active,
   output logic [1:0]       search_kind,
   output logic             search_start,
@@ -76,6 +77,8 @@ module letnull_sequencer #(parameter int WIRES = 16) (
   logic        steps_over;
   logic [WIRES-1:0] clear;
   logic        running;
+  logic        homed;              // a start code for the alignment is kept
+  logic        aligned;            // this training's alignment is over
 
   assign clear = ~fail;
   assign restart = retrain;
@@ -223,11 +226,11 @@ module letnull_sequencer #(parameter int WIRES = 16) (
           fail_unverified = 1'b1;
         end
       end
-      PREPARE:   if (timer == 12'd2) next = ALIGN;
+      PREPARE:   if (timer == 12'd2) next = homed ? ALIGN : ACQUIRE;
       ALIGN:     if ((align_done && !state_start) || timer == 12'(T_ALIGN - 1)) next = ACQUIRE;
       ACQUIRE: begin
         if ((timer >= 12'(SETTLE_MIN) && (settled & clear) == clear) || timer == 12'(T_ACQUIRE - 1)) begin
-          next = FULL;
+          next = aligned ? FULL : ALIGN;
           fail_unsettled = 1'b1;
         end
       end
@@ -299,6 +302,23 @@ module letnull_sequencer #(parameter int WIRES = 16) (
   end
 
   assign align_start = (state == ALIGN) && state_start;
+  assign home_set = align_start && !homed;
+
+  // ALIGNMENT START CODE
+  // The first training acquires the phase before it aligns, and every later training
+  // aligns at that same code before it acquires, so the marker and the loads are read
+  // with one timing whatever the drift.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      homed <= 1'b0;
+      aligned <= 1'b0;
+    end else if (retrain) begin
+      aligned <= 1'b0;
+    end else begin
+      if (home_set) homed <= 1'b1;
+      if (state == ALIGN && next != ALIGN) aligned <= 1'b1;
+    end
+  end
   assign sync = (state != IDLE) && !sync_hold;
   assign trained = (state == DONE);
 

@@ -55,6 +55,7 @@ module letnull_top #(parameter int WIRES = 16) (
   logic        state_start;
   logic        restart;
   logic        align_start;
+  logic        home_set;
   logic        search_active;
   logic [1:0]  search_kind;
   logic        search_start;
@@ -98,6 +99,8 @@ module letnull_top #(parameter int WIRES = 16) (
   logic [WIRES*7-1:0]  small_level;
   logic [WIRES-1:0]    found;
   logic [WIRES*4-1:0]  position;
+  logic [WIRES-1:0]    fall_match;
+  logic                load_slip;
   logic [WIRES*16-1:0] framed;
   logic [WIRES*48-1:0] wire_codes;     // sign and magnitude, as the searches hold them
 
@@ -112,6 +115,7 @@ module letnull_top #(parameter int WIRES = 16) (
   logic [3:0]  bus_phase;
   logic        bus_found;
   logic [3:0]  bus_position;
+  logic        bus_fall_match;
 
   assign bus_wire = bus_request ? calc_wire : (state == ALIGN) ? align_wire : wire_select;
   assign bus_codes = wire_codes[bus_wire * 48 +: 48];
@@ -121,6 +125,7 @@ module letnull_top #(parameter int WIRES = 16) (
   assign bus_phase = phase_index[bus_wire * 4 +: 4];
   assign bus_found = found[bus_wire];
   assign bus_position = position[bus_wire * 4 +: 4];
+  assign bus_fall_match = fall_match[bus_wire];
 
   letnull_regs #(.WIRES(WIRES)) regs (
     .clk(clk_word), .rst_n(rst_word_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
@@ -134,7 +139,7 @@ module letnull_top #(parameter int WIRES = 16) (
   letnull_sequencer #(.WIRES(WIRES)) sequencer (
     .clk(clk_word), .rst_n(rst_word_n), .retrain, .fail, .verified, .settled,
     .framed(framed_ok), .confirmed, .align_done, .sync_hold, .state, .state_start, .restart,
-    .align_start, .search_active, .search_kind, .search_start, .search_count, .search_end,
+    .align_start, .home_set, .search_active, .search_kind, .search_start, .search_count, .search_end,
     .search_step, .beyond, .keep_offsets, .plus_start, .minus_start, .ratio, .bus_request,
     .bus_wire(calc_wire), .bus_codes, .bus_offsets, .bus_levels, .result_valid, .result_wire,
     .result_op, .result_sampler, .result_code, .result_level, .result_fail, .fail_unverified,
@@ -144,7 +149,8 @@ module letnull_top #(parameter int WIRES = 16) (
 
   letnull_word_align #(.WIRES(WIRES)) word_align (
     .clk(clk_word), .rst_n(rst_word_n), .start(align_start), .fail, .found(bus_found),
-    .position(bus_position), .wire_index(align_wire), .word_swallow,
+    .position(bus_position), .fall_match(bus_fall_match), .wire_index(align_wire), .load_slip,
+    .word_swallow,
     .sync_hold, .done(align_done)
   );
 
@@ -215,7 +221,7 @@ module letnull_top #(parameter int WIRES = 16) (
     letnull_wire #(.NUMBER(w)) wire_slice (
       .clk_cap, .clk_word, .rst_cap_n, .rst_n(rst_word_n),
       .nibbles(nibbles[w * 24 +: 24]), .tx_word(tx_words[w * 16 +: 16]),
-      .state, .state_start, .restart, .sync_start, .search_active, .search_kind, .search_start,
+      .state, .state_start, .restart, .sync_start, .home_set, .search_active, .search_kind, .search_start,
       .search_count, .search_end, .search_step, .beyond, .keep_offsets, .plus_start,
       .minus_start, .result_valid, .result_wire, .result_op, .result_sampler, .result_code,
       .result_level, .result_fail, .fail_unverified, .fail_unsettled, .fail_unframed,
@@ -223,11 +229,12 @@ module letnull_top #(parameter int WIRES = 16) (
       .expected_word, .expected_valid,
       .tracking, .frozen, .loopback,
       .phase_write(phase_write && wire_select == 4'(w)), .phase_target,
+      .align_slip(load_slip && align_wire == 4'(w)),
       .code_write(wire_select == 4'(w) ? code_write : 6'd0), .code_value,
       .phase_gray(phase_gray[w * 4 +: 4]), .phase_index(phase_index[w * 4 +: 4]),
       .codes(wire_codes[w * 48 +: 48]), .equ(equ[w]), .slip(slip[w]),
       .word(rx_words[w * 16 +: 16]), .framed(framed[w * 16 +: 16]), .found(found[w]),
-      .position(position[w * 4 +: 4]),
+      .position(position[w * 4 +: 4]), .fall_match(fall_match[w]),
       .mismatch(mismatch[w]), .step_up(step_up[w]), .step_down(step_down[w]),
       .offsets(offsets[w * 32 +: 32]), .levels(levels[w * 28 +: 28]),
       .small_level(small_level[w * 7 +: 7]),

@@ -11,6 +11,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
   input  logic        state_start,   // first word of a state
   input  logic        restart,       // training starts again
   input  logic        sync_start,    // sync has just risen and every div restarts
+  input  logic        home_set,      // keep the phase as the alignment's start code
   input  logic        search_active,
   input  logic [1:0]  search_kind,
   input  logic        search_start,
@@ -40,6 +41,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
   input  logic        loopback,
   input  logic        phase_write,
   input  logic [3:0]  phase_target,
+  input  logic        align_slip,    // one slip for the word alignment's load measurement
   input  logic [5:0]  code_write,
   input  logic [7:0]  code_value,
   // outputs
@@ -58,6 +60,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
   output logic [6:0]  small_level,   // smallest full-bit level of epa
   output logic        found,         // marker seen in this word
   output logic [3:0]  position,
+  output logic        fall_match,    // newest load in the first half of the capture period
   output logic        verified,
   output logic        settled,
   output logic        is_framed,
@@ -99,7 +102,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
     .clk_cap, .clk_word, .rst_cap_n, .rst_n, .nibbles, .loopback, .tx_word,
     .select(loopback ? 2'd0 : select),
     .data, .error_plus, .error_minus, .data_before, .error_before, .plus_before,
-    .minus_before, .framed, .hits, .word
+    .minus_before, .framed, .hits, .fall_match, .word
   );
 
   // PHASE LOOP
@@ -108,11 +111,22 @@ module letnull_wire #(parameter int NUMBER = 0) (
 
   letnull_pd pd (.data(pd_data), .error(pd_error), .early, .late, .net);
 
+  // Until the alignment every training walks to the code the first alignment ran at,
+  // while the samplers are equalised and the phase does not matter.
+  logic       homing;
+  logic [3:0] home;
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) home <= '0;
+    else if (home_set) home <= phase_index;
+  end
+
   always_comb begin
     logic [3:0] distance;
-    distance = target - phase_index;
-    walk_up = frozen && distance != 4'd0 && !distance[3];
-    walk_down = frozen && distance[3];
+    homing = state == SYNC || state == OFFSET || state == VERIFY || state == PREPARE;
+    distance = (homing ? home : target) - phase_index;
+    walk_up = (frozen || homing) && distance != 4'd0 && !distance[3];
+    walk_down = (frozen || homing) && distance[3];
   end
 
   letnull_vote vote (
@@ -267,6 +281,9 @@ module letnull_wire #(parameter int NUMBER = 0) (
       end else if (gap != 2'd0) begin
         gap <= gap - 2'd1;
       end
+    end else if (align_slip) begin
+      slip <= 1'b1;
+      gap <= 2'd3;
     end else if (state == FRAME && !fail && !is_framed) begin
       slip <= 1'b0;
       if (gap != 2'd0) begin
