@@ -14,26 +14,23 @@ constexpr double kHazardPs = 150.0;      // a load this close to a capture edge 
 constexpr double kLatencyMinNs = 2.0;
 constexpr double kLatencyMaxNs = 60.0;
 
+// Fields of up to 32 bits in Verilator's wide ports, which hold 32 bits a word.
 template <typename Wide>
 uint32_t get_field(const Wide& wide, int lsb, int width) {
-  uint32_t value = 0;
-  for (int i = 0; i < width; ++i) {
-    int bit = lsb + i;
-    value |= ((wide[bit / 32] >> (bit % 32)) & 1u) << i;
-  }
-  return value;
+  int index = lsb / 32, shift = lsb % 32;
+  uint64_t both = wide[index];
+  if (shift + width > 32) both |= static_cast<uint64_t>(wide[index + 1]) << 32;
+  return static_cast<uint32_t>((both >> shift) & ((1ull << width) - 1));
 }
 
 template <typename Wide>
 void set_field(Wide& wide, int lsb, int width, uint32_t value) {
-  for (int i = 0; i < width; ++i) {
-    int bit = lsb + i;
-    uint32_t mask = 1u << (bit % 32);
-    if ((value >> i) & 1u)
-      wide[bit / 32] |= mask;
-    else
-      wide[bit / 32] &= ~mask;
-  }
+  int index = lsb / 32, shift = lsb % 32;
+  uint64_t mask = ((1ull << width) - 1) << shift;
+  uint64_t bits = (static_cast<uint64_t>(value) << shift) & mask;
+  wide[index] = static_cast<uint32_t>((wide[index] & ~mask) | bits);
+  if (shift + width > 32)
+    wide[index + 1] = static_cast<uint32_t>((wide[index + 1] & ~(mask >> 32)) | (bits >> 32));
 }
 
 }  // namespace
@@ -176,12 +173,15 @@ void Link::process_cycle(int wire, int64_t base) {
     } else if (--state.div_count == 0) {
       state.div_count = 4;
       uint32_t nibble = 0;
+      int64_t newest = -1;
       for (int half = 0; half < kHalves; ++half) {
         int available = 0;
         uint8_t entries[4] = {0, 0, 0, 0};
         for (int back = 0; back < 8 && available < 4 && back < state.shift_count[half]; ++back) {
           const auto& shift = state.shifts[half][(state.shift_count[half] - 1 - back) & 7];
-          if (shift.time < load_time) entries[3 - available++] = shift.bits;
+          if (shift.time >= load_time) continue;
+          if (available == 0) newest = std::max(newest, shift.bit);
+          entries[3 - available++] = shift.bits;
         }
         for (int kind = 0; kind < 3; ++kind) {
           uint32_t value = 0;
@@ -190,7 +190,10 @@ void Link::process_cycle(int wire, int64_t base) {
         }
       }
       state.loads[state.load_count & 3] = {load_time, nibble};
-      if (record) nibble_loads[wire].push_back(nibble);
+      if (record) {
+        nibble_loads[wire].push_back(nibble);
+        load_stamps[wire].push_back({load_time, newest});
+      }
       ++state.load_count;
       ++state.div_loads;
     }
@@ -218,11 +221,12 @@ void Link::process_cycle(int wire, int64_t base) {
         sampled |= 1 << kind;
     }
     if (record) {
-      decisions[wire].push_back({index, static_cast<uint8_t>(half), static_cast<uint8_t>(sampled & 1)});
+      decisions[wire].push_back({index, static_cast<uint8_t>(half), static_cast<uint8_t>(sampled & 1),
+                                 base_time + timing.fall, base_time + timing.sample});
       if ((sampled & 1) != bit(wire, index)) ++record_errors[wire];
     }
     double shift_time = half == 0 ? base_time + timing_b.sample : base_time + timing_a.sample + 2 * ui;
-    state.shifts[half][state.shift_count[half] & 7] = {shift_time, sampled};
+    state.shifts[half][state.shift_count[half] & 7] = {shift_time, sampled, index};
     ++state.shift_count[half];
   }
   bits_simulated_ += 2;
@@ -265,6 +269,7 @@ uint32_t Link::nibbles_at(int wire, double time_ps, bool rising) {
   }
   // Loads come every 4 cycles between slips, so the next one follows the one taken by 8 UI.
   if (rising && best > -1e17) {
+    if (record) capture_stamps[wire].push_back({time_ps, best});
     double before = time_ps - kSetupPs - best;
     state.capture_margin_ps = std::min(state.capture_margin_ps, std::min(before, 8 * params_.ui_ps - before));
   }
@@ -343,6 +348,7 @@ void Link::near_logic(int64_t logic_cycle) {
     }
     read_near_outputs();
     if (position == 0) {
+      word_edge_ps_ = time;
       ++near_words_;
       uint32_t fail = near_->fail;
       for (int w = 0; w < kWires; ++w)

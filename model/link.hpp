@@ -41,6 +41,16 @@ struct Options {
 struct Decision {
   int64_t bit;                       // far bit index that the window compared
   uint8_t half, value;               // value: data sampler's decision
+  double end_ps, sample_ps;          // integration window's end and the sampler clock
+};
+
+struct LoadStamp {
+  double time;
+  int64_t newest_bit;                // newest data bit of either half in the nibbles
+};
+
+struct CaptureStamp {
+  double edge, load_time;            // rising capture edge and the load it took
 };
 
 struct FarWord {
@@ -64,7 +74,7 @@ struct WireState {
   double skew_ps = 0;
   std::array<double, kSamplers> offset_mv{};
 
-  struct Shift { double time; uint8_t bits; };
+  struct Shift { double time; uint8_t bits; int64_t bit; };
   std::array<std::array<Shift, 8>, kHalves> shifts{};
   std::array<int, kHalves> shift_count{};
   struct Load { double time; uint32_t nibble; };
@@ -123,6 +133,7 @@ class Link {
   int64_t word_cycles() const { return near_words_; }
   int64_t release_word() const { return near_release_word_; }
   double now_ps() const { return p0(cycle_); }
+  double word_edge_ps() const { return word_edge_ps_; }   // last near word-clock rising edge
   const WireState& wire(int index) const { return wires_[index]; }
   const Params& params() const { return params_; }
   const Options& options() const { return options_; }
@@ -138,6 +149,8 @@ class Link {
   bool record = false;                 // keep decisions and loaded nibbles of every wire
   std::array<std::vector<Decision>, kWires> decisions;
   std::array<std::vector<uint32_t>, kWires> nibble_loads;
+  std::array<std::vector<LoadStamp>, kWires> load_stamps;
+  std::array<std::vector<CaptureStamp>, kWires> capture_stamps;
   std::array<int64_t, kWires> record_errors{};
 
  private:
@@ -181,6 +194,7 @@ class Link {
   uint32_t reg_data_ = 0;
 
   bool checking_ = false;
+  double word_edge_ps_ = 0;
   double drift_ps_ = 0, drift_target_ps_ = 0, drift_rate_ = 0;
   double bits_simulated_ = 0;
   int capture_hazards_ = 0;

@@ -249,28 +249,28 @@ void Bench::calibration_fail() {
 
 void Bench::retrain() {
   begin("retrain");
-  Options options = this->options();
-  options.sync_outcome = 0;
-  Link link(params_, options);
+  Link link(params_, options());
   Training first = train(link, false);
   check_training(first, 0, "first training");
-  double worst = 0;
-  int compared = 0;
-  for (int outcome : {1, 0}) {
-    link.set_sync_outcome(outcome);
-    Training again = train(link, true);
-    check(again.dropped, "trained falls on CTRL.retrain");
-    check_training(again, 0, "retrain with sync outcome " + std::to_string(outcome));
-    for (int w = 0; w < kWires; ++w)
-      if (first.error_free[w] && again.error_free[w]) {
-        worst = std::max(worst, std::fabs(again.latency_ns[w] - first.latency_ns[w]));
-        ++compared;
-      }
+  std::vector<SweepStep> steps;
+  std::vector<Training> runs = retrain_sweep(link, kSweepRetrains, steps);
+  for (size_t k = 0; k < runs.size(); ++k) {
+    char where[96];
+    std::snprintf(where, sizeof where, "retrain %zu at drift %+.1f ps%s", k + 1, steps[k].drift_ps,
+                  steps[k].far_phase >= 0 ? " after a far-die reset" : "");
+    check(runs[k].dropped, std::string(where) + ": trained falls on CTRL.retrain");
+    check_training(runs[k], 0, where);
   }
-  check(compared == 2 * kWires, std::to_string(compared) + " of 32 wire latencies compared across the two retrains");
-  double worst_ui = worst / (params_.ui_ps * 1e-3);
-  check(worst_ui <= 2.0, "latency moved by " + std::to_string(worst_ui) + " UI across retrains");
-  end("largest latency change " + std::to_string(worst_ui) + " UI");
+  runs.insert(runs.begin(), first);
+  LatencySummary summary = summarise(runs, params_.ui_ps);
+  check(summary.trainings == kSweepRetrains + 1 && summary.failed == 0,
+        std::to_string(summary.trainings - summary.failed) + " of " + std::to_string(summary.trainings) +
+            " trainings deliver the sent words on every clear wire");
+  check(summary.spread_ui <= 2.0, "latency moved by " + std::to_string(summary.spread_ui) + " UI over the trainings");
+  char text[128];
+  std::snprintf(text, sizeof text, "%d trainings, latency %.3f to %.3f ns, spread %.2f UI", summary.trainings,
+                summary.earliest_ns, summary.worst_ns, summary.spread_ui);
+  end(text);
 }
 
 void Bench::offsets() {

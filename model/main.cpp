@@ -24,12 +24,14 @@ struct UsageError : std::runtime_error {
 };
 
 const char* kUsage =
-    "usage: letnull_model train  --params P.json [--seed N] [--drift-ps X] --codes-out C.json\n"
+    "usage: letnull_model train  --params P.json [--seed N] [--drift-ps X] [--skew-ps X] --codes-out C.json\n"
     "       letnull_model bench  --params P.json [--seed N]\n"
     "       letnull_model replay --params P.json --codes C.json --bits B.txt [--data-delay-ps X] [--first-half a|b]\n"
     "       letnull_model logic  --params P.json [--seed N]\n"
     "       letnull_model level  --params P.json --half a|b --history PCN --offset-ps X\n"
     "       letnull_model lane   --params P.json [--phase I] [--words N] [--skew-ps X]\n"
+    "       letnull_model latency --table T.txt [--ui-ps X]\n"
+    "       letnull_model stamps --params P.json [--seed N]\n"
     "options for train and bench: --noise-mv X --jitter-ps X --sj-uipp X --sampler-sigma-mv X\n";
 
 const char* kSamplerNames[kSamplers] = {"da", "epa", "ena", "db", "epb", "enb"};
@@ -90,6 +92,8 @@ int command_train(const Arguments& args) {
   Params params = load_params(args.text("params"));
   std::string codes_out = args.text("codes-out");
   Options options = options_from(args);
+  options.skew_ps = args.number("skew-ps", options.skew_ps);
+  if (options.skew_ps < 0 || options.skew_ps > 1000) throw UsageError("--skew-ps outside 0..1000");
   Link link(params, options);
   int trace = static_cast<int>(args.number("trace", 0));
   if (trace > 0) {
@@ -158,52 +162,36 @@ int command_bench(const Arguments& args) {
                 first.error_free_wires);
   std::printf("train_cycles = %lld\n", static_cast<long long>(first.cycles));
 
-  std::vector<Training> runs = {first};
-  // Retrains over drift and both sync outcomes
-  for (int j = 0; j < 8; ++j) {
-    link.set_drift(options.drift_ps + 15.0 * (j + 1), 0.02);
-    link.run_words(100);
-    link.set_sync_outcome(j % 2);
-    runs.push_back(train(link, true));
-  }
-  // Far-die reset at each divider phase, then a retrain
-  for (int k = 0; k < 8; ++k) {
-    link.reset_far(k, 2);
-    link.run_words(12);
-    link.set_sync_outcome(k % 2);
-    runs.push_back(train(link, true));
-  }
+  std::vector<SweepStep> steps;
+  std::vector<Training> runs = retrain_sweep(link, kSweepRetrains, steps);
+  runs.insert(runs.begin(), first);
+  steps.insert(steps.begin(), SweepStep{options.drift_ps, -1});
   bits += link.bits_simulated();
 
-  double worst_latency = -1;
-  double spread_ui = 0;
-  int failed_runs = 0;
-  for (const Training& run : runs)
-    if (!run.trained || run.error_free_wires != run.clear_wires || run.clear_wires == 0) ++failed_runs;
-  for (int w = 0; w < kWires; ++w) {
-    double low = 1e9, high = -1e9;
-    for (const Training& run : runs) {
-      if (!run.error_free[w]) continue;
-      low = std::min(low, run.latency_ns[w]);
-      high = std::max(high, run.latency_ns[w]);
-    }
-    if (first.error_free[w]) worst_latency = std::max(worst_latency, first.latency_ns[w]);
-    if (high >= low) spread_ui = std::max(spread_ui, (high - low) / (params.ui_ps * 1e-3));
-  }
+  int64_t longest = 0;
   for (size_t k = 0; k < runs.size(); ++k) {
+    const Training& run = runs[k];
     double low = 1e9, high = -1e9;
     for (int w = 0; w < kWires; ++w)
-      if (runs[k].error_free[w]) {
-        low = std::min(low, runs[k].latency_ns[w]);
-        high = std::max(high, runs[k].latency_ns[w]);
+      if (run.error_free[w]) {
+        low = std::min(low, run.latency_ns[w]);
+        high = std::max(high, run.latency_ns[w]);
       }
-    std::printf("training %2zu: fail bits 0x%04x, %d wires error-free, latency %.3f to %.3f ns\n", k, runs[k].fail,
-                runs[k].error_free_wires, high >= low ? low : 0.0, high >= low ? high : 0.0);
+    longest = std::max(longest, run.cycles);
+    char reset[32] = "";
+    if (steps[k].far_phase >= 0) std::snprintf(reset, sizeof reset, ", far reset at phase %d", steps[k].far_phase);
+    std::printf("training %2zu: drift %+6.1f ps%s, %lld cycles, fail bits 0x%04x, %d wires error-free, "
+                "latency %.3f to %.3f ns, capture margin %.0f ps\n", k, steps[k].drift_ps, reset,
+                static_cast<long long>(run.cycles), run.fail, run.error_free_wires, high >= low ? low : 0.0,
+                high >= low ? high : 0.0, run.capture_margin_ps);
   }
-  std::printf("trainings: %zu, of which %d not error-free on every clear wire\n", runs.size(), failed_runs);
-  if (worst_latency > 0 && failed_runs == 0) {
-    std::printf("latency_ns = %.4f\n", worst_latency);
-    std::printf("latency_spread_ui = %.4f\n", spread_ui);
+  LatencySummary summary = summarise(runs, params.ui_ps);
+  std::printf("trainings = %d\n", summary.trainings);
+  std::printf("trainings not error-free on every clear wire: %d; longest training %lld word cycles\n", summary.failed,
+              static_cast<long long>(longest));
+  if (summary.worst_ns > 0 && summary.failed == 0) {
+    std::printf("latency_ns = %.4f\n", summary.worst_ns);
+    std::printf("latency_spread_ui = %.4f\n", summary.spread_ui);
   } else {
     std::printf("latency not measured: a training did not deliver error-free words on every clear wire\n");
   }
@@ -230,6 +218,112 @@ int command_bench(const Arguments& args) {
   std::printf("wire-bits simulated: %.0f in %.2f CPU s\n", bits, cpu);
   std::printf("model_bits_per_cpu_s = %.0f\n", bits / std::max(cpu, 1e-3));
   std::printf("peak_memory_mb = %.1f\n", peak_memory_mb());
+  return 0;
+}
+
+// LATENCY SUMMARY
+
+// One training a line, one latency in ns per wire, "-" for a wire without error-free words.
+int command_latency(const Arguments& args) {
+  std::string path = args.text("table");
+  double ui_ps = args.number("ui-ps", 625.0);
+  if (ui_ps <= 0) throw UsageError("--ui-ps needs a positive number");
+  std::ifstream in(path);
+  if (!in) throw ParamError("cannot read latency table " + path);
+  std::vector<Training> runs;
+  std::string line;
+  int columns = -1, number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::istringstream fields(line);
+    std::vector<std::string> values;
+    for (std::string field; fields >> field;) values.push_back(field);
+    if (values.empty()) continue;
+    std::string where = "latency table " + path + " line " + std::to_string(number);
+    if (values.size() > static_cast<size_t>(kWires)) throw ParamError(where + " has more than 16 wires");
+    if (columns >= 0 && static_cast<int>(values.size()) != columns)
+      throw ParamError(where + " has " + std::to_string(values.size()) + " wires, the first line " + std::to_string(columns));
+    columns = static_cast<int>(values.size());
+    Training run;
+    run.trained = true;
+    run.clear_wires = columns;
+    for (int w = 0; w < columns; ++w) {
+      if (values[w] == "-") continue;
+      char* end = nullptr;
+      double value = std::strtod(values[w].c_str(), &end);
+      if (end == values[w].c_str() || *end != '\0' || !std::isfinite(value) || value <= 0)
+        throw ParamError(where + ": '" + values[w] + "' is not a latency in ns");
+      run.latency_ns[w] = value;
+      run.error_free[w] = true;
+      ++run.error_free_wires;
+    }
+    runs.push_back(run);
+  }
+  if (runs.empty()) throw ParamError("latency table " + path + " holds no training");
+  LatencySummary summary = summarise(runs, ui_ps);
+  std::printf("trainings = %d\n", summary.trainings);
+  std::printf("trainings_short = %d\n", summary.failed);
+  if (summary.worst_ns < 0) throw ParamError("latency table " + path + " holds no error-free wire");
+  std::printf("latency_ns = %.4f\n", summary.worst_ns);
+  std::printf("latency_spread_ui = %.4f\n", summary.spread_ui);
+  return 0;
+}
+
+// TIME STAMPS
+
+// Follows the first bit of one word on wire 0 from the driver's input to the word
+// register, after a first training.
+int command_stamps(const Arguments& args) {
+  Params params = load_params(args.text("params"));
+  Options options = options_from(args);
+  Link link(params, options);
+  Training first = train(link, false);
+  if (!first.trained || !first.error_free[0])
+    throw ParamError("wire 0 delivered no error-free words after the first training");
+  link.record = true;
+  link.start_checking();
+  link.run_words(8);
+  const WireState& wire = link.wire(0);
+  if (wire.bad_words > 0 || wire.latency_ns < 0) throw ParamError("wire 0 delivered a wrong word while stamped");
+
+  double ui = params.ui_ps;
+  double word_edge = link.word_edge_ps();
+  int64_t first_bit = std::llround(word_edge / ui - wire.latency_ns * 1e3 / ui);
+  int64_t last_bit = first_bit + 15;
+  const Decision* window = nullptr;
+  for (const Decision& d : link.decisions[0])
+    if (d.bit == last_bit) window = &d;
+  const LoadStamp* load = nullptr;
+  for (const LoadStamp& l : link.load_stamps[0])
+    if (l.newest_bit >= last_bit && (!load || l.time < load->time)) load = &l;
+  const CaptureStamp* capture = nullptr;
+  if (load)
+    for (const CaptureStamp& c : link.capture_stamps[0])
+      if (c.load_time == load->time && (!capture || c.edge < capture->edge)) capture = &c;
+  if (!window || !load || !capture) throw ParamError("the word's last bit was not followed into the capture");
+
+  double driven = first_bit * ui;
+  double arrival = driven + params.data_delay_ps + wire.skew_ps + link.drift_ps();
+  struct Row { const char* name; const char* label; double ps; };
+  Row rows[] = {
+      {"stamp_input_ns", "driver, trace and receiver input", arrival - driven},
+      {"stamp_bits_ns", "the 16 bits of the word, integration of the last", window->end_ps - arrival},
+      {"stamp_sampler_ns", "integration end to the sampler clock", window->sample_ps - window->end_ps},
+      {"stamp_deserialiser_ns", "sampler clock to the nibble load closing the word", load->time - window->sample_ps},
+      {"stamp_capture_ns", "nibble load to the 200 MHz capture edge", capture->edge - load->time},
+      {"stamp_word_ns", "capture edge to the 100 MHz word register", word_edge - capture->edge},
+  };
+  double total = 0;
+  std::printf("wire 0, phase %d, bits %lld to %lld, half %c closes the word\n", link.phase_of(0),
+              static_cast<long long>(first_bit), static_cast<long long>(last_bit), 'a' + window->half);
+  for (const Row& row : rows) {
+    std::printf("%-52s %7.3f ns\n", row.label, row.ps * 1e-3);
+    total += row.ps;
+  }
+  for (const Row& row : rows) std::printf("%s = %.4f\n", row.name, row.ps * 1e-3);
+  std::printf("stamp_total_ns = %.4f\n", total * 1e-3);
+  std::printf("latency_ns = %.4f\n", wire.latency_ns);
+  if (std::fabs(total * 1e-3 - wire.latency_ns) > 1e-6) throw ParamError("the stamps do not add up to the latency");
   return 0;
 }
 
@@ -425,7 +519,7 @@ int main(int argc, char** argv) {
   try {
     if (command == "train")
       return command_train(Arguments(argc, argv, {"params", "seed", "drift-ps", "codes-out", "noise-mv", "jitter-ps",
-                                                  "sj-uipp", "sampler-sigma-mv", "trace"}));
+                                                  "sj-uipp", "sampler-sigma-mv", "trace", "skew-ps"}));
     if (command == "bench")
       return command_bench(Arguments(argc, argv, {"params", "seed", "drift-ps", "noise-mv", "jitter-ps", "sj-uipp",
                                                   "sampler-sigma-mv"}));
@@ -439,6 +533,10 @@ int main(int argc, char** argv) {
     if (command == "lane")
       return command_lane(Arguments(argc, argv, {"params", "seed", "phase", "words", "skew-ps", "noise-mv", "jitter-ps",
                                                  "sj-uipp", "sampler-sigma-mv", "drift-ps"}));
+    if (command == "stamps")
+      return command_stamps(Arguments(argc, argv, {"params", "seed", "drift-ps", "noise-mv", "jitter-ps", "sj-uipp",
+                                                   "sampler-sigma-mv"}));
+    if (command == "latency") return command_latency(Arguments(argc, argv, {"table", "ui-ps"}));
     if (command == "level") return command_level(Arguments(argc, argv, {"params", "half", "history", "offset-ps"}));
     std::fprintf(stderr, "letnull_model: unknown command %s\n%s", command.c_str(), kUsage);
     return 2;

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <ctime>
+#include <random>
 
 Training train(Link& link, bool retrain) {
   Training result;
@@ -29,6 +30,7 @@ Training train(Link& link, bool retrain) {
   int64_t trained_at = link.word_cycles();
   std::array<int64_t, kWires> changes{};
   for (int w = 0; w < kWires; ++w) changes[w] = link.wire(w).word_changes;
+  link.reset_capture_margins();
   link.run_words(kConfirmWords);
   result.fail = link.fail_bits();
 
@@ -44,6 +46,8 @@ Training train(Link& link, bool retrain) {
     int64_t cycles = result.error_free[w] ? state.last_bad_word + 1 - start : link.word_cycles() - start;
     worst = std::max(worst, cycles);
     if (!clear) continue;
+    double margin = state.capture_margin_ps;
+    if (result.capture_margin_ps < 0 || margin < result.capture_margin_ps) result.capture_margin_ps = margin;
     ++result.clear_wires;
     if (result.error_free[w]) ++result.error_free_wires;
     worst_clear = std::max(worst_clear, cycles);
@@ -51,6 +55,47 @@ Training train(Link& link, bool retrain) {
   result.cycles = result.trained ? worst : link.word_cycles() - start;
   result.clear_cycles = result.trained ? worst_clear : link.word_cycles() - start;
   return result;
+}
+
+std::vector<Training> retrain_sweep(Link& link, int retrains, std::vector<SweepStep>& steps) {
+  std::mt19937_64 rng(link.options().seed * 0x9E3779B97F4A7C15ull + 4);
+  std::uniform_real_distribution<double> drift(-kSweepDriftPs, kSweepDriftPs);
+  std::vector<Training> runs;
+  link.set_sync_outcome(-1);
+  for (int k = 1; k <= retrains; ++k) {
+    SweepStep step;
+    step.drift_ps = link.options().drift_ps + drift(rng);
+    link.set_drift(step.drift_ps, 0);
+    link.run_words(16);
+    if (k % 4 == 0) {
+      step.far_phase = static_cast<int>(rng() % 8);
+      link.reset_far(step.far_phase, 2);
+      link.run_words(12);
+    }
+    steps.push_back(step);
+    runs.push_back(train(link, true));
+  }
+  return runs;
+}
+
+LatencySummary summarise(const std::vector<Training>& runs, double ui_ps) {
+  LatencySummary summary;
+  summary.trainings = static_cast<int>(runs.size());
+  for (const Training& run : runs)
+    if (!run.trained || run.clear_wires == 0 || run.error_free_wires != run.clear_wires) ++summary.failed;
+  for (int w = 0; w < kWires; ++w) {
+    double low = 1e9, high = -1e9;
+    for (const Training& run : runs) {
+      if (!run.error_free[w]) continue;
+      low = std::min(low, run.latency_ns[w]);
+      high = std::max(high, run.latency_ns[w]);
+    }
+    if (high < low) continue;
+    summary.worst_ns = std::max(summary.worst_ns, high);
+    summary.earliest_ns = summary.earliest_ns < 0 ? low : std::min(summary.earliest_ns, low);
+    summary.spread_ui = std::max(summary.spread_ui, (high - low) / (ui_ps * 1e-3));
+  }
+  return summary;
 }
 
 double cpu_seconds() {

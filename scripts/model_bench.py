@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise as ch  # noqa: E402
 import lane  # noqa: E402
 
-FIGURES = ["train_cycles", "latency_ns", "latency_spread_ui", "cal_fail_flagged", "cal_fail_others",
+FIGURES = ["train_cycles", "trainings", "latency_ns", "latency_spread_ui", "cal_fail_flagged", "cal_fail_others",
            "model_bits_per_cpu_s", "peak_memory_mb"]
 
 

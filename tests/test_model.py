@@ -131,6 +131,79 @@ def test_logic_bench_reports_every_case(model):
     assert values["cases"] == 10
     assert values["failures"] == len(re.findall(r"^  \S+: FAIL ", result.stdout, re.M))
     assert len(re.findall(r"^case ", result.stdout, re.M)) == 10
+    assert re.search(r"^case retrain .*: 65 trainings, latency ", result.stdout, re.M)
+
+
+# LATENCY OVER THE TRAININGS
+
+# Wire 0 takes 22.793 and 24.043 ns (2 UI apart), wires 1 and 2 each move by 1 UI.
+def latency_table(tmp_path, lines):
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", ["as written", "lines reversed", "wires reversed"])
+def test_latency_summary_known_answer(model, tmp_path, order):
+    lines = (CASES / "latencies.txt").read_text().split("\n")[:-1]
+    if order == "lines reversed":
+        lines = lines[::-1]
+    if order == "wires reversed":
+        lines = [" ".join(line.split()[::-1]) for line in lines]
+    result = run(model, "latency", "--table", latency_table(tmp_path, lines))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["trainings"] == 3
+    assert values["trainings_short"] == 0
+    assert values["latency_ns"] == pytest.approx(24.043)
+    assert values["latency_spread_ui"] == pytest.approx(2.0)
+
+
+def test_latency_summary_skips_a_wire_without_words(model, tmp_path):
+    result = run(model, "latency", "--table", latency_table(tmp_path, ["22.793 22.793", "- 24.043"]))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["trainings_short"] == 1
+    assert values["latency_ns"] == pytest.approx(24.043)
+    assert values["latency_spread_ui"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("table, message", [
+    ("latencies_garbled.txt", "'22.7x3' is not a latency in ns"),
+    ("latencies_uneven.txt", "line 2 has 1 wires, the first line 2"),
+    ("absent.txt", "cannot read latency table"),
+])
+def test_garbled_latency_table_is_refused(model, table, message):
+    result = run(model, "latency", "--table", CASES / table)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "latency_ns" not in result.stdout
+
+
+def test_empty_latency_table_is_refused(model, tmp_path):
+    result = run(model, "latency", "--table", latency_table(tmp_path, ["", "  "]))
+    assert result.returncode != 0
+    assert "holds no training" in result.stderr
+
+
+# The sweep: the first training and 64 retrains at drifts within 120 ps, with a far-die
+# reset before every fourth. Its figures are the worst and the spread of the lines it prints.
+def test_bench_sweep_reports_the_worst_training(model):
+    result = run(model, "bench", "--params", CASES / "nominal.json")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    lines = re.findall(r"^training +(\d+): drift +([+-]\d+\.\d) ps(, far reset at phase \d)?, .*"
+                       r"latency (\d+\.\d+) to (\d+\.\d+) ns", result.stdout, re.M)
+    assert values["trainings"] == len(lines) == 65
+    assert sum(1 for line in lines if line[2]) == 16
+    assert all(abs(float(line[1])) <= 120 for line in lines)
+    assert len({float(line[1]) for line in lines}) > 32
+    highs = [float(line[4]) for line in lines]
+    lows = [float(line[3]) for line in lines]
+    assert values["latency_ns"] == pytest.approx(max(highs), abs=1e-3)
+    assert values["latency_spread_ui"] >= (max(lows) - min(lows)) / 0.625 - 1e-3
+    # one far-to-near timing gives one word boundary, whatever the sync outcomes
+    assert values["latency_spread_ui"] == 0
 
 
 # CALIBRATION FAILURE
