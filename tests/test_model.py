@@ -28,6 +28,7 @@ def replay(model, bits, params=KNOWN, codes=CASES / "codes.json", *extra):
     ["train", "--codes-out", "/dev/null"],
     ["bench"],
     ["logic"],
+    ["stamps"],
     ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"],
 ])
 def test_missing_parameter_file_is_refused(model, command):
@@ -44,7 +45,7 @@ def test_missing_parameter_file_is_refused(model, command):
     ("no_clock.json", "has no clock.a table"),
 ])
 def test_bad_parameter_file_is_refused(model, case, message):
-    for command in (["logic"], ["bench"], ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"]):
+    for command in (["logic"], ["bench"], ["stamps"], ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"]):
         result = run(model, command[0], "--params", CASES / case, *command[1:])
         assert result.returncode != 0
         assert message in result.stderr
@@ -204,6 +205,26 @@ def test_bench_sweep_reports_the_worst_training(model):
     assert values["latency_spread_ui"] >= (max(lows) - min(lows)) / 0.625 - 1e-3
     # one far-to-near timing gives one word boundary, whatever the sync outcomes
     assert values["latency_spread_ui"] == 0
+
+
+# The nominal table puts the receiver input 200 ps after the driver and wire 0's skew
+# within 20 ps of that. The word register follows its capture edge by one word clock
+# period, the 16 bits take 16 UI less the part of the first bit before its window, and
+# the stamps add up to the latency that the checker measures for the word.
+def test_stamps_follow_one_word_to_the_register(model):
+    result = run(model, "stamps", "--params", CASES / "nominal.json")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    rows = ["stamp_input_ns", "stamp_bits_ns", "stamp_sampler_ns", "stamp_deserialiser_ns", "stamp_capture_ns",
+            "stamp_word_ns"]
+    assert values["stamp_input_ns"] == pytest.approx(0.200, abs=0.020)
+    assert 9.4 < values["stamp_bits_ns"] < 10.7
+    assert 0 <= values["stamp_sampler_ns"] < 0.1
+    assert 0 < values["stamp_deserialiser_ns"] <= 1.5
+    assert 0.1 <= values["stamp_capture_ns"] <= 5.0
+    assert values["stamp_word_ns"] == pytest.approx(5.0, abs=1e-6)
+    assert sum(values[row] for row in rows) == pytest.approx(values["latency_ns"], abs=1e-3)
+    assert values["stamp_total_ns"] == pytest.approx(values["latency_ns"], abs=1e-3)
 
 
 # CALIBRATION FAILURE
