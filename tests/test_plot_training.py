@@ -24,3 +24,10 @@ def test_parse_refuses_a_short_line():
 def test_parse_refuses_output_without_trace():
     with pytest.raises(ValueError):
         plot_training.parse("train_cycles = 12\n")
+
+
+def test_unwrap_counts_steps_through_the_wrap():
+    phases = plot_training.np.array([[0, 3], [15, 4], [14, 5], [15, 6], [0, 7], [1, 8]])
+    walked = plot_training.unwrap(phases)
+    assert list(walked[:, 0]) == [0, -1, -2, -1, 0, 1]
+    assert list(walked[:, 1]) == [3, 4, 5, 6, 7, 8]
