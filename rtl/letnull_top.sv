@@ -180,8 +180,10 @@ module letnull_top #(parameter int WIRES = 16) (
 
   letnull_prbs7 transmit (.clk(clk_word), .rst_n(rst_word_n), .load(1'b0), .word(sent));
 
-  always_comb begin
-    for (int w = 0; w < WIRES; w++) tx_words[w * 16 +: 16] = tx_user_on ? tx_user[w * 16 +: 16] : sent;
+  // Registered, so no path runs from the tx_user pins into the receive logic.
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) tx_words <= '0;
+    else for (int w = 0; w < WIRES; w++) tx_words[w * 16 +: 16] <= tx_user_on ? tx_user[w * 16 +: 16] : sent;
   end
 
   // CHECKER REFERENCE

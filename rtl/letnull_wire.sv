@@ -239,8 +239,7 @@ module letnull_wire #(parameter int NUMBER = 0) (
   // before the newest sample, and the word that ends there is then selected. A third
   // slip takes the capture back one deserialiser word, so it counts as one slip back.
   // After every sync two slips put the nibble loads of both sync outcomes inside one
-  // capture window. A load that crossed a capture edge would move the word alignment,
-  // and with it the latency, by 6 UI.
+  // capture window, clear of its edges, until framing places them.
   localparam int CENTRE_SLIPS = 2;
 
   logic [1:0] slips;
