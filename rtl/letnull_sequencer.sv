@@ -319,6 +319,7 @@ module letnull_sequencer #(parameter int WIRES = 16) (
       if (state == ALIGN && next != ALIGN) aligned <= 1'b1;
     end
   end
+
   assign sync = (state != IDLE) && !sync_hold;
   assign trained = (state == DONE);
 

@@ -18,8 +18,8 @@ module letnull_word_align #(parameter int WIRES = 16) (
   localparam int QUIET = 4;     // words from a slip until the captures show it
   localparam int LOOKS = 8;     // words that must all match
   // Marker age at the capture edge that the swallows aim for, in bits. Ages of 2 and 4
-  // keep the framed loads at least half a cycle clear of the capture edge whatever the
-  // corner puts between the loads and the forwarded clock. The earlier one is taken.
+  // keep the framed loads clear of the capture edge wherever the corner places the
+  // loads in the forwarded-clock cycle, and the earlier is taken.
   localparam logic [3:0] TARGET = 4'd2;
 
   typedef enum logic [2:0] {PICK, SEEK, MEASURE, SWALLOW, HOLD, SETTLING, FINISHED} step_t;
