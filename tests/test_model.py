@@ -28,6 +28,7 @@ def replay(model, bits, params=KNOWN, codes=CASES / "codes.json", *extra):
     ["train", "--codes-out", "/dev/null"],
     ["bench"],
     ["logic"],
+    ["stamps"],
     ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"],
 ])
 def test_missing_parameter_file_is_refused(model, command):
@@ -44,7 +45,7 @@ def test_missing_parameter_file_is_refused(model, command):
     ("no_clock.json", "has no clock.a table"),
 ])
 def test_bad_parameter_file_is_refused(model, case, message):
-    for command in (["logic"], ["bench"], ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"]):
+    for command in (["logic"], ["bench"], ["stamps"], ["replay", "--codes", CASES / "codes.json", "--bits", CASES / "bits.txt"]):
         result = run(model, command[0], "--params", CASES / case, *command[1:])
         assert result.returncode != 0
         assert message in result.stderr
@@ -131,6 +132,99 @@ def test_logic_bench_reports_every_case(model):
     assert values["cases"] == 10
     assert values["failures"] == len(re.findall(r"^  \S+: FAIL ", result.stdout, re.M))
     assert len(re.findall(r"^case ", result.stdout, re.M)) == 10
+    assert re.search(r"^case retrain .*: 65 trainings, latency ", result.stdout, re.M)
+
+
+# LATENCY OVER THE TRAININGS
+
+# Wire 0 takes 22.793 and 24.043 ns (2 UI apart), wires 1 and 2 each move by 1 UI.
+def latency_table(tmp_path, lines):
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", ["as written", "lines reversed", "wires reversed"])
+def test_latency_summary_known_answer(model, tmp_path, order):
+    lines = (CASES / "latencies.txt").read_text().split("\n")[:-1]
+    if order == "lines reversed":
+        lines = lines[::-1]
+    if order == "wires reversed":
+        lines = [" ".join(line.split()[::-1]) for line in lines]
+    result = run(model, "latency", "--table", latency_table(tmp_path, lines))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["trainings"] == 3
+    assert values["trainings_short"] == 0
+    assert values["latency_ns"] == pytest.approx(24.043)
+    assert values["latency_spread_ui"] == pytest.approx(2.0)
+
+
+def test_latency_summary_skips_a_wire_without_words(model, tmp_path):
+    result = run(model, "latency", "--table", latency_table(tmp_path, ["22.793 22.793", "- 24.043"]))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["trainings_short"] == 1
+    assert values["latency_ns"] == pytest.approx(24.043)
+    assert values["latency_spread_ui"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("table, message", [
+    ("latencies_garbled.txt", "'22.7x3' is not a latency in ns"),
+    ("latencies_uneven.txt", "line 2 has 1 wires, the first line 2"),
+    ("absent.txt", "cannot read latency table"),
+])
+def test_garbled_latency_table_is_refused(model, table, message):
+    result = run(model, "latency", "--table", CASES / table)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "latency_ns" not in result.stdout
+
+
+def test_empty_latency_table_is_refused(model, tmp_path):
+    result = run(model, "latency", "--table", latency_table(tmp_path, ["", "  "]))
+    assert result.returncode != 0
+    assert "holds no training" in result.stderr
+
+
+# The sweep: the first training and 64 retrains at drifts within 120 ps, with a far-die
+# reset before every fourth. Its figures are the worst and the spread of the lines it prints.
+def test_bench_sweep_reports_the_worst_training(model):
+    result = run(model, "bench", "--params", CASES / "nominal.json")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    lines = re.findall(r"^training +(\d+): drift +([+-]\d+\.\d) ps(, far reset at phase \d)?, .*"
+                       r"latency (\d+\.\d+) to (\d+\.\d+) ns", result.stdout, re.M)
+    assert values["trainings"] == len(lines) == 65
+    assert sum(1 for line in lines if line[2]) == 16
+    assert all(abs(float(line[1])) <= 120 for line in lines)
+    assert len({float(line[1]) for line in lines}) > 32
+    highs = [float(line[4]) for line in lines]
+    lows = [float(line[3]) for line in lines]
+    assert values["latency_ns"] == pytest.approx(max(highs), abs=1e-3)
+    assert values["latency_spread_ui"] >= (max(lows) - min(lows)) / 0.625 - 1e-3
+    # one far-to-near timing gives one word boundary, whatever the sync outcomes
+    assert values["latency_spread_ui"] == 0
+
+
+# The nominal table puts the receiver input 200 ps after the driver and wire 0's skew
+# within 20 ps of that. The word register follows its capture edge by one word clock
+# period, the 16 bits take 16 UI less the part of the first bit before its window, and
+# the stamps add up to the latency that the checker measures for the word.
+def test_stamps_follow_one_word_to_the_register(model):
+    result = run(model, "stamps", "--params", CASES / "nominal.json")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    rows = ["stamp_input_ns", "stamp_bits_ns", "stamp_sampler_ns", "stamp_deserialiser_ns", "stamp_capture_ns",
+            "stamp_word_ns"]
+    assert values["stamp_input_ns"] == pytest.approx(0.200, abs=0.020)
+    assert 9.4 < values["stamp_bits_ns"] < 10.7
+    assert 0 <= values["stamp_sampler_ns"] < 0.1
+    assert 0 < values["stamp_deserialiser_ns"] <= 1.5
+    assert 0.1 <= values["stamp_capture_ns"] <= 5.0
+    assert values["stamp_word_ns"] == pytest.approx(5.0, abs=1e-6)
+    assert sum(values[row] for row in rows) == pytest.approx(values["latency_ns"], abs=1e-3)
+    assert values["stamp_total_ns"] == pytest.approx(values["latency_ns"], abs=1e-3)
 
 
 # CALIBRATION FAILURE
