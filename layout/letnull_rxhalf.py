@@ -70,6 +70,7 @@ class Canvas:
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def label(self, layer, x, y, text, half=100):
+        self.square(layer, x, y, half)
         self.square(PIN[layer], x, y, half)
         index = self.layout.layer(*LABEL[layer])
         self.cell.shapes(index).insert(db.Text(text, db.Trans(self.x(x), self.y(y))))
@@ -108,13 +109,13 @@ def stack12(canvas, x, y):
 def stack23(canvas, x, y):
     via2(canvas, x, y)
     canvas.box(MET2, x - 185, y - 145, x + 185, y + 145)
-    canvas.box(MET3, x - 200, y - 200, x + 200, y + 200)
+    canvas.box(MET3, x - 250, y - 250, x + 250, y + 250)
 
 
 def stack34(canvas, x, y):
     via3(canvas, x, y)
-    canvas.box(MET3, x - 200, y - 200, x + 200, y + 200)
-    canvas.box(MET4, x - 200, y - 200, x + 200, y + 200)
+    canvas.box(MET3, x - 250, y - 250, x + 250, y + 250)
+    canvas.box(MET4, x - 250, y - 250, x + 250, y + 250)
 
 
 # DEVICES
@@ -219,8 +220,8 @@ def tap_strip(canvas, x1, x2, yc, implant):
     start -= start % 5
     for k in range(count):
         canvas.square(LICON, start + k * 510, yc, 85)
-    canvas.box(LI, x1 + 40, yc - 85, x2 - 40, yc + 85)
-    count = (x2 - x1 - 80 - 170) // 360 + 1
+    canvas.box(LI, x1 + 100, yc - 165, x2 - 100, yc + 165)
+    count = (x2 - x1 - 200 - 170) // 360 + 1
     start = x1 + (x2 - x1 - (count - 1) * 360) // 2
     start -= start % 5
     for k in range(count):
@@ -413,7 +414,7 @@ def sampler(layout):
         else:
             ports[terminal.net] = (MET1, terminal.x, y_res)
     for sign, riser in ((-1, feeds[1].x), (1, feeds[2].x)):
-        inner = riser + sign * 1540
+        inner = riser + sign * 1800
         outer = inner + sign * 5000
         mim(canvas, min(inner, outer), -4300, 5, 5)
         canvas.box(MET4, inner, -300, riser - sign * 200, 300)
@@ -435,14 +436,181 @@ def sampler(layout):
     return cell, canvas, channel, ports, (x1, x2, y_vss, y_vdd, top)
 
 
+# INTEGRATOR
+INTEGRATOR_N_LEFT = [
+    Device("ref_a", 2, 0.15, 1, "dp", "ref", "tail", "lvt"),
+    Device("in_a", 2, 0.15, 1, "dn", "in", "tail", "lvt"),
+    Device("bias", 1, 0.25, 1, "ibias", "ibias", "vss"),
+    Device("in1", 2, 0.15, 1, "intb", "int", "vss"),
+    Device("rn", 0.42, 0.15, 1, "rstb", "rst", "vss"),
+]
+INTEGRATOR_N_RIGHT = [
+    Device("ref_b", 2, 0.15, 1, "dp", "ref", "tail", "lvt"),
+    Device("in_b", 2, 0.15, 1, "dn", "in", "tail", "lvt"),
+    Device("tail", 4, 0.25, 2, "tail", "ibias", "vss"),
+    Device("qn", 0.42, 0.15, 1, "short", "equ", "vss"),
+]
+INTEGRATOR_P_LEFT = [
+    Device("eq_l", 4, 0.15, 2, "outp", "short", "outn"),
+    Device("sp", 2, 0.15, 1, "dp", "intb", "outp"),
+    Device("pp", 1.5, 0.15, 1, "outp", "rstb", "vdd"),
+    Device("dp", 0.6, 0.25, 1, "dp", "int", "vdd", "hvt"),
+    Device("de", 2, 0.15, 1, "dn", "int", "dp", "hvt"),
+    Device("ip1", 2, 0.15, 1, "intb", "int", "vdd"),
+    Device("rp", 0.84, 0.15, 1, "rstb", "rst", "vdd"),
+]
+INTEGRATOR_P_RIGHT = [
+    Device("eq_r", 4, 0.15, 2, "outp", "short", "outn"),
+    Device("sn", 2, 0.15, 1, "dn", "intb", "outn"),
+    Device("pn", 1.5, 0.15, 1, "outn", "rstb", "vdd"),
+    Device("dn", 0.6, 0.25, 1, "dn", "int", "vdd", "hvt"),
+    Device("eqr", 1.5, 0.15, 1, "outp", "rstb", "outn"),
+    Device("qp", 0.84, 0.15, 1, "short", "equ", "vdd"),
+]
+INTEGRATOR_TRACKS = ["outp", "outn", "dn", "dp", "intb", "int", "rstb", "short", "rst", "equ",
+                     "tail", "in", "ref", "ibias"]
+CP = (3.6, 4.15)    # integration capacitor on outp, w and l
+CN = (3.6, 4.85)    # integration capacitor on outn
+CBIAS = (14, 14)
+
+
+def integrator(layout):
+    cell = layout.create_cell("letnull_integrator")
+    canvas = Canvas(layout, cell)
+    prow = Row(INTEGRATOR_P_LEFT, INTEGRATOR_P_RIGHT)
+    nrow = Row(INTEGRATOR_N_LEFT, INTEGRATOR_N_RIGHT)
+    x1 = min(nrow.x1, prow.x1) - 1000
+    x2 = max(nrow.x2, prow.x2) + 1000
+
+    # rows
+    y_vdd = -605
+    tap_strip(canvas, x1, x2, y_vdd, NSDM)
+    canvas.box(PSDM, prow.x1 - 200, y_vdd + 330, prow.x2 + 200, prow.wf + 125)
+    canvas.box(NWELL, x1 - 300, y_vdd - 500, x2 + 300, prow.wf + 300)
+    p_terms = prow.draw(canvas, 0, 0, True)
+    channel = Channel(canvas, prow.wf + 900, INTEGRATOR_TRACKS)
+    y_n = channel.top + 400 + nrow.wf
+    n_terms = nrow.draw(canvas, 0, y_n, False)
+    y_vss = y_n + 605
+    tap_strip(canvas, x1, x2, y_vss, PSDM)
+    canvas.box(NSDM, nrow.x1 - 200, y_n - nrow.wf - 125, nrow.x2 + 200, y_vss - 330)
+
+    # wiring
+    for terminal in n_terms:
+        channel.column(terminal, "vss", y_vss)
+    for terminal in p_terms:
+        channel.column(terminal, "vdd", y_vdd)
+
+    # capacitors over the rows, one bottom plate
+    y_cap = y_vss + 1200
+    wb, lb = nm(CBIAS[0]), nm(CBIAS[1])
+    placed = [("ibias", -wb // 2, CBIAS)]
+    placed.append(("outp", -wb // 2 - 1000 - nm(CP[0]), CP))
+    placed.append(("outn", wb // 2 + 1000, CN))
+    for net, x, size in placed:
+        mim(canvas, x, y_cap, *size)
+        strap = x + nm(size[0]) // 2
+        y_track = channel.y[net]
+        canvas.box(MET4, strap - 200, y_track - 200, strap + 200, y_cap + 500)
+        stack34(canvas, strap, y_track)
+        via2(canvas, strap, y_track)
+        channel.reach(net, strap)
+    left = placed[1][1] - 140
+    right = placed[2][1] + nm(CN[0]) + 140
+    canvas.box(MET3, left, y_cap - 140, right, y_cap + lb + 140)
+    for x, inward in ((left - 400, 1), (right + 400, -1)):
+        canvas.box(MET3, x - 400, y_vss - 300, x + 400, y_cap + 500)
+        canvas.box(MET3, x, y_cap, x + inward * 800, y_cap + 500)
+        stack23(canvas, x, y_vss)
+        stack12(canvas, x, y_vss)
+
+    # ports
+    ports = {}
+    pins = prow.pins
+    top = y_cap + lb + 500
+    bottom = y_vdd - 500
+    for net, x in (("outp", pins["sp"][0].x), ("outn", pins["sn"][0].x)):
+        channel.riser(net, x, bottom)
+        ports[net] = (MET3, x, bottom)
+    for net in ("in", "ref", "int", "rst", "equ", "ibias"):
+        ports[net] = (MET2, channel.spans[net][1] if net in channel.spans else 0, channel.y[net])
+    ports["vss"] = (MET1, x1 + 300, y_vss)
+    ports["vdd"] = (MET1, x1 + 300, y_vdd)
+    return cell, canvas, channel, ports, (x1, x2, y_vss, y_vdd, top)
+
+
+# RECEIVER HALF
+SAMPLERS = (("ep", -1), ("d", 0), ("en", 1))
+BUSES = ["smp", "vss", "outp", "outn", "vss_c"]
+
+
+def rxhalf(layout):
+    top = layout.create_cell("letnull_rxhalf")
+    canvas = Canvas(layout, top)
+    s_cell, _, s_channel, s_ports, s_frame = sampler(layout)
+    s_channel.finish()
+    i_cell, _, i_channel, i_ports, i_frame = integrator(layout)
+    i_channel.finish()
+    sx1, sx2, s_vss, s_vdd, s_top = s_frame
+    ix1, ix2, i_vss, i_vdd, i_top = i_frame
+    pitch = sx2 - sx1
+    left, right = -pitch // 2 - pitch - 2000, pitch // 2 + pitch + 2000
+    for _, k in SAMPLERS:
+        top.insert(db.CellInstArray(s_cell.cell_index(), db.Trans(k * pitch, 0)))
+
+    # buses between the samplers and the integrator
+    buses = Channel(canvas, s_top + 300, BUSES)
+    i_dy = buses.top + 300 + 500 + 605
+    top.insert(db.CellInstArray(i_cell.cell_index(), db.Trans(0, i_dy)))
+    for name, k in SAMPLERS:
+        for net, bus in (("inp", "outp"), ("inn", "outn"), ("clk", "smp")):
+            _, x, y = s_ports[net]
+            buses.riser(bus, x + k * pitch, y)
+        for net, port in (("tp", "_tp"), ("tn", "_tn"), ("q", "")):
+            layer, x, y = s_ports[net]
+            canvas.label(layer, x + k * pitch, y, name + port)
+    for net in ("outp", "outn"):
+        _, x, y = i_ports[net]
+        buses.riser(net, x, y + i_dy)
+
+    # supplies: vss outside vdd on both sides
+    for sign in (-1, 1):
+        x_vss, x_vdd = sign * (pitch // 2 + pitch + 1500), sign * (pitch // 2 + pitch + 500)
+        y_top_vss = i_vss + i_dy
+        canvas.box(MET1, x_vss - 240, s_vss - 240, x_vss + 240, y_top_vss + 240)
+        canvas.box(MET1, x_vdd - 240, s_vdd - 240, x_vdd + 240, i_vdd + i_dy + 240)
+        edge_s, edge_i = sign * (pitch // 2 + pitch), sign * (ix2 if sign > 0 else -ix1)
+        canvas.box(MET1, edge_s, s_vss - 240, x_vss, s_vss + 240)
+        canvas.box(MET1, edge_s, s_vdd - 240, x_vdd, s_vdd + 240)
+        canvas.box(MET1, edge_i, y_top_vss - 240, x_vss, y_top_vss + 240)
+        canvas.box(MET1, edge_i, i_vdd + i_dy - 240, x_vdd, i_vdd + i_dy + 240)
+        for bus in ("vss", "vss_c"):
+            stack12(canvas, x_vss, buses.y[bus])
+            buses.reach(bus, x_vss)
+    buses.finish()
+
+    # ports and probed nets
+    for net in ("in", "ref", "int", "rst", "equ", "ibias"):
+        layer, x, y = i_ports[net]
+        canvas.label(layer, x, y + i_dy, net)
+    for net in ("smp", "outp", "outn"):
+        canvas.label(MET2, buses.spans[net][1], buses.y[net], net)
+    canvas.label(MET1, left + 1000, s_vss, "vss")
+    canvas.label(MET1, left + 2000, s_vdd, "vdd")
+    return top
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, canvas, channel, ports, frame = sampler(layout)
-    channel.finish()
-    if "--sampler" in sys.argv:
+    if "--integrator" in sys.argv or "--sampler" in sys.argv:
+        block = integrator if "--integrator" in sys.argv else sampler
+        cell, canvas, channel, ports, frame = block(layout)
+        channel.finish()
         for net, (layer, x, y) in ports.items():
             canvas.label(layer, x, y, net)
+    else:
+        rxhalf(layout)
     layout.write(path)
 
 
