@@ -49,10 +49,4 @@ XMQP short equ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * both signs ramp alike; otherwise a one keeps level that a zero loses next to a neighbour.
 XCP outp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=4.15  $ about 33 fF, V0 as before with the wider pair
 XCN outn vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=4.85  $ about 38 fF
-
-* WIRE ESTIMATES
-Cw_outp outp vss 6f
-Cw_outn outn vss 6f
-Cw_tail tail vss 1f
-Cw_intb intb vss 1f
 .ends

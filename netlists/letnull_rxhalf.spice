@@ -7,9 +7,4 @@ Xint in ref int rst equ outp outn ibias vdd vss letnull_integrator
 Xd outp outn smp d_tp d_tn d vdd vss letnull_sampler
 Xep outp outn smp ep_tp ep_tn ep vdd vss letnull_sampler
 Xen outp outn smp en_tp en_tn en vdd vss letnull_sampler
-
-* WIRE ESTIMATES
-Cw_outp outp vss 4f   $ integrator to three samplers, 20 um
-Cw_outn outn vss 4f   $ integrator to three samplers, 20 um
-Cw_smp smp vss 3f     $ clock spine along the samplers
 .ends letnull_rxhalf

@@ -47,19 +47,6 @@ XMKQN q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMKBP qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds through precharge
 XMKBN qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds through precharge
 
-* WIRE ESTIMATES
-Cw_inp inp vss 1f
-Cw_inn inn vss 1f
-Cw_clk clk vss 2f
-Cw_xp xp vss 0.5f
-Cw_xn xn vss 0.5f
-Cw_op op vss 1f
-Cw_on on vss 1f
-Cw_q q vss 2f
-Cw_qb qb vss 1f
-Cw_gp gp vss 1f
-Cw_gn gn vss 1f
-
 * GATE HOLD
 * The trim devices kick their gates at every clock edge. With the feeds the capacitors settle a
 * 64-code step to 0.2 LSB in 9 ns at ss_hot.
