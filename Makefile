@@ -44,3 +44,8 @@ crossed:
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/letnull_rxhalf.py build/layout/letnull_rxhalf.gds
