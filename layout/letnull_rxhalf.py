@@ -467,7 +467,7 @@ INTEGRATOR_P_RIGHT = [
     Device("eqr", 1.5, 0.15, 1, "outp", "rstb", "outn"),
     Device("qp", 0.84, 0.15, 1, "short", "equ", "vdd"),
 ]
-INTEGRATOR_TRACKS = ["outp", "outn", "dn", "dp", "intb", "int", "rstb", "short", "rst", "equ",
+INTEGRATOR_TRACKS = ["outp", "vss", "outn", "dn", "dp", "intb", "int", "rstb", "short", "rst", "equ",
                      "tail", "in", "ref", "ibias"]
 CP = (3.6, 4.15)    # integration capacitor on outp, w and l
 CN = (3.6, 4.85)    # integration capacitor on outn
@@ -501,35 +501,55 @@ def integrator(layout):
     for terminal in p_terms:
         channel.column(terminal, "vdd", y_vdd)
 
-    # capacitors over the rows, one bottom plate
+    # integration capacitors over the rows, one bottom plate
     y_cap = y_vss + 1200
-    wb, lb = nm(CBIAS[0]), nm(CBIAS[1])
-    placed = [("ibias", -wb // 2, CBIAS)]
-    placed.append(("outp", -wb // 2 - 1000 - nm(CP[0]), CP))
-    placed.append(("outn", wb // 2 + 1000, CN))
+    placed = [("outp", -600 - nm(CP[0]), CP), ("outn", 600, CN)]
+    height = max(nm(CP[1]), nm(CN[1]))
+    risers = {"outp": prow.pins["sp"][0].x, "outn": prow.pins["sn"][0].x}
     for net, x, size in placed:
         mim(canvas, x, y_cap, *size)
-        strap = x + nm(size[0]) // 2
+        strap = risers[net]
         y_track = channel.y[net]
         canvas.box(MET4, strap - 200, y_track - 200, strap + 200, y_cap + 500)
         stack34(canvas, strap, y_track)
         via2(canvas, strap, y_track)
         channel.reach(net, strap)
-    left = placed[1][1] - 140
-    right = placed[2][1] + nm(CN[0]) + 140
-    canvas.box(MET3, left, y_cap - 140, right, y_cap + lb + 140)
+    left = placed[0][1] - 140
+    right = placed[1][1] + nm(CN[0]) + 140
+    canvas.box(MET3, left, y_cap - 140, right, y_cap + height + 140)
     for x, inward in ((left - 400, 1), (right + 400, -1)):
         canvas.box(MET3, x - 400, y_vss - 300, x + 400, y_cap + 500)
         canvas.box(MET3, x, y_cap, x + inward * 800, y_cap + 500)
         stack23(canvas, x, y_vss)
         stack12(canvas, x, y_vss)
+    top = y_cap + height + 500
+
+    # bias filter beside the rows
+    x_stack = x2 - 400
+    y_track = channel.y["ibias"]
+    stack23(canvas, x_stack, y_track)
+    stack34(canvas, x_stack, y_track)
+    channel.reach("ibias", x_stack)
+    x_cap = x_stack + 250 + 1540
+    mim(canvas, x_cap, y_vdd - 300, *CBIAS)
+    canvas.box(MET4, x_stack, y_track - 250, x_cap, y_track + 250)
+    plate = x_cap + nm(CBIAS[0]) + 140
+    canvas.box(MET3, plate - 300, y_vss - 400, plate + 800, y_vss + 400)
+    stack23(canvas, plate + 400, y_vss)
+    stack12(canvas, plate + 400, y_vss)
+    for y in (y_vss, y_vdd):
+        canvas.box(MET1, x2 - 500, y - 240, plate + 800, y + 240)
+    x2 = plate + 800
+
+    # shield between the outputs
+    for x in (x1 + 500, x_stack + 500):
+        channel.tie("vss", x, y_vss)
 
     # ports
     ports = {}
     pins = prow.pins
-    top = y_cap + lb + 500
     bottom = y_vdd - 500
-    for net, x in (("outp", pins["sp"][0].x), ("outn", pins["sn"][0].x)):
+    for net, x in risers.items():
         channel.riser(net, x, bottom)
         ports[net] = (MET3, x, bottom)
     for net in ("in", "ref", "int", "rst", "equ", "ibias"):
@@ -541,7 +561,7 @@ def integrator(layout):
 
 # RECEIVER HALF
 SAMPLERS = (("ep", -1), ("d", 0), ("en", 1))
-BUSES = ["smp", "vss", "outp", "outn", "vss_c"]
+BUSES = ["smp", "vss", "outp", "vss_c", "outn", "vss_d"]
 
 
 def rxhalf(layout):
@@ -584,7 +604,7 @@ def rxhalf(layout):
         canvas.box(MET1, edge_s, s_vdd - 240, x_vdd, s_vdd + 240)
         canvas.box(MET1, edge_i, y_top_vss - 240, x_vss, y_top_vss + 240)
         canvas.box(MET1, edge_i, i_vdd + i_dy - 240, x_vdd, i_vdd + i_dy + 240)
-        for bus in ("vss", "vss_c"):
+        for bus in ("vss", "vss_c", "vss_d"):
             stack12(canvas, x_vss, buses.y[bus])
             buses.reach(bus, x_vss)
     buses.finish()
