@@ -467,7 +467,7 @@ INTEGRATOR_P_RIGHT = [
     Device("eqr", 1.5, 0.15, 1, "outp", "rstb", "outn"),
     Device("qp", 0.84, 0.15, 1, "short", "equ", "vdd"),
 ]
-INTEGRATOR_TRACKS = ["outp", "vss", "outn", "dn", "dp", "intb", "int", "rstb", "short", "rst", "equ",
+INTEGRATOR_TRACKS = ["outp", "", "outn", "dn", "dp", "intb", "int", "rstb", "short", "rst", "equ",
                      "tail", "in", "ref", "ibias"]
 CP = (3.6, 4.15)    # integration capacitor on outp, w and l
 CN = (3.6, 4.85)    # integration capacitor on outn
@@ -541,10 +541,6 @@ def integrator(layout):
         canvas.box(MET1, x2 - 500, y - 240, plate + 800, y + 240)
     x2 = plate + 800
 
-    # shield between the outputs
-    for x in (x1 + 500, x_stack + 500):
-        channel.tie("vss", x, y_vss)
-
     # ports
     ports = {}
     pins = prow.pins
@@ -561,7 +557,7 @@ def integrator(layout):
 
 # RECEIVER HALF
 SAMPLERS = (("ep", -1), ("d", 0), ("en", 1))
-BUSES = ["smp", "vss", "outp", "vss_c", "outn", "vss_d"]
+BUSES = ["smp", "vss", "", "outp", "", "", "outn"]
 
 
 def rxhalf(layout):
@@ -604,7 +600,7 @@ def rxhalf(layout):
         canvas.box(MET1, edge_s, s_vdd - 240, x_vdd, s_vdd + 240)
         canvas.box(MET1, edge_i, y_top_vss - 240, x_vss, y_top_vss + 240)
         canvas.box(MET1, edge_i, i_vdd + i_dy - 240, x_vdd, i_vdd + i_dy + 240)
-        for bus in ("vss", "vss_c", "vss_d"):
+        for bus in ("vss",):
             stack12(canvas, x_vss, buses.y[bus])
             buses.reach(bus, x_vss)
     buses.finish()
