@@ -461,16 +461,16 @@ INTEGRATOR_P_LEFT = [
 ]
 INTEGRATOR_P_RIGHT = [
     Device("eq_r", 4, 0.15, 2, "outp", "short", "outn"),
+    Device("eqr", 1.5, 0.15, 1, "outp", "rstb", "outn"),
     Device("sn", 2, 0.15, 1, "dn", "intb", "outn"),
     Device("pn", 1.5, 0.15, 1, "outn", "rstb", "vdd"),
     Device("dn", 0.6, 0.25, 1, "dn", "int", "vdd", "hvt"),
-    Device("eqr", 1.5, 0.15, 1, "outp", "rstb", "outn"),
     Device("qp", 0.84, 0.15, 1, "short", "equ", "vdd"),
 ]
-INTEGRATOR_TRACKS = ["outp", "", "outn", "dn", "dp", "intb", "int", "rstb", "short", "rst", "equ",
-                     "tail", "in", "ref", "ibias"]
-CP = (3.6, 4.15)    # integration capacitor on outp, w and l
-CN = (3.6, 4.85)    # integration capacitor on outn
+INTEGRATOR_TRACKS = ["outp", "", "", "outn", "", "dn", "", "dp", "intb", "int", "rstb", "short",
+                     "rst", "equ", "tail", "in", "ref", "ibias"]
+CP = (2, 2.45)      # integration capacitor on outp, w and l as in the netlist
+CN = (1.5, 1.9)     # integration capacitor on outn
 CBIAS = (14, 14)
 
 
@@ -503,9 +503,9 @@ def integrator(layout):
 
     # integration capacitors over the rows, one bottom plate
     y_cap = y_vss + 1200
-    placed = [("outp", -600 - nm(CP[0]), CP), ("outn", 600, CN)]
-    height = max(nm(CP[1]), nm(CN[1]))
     risers = {"outp": prow.pins["sp"][0].x, "outn": prow.pins["sn"][0].x}
+    placed = [(net, risers[net] - nm(size[0]) // 2, size) for net, size in (("outp", CP), ("outn", CN))]
+    height = max(nm(CP[1]), nm(CN[1]))
     for net, x, size in placed:
         mim(canvas, x, y_cap, *size)
         strap = risers[net]
@@ -531,7 +531,7 @@ def integrator(layout):
     stack34(canvas, x_stack, y_track)
     channel.reach("ibias", x_stack)
     x_cap = x_stack + 250 + 1540
-    mim(canvas, x_cap, y_vdd - 300, *CBIAS)
+    mim(canvas, x_cap, y_vss + 1000 - nm(CBIAS[1]), *CBIAS)
     canvas.box(MET4, x_stack, y_track - 250, x_cap, y_track + 250)
     plate = x_cap + nm(CBIAS[0]) + 140
     canvas.box(MET3, plate - 300, y_vss - 400, plate + 800, y_vss + 400)
@@ -557,7 +557,8 @@ def integrator(layout):
 
 # RECEIVER HALF
 SAMPLERS = (("ep", -1), ("d", 0), ("en", 1))
-BUSES = ["smp", "vss", "", "outp", "", "", "outn"]
+BUSES = ["smp", "vss"]
+OUTPUT_SPACING = 4000
 
 
 def rxhalf(layout):
@@ -575,19 +576,33 @@ def rxhalf(layout):
         top.insert(db.CellInstArray(s_cell.cell_index(), db.Trans(k * pitch, 0)))
 
     # buses between the samplers and the integrator
+    # The outputs run on met4, far apart, because their wiring is part of the integration
+    # capacitance and their coupling counts twice for a differential signal.
     buses = Channel(canvas, s_top + 300, BUSES)
-    i_dy = buses.top + 300 + 500 + 605
+    y_out = {"outp": buses.top + 900, "outn": buses.top + 900 + OUTPUT_SPACING}
+    i_dy = y_out["outn"] + 200 + 300 + 500 + 605
     top.insert(db.CellInstArray(i_cell.cell_index(), db.Trans(0, i_dy)))
+    reach = {"outp": [], "outn": []}
+    drops = []
     for name, k in SAMPLERS:
-        for net, bus in (("inp", "outp"), ("inn", "outn"), ("clk", "smp")):
+        for net, bus in (("inp", "outp"), ("inn", "outn")):
             _, x, y = s_ports[net]
-            buses.riser(bus, x + k * pitch, y)
+            drops.append((bus, x + k * pitch, y))
+        _, x, y = s_ports["clk"]
+        buses.riser("smp", x + k * pitch, y)
         for net, port in (("tp", "_tp"), ("tn", "_tn"), ("q", "")):
             layer, x, y = s_ports[net]
             canvas.label(layer, x + k * pitch, y, name + port)
     for net in ("outp", "outn"):
         _, x, y = i_ports[net]
-        buses.riser(net, x, y + i_dy)
+        drops.append((net, x, y + i_dy))
+    for net, x, y in drops:
+        y1, y2 = sorted((y, y_out[net]))
+        canvas.box(MET3, x - 200, y1 - 200, x + 200, y2 + 200)
+        via3(canvas, x, y_out[net])
+        reach[net].append(x)
+    for net, xs in reach.items():
+        canvas.box(MET4, min(xs) - 250, y_out[net] - 200, max(xs) + 250, y_out[net] + 200)
 
     # supplies: vss outside vdd on both sides
     for sign in (-1, 1):
@@ -609,8 +624,9 @@ def rxhalf(layout):
     for net in ("in", "ref", "int", "rst", "equ", "ibias"):
         layer, x, y = i_ports[net]
         canvas.label(layer, x, y + i_dy, net)
-    for net in ("smp", "outp", "outn"):
-        canvas.label(MET2, buses.spans[net][1], buses.y[net], net)
+    canvas.label(MET2, buses.spans["smp"][1], buses.y["smp"], "smp")
+    for net in ("outp", "outn"):
+        canvas.label(MET4, max(reach[net]), y_out[net], net)
     canvas.label(MET1, left + 1000, s_vss, "vss")
     canvas.label(MET1, left + 2000, s_vdd, "vdd")
     return top
