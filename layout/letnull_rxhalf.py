@@ -1,6 +1,5 @@
-"""Draws one receiver half (integrator and three samplers) as GDS for sky130A."""
-
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -643,6 +642,7 @@ def build(path):
             canvas.label(layer, x, y, net)
     else:
         rxhalf(layout)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
 
 
