@@ -451,6 +451,7 @@ INTEGRATOR_N_RIGHT = [
 ]
 INTEGRATOR_P_LEFT = [
     Device("eq_l", 4, 0.15, 2, "outp", "short", "outn"),
+    Device("eqr_l", 0.75, 0.15, 1, "outp", "rstb", "outn"),
     Device("sp", 2, 0.15, 1, "dp", "intb", "outp"),
     Device("pp", 1.5, 0.15, 1, "outp", "rstb", "vdd"),
     Device("dp", 0.6, 0.25, 1, "dp", "int", "vdd", "hvt"),
@@ -460,16 +461,16 @@ INTEGRATOR_P_LEFT = [
 ]
 INTEGRATOR_P_RIGHT = [
     Device("eq_r", 4, 0.15, 2, "outp", "short", "outn"),
-    Device("eqr", 1.5, 0.15, 1, "outp", "rstb", "outn"),
+    Device("eqr_r", 0.75, 0.15, 1, "outp", "rstb", "outn"),
     Device("sn", 2, 0.15, 1, "dn", "intb", "outn"),
     Device("pn", 1.5, 0.15, 1, "outn", "rstb", "vdd"),
     Device("dn", 0.6, 0.25, 1, "dn", "int", "vdd", "hvt"),
     Device("qp", 0.84, 0.15, 1, "short", "equ", "vdd"),
 ]
-INTEGRATOR_TRACKS = ["outp", "", "", "outn", "", "dn", "", "dp", "intb", "int", "rstb", "short",
+INTEGRATOR_TRACKS = ["outp", "", "", "outn", "", "dn", "", "dp", "intb", "rstb", "int", "short",
                      "rst", "equ", "tail", "in", "ref", "ibias"]
-CP = (2, 2.45)      # integration capacitor on outp, w and l as in the netlist
-CN = (1.5, 1.9)     # integration capacitor on outn
+CP = (2, 1.6)       # integration capacitor on outp, w and l as in the netlist
+CN = (1.5, 1.25)    # integration capacitor on outn
 CBIAS = (14, 14)
 
 
