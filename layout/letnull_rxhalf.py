@@ -31,10 +31,7 @@ PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # GEOMETRY (nm)
 PITCH_SD = 280           # licon plus its spacing to both gates
-TRACK_W = 290            # met2 track, encloses via1 and via2
-TRACK_PITCH = 460
-COLUMN_W = 260           # met1 column, encloses mcon and via1
-RISER_W = 400            # met3 riser, encloses via2 and via3
+TRACK_PITCH = 460        # met2 tracks 0.29 um wide, so via ends on neighbours keep 0.14 um
 
 
 def nm(value):
@@ -272,7 +269,8 @@ class Row:
 
 
 class Channel:
-    """Met2 tracks between the rows, one per net (nets joined by '|' share one)."""
+    """Met2 tracks between the rows, one per net. Nets joined by '|' share a track on
+    opposite halves, and a second track of a net takes a suffix after '_'."""
 
     def __init__(self, canvas, y0, order):
         self.canvas = canvas
@@ -319,6 +317,8 @@ class Channel:
         self.reach(net, x)
 
     def finish(self):
+        # Clashes are printed, not raised, so that a drawing slip still builds and LVS
+        # judges it.
         for net, (x1, x2) in self.spans.items():
             yt = self.y[net]
             self.canvas.box(MET2, x1 - 185, yt - 145, x2 + 185, yt + 145)
@@ -366,7 +366,9 @@ SAMPLER_P_RIGHT = [
     Device("bnp", 0.42, 0.15, 1, "oni", "on", "vdd"),
     Device("kbp", 0.84, 0.15, 1, "qb", "q", "vdd"),
 ]
-SAMPLER_TRACKS = ["vss", "gp|gn", "vss_b", "tail", "inp|inn", "xp|xn", "op", "on", "opi|oni", "q", "qb", "clk"]
+# The trim gates run between grounded tracks, with the clock and the latch far above them.
+SAMPLER_TRACKS = ["vss", "gp|gn", "vss_b", "tail", "inp|inn", "xp|xn", "op", "on", "opi|oni", "q",
+                  "qb", "clk"]
 
 
 def sampler(layout):
@@ -436,6 +438,7 @@ def sampler(layout):
 
 
 # INTEGRATOR
+# The input pair is split in common centroid (in, ref, ref, in) about the centre line.
 INTEGRATOR_N_LEFT = [
     Device("ref_a", 2, 0.15, 1, "dp", "ref", "tail", "lvt"),
     Device("in_a", 2, 0.15, 1, "dn", "in", "tail", "lvt"),
@@ -501,7 +504,7 @@ def integrator(layout):
     for terminal in p_terms:
         channel.column(terminal, "vdd", y_vdd)
 
-    # integration capacitors over the rows, one bottom plate
+    # integration capacitors over the rows, one bottom plate, top plates strapped to the risers
     y_cap = y_vss + 1200
     risers = {"outp": prow.pins["sp"][0].x, "outn": prow.pins["sn"][0].x}
     placed = [(net, risers[net] - nm(size[0]) // 2, size) for net, size in (("outp", CP), ("outn", CN))]
@@ -543,13 +546,12 @@ def integrator(layout):
 
     # ports
     ports = {}
-    pins = prow.pins
     bottom = y_vdd - 500
     for net, x in risers.items():
         channel.riser(net, x, bottom)
         ports[net] = (MET3, x, bottom)
     for net in ("in", "ref", "int", "rst", "equ", "ibias"):
-        ports[net] = (MET2, channel.spans[net][1] if net in channel.spans else 0, channel.y[net])
+        ports[net] = (MET2, channel.spans[net][1], channel.y[net])
     ports["vss"] = (MET1, x1 + 300, y_vss)
     ports["vdd"] = (MET1, x1 + 300, y_vdd)
     return cell, canvas, channel, ports, (x1, x2, y_vss, y_vdd, top)
