@@ -276,6 +276,7 @@ class Channel:
         self.canvas = canvas
         self.y = {}
         self.spans = {}
+        self.vias = {}
         for k, names in enumerate(order):
             for net in names.split("|"):
                 self.y[net] = y0 + 145 + k * TRACK_PITCH
@@ -285,6 +286,7 @@ class Channel:
     def reach(self, net, x):
         span = self.spans.setdefault(net, [x, x])
         span[0], span[1] = min(span[0], x), max(span[1], x)
+        self.vias.setdefault(net, []).append(x)
 
     def column(self, terminal, rail_net, rail_y):
         """Met1 from a device terminal to its track or, for the rail's net, its rail."""
@@ -319,9 +321,19 @@ class Channel:
     def finish(self):
         # Clashes are printed, not raised, so that a drawing slip still builds and LVS
         # judges it.
+        # Tracks are drawn at minimum width between their via landings, which cuts their
+        # capacitance to the neighbouring tracks by about half.
         for net, (x1, x2) in self.spans.items():
             yt = self.y[net]
-            self.canvas.box(MET2, x1 - 185, yt - 145, x2 + 185, yt + 145)
+            self.canvas.box(MET2, x1, yt - 70, x2, yt + 70)
+            landings = []
+            for x in sorted(self.vias[net]):
+                if landings and x - 185 < landings[-1][1] + 200:
+                    landings[-1][1] = x + 185
+                else:
+                    landings.append([x - 185, x + 185])
+            for left, right in landings:
+                self.canvas.box(MET2, left, yt - 145, right, yt + 145)
         clashes = []
         for i, a in enumerate(self.strips):
             for b in self.strips[i + 1:]:
@@ -335,39 +347,39 @@ class Channel:
 
 # SAMPLER
 SAMPLER_N_LEFT = [
-    Device("tail_l", 5, 0.15, 2, "tail", "clk", "vss"),
-    Device("inp", 2, 0.15, 1, "xp", "inp", "tail", "lvt"),
-    Device("tp", 5.6, 0.35, 2, "xp", "gp", "tail", "lvt"),
     Device("lnp", 2, 0.15, 1, "op", "on", "xp", "lvt"),
     Device("bpn", 0.42, 0.15, 1, "opi", "op", "vss"),
+    Device("inp", 2, 0.15, 1, "xp", "inp", "tail", "lvt"),
+    Device("tail_l", 5, 0.15, 2, "tail", "clk", "vss"),
+    Device("tp", 5.6, 0.35, 2, "xp", "gp", "tail", "lvt"),
     Device("setq", 1.26, 0.15, 1, "qb", "opi", "vss"),
     Device("kqn", 0.42, 0.15, 1, "q", "qb", "vss"),
 ]
 SAMPLER_N_RIGHT = [
-    Device("tail_r", 5, 0.15, 2, "tail", "clk", "vss"),
-    Device("inn", 2, 0.15, 1, "xn", "inn", "tail", "lvt"),
-    Device("tn", 5.6, 0.35, 2, "xn", "gn", "tail", "lvt"),
     Device("lnn", 2, 0.15, 1, "on", "op", "xn", "lvt"),
     Device("bnn", 0.42, 0.15, 1, "oni", "on", "vss"),
+    Device("inn", 2, 0.15, 1, "xn", "inn", "tail", "lvt"),
+    Device("tail_r", 5, 0.15, 2, "tail", "clk", "vss"),
+    Device("tn", 5.6, 0.35, 2, "xn", "gn", "tail", "lvt"),
     Device("rstq", 1.26, 0.15, 1, "q", "oni", "vss"),
     Device("kbn", 0.42, 0.15, 1, "qb", "q", "vss"),
 ]
 SAMPLER_P_LEFT = [
-    Device("rsxp", 0.84, 0.15, 1, "xp", "clk", "vdd"),
     Device("lpp", 1.5, 0.15, 1, "op", "on", "vdd"),
     Device("rstp", 0.84, 0.15, 1, "op", "clk", "vdd"),
     Device("bpp", 0.42, 0.15, 1, "opi", "op", "vdd"),
+    Device("rsxp", 0.84, 0.15, 1, "xp", "clk", "vdd"),
     Device("kqp", 0.84, 0.15, 1, "q", "qb", "vdd"),
 ]
 SAMPLER_P_RIGHT = [
-    Device("rsxn", 0.84, 0.15, 1, "xn", "clk", "vdd"),
     Device("lpn", 1.5, 0.15, 1, "on", "op", "vdd"),
     Device("rstn", 0.84, 0.15, 1, "on", "clk", "vdd"),
     Device("bnp", 0.42, 0.15, 1, "oni", "on", "vdd"),
+    Device("rsxn", 0.84, 0.15, 1, "xn", "clk", "vdd"),
     Device("kbp", 0.84, 0.15, 1, "qb", "q", "vdd"),
 ]
 # The trim gates run between grounded tracks, with the clock and the latch far above them.
-SAMPLER_TRACKS = ["vss", "gp|gn", "vss_b", "tail", "inp|inn", "xp|xn", "op", "on", "opi|oni", "q",
+SAMPLER_TRACKS = ["vss", "gp|gn", "vss_b", "tail", "inp|inn", "xp|xn", "opi|oni", "op", "on", "q",
                   "qb", "clk"]
 
 
@@ -605,6 +617,10 @@ def rxhalf(layout):
         reach[net].append(x)
     for net, xs in reach.items():
         canvas.box(MET4, min(xs) - 250, y_out[net] - 200, max(xs) + 250, y_out[net] + 200)
+        xs = sorted(xs)
+        for a, b in zip(xs, xs[1:]):
+            if b - a < 700:
+                canvas.box(MET3, a, y_out[net] - 200, b, y_out[net] + 200)
 
     # supplies: vss outside vdd on both sides
     for sign in (-1, 1):
