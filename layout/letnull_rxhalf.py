@@ -272,15 +272,16 @@ class Channel:
     """Met2 tracks between the rows, one per net. Nets joined by '|' share a track on
     opposite halves, and a second track of a net takes a suffix after '_'."""
 
-    def __init__(self, canvas, y0, order):
+    def __init__(self, canvas, y0, order, step=TRACK_PITCH):
         self.canvas = canvas
         self.y = {}
         self.spans = {}
         self.vias = {}
+        sign = 1 if step > 0 else -1
         for k, names in enumerate(order):
             for net in names.split("|"):
-                self.y[net] = y0 + 145 + k * TRACK_PITCH
-        self.top = y0 + 145 + (len(order) - 1) * TRACK_PITCH + 145
+                self.y[net] = y0 + sign * 145 + k * step
+        self.top = y0 + sign * 290 + (len(order) - 1) * step
         self.strips = []
 
     def reach(self, net, x):
@@ -378,9 +379,11 @@ SAMPLER_P_RIGHT = [
     Device("rsxn", 0.84, 0.15, 1, "xn", "clk", "vdd"),
     Device("kbp", 0.84, 0.15, 1, "qb", "q", "vdd"),
 ]
-# The trim gates run between grounded tracks, with the clock and the latch far above them.
-SAMPLER_TRACKS = ["vss", "gp|gn", "vss_b", "tail", "inp|inn", "xp|xn", "opi|oni", "op", "on", "q",
-                  "qb", "clk"]
+# The trim gates run between grounded tracks under the n row, away from the clock and the
+# latch. The latch's tracks sit in a short channel between the rows, because the wiring of
+# op and on sets the regeneration time.
+SAMPLER_LOWER = ["inp|inn", "tail", "vss_b", "gp|gn", "vss"]
+SAMPLER_TRACKS = ["xp|xn", "opi|oni", "op", "on", "q", "qb", "clk"]
 
 
 def sampler(layout):
@@ -392,7 +395,8 @@ def sampler(layout):
     x2 = max(nrow.x2, prow.x2) + 1000
 
     # rows
-    y_vss = -605
+    lower = Channel(canvas, -275, SAMPLER_LOWER, -TRACK_PITCH)
+    y_vss = lower.top - 600
     tap_strip(canvas, x1, x2, y_vss, PSDM)
     canvas.box(NSDM, nrow.x1 - 200, y_vss + 330, nrow.x2 + 200, nrow.wf + 125)
     n_terms = nrow.draw(canvas, 0, 0, True)
@@ -406,13 +410,13 @@ def sampler(layout):
 
     # wiring
     for terminal in n_terms:
-        channel.column(terminal, "vss", y_vss)
+        (channel if terminal.net in channel.y else lower).column(terminal, "vss", y_vss)
     for terminal in p_terms:
         channel.column(terminal, "vdd", y_vdd)
     top = y_vdd + 500
     for net in ("vss", "vss_b"):
-        channel.tie(net, nrow.x1 - 500, y_vss)
-        channel.tie(net, nrow.x2 + 500, y_vss)
+        lower.tie(net, nrow.x1 - 500, y_vss)
+        lower.tie(net, nrow.x2 + 500, y_vss)
 
     # gate feeds and hold capacitors
     y_res = y_vss - 205 - 800
@@ -423,15 +427,16 @@ def sampler(layout):
         stack12(canvas, terminal.x, y_res)
         if terminal.net in ("gp", "gn"):
             stack23(canvas, terminal.x, y_res)
-            channel.riser(terminal.net, terminal.x, y_res)
+            lower.riser(terminal.net, terminal.x, y_res)
         else:
             ports[terminal.net] = (MET1, terminal.x, y_res)
+    y_strap = y_res + 650
     for sign, riser in ((-1, feeds[1].x), (1, feeds[2].x)):
         inner = riser + sign * 1800
         outer = inner + sign * 5000
-        mim(canvas, min(inner, outer), -4300, 5, 5)
-        canvas.box(MET4, inner, -300, riser - sign * 200, 300)
-        via3(canvas, riser, 0)
+        mim(canvas, min(inner, outer), y_strap - 4000, 5, 5)
+        canvas.box(MET4, inner, y_strap - 300, riser - sign * 200, y_strap + 300)
+        via3(canvas, riser, y_strap)
         plate = outer + sign * 140
         tab = plate + sign * 400
         canvas.box(MET3, plate, y_vss - 350, plate + sign * 800, y_vss + 350)
@@ -440,13 +445,24 @@ def sampler(layout):
 
     # ports
     pins = nrow.pins
-    for net, x in (("inp", pins["inp"][-1].x), ("inn", pins["inn"][-1].x), ("clk", 0),
-                   ("q", pins["rstq"][1].x)):
+    for net, x in (("inp", pins["inp"][-1].x), ("inn", pins["inn"][-1].x)):
+        lower.riser(net, x, top)
+        ports[net] = (MET3, x, top)
+    for net, x in (("clk", 0), ("q", pins["rstq"][1].x)):
         channel.riser(net, x, top)
         ports[net] = (MET3, x, top)
     ports["vss"] = (MET1, x1 + 300, y_vss)
     ports["vdd"] = (MET1, x1 + 300, y_vdd)
-    return cell, canvas, channel, ports, (x1, x2, y_vss, y_vdd, top)
+    channels = Channels(lower, channel)
+    return cell, canvas, channels, ports, (x1, x2, y_vss, y_vdd, top)
+
+
+class Channels:
+    def __init__(self, *channels):
+        self.channels = channels
+
+    def finish(self):
+        return [clash for channel in self.channels for clash in channel.finish()]
 
 
 # INTEGRATOR
