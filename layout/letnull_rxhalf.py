@@ -383,7 +383,7 @@ SAMPLER_P_RIGHT = [
 # latch. The latch's tracks sit in a short channel between the rows, because the wiring of
 # op and on sets the regeneration time.
 SAMPLER_LOWER = ["inp|inn", "tail", "vss_b", "gp|gn", "vss"]
-SAMPLER_TRACKS = ["xp|xn", "opi|oni", "op", "on", "q", "qb", "clk"]
+SAMPLER_TRACKS = ["xp|xn", "opi|oni", "qb", "", "op", "", "on", "", "q", "clk"]
 
 
 def sampler(layout):
@@ -448,9 +448,13 @@ def sampler(layout):
     for net, x in (("inp", pins["inp"][-1].x), ("inn", pins["inn"][-1].x)):
         lower.riser(net, x, top)
         ports[net] = (MET3, x, top)
-    for net, x in (("clk", 0), ("q", pins["rstq"][1].x)):
+    for net, x in (("clk", 0), ("q", x2 - 400)):
         channel.riser(net, x, top)
         ports[net] = (MET3, x, top)
+
+    # The output leaves at the cell's edge, clear of the latch, and qb gets the same riser
+    # on the other edge, so that op and on see equal loads.
+    channel.riser("qb", x1 + 400, top)
     ports["vss"] = (MET1, x1 + 300, y_vss)
     ports["vdd"] = (MET1, x1 + 300, y_vdd)
     channels = Channels(lower, channel)
