@@ -504,8 +504,8 @@ INTEGRATOR_P_RIGHT = [
 ]
 INTEGRATOR_TRACKS = ["outp", "", "", "outn", "", "dn", "", "dp", "intb", "rstb", "int", "short",
                      "rst", "equ", "tail", "in", "ref", "ibias"]
-CP = (2, 1.75)      # integration capacitor on outp, w and l as in the netlist
-CN = (1.5, 1.6)     # integration capacitor on outn
+CP = (2, 1.65)      # integration capacitor on outp, w and l as in the netlist
+CN = (1.5, 1.45)    # integration capacitor on outn
 CBIAS = (14, 14)
 
 
