@@ -49,6 +49,6 @@ XMQP short equ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * both signs ramp alike; otherwise a one keeps level that a zero loses next to a neighbour.
 * In the drawn half the wiring, the pair's drains and the sampler inputs hold most of the
 * integration capacitance, and more of it on outn, so the capacitors only set V0 and the balance.
-XCP outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.75  $ about 8 fF, V0 at ss_hot as with the wire estimates
-XCN outn vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.6  $ about 6 fF, outn's wiring already carries the 8 %
+XCP outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.65  $ about 7.5 fF, V0 at ss_hot as with the wire estimates
+XCN outn vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.45  $ about 5.5 fF, outn's wiring already carries the 8 %
 .ends
