@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,7 @@ import corner  # noqa: E402
 
 DRIVER = ROOT / "netlists" / "letnull_driver.spice"
 CHANNEL = ROOT / "channel" / "letnull_channel.spice"
+RXIN = ROOT / "netlists" / "letnull_rxin.spice"
 
 BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,7 +43,7 @@ def simulate(folder, corner_name, body, names):
         pytest.fail("ngspice is not installed")
     (folder / "header.spice").write_text(corner.header(corner_name))
     deck = folder / "driver.sp"
-    deck.write_text(f"driver bench\n.include header.spice\n.include {DRIVER}\n.include {CHANNEL}\n{BENCH_INVERTER}{body}\n.end\n")
+    deck.write_text(f"driver bench\n.include header.spice\n.include {DRIVER}\n.include {RXIN}\n.include {CHANNEL}\n{BENCH_INVERTER}{body}\n.end\n")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
     if run.returncode != 0:
         pytest.fail(f"ngspice failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
@@ -56,11 +58,36 @@ def simulate(folder, corner_name, body, names):
     return found
 
 
-# Data enter at 1 ns and leave at 3 ns through two bench inverters, with 50 ps source edges.
-# The neighbours' drivers hold a low and b high.
-LINK = """Vdd vdd 0 {vdd}
-Vdata vdd_data 0 {vdd}
-Vsrc src 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+UNIT = 625e-12
+SOURCE_EDGE = 50e-12
+
+# One-bit pulses of both signs, runs of two to four, and then the complement, so every pattern
+# of neighbouring bits is sent as a one and as a zero and the channel's memory cancels.
+PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 1, 1, 0, 1, 1, 0]
+DUTY_BITS = [0, 0] + PATTERN + [1 - bit for bit in PATTERN] + [0, 0]
+DUTY_LIMIT = 15e-12
+
+
+def bits_source(bits, unit=UNIT, edge=SOURCE_EDGE):
+    """PWL points for a bit sequence starting at zero; each bit starts at its index times unit."""
+    points = ["0 0"]
+    level = 0
+    for index, bit in enumerate(bits):
+        if bit != level:
+            start = index * unit
+            levels = ("0", "{vdd}")
+            points.append(f"{start:g} {levels[level]} {start + edge:g} {levels[bit]}")
+            level = bit
+    return "pwl(" + " ".join(points) + ")"
+
+
+# Data pass two bench inverters before the driver. The neighbours' drivers hold a low and b
+# high, and every far pad carries a receiver input with its reference divider, as in the lane.
+def link(source):
+    return f"""Vdd vdd 0 {{vdd}}
+Vdata vdd_data 0 {{vdd}}
+Vbench vdd_bench 0 {{vdd}}
+Vsrc src 0 {source}
 XB1 src s1 vdd 0 bench_inverter
 XB2 s1 din vdd 0 bench_inverter
 Vin_sense din din_driver 0
@@ -68,10 +95,20 @@ Xdata din_driver pad_near vdd_data 0 letnull_driver
 Xa 0 a_near vdd 0 letnull_driver
 Xb vdd b_near vdd 0 letnull_driver
 Xchannel a_near pad_near b_near a_far pad_far b_far 0 letnull_channel
-Crx pad_far 0 5f
-Crx_a a_far 0 5f
-Crx_b b_far 0 5f
+Rref1 vdd_bench ref 10k
+Rref2 ref 0 10k
+Cref ref 0 2p
+Xrx pad_far ref rx_out vdd 0 letnull_rxin
+Xrx_a a_far ref a_out vdd 0 letnull_rxin
+Xrx_b b_far ref b_out vdd 0 letnull_rxin
+Crx_out rx_out 0 20f
+Crx_a a_out 0 20f
+Crx_b b_out 0 20f
 """
+
+
+# Data rise at 1 ns and fall at 3 ns at the source.
+LINK = link("pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)")
 
 
 EDGES = ["near_rise", "near_fall", "far_rise", "far_fall"]
@@ -117,3 +154,72 @@ tran 1p 5n
     # A rising edge draws at least the channel's 0.9 pF from the supply.
     assert 0.9e-12 * 1.8**2 < found["energy_rise"] < 1.5 * 0.9e-12 * 1.8**2
     assert 0 < found["energy_fall"] < 0.3 * found["energy_rise"]
+
+
+# DUTY CYCLE AT THE FAR PAD
+
+def runs(bits):
+    """(bit, length) of every run between the first and the last transition."""
+    found = []
+    index = 1
+    while index < len(bits) and bits[index] == bits[0]:
+        index += 1
+    while index < len(bits):
+        start = index
+        while index < len(bits) and bits[index] == bits[start]:
+            index += 1
+        if index < len(bits):
+            found.append((bits[start], index - start))
+    return found
+
+
+def crossing_times(time, wave, level):
+    """Times of every crossing of level, by linear interpolation, and whether each rises."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+
+def width_spread(time, wave, level, bits, unit=UNIT):
+    """Mean excess width of the ones, of the zeros, and ones less zeros (s) of a received wave.
+    The crossings must match the transitions of bits one for one."""
+    expected = runs(bits)
+    times, rising = crossing_times(np.asarray(time), np.asarray(wave), level)
+    if len(times) != len(expected) + 1:
+        raise ValueError(f"{len(times)} crossings for {len(expected) + 1} transitions")
+    excess = {0: [], 1: []}
+    for (bit, length), start, end, start_rises in zip(expected, times[:-1], times[1:], rising):
+        if bool(start_rises) != (bit == 1):
+            raise ValueError(f"a {'rise' if start_rises else 'fall'} where a run of {bit}s starts")
+        width = end - start
+        if round(width / unit) != length:
+            raise ValueError(f"a run of {length} bits {width * 1e12:.0f} ps wide")
+        excess[bit].append(width - length * unit)
+    ones, zeros = float(np.mean(excess[1])), float(np.mean(excess[0]))
+    return {"ones": ones, "zeros": zeros, "spread": ones - zeros}
+
+
+DUTY_NODES = ["din", "pad_near", "pad_far"]
+
+
+def duty_run(folder, corner_name, nodes=DUTY_NODES, bits=DUTY_BITS, inverted=()):
+    """Ones less zeros at each node (s), from the pad-edge deck driven with bits. Nodes in
+    inverted carry the complement, and their figures are those of its ones."""
+    stop = (len(bits) + 1) * UNIT
+    vectors = " ".join(f"v({node})" for node in nodes)
+    body = (link(bits_source(bits)) + f".control\nset num_threads=1\ntran 1p {stop:g}\n"
+            f"wrdata duty.txt {vectors}\n.endc")
+    (folder / "duty.txt").unlink(missing_ok=True)
+    simulate(folder, corner_name, body, [])
+    if not (folder / "duty.txt").exists():
+        pytest.fail(f"no waves of {vectors} written")
+    data = np.loadtxt(folder / "duty.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(nodes):
+        pytest.fail(f"duty.txt holds {data.shape} values for {len(nodes)} nodes")
+    vdd = corner.corners()[corner_name]["vdd"] if corner_name in corner.corners() else corner.crossed()[corner_name]["vdd"]
+    complement = [1 - bit for bit in bits]
+    return {node: width_spread(data[:, 0], data[:, 2 * column + 1], vdd / 2,
+                               complement if node in inverted else bits)
+            for column, node in enumerate(nodes)}
+
