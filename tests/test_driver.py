@@ -223,3 +223,66 @@ def duty_run(folder, corner_name, nodes=DUTY_NODES, bits=DUTY_BITS, inverted=())
                                complement if node in inverted else bits)
             for column, node in enumerate(nodes)}
 
+
+def received(bits, rise_delay, fall_delay, unit=UNIT, edge=100e-12, step=1e-12, vdd=1.8):
+    """Linear edges centred on each transition time plus the delay of their direction."""
+    time = np.arange(0, (len(bits) + 2) * unit, step)
+    points_t, points_v = [0.0], [bits[0] * vdd]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            centre = index * unit + (rise_delay if bits[index] else fall_delay)
+            points_t += [centre - edge / 2, centre + edge / 2]
+            points_v += [bits[index - 1] * vdd, bits[index] * vdd]
+    points_t.append(time[-1])
+    points_v.append(bits[-1] * vdd)
+    return time, np.interp(time, points_t, points_v)
+
+
+def test_bits_source_edges():
+    assert bits_source([0, 1, 1, 0], unit=1e-9, edge=0.1e-9) == "pwl(0 0 1e-09 0 1.1e-09 {vdd} 3e-09 {vdd} 3.1e-09 0)"
+
+
+def test_runs_between_the_first_and_last_transition():
+    assert runs([0, 0, 1, 0, 1, 1, 1, 0, 0]) == [(1, 1), (0, 1), (1, 3)]
+    assert runs([1, 1, 1]) == []
+
+
+def test_width_spread_of_late_falls():
+    time, wave = received(DUTY_BITS, 10e-12, 30e-12)
+    found = width_spread(time, wave, 0.9, DUTY_BITS)
+    assert found["ones"] == pytest.approx(20e-12, abs=0.1e-12)
+    assert found["zeros"] == pytest.approx(-20e-12, abs=0.1e-12)
+    assert found["spread"] == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_width_spread_of_late_rises_has_the_other_sign():
+    time, wave = received(DUTY_BITS, 30e-12, 10e-12)
+    assert width_spread(time, wave, 0.9, DUTY_BITS)["spread"] == pytest.approx(-40e-12, abs=0.2e-12)
+
+
+def test_width_spread_catches_the_complement():
+    time, wave = received([1 - bit for bit in DUTY_BITS], 10e-12, 10e-12)
+    with pytest.raises(ValueError, match="where a run"):
+        width_spread(time, wave, 0.9, DUTY_BITS)
+
+
+def test_width_spread_catches_a_lost_bit():
+    time, wave = received(DUTY_BITS, 10e-12, 10e-12)
+    bits = list(DUTY_BITS)
+    bits[3] = 1 - bits[3]
+    with pytest.raises(ValueError):
+        width_spread(time, wave, 0.9, bits)
+
+
+def test_width_spread_of_a_flat_wave_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError, match="crossings"):
+        width_spread(time, 0 * time, 0.9, DUTY_BITS)
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold"])
+def test_ones_and_zeros_equally_wide_at_the_far_pad(tmp_path, corner_name):
+    found = duty_run(tmp_path, corner_name)
+    figures = {node: round(value["spread"] * 1e12, 1) for node, value in found.items()}
+    print(corner_name, "ones less zeros, ps:", figures)
+    assert abs(found["pad_far"]["spread"]) <= DUTY_LIMIT, figures
