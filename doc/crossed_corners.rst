@@ -5,8 +5,21 @@ This file is written by ``make crossed`` (``python3 scripts/crossed.py``), which
 bench of each block once at each crossed corner, on the netlists of this release, and judges the
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
-none from the model. They were written by the run ``python3 scripts/crossed.py --jobs 2``,
-whose decks and waveforms stay in ``build/crossed``, and which took 39.1 CPU minutes of ngspice.
+none from the model. The rows of each block were written by the run named for it below, whose decks and
+waveforms stay in ``build/crossed``. The CPU minutes of ngspice are those of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks
+     - Run
+     - CPU minutes
+   * - channel, clkgen, deser, integrator, sampler, phasemux
+     - ``python3 scripts/crossed.py --jobs 2``
+     - 39.1
+   * - driver
+     - ``python3 scripts/crossed.py --blocks driver --update --jobs 2``
+     - 1.5
 
 Corners
 -------
@@ -45,7 +58,7 @@ Benches
    * - Block
      - Bench
    * - driver
-     - The pad-edge deck of the driver's test (two bench inverters, data driver, both neighbours' drivers and the channel) and its DC output-resistance deck.
+     - The pad-edge deck of the driver's test (two bench inverters, data driver, both neighbours' drivers, the channel and a receiver input at each far pad), once with a single pulse for the edges and once with 52 bits, a pattern and its complement, for the widths of ones and zeros at the far pad's mid-supply crossings, and its DC output-resistance deck.
    * - channel
      - The trace with 50 ohm ports, AC at 700, 800 and 900 MHz. The loss is judged at 25 C only, because the limit is the channel's loss at 25 C.
    * - clkgen
@@ -79,19 +92,19 @@ Results
      - Result
    * - driver
      - ss_cold
-     - pad edge 10-90 % 154 to 186 ps [20 to 250 ps]; output resistance 68 / 74 ohm [60 to 95 ohm, judged at tt only]
+     - pad edge 10-90 % 158 to 193 ps [20 to 250 ps]; ones less zeros at the far pad -8.2 ps [within 15 ps]; output resistance 68 / 74 ohm [60 to 95 ohm, judged at tt only]
      - pass
    * - driver
      - ff_hot_low
-     - pad edge 10-90 % 166 to 211 ps [20 to 250 ps]; output resistance 81 / 72 ohm [60 to 95 ohm, judged at tt only]
+     - pad edge 10-90 % 172 to 216 ps [20 to 250 ps]; ones less zeros at the far pad +4.7 ps [within 15 ps]; output resistance 81 / 72 ohm [60 to 95 ohm, judged at tt only]
      - pass
    * - driver
      - ff_rc_high
-     - pad edge 10-90 % 158 to 182 ps [20 to 250 ps]; output resistance 74 / 76 ohm [60 to 95 ohm, judged at tt only]
+     - pad edge 10-90 % 163 to 189 ps [20 to 250 ps]; ones less zeros at the far pad -2.6 ps [within 15 ps]; output resistance 74 / 76 ohm [60 to 95 ohm, judged at tt only]
      - pass
    * - driver
      - ss_rc_low
-     - pad edge 10-90 % 148 to 175 ps [20 to 250 ps]; output resistance 64 / 66 ohm [60 to 95 ohm, judged at tt only]
+     - pad edge 10-90 % 153 to 180 ps [20 to 250 ps]; ones less zeros at the far pad -5.0 ps [within 15 ps]; output resistance 64 / 66 ohm [60 to 95 ohm, judged at tt only]
      - pass
    * - channel
      - ss_cold

@@ -35,11 +35,14 @@ COMMAND = "make crossed"
 NETLISTS = ROOT / "netlists"
 JOBS = 3
 BLOCKS = ("driver", "channel", "clkgen", "deser", "integrator", "sampler", "phasemux")
+# The trim DACs stay schematic beside the sampler, so every sampler bench needs both.
+SAMPLER_CELLS = ("letnull_sampler", "letnull_trimdac")
 
 # LIMITS
 
 EDGE_MIN_PS, EDGE_MAX_PS = 20.0, 250.0
 ROUT_MIN, ROUT_MAX = 60.0, 95.0
+DUTY_MAX_PS = test_driver.DUTY_LIMIT * 1e12
 LOSS_MIN_DB, LOSS_MAX_DB = 1.9, 2.1
 WIDTH_MIN_PS, WIDTH_MAX_PS = 545.0, 605.0
 GAP_MIN_PS, GAP_MAX_PS = 25.0, 90.0
@@ -62,6 +65,8 @@ LOCKED_OF_PROCESS = {"ss": "ss_hot", "ff": "ff_cold", "tt": "tt"}
 HOLD_MIN_PS = {"tt": 130.0, "ss_hot": 150.0, "ff_cold": 110.0}
 
 Check = namedtuple("Check", "name value limit passed")
+Recorded = namedtuple("Recorded", "figures result")   # a row kept from the earlier record
+Run = namedtuple("Run", "command blocks cpu_minutes")
 
 
 class CrossedError(RuntimeError):
@@ -95,11 +100,19 @@ def driver(name, folder):
     rout_folder = folder / "rout"
     rout_folder.mkdir(parents=True, exist_ok=True)
     found.update(simulate_driver(rout_folder, name, test_driver.ROUT_BODY, ["rout_low", "rout_high"]))
+    duty_folder = folder / "duty"
+    duty_folder.mkdir(parents=True, exist_ok=True)
+    try:
+        spread = test_driver.duty_run(duty_folder, name)["pad_far"]["spread"] * 1e12
+    except (pytest.fail.Exception, ValueError) as error:
+        raise CrossedError(f"duty cycle: {str(error).splitlines()[0]}") from None
     worst = max(found[edge] for edge in edges) * 1e12
     fastest = min(found[edge] for edge in edges) * 1e12
     return [
         Check("pad edge 10-90 %", f"{fastest:.0f} to {worst:.0f} ps", f"{EDGE_MIN_PS:.0f} to {EDGE_MAX_PS:.0f} ps",
               within(fastest, EDGE_MIN_PS) and within(worst, high=EDGE_MAX_PS)),
+        Check("ones less zeros at the far pad", f"{spread:+.1f} ps", f"within {DUTY_MAX_PS:.0f} ps",
+              within(abs(spread), high=DUTY_MAX_PS)),
         Check("output resistance", f"{found['rout_low']:.0f} / {found['rout_high']:.0f} ohm",
               f"{ROUT_MIN:.0f} to {ROUT_MAX:.0f} ohm, judged at tt only", None),
     ]
@@ -355,13 +368,21 @@ def threshold_figures(codes, values, one_mv, zero_mv):
             "linearity": thresholds.worst_deviation(codes, values)}
 
 
+def threshold_cells():
+    return list(thresholds.CELLS) + [cell for cell in SAMPLER_CELLS if cell not in thresholds.CELLS]
+
+
+def cells_text(cells):
+    return "".join((NETLISTS / f"{cell}.spice").read_text() for cell in cells)
+
+
 def sampler(name, folder, hold_ps):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(corner.header(name))
     cells = folder / "cells.spice"
-    cells.write_text("".join((NETLISTS / f"{cell}.spice").read_text() for cell in thresholds.CELLS))
+    cells.write_text(cells_text(threshold_cells()))
     try:
         found = thresholds.thresholds_in_use(header, cells, vdd_of(name), CODES, folder / "thresholds")
     except thresholds.ThresholdError as error:
@@ -386,7 +407,7 @@ def sampler(name, folder, hold_ps):
     resolve_folder = folder / "resolve"
     resolve_folder.mkdir(parents=True, exist_ok=True)
     try:
-        timing = sampler_char.timing(corner.header(name), (NETLISTS / "letnull_sampler.spice").read_text(),
+        timing = sampler_char.timing(corner.header(name), cells_text(SAMPLER_CELLS),
                                      resolve_folder, vin_mv=RESOLVE_MV, hold_ps=hold_ps)
     except sampler_char.SamplerCharError as error:
         raise CrossedError(f"resolve: {error}") from None
@@ -450,18 +471,28 @@ def figures_text(checks):
     return "; ".join(parts)
 
 
+def row_text(outcome):
+    """Figures and result of a row: checks, a bench error text, or a recorded row."""
+    if isinstance(outcome, Recorded):
+        return outcome.figures, outcome.result
+    if isinstance(outcome, str):
+        # run folders by their path in the project, wherever it was cloned
+        return f"bench failed: {outcome.replace(str(ROOT) + '/', '')}", "fail: bench"
+    return figures_text(outcome), verdict(outcome)
+
+
 def table_rst(rows):
-    """rows: (block, corner, checks or an error text)."""
+    """rows: (block, corner, checks, an error text or a recorded row)."""
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 12 12 64 12", "",
              "   * - Block", "     - Corner", "     - Figures [limits]", "     - Result"]
     for block, name, outcome in rows:
-        if isinstance(outcome, str):
-            # run folders by their path in the project, wherever it was cloned
-            figures, result = f"bench failed: {outcome.replace(str(ROOT) + '/', '')}", "fail: bench"
-        else:
-            figures, result = figures_text(outcome), verdict(outcome)
+        figures, result = row_text(outcome)
         lines += [f"   * - {block}", f"     - {name}", f"     - {figures}", f"     - {result}"]
     return "\n".join(lines) + "\n"
+
+
+def row_failed(outcome):
+    return row_text(outcome)[1].startswith("fail")
 
 
 BENCHES = """\
@@ -472,7 +503,7 @@ BENCHES = """\
    * - Block
      - Bench
    * - driver
-     - The pad-edge deck of the driver's test (two bench inverters, data driver, both neighbours' drivers and the channel) and its DC output-resistance deck.
+     - The pad-edge deck of the driver's test (two bench inverters, data driver, both neighbours' drivers, the channel and a receiver input at each far pad), once with a single pulse for the edges and once with 52 bits, a pattern and its complement, for the widths of ones and zeros at the far pad's mid-supply crossings, and its DC output-resistance deck.
    * - channel
      - The trace with 50 ohm ports, AC at 700, 800 and 900 MHz. The loss is judged at 25 C only, because the limit is the channel's loss at 25 C.
    * - clkgen
@@ -488,9 +519,21 @@ BENCHES = """\
 """
 
 
-def document(rows, corners, cpu_minutes, command="python3 scripts/crossed.py"):
-    failed = [(block, name) for block, name, outcome in rows
-              if isinstance(outcome, str) or verdict(outcome).startswith("fail")]
+def runs_text(runs):
+    if len(runs) == 1:
+        return (f"They were written by the run ``{runs[0].command}``,\nwhose decks and waveforms stay in "
+                f"``build/crossed``, and which took {runs[0].cpu_minutes:.1f} CPU minutes of ngspice.")
+    lines = ["The rows of each block were written by the run named for it below, whose decks and",
+             "waveforms stay in ``build/crossed``. The CPU minutes of ngspice are those of the whole run.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Blocks", "     - Run", "     - CPU minutes"]
+    for run in runs:
+        lines += [f"   * - {', '.join(run.blocks)}", f"     - ``{run.command}``", f"     - {run.cpu_minutes:.1f}"]
+    return "\n".join(lines)
+
+
+def document(rows, corners, runs):
+    """runs: the Run of each block group in rows, the latest last."""
+    failed = [(block, name) for block, name, outcome in rows if row_failed(outcome)]
     corner_lines = []
     for name, entry in corners.items():
         passives = f", res and cap {entry['res']}" if "res" in entry else ""
@@ -503,8 +546,7 @@ This file is written by ``{COMMAND}`` (``python3 scripts/crossed.py``), which ru
 bench of each block once at each crossed corner, on the netlists of this release, and judges the
 figures against the limits that the blocks' own tests apply at the locked corners.
 Every figure below comes from a schematic block run in ngspice at the corner named in its row,
-none from the model. They were written by the run ``{command}``,
-whose decks and waveforms stay in ``build/crossed``, and which took {cpu_minutes:.1f} CPU minutes of ngspice.
+none from the model. {runs_text(runs)}
 
 Corners
 -------
@@ -541,6 +583,45 @@ Results
     return text
 
 
+def read_record(text):
+    """Rows (block, corner) -> Recorded and the runs of a document written by document()."""
+    rows = {}
+    results = text.split("\nResults\n-------\n", 1)
+    if len(results) != 2:
+        raise CrossedError("no Results section in the record")
+    cells = re.findall(r"^   \* - (.*)\n     - (.*)\n     - (.*)\n     - (.*)$", results[1], re.M)
+    for block, name, figures, result in cells:
+        if block != "Block":
+            rows[(block, name)] = Recorded(figures, result)
+    if not rows:
+        raise CrossedError("no rows in the record")
+    single = re.search(r"written by the run ``(.*?)``,\s*whose decks.*?took ([0-9.]+) CPU minutes", text, re.S)
+    if single:
+        blocks = tuple(dict.fromkeys(block for block, _ in rows))
+        return rows, [Run(single[1], blocks, float(single[2]))]
+    table = re.findall(r"^   \* - (.*)\n     - ``(.*)``\n     - ([0-9.]+)$", text, re.M)
+    if not table:
+        raise CrossedError("the record names no run")
+    return rows, [Run(command, tuple(blocks.split(", ")), float(minutes)) for blocks, command, minutes in table]
+
+
+def merged(record, rows, blocks, run):
+    """The record with every row of blocks replaced by rows, and run named for them."""
+    kept, runs = record
+    fresh = {(block, name): outcome for block, name, outcome in rows}
+    names = list(dict.fromkeys([name for _, name in kept] + [name for _, name, _ in rows]))
+    out = []
+    for block in BLOCKS:
+        for name in names:
+            if (block, name) in fresh:
+                out.append((block, name, fresh[(block, name)]))
+            elif block not in blocks and (block, name) in kept:
+                out.append((block, name, kept[(block, name)]))
+    earlier = [Run(old.command, tuple(block for block in old.blocks if block not in blocks), old.cpu_minutes)
+               for old in runs]
+    return out, [old for old in earlier if old.blocks] + [run]
+
+
 # RUN
 
 def guarded(function, *arguments):
@@ -573,12 +654,16 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(crossed_corners()))
     parser.add_argument("--output", default=str(DOC))
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--update", action="store_true",
+                        help="replace only the rows of --blocks in the record at --output")
     args = parser.parse_args(argv)
     blocks = [block for block in args.blocks.split(",") if block]
     names = [name for name in args.corners.split(",") if name]
     unknown = [block for block in blocks if block not in BLOCKS] + [name for name in names if name not in crossed_corners()]
     if unknown:
         parser.error(f"unknown block or corner: {' '.join(unknown)}")
+    # a garbled record stops the run before any bench
+    record = read_record(Path(args.output).read_text()) if args.update else None
     BUILD.mkdir(parents=True, exist_ok=True)
 
     def folder(block, name):
@@ -626,12 +711,15 @@ def main(argv=None):
     rows = [(block, name, results[(block, name)]) for block in BLOCKS if block in blocks for name in names]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
-    command = recorded_command(sys.argv[1:] if argv is None else argv)
-    Path(args.output).write_text(document(rows, {name: crossed_corners()[name] for name in names}, cpu_minutes,
-                                          command))
+    run = Run(recorded_command(sys.argv[1:] if argv is None else argv), tuple(blocks), cpu_minutes)
+    if record is None:
+        rows, runs = rows, [run]
+    else:
+        rows, runs = merged(record, rows, blocks, run)
+    corners = {name: crossed_corners()[name] for name in dict.fromkeys(name for _, name, _ in rows)}
+    Path(args.output).write_text(document(rows, corners, runs))
     print(f"{cpu_minutes:.1f} CPU minutes; wrote {args.output}")
-    failed = [row for row in rows if isinstance(row[2], str) or verdict(row[2]).startswith("fail")]
-    return 1 if failed else 0
+    return 1 if any(row_failed(outcome) for _, _, outcome in rows) else 0
 
 
 def summary(outcome):

@@ -144,22 +144,68 @@ def test_table_rows_and_bench_errors():
     assert "     - bench failed: ngspice phasemux failed" in lines and "     - fail: bench" in lines
 
 
+CORNERS = {"ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40},
+           "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125}}
+
+
 def test_document_lists_failed_rows():
     rows = [("clkgen", "ss_cold", [crossed.Check("hold", "246 ps", "150 to 230 ps", False)])]
-    corners = {"ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40}}
-    text = crossed.document(rows, corners, 1.0)
+    text = crossed.document(rows, CORNERS, [crossed.Run("python3 scripts/crossed.py", ("clkgen",), 1.0)])
     assert "make crossed" in text.split("\n\n")[1]
     assert "Rows that failed: clkgen at ss_cold." in text
 
 
 def test_document_names_the_run():
     rows = [("deser", "ss_cold", [crossed.Check("word errors", "0 of 12", "0", True)])]
-    corners = {"ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40}}
-    text = crossed.document(rows, corners, 2.5, "python3 scripts/crossed.py --blocks deser --jobs 2")
-    intro = text.split("\n\n")[1]
+    run = crossed.Run("python3 scripts/crossed.py --blocks deser --jobs 2", ("deser",), 2.5)
+    intro = crossed.document(rows, CORNERS, [run]).split("\n\n")[1]
     assert "``python3 scripts/crossed.py --blocks deser --jobs 2``" in intro
     assert "schematic block run" in intro and "2.5 CPU minutes" in intro
-    assert "Every row passed." in text
+    assert "Every row passed." in crossed.document(rows, CORNERS, [run])
+
+
+# RECORD UPDATE
+
+def earlier_record():
+    rows = [("driver", "ss_cold", [crossed.Check("pad edge", "180 ps", "20 to 250 ps", True)]),
+            ("driver", "ff_hot_low", [crossed.Check("pad edge", "190 ps", "20 to 250 ps", True)]),
+            ("clkgen", "ss_cold", [crossed.Check("precharge", "405 ps", "above 420 ps", False)]),
+            ("phasemux", "ff_hot_low", "ngspice phasemux failed")]
+    run = crossed.Run("python3 scripts/crossed.py --jobs 2", ("driver", "clkgen", "phasemux"), 39.1)
+    return crossed.document(rows, CORNERS, [run])
+
+
+def test_record_reads_back_its_rows_and_run():
+    rows, runs = crossed.read_record(earlier_record())
+    assert rows[("driver", "ss_cold")] == crossed.Recorded("pad edge 180 ps [20 to 250 ps]", "pass")
+    assert rows[("clkgen", "ss_cold")].result == "fail: precharge"
+    assert rows[("phasemux", "ff_hot_low")].result == "fail: bench"
+    assert len(rows) == 4
+    assert runs == [crossed.Run("python3 scripts/crossed.py --jobs 2", ("driver", "clkgen", "phasemux"), 39.1)]
+
+
+def test_update_replaces_only_the_rerun_block():
+    fresh = [("driver", "ss_cold", [crossed.Check("pad edge", "170 ps", "20 to 250 ps", True)]),
+             ("driver", "ff_hot_low", [crossed.Check("pad edge", "260 ps", "20 to 250 ps", False)])]
+    run = crossed.Run("python3 scripts/crossed.py --blocks driver --update", ("driver",), 1.5)
+    rows, runs = crossed.merged(crossed.read_record(earlier_record()), fresh, ["driver"], run)
+    assert [(block, name) for block, name, _ in rows] == [("driver", "ss_cold"), ("driver", "ff_hot_low"),
+                                                          ("clkgen", "ss_cold"), ("phasemux", "ff_hot_low")]
+    assert rows[1][2] == fresh[1][2] and rows[2][2].result == "fail: precharge"
+    assert runs == [crossed.Run("python3 scripts/crossed.py --jobs 2", ("clkgen", "phasemux"), 39.1), run]
+    text = crossed.document(rows, CORNERS, runs)
+    assert "Rows that failed: driver at ff_hot_low, clkgen at ss_cold, phasemux at ff_hot_low." in text
+    assert "pad edge 180 ps" not in text and "pad edge 260 ps (miss)" in text
+    again_rows, again_runs = crossed.read_record(text)
+    assert again_runs == runs and len(again_rows) == 4
+
+
+def test_update_of_a_garbled_record_fails():
+    with pytest.raises(crossed.CrossedError):
+        crossed.read_record("Crossed corners\n===============\n\nno table here\n")
+    without_run = earlier_record().replace("written by the run", "made by")
+    with pytest.raises(crossed.CrossedError):
+        crossed.read_record(without_run)
 
 
 def test_failing_deck_raises(tmp_path):
@@ -177,3 +223,30 @@ def test_recorded_command_leaves_out_the_output():
 def test_failed_bench_names_its_folder_in_the_project():
     text = crossed.table_rst([("sampler", "ff_hot_low", f"run failed, see {crossed.ROOT}/build/crossed/x.log")])
     assert "see build/crossed/x.log" in text and str(crossed.ROOT) not in text and "fail: bench" in text
+
+
+# SAMPLER CELLS
+
+def test_sampler_benches_take_the_trim_dac():
+    text = crossed.cells_text(crossed.SAMPLER_CELLS).lower()
+    assert ".subckt letnull_sampler " in text and ".subckt letnull_trimdac " in text
+
+
+@pytest.mark.parametrize("cells", [["letnull_integrator", "letnull_sampler", "letnull_clkgen"],
+                                   ["letnull_trimdac", "letnull_sampler", "letnull_clkgen"]])
+def test_threshold_cells_hold_the_trim_dac_once(monkeypatch, cells):
+    monkeypatch.setattr(crossed.thresholds, "CELLS", cells)
+    found = crossed.threshold_cells()
+    assert found[:len(cells)] == cells
+    assert found.count("letnull_trimdac") == 1 and found.count("letnull_sampler") == 1
+
+
+def test_missing_cell_fails():
+    with pytest.raises(FileNotFoundError):
+        crossed.cells_text(["letnull_nosuchcell"])
+
+
+def test_committed_record_reads_back():
+    rows, runs = crossed.read_record(crossed.DOC.read_text())
+    assert len(rows) == len(crossed.BLOCKS) * len(crossed.crossed_corners())
+    assert sorted(block for run in runs for block in run.blocks) == sorted(crossed.BLOCKS)
