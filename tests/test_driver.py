@@ -203,9 +203,9 @@ def width_spread(time, wave, level, bits, unit=UNIT):
 DUTY_NODES = ["din", "pad_near", "pad_far"]
 
 
-def duty_run(folder, corner_name, nodes=DUTY_NODES, bits=DUTY_BITS, inverted=()):
-    """Ones less zeros at each node (s), from the pad-edge deck driven with bits. Nodes in
-    inverted carry the complement, and their figures are those of its ones."""
+def duty_run(folder, corner_name, nodes=DUTY_NODES, bits=DUTY_BITS):
+    """Widths of ones and zeros at each node of the data's own polarity (s), from the pad-edge
+    deck driven with bits."""
     stop = (len(bits) + 1) * UNIT
     vectors = " ".join(f"v({node})" for node in nodes)
     body = (link(bits_source(bits)) + f".control\nset num_threads=1\ntran 1p {stop:g}\n"
@@ -217,10 +217,9 @@ def duty_run(folder, corner_name, nodes=DUTY_NODES, bits=DUTY_BITS, inverted=())
     data = np.loadtxt(folder / "duty.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(nodes):
         pytest.fail(f"duty.txt holds {data.shape} values for {len(nodes)} nodes")
-    vdd = corner.corners()[corner_name]["vdd"] if corner_name in corner.corners() else corner.crossed()[corner_name]["vdd"]
-    complement = [1 - bit for bit in bits]
-    return {node: width_spread(data[:, 0], data[:, 2 * column + 1], vdd / 2,
-                               complement if node in inverted else bits)
+    # the receiver input's reference sits at mid-supply
+    vdd = {**corner.crossed(), **corner.corners()}[corner_name]["vdd"]
+    return {node: width_spread(data[:, 0], data[:, 2 * column + 1], vdd / 2, bits)
             for column, node in enumerate(nodes)}
 
 
