@@ -8,7 +8,7 @@ Driver and channel
 
 - **Pad edge too slow at ss_hot.** The first driver (leg about 50 Ω, NMOS 30 µm) gave a 257 ps near-end fall at ss_hot against 250 ps. Fixed with a 40 µm NMOS, a 160 µm PMOS and a larger third stage: 225 ps, with 70 to 71 Ω at tt.
 - **Trace inductance too high.** The skin branches add about 0.09 nH/mm of internal inductance, so 0.36 nH/mm external gave 1.35 nH in all. Fixed with 0.31 nH/mm external and the DC resistance retuned.
-- **Ones wider than zeros at the pad, open.** On a bench of the lane's data path (two bench inverters, driver, channel with still neighbours, receiver divider; schematic, 51 bits a corner), ones left the far pad 38.8, 37.4 and 51.4 ps wider than zeros at ss_hot, tt and ff_cold (43.7 ps in a lane run at ss_hot). At ss_hot the output stage falls 21 ps slower than it rises, because ``XMN4`` is relatively weak there; at ff_cold that stage is balanced, and the slow PMOS rises of ``n1`` and ``n3`` give the excess. Every size tried moved ss_hot 1.3 to 2.5 times more than ff_cold: a wider ``XMN4`` (m=10) evened ss_hot only (9.0, 17.1 and 38.5 ps), and the best single change, ``XMP2`` at 4.9 µm instead of 6 µm, gave −13.0, −7.7 and +14.3 ps with output resistance, input load, energy and pad edge within 1 %. With it, and the characterisation of that time, the ss_hot lane's early phase-detector run gave 45 right and 3 wrong (93.8 %), against 49 and 4 without it. The change is not in this release: the phase-detector rows were met at the three corners without it once the characterisation's level run took the mux's clock, and it still needs lane runs at every corner. A spread within a few ps at every corner needs a correction that tracks the corner.
+- **Ones wider than zeros at the pad.** On a bench of the lane's data path (two bench inverters, driver, channel with still neighbours, receiver divider; schematic, 51 bits a corner), ones left the far pad 38.8, 37.4 and 51.4 ps wider than zeros at ss_hot, tt and ff_cold (43.7 ps in a lane run at ss_hot), which the phase detector read as a timing offset. One predriver node drove both output devices, and the output inverter is sized 4:1 for equal on-resistance, so its trip point sits well above mid-supply: a falling pad edge waited for a slow, PMOS-limited rise of ``n3`` to reach it, while a rising edge began early in ``n3``'s fall. The narrow first stage also gave slow ``n1`` and ``n2`` edges, whose timing against trip points that move with the corner shifted the excess by about ±25 ps, so no single width suited every corner (``XMP2`` at 4.9 µm gave −13.0, −7.7 and +14.3 ps). The output PMOS and NMOS now have predrivers of their own, each sized so that the device switching off turns off before the other turns on, and the first two stages are 1.4 times wider: −5.9, −2.8 and +0.8 ps at tt, ss_hot and ff_cold, and −8.2 to +4.7 ps at the crossed corners (pad-edge deck, 24 bits and their complement). With the predrivers split alone the locked corners were within ±8 ps, but ss_cold gave −22.9 ps and ff_hot_low +25.8 ps.
 - **ngspice has no ``pi``.** Expressions that used it stopped the run. The constant is written out.
 - **Braces in ``meas`` inside ``.control`` are not evaluated.** Such measures printed nothing; they are ``.meas`` lines in the netlist now.
 
@@ -153,3 +153,15 @@ Logic and model
 - **Characterisation tolerances below its own reproducibility.** With no other change, a maximum time step of 19.5 ps instead of 20 ps moved the tt characterisation's thresholds by up to 5.1 mV, the integrator levels by 3.4 mV (6.4 mV at ff_cold), the pulse response by 3.0 mV and clock edges by 4.7 ps. The threshold servo leaves its best bracket up to 5.5 mV wide, and its path changes when one level near the trip moves by a millivolt, and clock edges move with the 20 ps grid until the next breakpoint. The cheaper characterisation (samplers held at their bench codes by their drivers' on-resistance in the level and clock runs, about 320 against 630 CPU s at tt) was therefore checked against that spread and by operating points (trim-gate voltages within 0.34 mV of the full sampler), and the model bench's figures came out the same at the three corners.
 - **Trim fault's threshold run raises under the sign-off init file, open.** With ``ngbehavior=hsa`` the project test that carries the trim-pair fault through the characterisation's threshold run at tt (codes 0, 16 and 48 only) stops: the faulted ep sampler decides on both sides of every level the servo tries, because a faulted sampler's threshold follows its last decision. The sign-off fault, the whole model bench on the faulted netlist, still gives ``cal_fail_flagged`` 0 at the three corners in the clean-clone run. The test stays in as a listed miss; not mended.
 - **Model reads the two zeros as one, partly mended.** The sampler places code −m half a step below the line through the plus codes, and −0 one step below +0, while the model interpolated its threshold table over signed codes and read −0 as +0. The model now decodes the logic's ladder code and gives −0 the midpoint of the thresholds at −1 and +0. Still open: the tables are over signed codes, so a minus code other than −0 is up to half a step (about 1.7 mV) off, and the code file carries −0 as 0, so a trained −0 reaches the lane deck as +0. Next: thresholds against the ladder position (±(m + 0.5)) in the model and the characterisation's line, and −0 in the code file.
+
+Drawn receiver half
+-------------------
+
+- **Implant and threshold-marker spacing.** Two separate tap strips left their ``psdm`` 0.35 µm apart (psdm.1), and each lvt device's own ``lvtn`` box, extended 0.05 µm, left 0.30 µm to its neighbour's against 0.38 (lvtn.2). One tap strip serves each row now, and ``lvtn`` is extended 0.2 µm so neighbouring boxes merge.
+- **Hold capacitors shorted the trim gates.** A sign error placed each sampler's hold MIM over its own gate riser, so ``gp`` and ``gn`` met the grounded bottom plate (capm and via3 spacing in both decks, and LVS reported two lvt gates and two resistor ends on ``vss``). The capacitors are placed outward from the riser, 1.8 µm from it, which also clears capm.2b_a and Magic's capm.11.
+- **Plate tabs and small landings.** A bottom-plate tab met its plate only along an edge, and 0.4 µm met3 landings were under the 0.24 µm² minimum area. The tab overlaps its plate and the landings are 0.5 µm.
+- **Tap ends at the sampler's edge.** The tap's local interconnect ended 0.04 µm from the cell edge, which broke li spacing between abutting samplers. It ends 0.1 µm inside and is 0.33 µm tall.
+- **Shorted ports.** A ``vss`` tie for a shield track landed on the ``equ`` column, and LVS reported ``equ`` and ``vss`` shorted. The tie was moved, and the shields were later removed in favour of spacing ``outp`` from ``outn``.
+- **Via and track spacing after moves.** A capacitor strap's via2 came 17 nm from an output riser's (strap aligned on the riser now), the ``int`` and ``rstb`` columns overlapped in the integrator's channel (tracks swapped), two ``outp`` drops landed 0.1 µm apart on the bus (drops closer than 0.7 µm are joined), and the bias MIM's plate lost its ``vss`` tab when the channel grew (placed from the ``vss`` rail now).
+- **Integration capacitance in the wiring.** The extracted outputs carry 22.0 and 24.1 fF of wiring (4.8 fF from one output to the other) and the integrator's drains another 9 fF each, against the 13 fF that the schematic estimated. ``XCP`` and ``XCN`` are now about 7.5 and 5.5 fF, sized so that V0 and the output imbalance of the extracted half match the schematic with its estimates at ss_hot (119.9 against 119.7 mV in a DC-input run of the half); ``XCN`` is the smaller one because the drawn ``outn`` already carries more wiring.
+- **Samplers that always decided one.** On the first complete drawing the extracted samplers decided one on every bit (63 errors in 127 bits of the ``rxhalf`` bench at every corner). The drawn ``op`` and ``on`` carried about 12 fF each against a 1 fF estimate, ``xp`` and ``xn`` 6.8 fF against 0.5, and ``op`` coupled 2.3 fF to the falling ``xp`` and ``xn`` against 1.0 fF for ``on``, so the imbalance of the wiring decided; 100 ps before the next clock edge ``op`` and ``on`` were still 76 mV apart. Balancing the tracks brought ±5 mV to decide both ways, but the bench still missed at ss_hot (63 errors), where regeneration took 161 ps for ±50 mV against 92 ps on the schematic and 42 mV of imbalance was left 520 ps after the clock fell.
