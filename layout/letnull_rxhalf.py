@@ -120,19 +120,19 @@ class Terminal:
         self.net, self.x, self.lo, self.hi = net, x, lo, hi
 
 
-def mos_width(l, nf):
-    return 145 + nf * (nm(l) + PITCH_SD) + 685
+def mos_width(l, nf, reach=500):
+    return 145 + nf * (nm(l) + PITCH_SD) + reach + 185
 
 
-def mos(canvas, x0, y0, up, w, l, nf, d, g, s, mirror=False):
+def mos(canvas, x0, y0, up, w, l, nf, d, g, s, mirror=False, reach=500):
     """A MOS of nf fingers with its diffusion from y0 and its gate contact towards
     the channel (up, or down when up is False). Returns its terminals."""
     wf, ln = nm(w / nf), nm(l)
-    width = mos_width(l, nf)
+    width = mos_width(l, nf, reach)
     local = canvas.at(x0, y0, width if mirror else None, None if up else 0)
     pitch = ln + PITCH_SD
     columns = [145 + i * pitch for i in range(nf + 1)]
-    x_gate = columns[-1] + 500
+    x_gate = columns[-1] + reach
     terminals = []
 
     # diffusion and gates
@@ -227,10 +227,11 @@ def tap_strip(canvas, x1, x2, yc, implant):
 
 # ROWS AND CHANNEL
 class Device:
-    def __init__(self, name, w, l, nf, d, g, s, vt=""):
+    def __init__(self, name, w, l, nf, d, g, s, vt="", reach=500):
         self.name, self.w, self.l, self.nf = name, w, l, nf
         self.d, self.g, self.s, self.vt = d, g, s, vt
-        self.width = mos_width(l, nf)
+        self.reach = reach
+        self.width = mos_width(l, nf, reach)
         self.wf = nm(w / nf)
 
 
@@ -257,7 +258,7 @@ class Row:
         self.pins = {}
         for device, x, mirror in self.placed:
             drawn = mos(canvas, dx + x, y0, up, device.w, device.l, device.nf,
-                        device.d, device.g, device.s, mirror)
+                        device.d, device.g, device.s, mirror, device.reach)
             self.pins[device.name] = drawn
             terminals += drawn
             if device.vt:
@@ -347,9 +348,10 @@ class Channel:
 
 
 # SAMPLER
+LATCH_REACH = 900      # gate contacts of the latch and its buffers kept off their drain columns
 SAMPLER_N_LEFT = [
-    Device("lnp", 2, 0.15, 1, "op", "on", "xp", "lvt"),
-    Device("bpn", 0.42, 0.15, 1, "opi", "op", "vss"),
+    Device("lnp", 2, 0.15, 1, "op", "on", "xp", "lvt", reach=LATCH_REACH),
+    Device("bpn", 0.42, 0.15, 1, "opi", "op", "vss", reach=LATCH_REACH),
     Device("inp", 2, 0.15, 1, "xp", "inp", "tail", "lvt"),
     Device("tail_l", 5, 0.15, 2, "tail", "clk", "vss"),
     Device("tp", 5.6, 0.35, 2, "xp", "gp", "tail", "lvt"),
@@ -357,8 +359,8 @@ SAMPLER_N_LEFT = [
     Device("kqn", 0.42, 0.15, 1, "q", "qb", "vss"),
 ]
 SAMPLER_N_RIGHT = [
-    Device("lnn", 2, 0.15, 1, "on", "op", "xn", "lvt"),
-    Device("bnn", 0.42, 0.15, 1, "oni", "on", "vss"),
+    Device("lnn", 2, 0.15, 1, "on", "op", "xn", "lvt", reach=LATCH_REACH),
+    Device("bnn", 0.42, 0.15, 1, "oni", "on", "vss", reach=LATCH_REACH),
     Device("inn", 2, 0.15, 1, "xn", "inn", "tail", "lvt"),
     Device("tail_r", 5, 0.15, 2, "tail", "clk", "vss"),
     Device("tn", 5.6, 0.35, 2, "xn", "gn", "tail", "lvt"),
@@ -366,17 +368,17 @@ SAMPLER_N_RIGHT = [
     Device("kbn", 0.42, 0.15, 1, "qb", "q", "vss"),
 ]
 SAMPLER_P_LEFT = [
-    Device("lpp", 1.5, 0.15, 1, "op", "on", "vdd"),
-    Device("rstp", 0.84, 0.15, 1, "op", "clk", "vdd"),
-    Device("bpp", 0.42, 0.15, 1, "opi", "op", "vdd"),
-    Device("rsxp", 0.84, 0.15, 1, "xp", "clk", "vdd"),
+    Device("lpp", 1.5, 0.15, 1, "op", "on", "vdd", reach=LATCH_REACH),
+    Device("rstp", 2, 0.15, 2, "op", "clk", "vdd"),
+    Device("bpp", 0.42, 0.15, 1, "opi", "op", "vdd", reach=LATCH_REACH),
+    Device("rsxp", 3, 0.15, 2, "xp", "clk", "vdd"),
     Device("kqp", 0.84, 0.15, 1, "q", "qb", "vdd"),
 ]
 SAMPLER_P_RIGHT = [
-    Device("lpn", 1.5, 0.15, 1, "on", "op", "vdd"),
-    Device("rstn", 0.84, 0.15, 1, "on", "clk", "vdd"),
-    Device("bnp", 0.42, 0.15, 1, "oni", "on", "vdd"),
-    Device("rsxn", 0.84, 0.15, 1, "xn", "clk", "vdd"),
+    Device("lpn", 1.5, 0.15, 1, "on", "op", "vdd", reach=LATCH_REACH),
+    Device("rstn", 2, 0.15, 2, "on", "clk", "vdd"),
+    Device("bnp", 0.42, 0.15, 1, "oni", "on", "vdd", reach=LATCH_REACH),
+    Device("rsxn", 3, 0.15, 2, "xn", "clk", "vdd"),
     Device("kbp", 0.84, 0.15, 1, "qb", "q", "vdd"),
 ]
 # The trim gates run between grounded tracks under the n row, away from the clock and the
