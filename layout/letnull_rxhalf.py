@@ -349,23 +349,27 @@ class Channel:
 
 # SAMPLER
 LATCH_REACH = 900      # gate contacts of the latch and its buffers kept off their drain columns
+
+# The trim devices' gate columns pass beside the tail devices. Beside a drain of the output
+# latch they took 0.09 to 0.12 fF from q or qb, and each q edge moved the next threshold by 2 to
+# 3 mV at ss_hot.
 SAMPLER_N_LEFT = [
     Device("lnp", 2, 0.15, 1, "op", "on", "xp", "lvt", reach=LATCH_REACH),
     Device("bpn", 0.42, 0.15, 1, "opi", "op", "vss", reach=LATCH_REACH),
     Device("inp", 2, 0.15, 1, "xp", "inp", "tail", "lvt"),
-    Device("tail_l", 5, 0.15, 2, "tail", "clk", "vss"),
     Device("tp", 5.6, 0.35, 2, "xp", "gp", "tail", "lvt"),
-    Device("setq", 1.26, 0.15, 1, "qb", "opi", "vss"),
+    Device("tail_l", 5, 0.15, 2, "tail", "clk", "vss"),
     Device("kqn", 0.42, 0.15, 1, "q", "qb", "vss"),
+    Device("setq", 1.26, 0.15, 1, "qb", "opi", "vss"),
 ]
 SAMPLER_N_RIGHT = [
     Device("lnn", 2, 0.15, 1, "on", "op", "xn", "lvt", reach=LATCH_REACH),
     Device("bnn", 0.42, 0.15, 1, "oni", "on", "vss", reach=LATCH_REACH),
     Device("inn", 2, 0.15, 1, "xn", "inn", "tail", "lvt"),
-    Device("tail_r", 5, 0.15, 2, "tail", "clk", "vss"),
     Device("tn", 5.6, 0.35, 2, "xn", "gn", "tail", "lvt"),
-    Device("rstq", 1.26, 0.15, 1, "q", "oni", "vss"),
+    Device("tail_r", 5, 0.15, 2, "tail", "clk", "vss"),
     Device("kbn", 0.42, 0.15, 1, "qb", "q", "vss"),
+    Device("rstq", 1.26, 0.15, 1, "q", "oni", "vss"),
 ]
 SAMPLER_P_LEFT = [
     Device("lpp", 1.5, 0.15, 1, "op", "on", "vdd", reach=LATCH_REACH),
