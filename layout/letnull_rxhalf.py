@@ -298,8 +298,16 @@ class Channel:
         else:
             yt = self.y[net]
             y1, y2 = min(terminal.lo, yt - 160), max(terminal.hi, yt + 160)
-            via1(self.canvas, x, yt)
-            self.reach(net, x)
+            beside = [xv for xv in self.vias.get(net, []) if 0 < abs(xv - x) < 320]
+            if beside:
+                # Columns from both rows can land on one track closer than the via spacing;
+                # a met1 bar joins the second to the first via instead.
+                xa, xb = sorted((beside[0], x))
+                self.canvas.box(MET1, xa - 130, yt - 160, xb + 130, yt + 160)
+                self.strips.append((net, xa - 130, yt - 160, xb + 130, yt + 160))
+            else:
+                via1(self.canvas, x, yt)
+                self.reach(net, x)
         self.canvas.box(MET1, x - 130, y1, x + 130, y2)
         self.strips.append((net, x - 130, y1, x + 130, y2))
 

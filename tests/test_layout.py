@@ -92,3 +92,17 @@ def test_channel_reports_clashes():
     channel.column(drawing.Terminal("a", 200, -1000, -500), "vss", -2000)
     channel.column(drawing.Terminal("b", 800, -1000, -500), "vss", -2000)
     assert channel.finish() == []
+
+
+def test_close_columns_of_one_net_share_a_via():
+    layout = db.Layout()
+    canvas = drawing.Canvas(layout, layout.create_cell("check"))
+    channel = drawing.Channel(canvas, 0, ["a", "b"])
+    channel.column(drawing.Terminal("a", 0, -1000, -500), "vss", -2000)
+    channel.column(drawing.Terminal("a", 230, 1000, 1500), "vss", -2000)
+    channel.column(drawing.Terminal("a", 900, -1000, -500), "vss", -2000)
+    assert channel.finish() == []
+    cuts = list(canvas.cell.shapes(layout.layer(*drawing.VIA1)).each())
+    assert sorted(shape.bbox().center().x for shape in cuts) == [0, 900]
+    metal = db.Region(canvas.cell.shapes(layout.layer(*drawing.MET1)))
+    assert metal.merged().count() == 2
