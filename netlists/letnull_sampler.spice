@@ -15,10 +15,10 @@ XMLPN on op vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 * Drawn, op/on and xp/xn carry 7.6 fF and 5.2 fF of wiring. With 0.84 um devices a decision
 * left 40 to 130 mV between op and on at the next sampler edge at ss_hot, so every bit set the
 * next one's threshold. Two fingers share each drain to keep the added load small.
-XMRSTP op clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ op/on within 0.6 mV by the next edge at ss_hot
-XMRSTN on clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ op/on within 0.6 mV by the next edge at ss_hot
-XMRSXP xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ xp/xn within 2.5 mV after a full decision at ss_hot
-XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ xp/xn within 2.5 mV after a full decision at ss_hot
+XMRSTP op clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ op/on within 0.8 mV at the next edge at ss_hot
+XMRSTN on clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ op/on within 0.8 mV at the next edge at ss_hot
+XMRSXP xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ xp/xn within 3 mV after a full decision at ss_hot
+XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ xp/xn within 3 mV after a full decision at ss_hot
 
 * TRIM PAIR
 * The pair sits on the tail beside the input pair, and the trim DAC's ladders hold its gates.
