@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -29,7 +28,7 @@ START = 0.5e-9
 SQUARING = 6.0   # tanh gain on the bench clock sines
 MUX_GRID = 2e-12   # mux output period, resampled for the level run
 SAMPLERS = ["da", "epa", "ena", "db", "epb", "enb"]
-CELLS = ["letnull_driver", "letnull_rxin", "letnull_integrator", "letnull_sampler",
+CELLS = ["letnull_driver", "letnull_rxin", "letnull_integrator", "letnull_sampler", "letnull_trimdac",
          "letnull_phasemux", "letnull_clkgen", "letnull_deser"]
 HALVES = ("a", "b")
 HISTORIES = [f"{value:03b}" for value in range(8)]
@@ -83,9 +82,8 @@ class Setup:
     temp: float
 
     def includes(self, receiver=True):
-        text = f".include {self.header}\n.include {self.cells}\n"
-        text += f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
-        if receiver:
+        text = f".include {self.header}\n.include {self.cells}\n" + thresholds.half_include(self.cells)
+        if receiver and not thresholds.defines(self.cells, "letnull_rx"):
             text += f".include {ROOT}/netlists/letnull_rx.spice\n"
         return text + f".include {ROOT}/channel/letnull_channel.spice\n" + BENCH_CELLS
 
@@ -138,17 +136,19 @@ def ngspice(folder, name, deck_file="run.sp", raw=None):
     raw = Path(folder) / (raw or f"{name}.raw")
     if raw.exists():
         raw.unlink()
+    log_file = Path(folder) / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", deck_file], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise CharError("ngspice not found") from error
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
+        code, _, seconds = thresholds.batch(deck_file, folder, log_file)
+    except thresholds.ThresholdError as error:
+        raise CharError(str(error)) from None
+    log = log_file.read_text(errors="replace")
     errors = [line for line in log.splitlines()
               if line.lower().startswith("error") or "simulation interrupted" in line.lower()
               or "timestep too small" in line.lower() or "aborted" in line.lower()]
-    if result.returncode != 0 or errors or not raw.is_file():
-        raise CharError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+    if code != 0 or errors or not raw.is_file():
+        raise CharError(f"ngspice failed in {folder}: {errors[:3] or code}")
+    print(f"ngspice run {name}: {seconds:.1f} CPU s", flush=True)
+    return seconds
 
 
 def control(name, saves, stop):
@@ -220,81 +220,18 @@ def code_resistors(codes, prefixes=SAMPLERS):
     return text
 
 
-# STILL SAMPLERS
+# HALVES
 
-LADDER_DRIVERS = re.compile(r"^XMD[NP][0-7][NP]$", re.IGNORECASE)
-DRIVER_OHMS = 260.0
-
-
-def ladder_inputs(code):
-    """Levels (1 high) of the ladder driver outputs cn7..cn0 and cp7..cp0 at a code: pin t_i
-    drives cp_i through one inverter and cn_i through two."""
-    levels = {}
-    for bit, value in zip(range(7, -1, -1), ladder_code.ladder_bits(code)):
-        levels[f"cn{bit}"] = value
-        levels[f"cp{bit}"] = 1 - value
-    return levels
-
-
-def still_sampler(code, cells):
-    """The sampler at a fixed code with its ladder drivers replaced by their on-resistance to
-    the rail each one holds. Where no decision is read the drivers only hold the ladders, and
-    they are more than half of the sampler's transistors."""
-    name = f"letnull_sampler_{'p' if code >= 0 else 'n'}{abs(int(code))}"
-    levels = ladder_inputs(code)
-    lines = []
-    dropped = 0
-    for line in thresholds.subcircuit(cells, "letnull_sampler"):
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            line = line.replace(fields[1], name, 1)
-        if fields and LADDER_DRIVERS.match(fields[0]):
-            dropped += 1
-            continue
-        if fields and fields[0].lower().startswith(".ends"):
-            lines += ["", "* LADDER DRIVERS, STILL"]
-            lines += [f"Rd_{node} {node} {'vdd' if high else 'vss'} {DRIVER_OHMS:g}"
-                      for node, high in levels.items()]
-            line = f".ends {name}"
-        lines.append(line)
-    if dropped != 32:
-        raise CharError(f"{cells}: {dropped} sampler ladder driver transistors, 32 expected")
-    return name, "\n".join(lines) + "\n"
-
-
-def bench_half(cells):
-    """Still half at the bench codes, which both halves share."""
-    codes = [BENCH_CODES[kind + "a"] for kind in ("d", "ep", "en")]
-    if codes != [BENCH_CODES[kind + "b"] for kind in ("d", "ep", "en")]:
-        raise CharError("the bench codes of the two halves differ")
-    return still_half(codes, cells)
-
-
-def still_half(codes, cells):
-    """Receiver half with its samplers held at codes (d, ep, en), as letnull_rxhalf_still; the
-    samplers come from the netlist file cells."""
-    text = ""
-    samplers = {}
-    for kind, code in zip(("d", "ep", "en"), codes):
-        name, body = still_sampler(code, cells)
-        if name not in samplers.values():
-            text += body
-        samplers[kind] = name
-    lines = []
-    placed = 0
-    for line in (ROOT / "netlists" / "letnull_rxhalf.spice").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            line = line.replace(fields[1], "letnull_rxhalf_still", 1)
-        if fields and fields[0][1:].lower() in samplers and fields[-1] == "letnull_sampler":
-            line = line[:line.rindex("letnull_sampler")] + samplers[fields[0][1:].lower()]
-            placed += 1
-        if fields and fields[0].lower().startswith(".ends"):
-            line = ".ends letnull_rxhalf_still"
-        lines.append(line)
-    if placed != 3:
-        raise CharError("letnull_rxhalf.spice: samplers d, ep and en not found")
-    return text + "\n".join(lines) + "\n"
+def halves_text(vdd="vdd_rx"):
+    """Both receiver halves with a trim DAC for each sampler, as letnull_rx places them; the
+    code pins stay for the caller to drive."""
+    text = thresholds.trim_dacs(SAMPLERS, vdd)
+    for half in HALVES:
+        samplers = [kind + half for kind in ("d", "ep", "en")]
+        trims = " ".join(f"{sampler}_tp {sampler}_tn" for sampler in samplers)
+        text += (f"X{half} rxo ref int_{half} rst_{half} equ smp_{half} ibias\n+ {trims}\n"
+                 f"+ {' '.join(samplers)} {vdd} 0 letnull_rxhalf\n")
+    return text
 
 
 def supplies(vdd):
@@ -371,7 +308,6 @@ def level_deck(setup, clock_period, clock_delay, folder):
     bits, delays, _ = level_bits()
     stop = START + (len(bits) + 1) * UI
     deck = "* integrator levels, pulse response and path delays\n" + setup.includes(receiver=False)
-    deck += bench_half(setup.cells)
     deck += "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
     deck += "Rsync sync vdd_b 1k\nRslip slip 0 1k\nRequ equ 0 1k\n"
     deck += code_resistors(BENCH_CODES)
@@ -421,17 +357,9 @@ Cck_rxo ck_rxo 0 20f
 * RECEIVER HALVES
 Cw_clk clk 0 3f
 Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
-Xa rxo ref int_a rst_a equ smp_a ibias
-+ da_t7 da_t6 da_t5 da_t4 da_t3 da_t2 da_t1 da_t0
-+ epa_t7 epa_t6 epa_t5 epa_t4 epa_t3 epa_t2 epa_t1 epa_t0
-+ ena_t7 ena_t6 ena_t5 ena_t4 ena_t3 ena_t2 ena_t1 ena_t0
-+ da epa ena vdd_rx 0 letnull_rxhalf_still
-Xb rxo ref int_b rst_b equ smp_b ibias
-+ db_t7 db_t6 db_t5 db_t4 db_t3 db_t2 db_t1 db_t0
-+ epb_t7 epb_t6 epb_t5 epb_t4 epb_t3 epb_t2 epb_t1 epb_t0
-+ enb_t7 enb_t6 enb_t5 enb_t4 enb_t3 enb_t2 enb_t1 enb_t0
-+ db epb enb vdd_rx 0 letnull_rxhalf_still
-* deserialiser inputs and clock pins as capacitors, three flops on each sampler clock
+"""
+    deck += halves_text()
+    deck += """* deserialiser inputs and clock pins as capacitors, three flops on each sampler clock
 Cl_int_a int_a 0 3f
 Cl_int_b int_b 0 3f
 Cl_rst_a rst_a 0 3f
@@ -606,9 +534,8 @@ def gray_pwl(bit, vdd):
 
 
 def clock_receiver():
-    """The receiver with its deserialisers replaced by capacitors on their clock pins (they are a
-    third of its devices, and only their clock pins load the edges this run reads) and its
-    halves by still ones at the bench codes."""
+    """The receiver with its deserialisers replaced by capacitors on their clock pins: they are a
+    third of its devices, and only their clock pins load the edges this run reads."""
     lines = []
     for line in (ROOT / "netlists" / "letnull_rx.spice").read_text().splitlines():
         fields = line.split()
@@ -616,8 +543,6 @@ def clock_receiver():
             line = line.replace(fields[1], "letnull_rx_clock", 1)
         if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_deser":
             continue
-        if fields and fields[-1] == "letnull_rxhalf":
-            line = line[:line.rindex("letnull_rxhalf")] + "letnull_rxhalf_still"
         if fields and fields[0].lower().startswith(".ends"):
             lines += ["", "* DESERIALISER CLOCK PINS", "Cl_smp_a smp_a vss 12f", "Cl_smp_b smp_b vss 12f",
                       "Cl_div div vss 25f"]
@@ -625,7 +550,7 @@ def clock_receiver():
             line = ".ends letnull_rx_clock"
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    if "letnull_rx_clock" not in text or "letnull_deser" in text or text.count(" letnull_rxhalf_still") != 2:
+    if "letnull_rx_clock" not in text or "letnull_deser" in text or text.count(" letnull_rxhalf\n") != 2:
         raise CharError("letnull_rx.spice: receiver subcircuit, its deserialisers or its halves not found")
     return text
 
@@ -635,7 +560,7 @@ def clock_deck(setup):
     _, reads = code_schedule()
     stop = reads[-1][1] + 1.5 * PERIOD   # a whole period of the last code for the level run
     deck = "* clock table: the receiver, its phase code walked through all 16 codes\n"
-    deck += setup.includes(receiver=False) + bench_half(setup.cells)
+    deck += setup.includes(receiver=False)
     deck += clock_receiver()
     deck += "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
     deck += "Rsync sync vdd_b 1k\nRslip slip 0 1k\nRequ equ 0 1k\n"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trip point, DAC step and timing of letnull_sampler from short ngspice runs."""
+"""Trip point, DAC step and timing of letnull_sampler on its letnull_trimdac from short ngspice runs."""
 import argparse
 import re
 import subprocess
@@ -21,6 +21,7 @@ EDGE_PS = 50.0
 SOURCE_OHM = 1000.0
 SOURCE_CAP_FF = 50.0
 LOAD_FF = 4.0
+TRIM_ROUTE_FF = 5.0          # each trim net, DAC into the half, as in letnull_rx
 COARSE_SPAN_MV = 800.0
 STEPS = (32, 48)             # 50 mV, then 1.56 mV steps over 1.5 coarse steps
 WARMUP = 8                   # the DAC gate nodes settle over these cycles before the staircase
@@ -113,8 +114,28 @@ def _port_list(suffix):
     return " ".join(f"t{bit}{suffix}" for bit in LADDER_PINS)
 
 
+def trimmed_sampler(name, suffix, inp, inn, clk, q, vdd, vss="vss_b"):
+    """A sampler on its own trim DAC, whose code pins are t7..t0 with the suffix; the trim nets
+    carry the receiver's route estimate. The DAC takes the bench supply, so a current read in
+    the sampler's supply leaves out the ladders' standing current."""
+    tp, tn = f"tp{suffix}", f"tn{suffix}"
+    return [f"Xtrim{suffix} {_port_list(suffix)} {tp} {tn} vdd_b {vss} letnull_trimdac",
+            f"Cw_tp{suffix} {tp} 0 {TRIM_ROUTE_FF:g}f", f"Cw_tn{suffix} {tn} 0 {TRIM_ROUTE_FF:g}f",
+            f"X{name} {inp} {inn} {clk} {tp} {tn} {q} {vdd} {vss} letnull_sampler"]
+
+
+def require_cells(netlist_text):
+    """The netlist text must define both the sampler and its trim DAC."""
+    found = {fields[1].lower() for fields in (line.split() for line in netlist_text.splitlines())
+             if len(fields) > 1 and fields[0].lower() == ".subckt"}
+    missing = [cell for cell in ("letnull_sampler", "letnull_trimdac") if cell not in found]
+    if missing:
+        raise SamplerCharError(f"netlist text holds no {' or '.join(missing)}")
+
+
 def trip_deck(header_text, netlist_text, code, levels_mv, vcm, vdd, data_path):
     # trtol=1: with the default the trip at code 64 came out 6 % higher at a 10 ps step
+    require_cells(netlist_text)
     levels = [levels_mv[0]] * WARMUP + list(levels_mv)
     cycles = len(levels)
     stop = FIRST_RISE_PS + (cycles - 1) * PERIOD_PS + READ_DELAY_PS + 100.0
@@ -127,8 +148,8 @@ def trip_deck(header_text, netlist_text, code, levels_mv, vcm, vdd, data_path):
               f"Rsp srcp inp {SOURCE_OHM}", f"Rsn srcn inn {SOURCE_OHM}",
               f"Csp inp 0 {SOURCE_CAP_FF}f", f"Csn inn 0 {SOURCE_CAP_FF}f"]
     lines += code_sources(code, vdd)
-    lines += [f"Xdut inp inn clk {_port_list('')} q vdd_b vss_b letnull_sampler",
-              f"Cload q 0 {LOAD_FF}f",
+    lines += trimmed_sampler("dut", "", "inp", "inn", "clk", "q", "vdd_b")
+    lines += [f"Cload q 0 {LOAD_FF}f",
               ".options trtol=1",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {stop:.0f}p", f"wrdata {data_path} v(q) v(clk)", "quit", ".endc", ".end"]
@@ -309,8 +330,9 @@ def mismatch_header(header_text, seed):
 
 
 def gate_split_mv(header_text, netlist_text, codes, workdir, name="gates", vcm=None):
-    """Held trim-gate difference v(tp) - v(tn) (mV) at each code, from operating points with the
+    """Held trim-gate difference v(gp) - v(gn) (mV) at each code, from operating points with the
     clock low; it falls as the code rises."""
+    require_cells(netlist_text)
     vdd = header_vdd(header_text)
     if vcm is None:
         vcm = vdd - 0.15
@@ -320,11 +342,11 @@ def gate_split_mv(header_text, netlist_text, codes, workdir, name="gates", vcm=N
     lines = ["* letnull_sampler trim gates", header_text, netlist_text,
              f"Vsup vdd_b 0 {vdd}", "Vgnd vss_b 0 0", "Vclk clk 0 0", f"Vinp inp 0 {vcm}", f"Vinn inn 0 {vcm}"]
     lines += code_sources(0, vdd)
-    lines += [f"Xdut inp inn clk {_port_list('')} q vdd_b vss_b letnull_sampler", f"Cload q 0 {LOAD_FF}f",
-              ".control", "set num_threads=1"]
+    lines += trimmed_sampler("dut", "", "inp", "inn", "clk", "q", "vdd_b")
+    lines += [f"Cload q 0 {LOAD_FF}f", ".control", "set num_threads=1"]
     for index, code in enumerate(codes):
         lines += [f"alter vt{bit} dc = {vdd * value}" for bit, value in zip(LADDER_PINS, code_bits(code))]
-        lines += ["op", f"echo gates {index} $&v(xdut.tp) $&v(xdut.tn)"]
+        lines += ["op", f"echo gates {index} $&v(xdut.gp) $&v(xdut.gn)"]
     lines += ["quit", ".endc", ".end"]
     log = run_ngspice("\n".join(lines) + "\n", workdir, name)
     return read_gates(log, len(codes))
@@ -348,6 +370,7 @@ def read_gates(log, count):
 def timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data_path, code=0, hold_ps=HOLD_PS, centre_mv=0.0):
     """Samplers a and b decide +vin and -vin about centre_mv after the opposite decision, c holds
     +vin on 50 fF alone."""
+    require_cells(netlist_text)
     rise = FIRST_RISE_PS + PERIOD_PS
     precharge = rise + hold_ps
     change = rise - INPUT_SETTLE_PS
@@ -372,8 +395,8 @@ def timing_deck(header_text, netlist_text, vin_mv, vcm, vdd, data_path, code=0, 
                       f"Ci{side}{tag} in{side}{tag} 0 {SOURCE_CAP_FF}f",
                       _mos(f"PC{side}{tag}", f"in{side}{tag}", "prb", "vdd_b", "p", 2.0)]
         lines += code_sources(code, vdd, tag)
-        lines += [f"Xdut{tag} inp{tag} inn{tag} ck{tag} {_port_list(tag)} q{tag} dd{tag} vss_b letnull_sampler",
-                  f"Cload{tag} q{tag} 0 {LOAD_FF}f"]
+        lines += trimmed_sampler(f"dut{tag}", tag, f"inp{tag}", f"inn{tag}", f"ck{tag}", f"q{tag}", f"dd{tag}")
+        lines += [f"Cload{tag} q{tag} 0 {LOAD_FF}f"]
     vectors = ["v(clk)", "v(qa)", "v(qb)", "v(xduta.op)", "v(xduta.on)", "v(xdutb.op)", "v(xdutb.on)",
                "v(inpc)", "v(innc)", "i(vdda)", "i(vcka)"]
     lines += [".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -484,6 +507,7 @@ def timing_run(header_text, netlist_text, workdir, vin_mv, vcm, code, hold_ps, c
 
 def input_cap_ff(header_text, netlist_text, workdir, vcm=None):
     """Small-signal capacitance at inp, clock low (precharge) and clock high (latched)."""
+    require_cells(netlist_text)
     vdd = header_vdd(header_text)
     if vcm is None:
         vcm = vdd - 0.15
@@ -497,8 +521,8 @@ def input_cap_ff(header_text, netlist_text, workdir, vcm=None):
                  f"Vsup vdd_b 0 {vdd}", "Vgnd vss_b 0 0", f"Vclk clk 0 {clk}",
                  f"Vinp inp 0 dc {vcm + 0.01} ac 1", f"Vinn inn 0 {vcm - 0.01}"]
         lines += code_sources(0, vdd)
-        lines += [f"Xdut inp inn clk {_port_list('')} q vdd_b vss_b letnull_sampler", f"Cload q 0 {LOAD_FF}f",
-                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        lines += trimmed_sampler("dut", "", "inp", "inn", "clk", "q", "vdd_b")
+        lines += [f"Cload q 0 {LOAD_FF}f", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "ac lin 1 100meg 100meg", "let cin = imag(i(vinp))/(2*pi*100e6)",
                   f"wrdata {data.name} cin", "quit", ".endc", ".end"]
         run_ngspice("\n".join(lines) + "\n", workdir, f"cap_{state}")

@@ -2,8 +2,10 @@
 """Sampler thresholds in use, on a receiver half with its clock generator and a servoed input."""
 import argparse
 import math
+import os
 import subprocess
 import sys
+import threading
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,7 +27,8 @@ KINDS = ("d", "ep", "en")
 HALVES = ("a", "b")
 SHIFT = {"a": 0.0, "b": UI}   # half B integrates while the clock is low
 MAX_TURNS = 9
-CELLS = ["letnull_integrator", "letnull_sampler", "letnull_clkgen"]
+CELLS = ["letnull_integrator", "letnull_sampler", "letnull_trimdac", "letnull_clkgen"]
+TRIM_ROUTE_FF = 5.0       # each trim net, DAC into the half, as in letnull_rx
 
 # bench
 IBIAS_OHMS = 164e3         # one half of the lane's bias resistor
@@ -69,6 +72,35 @@ def subcircuit(path, name):
         elif first is not None and fields and fields[0].lower().startswith(".ends"):
             return lines[first:index + 1]
     raise ThresholdError(f"{path}: no subcircuit {name}")
+
+
+def defines(path, name):
+    """Whether a netlist file holds a subcircuit of this name."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return True
+    return False
+
+
+def half_include(cells):
+    """Include line of the schematic half, empty where the cells already hold a drawn one. A
+    missing cells file is left to ngspice, which fails on its include."""
+    if Path(cells).is_file() and defines(cells, "letnull_rxhalf"):
+        return ""
+    return f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
+
+
+def trim_dacs(samplers, vdd="vdd_rx", vss="0"):
+    """A letnull_trimdac for each sampler named, its code pins PREFIX_t7..t0 and its outputs
+    PREFIX_tp and PREFIX_tn, with the route estimate of the receiver on each output."""
+    text = ""
+    for sampler in samplers:
+        pins = " ".join(ladder_code.pin_names(sampler))
+        text += f"Xtrim_{sampler} {pins} {sampler}_tp {sampler}_tn {vdd} {vss} letnull_trimdac\n"
+        text += (f"Cw_{sampler}_tp {sampler}_tp {vss} {TRIM_ROUTE_FF:g}f\n"
+                 f"Cw_{sampler}_tn {sampler}_tn {vss} {TRIM_ROUTE_FF:g}f\n")
+    return text
 
 
 def schedule(count):
@@ -160,15 +192,16 @@ def half_text(half, codes, turns, vdd):
              f"- v(servo{suffix}) * 0.1 * ({' + '.join(resets)})\n")
     text += f"Cservo{suffix} servo{suffix} 0 {SERVO_FF}f\nRservo{suffix} servo{suffix} 0 1e9\n"
 
-    pins_text, pins = code_pins(half, codes, turns, vdd)
+    pins_text, _ = code_pins(half, codes, turns, vdd)
     outputs = " ".join(node(kind, half) for kind in KINDS)
     text += f"\n* CODES OF HALF {half.upper()}\n" + pins_text
+    samplers = [node(kind, half) for kind in KINDS]
+    trims = " ".join(f"{sampler}_tp {sampler}_tn" for sampler in samplers)
+    text += f"\n* TRIM DACS OF HALF {half.upper()}\n" + trim_dacs(samplers)
     text += f"""
 * RECEIVER HALF {half.upper()}
 Xhalf{suffix} in{suffix} ref int_{half} rst_{half} equ smp_{half} ibias
-+ {pins[0]}
-+ {pins[1]}
-+ {pins[2]}
++ {trims}
 + {outputs} vdd_rx 0 letnull_rxhalf
 """
     text += "".join(f"C{name} {name} 0 5f\n" for name in outputs.split())
@@ -187,8 +220,7 @@ def deck(header, cells, vdd, codes, halves=("a",)):
     turns = schedule(len(codes))
     cycles = turns[-1] + SERVO_CYCLES
     stop = START + (cycles + 1) * PERIOD + max(SHIFT[half] for half in halves)
-    text = f"* sampler thresholds in use\n.include {header}\n.include {cells}\n"
-    text += f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
+    text = f"* sampler thresholds in use\n.include {header}\n.include {cells}\n" + half_include(cells)
     text += f"""
 * SUPPLIES, REFERENCE AND BIAS
 Vrx vdd_rx 0 {vdd}
@@ -231,6 +263,35 @@ def saves(half):
 
 
 SAVES = saves("a")
+
+
+# NGSPICE
+
+def batch(deck, folder, log, timeout=None):
+    """Runs ngspice in batch on a deck in its folder with its output to log; returns the exit
+    code, whether the timeout stopped it, and the run's own CPU seconds."""
+    with open(log, "w") as out:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                       stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise ThresholdError("ngspice not found") from error
+        stopped = threading.Event()
+
+        def stop():
+            stopped.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, stopped.is_set(), usage.ru_utime + usage.ru_stime
 
 
 # ANALYSIS
@@ -309,20 +370,16 @@ def run(header, cells, vdd, codes, workdir, name, halves=("a",)):
     raw = workdir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                                text=True, timeout=900)
-    except FileNotFoundError as error:
-        raise ThresholdError("ngspice not found") from error
-    except subprocess.TimeoutExpired as error:
-        raise ThresholdError(f"ngspice run {name} timed out") from error
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
+    code, stopped, seconds = batch(f"{name}.sp", workdir, workdir / f"{name}.log", timeout=900)
+    if stopped:
+        raise ThresholdError(f"ngspice run {name} timed out")
+    log = (workdir / f"{name}.log").read_text(errors="replace")
     errors = [line for line in log.splitlines()
               if line.lower().startswith("error") or "timestep too small" in line.lower()
               or "simulation interrupted" in line.lower()]
-    if result.returncode != 0 or errors or not raw.is_file():
-        raise ThresholdError(f"ngspice run {name} failed: {errors[:3] or result.returncode}")
+    if code != 0 or errors or not raw.is_file():
+        raise ThresholdError(f"ngspice run {name} failed: {errors[:3] or code}")
+    print(f"ngspice run {name}: {seconds:.1f} CPU s", flush=True)
     data = rawfile.read(raw)
     for vector in vectors:
         if vector not in data:

@@ -300,7 +300,8 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
         if fields and fields[0][0] in "XxCc" and fields[-1] != "letnull_deser":
             assert line in text
     assert "Cl_smp_a smp_a vss 12f" in text and "Cl_div div vss 25f" in text
-    assert "+ da epa ena vdd vss letnull_rxhalf_still" in text and "+ db epb enb vdd vss letnull_rxhalf_still" in text
+    assert "+ da epa ena vdd vss letnull_rxhalf" in text and "+ db epb enb vdd vss letnull_rxhalf" in text
+    assert text.count("letnull_trimdac") == 6
     assert len([line for line in text.splitlines() if line.startswith("Rq_")]) == 24
     # a receiver without its deserialisers or subcircuit line fails
     (tmp_path / "netlists").mkdir()
@@ -311,56 +312,30 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
 
 
 
-@pytest.mark.parametrize("code, high", [(0, ["cn7"] + [f"cp{bit}" for bit in range(7)]),
-                                        (64, ["cn7", "cn6"] + [f"cp{bit}" for bit in range(6)]),
-                                        (-64, ["cp7", "cp6"] + [f"cn{bit}" for bit in range(6)]),
-                                        ("-0", ["cp7"] + [f"cn{bit}" for bit in range(7)])])
-def test_ladder_inputs_of_a_code(code, high):
-    levels = ch.ladder_inputs(code)
-    assert len(levels) == 16
-    assert sorted(node for node, level in levels.items() if level) == sorted(high)
+def test_halves_get_a_trim_dac_for_each_sampler():
+    text = ch.halves_text()
+    lines = text.splitlines()
+    dacs = [line.split() for line in lines if line.startswith("Xtrim_")]
+    assert len(dacs) == 6
+    for sampler, fields in zip(ch.SAMPLERS, dacs):
+        assert fields[1:9] == [f"{sampler}_t{bit}" for bit in range(7, -1, -1)]
+        assert fields[9:] == [f"{sampler}_tp", f"{sampler}_tn", "vdd_rx", "0", "letnull_trimdac"]
+        assert f"Cw_{sampler}_tp {sampler}_tp 0 5f" in lines and f"Cw_{sampler}_tn {sampler}_tn 0 5f" in lines
+    assert "Xb rxo ref int_b rst_b equ smp_b ibias" in lines
+    assert "+ db_tp db_tn epb_tp epb_tn enb_tp enb_tn" in lines and "+ db epb enb vdd_rx 0 letnull_rxhalf" in lines
+    assert text.count("letnull_rxhalf") == 2
 
 
-SAMPLER = ch.ROOT / "netlists" / "letnull_sampler.spice"
-
-
-def test_still_sampler_keeps_the_signal_path():
-    name, text = ch.still_sampler(-64, SAMPLER)
-    sampler = SAMPLER.read_text()
-    assert name == "letnull_sampler_n64" and text.startswith(".subckt letnull_sampler_n64 inp inn clk ")
-    assert text.rstrip().endswith(".ends letnull_sampler_n64")
-    for line in sampler.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] == "X" and not ch.LADDER_DRIVERS.match(fields[0]):
-            assert line in text
-    assert "XMDN0N" not in text and "XMDP7P" not in text and "XMTP " in text
-    assert "Rd_cp7 cp7 vdd 260" in text and "Rd_cn7 cn7 vss 260" in text and "Rd_cn0 cn0 vdd 260" in text
-
-
-def test_still_half_places_each_code_once():
-    text = ch.still_half([0, 64, -64], SAMPLER)
-    assert text.count(".subckt letnull_sampler_") == 3 and ".subckt letnull_rxhalf_still " in text
-    assert "d vdd vss letnull_sampler_p0" in text and "en vdd vss letnull_sampler_n64" in text
-    shared = ch.still_half([64, 64, -64], SAMPLER)
-    assert shared.count(".subckt letnull_sampler_") == 2
-
-
-def test_still_sampler_of_a_changed_netlist_fails(tmp_path):
+def test_includes_take_the_half_from_the_cells_when_drawn(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(SAMPLER.read_text().replace("XMDN0N", "XMBUF0N"))
-    with pytest.raises(ch.CharError):
-        ch.still_sampler(0, cells)
-    cells.write_text(SAMPLER.read_text().replace("letnull_sampler", "letnull_latch"))
-    with pytest.raises(Exception, match="no subcircuit"):
-        ch.still_sampler(0, cells)
-
-
-def test_still_sampler_comes_from_the_cells_given(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* other cells\n.subckt other a b\nR1 a b 1k\n.ends\n"
-                     + SAMPLER.read_text().replace("l=0.35", "l=0.25", 1))
-    _, text = ch.still_sampler(0, cells)
-    assert "XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.25" in text and "R1 a b" not in text
+    setup = ch.Setup(tmp_path / "header.spice", cells, tmp_path, 1.8, "tt", "tt", 25.0)
+    cells.write_text(".subckt letnull_sampler inp inn clk tp tn q vdd vss\n.ends\n")
+    text = setup.includes()
+    assert "netlists/letnull_rxhalf.spice" in text and "netlists/letnull_rx.spice" in text
+    assert "netlists/letnull_rx.spice" not in setup.includes(receiver=False)
+    cells.write_text(".SUBCKT letnull_rxhalf in ref int rst\n.ends\n")
+    text = setup.includes()
+    assert "netlists/letnull_rxhalf.spice" not in text and "netlists/letnull_rx.spice" in text
 
 
 def square_clock(time, rise, high):

@@ -11,7 +11,9 @@ import sampler_char as char  # noqa: E402
 from corner import header  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sampler"
-NETLIST = ROOT / "netlists" / "letnull_sampler.spice"
+SAMPLER = ROOT / "netlists" / "letnull_sampler.spice"
+TRIMDAC = ROOT / "netlists" / "letnull_trimdac.spice"
+NETLIST = SAMPLER.read_text() + TRIMDAC.read_text()
 VDD = 1.8
 LSB_TT_MV = 3.5            # nominal DAC step at tt
 IN_USE_CM_TT = 1.83        # integrator outputs as the samplers fire at tt, pumped above vdd by their precharge
@@ -108,24 +110,49 @@ def test_negative_zero():
 
 
 def test_pins_are_the_ladder_bits():
-    assert NETLIST.read_text().splitlines()[0].split() == [
-        ".subckt", "letnull_sampler", "inp", "inn", "clk", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0",
-        "q", "vdd", "vss"]
+    assert SAMPLER.read_text().splitlines()[0].split() == [
+        ".subckt", "letnull_sampler", "inp", "inn", "clk", "tp", "tn", "q", "vdd", "vss"]
+    assert TRIMDAC.read_text().splitlines()[0].split() == [
+        ".subckt", "letnull_trimdac", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "tp", "tn", "vdd", "vss"]
     sources = char.code_sources(-5, 1.8, "a")
     assert sources[0] == "Vt7a t7a 0 0.0" and sources[-1] == "Vt0a t0a 0 0.0" and sources[1] == "Vt6a t6a 0 1.8"
     assert char._port_list("a").split() == [f"t{bit}a" for bit in range(7, -1, -1)]
 
 
+def test_sampler_sits_on_its_own_trim_dac():
+    lines = char.trimmed_sampler("duta", "a", "inpa", "inna", "cka", "qa", "dda")
+    assert lines[0].split() == ["Xtrima"] + [f"t{bit}a" for bit in range(7, -1, -1)] + [
+        "tpa", "tna", "vdd_b", "vss_b", "letnull_trimdac"]
+    assert "Cw_tpa tpa 0 5f" in lines and "Cw_tna tna 0 5f" in lines
+    assert lines[-1] == "Xduta inpa inna cka tpa tna qa dda vss_b letnull_sampler"
+
+
+def test_netlist_without_the_trim_dac_fails(tmp_path):
+    for text in (SAMPLER.read_text(), TRIMDAC.read_text(), ""):
+        with pytest.raises(char.SamplerCharError, match="holds no"):
+            char.trip_deck(".param vdd=1.8\n", text, 0, [0.0, 1.0], 1.65, 1.8, "trip.dat")
+        with pytest.raises(char.SamplerCharError, match="holds no"):
+            char.input_cap_ff(".param vdd=1.8\n", text, tmp_path)
+    char.require_cells(NETLIST)
+
+
 def test_transistors_and_ladder_drive():
-    devices = {line.split()[0]: line.split()[1:5] for line in NETLIST.read_text().splitlines()
-               if line.startswith(("XM", "XR"))}
-    assert sum(name.startswith("XM") for name in devices) == 55
+    devices = {}
+    for path in (SAMPLER, TRIMDAC):
+        devices[path] = {line.split()[0]: line.split()[1:5] for line in path.read_text().splitlines()
+                         if line.startswith(("XM", "XR"))}
+    assert sum(name.startswith("XM") for name in devices[SAMPLER]) == 23
+    assert sum(name.startswith("XM") for name in devices[TRIMDAC]) == 32
+    assert devices[SAMPLER]["XMTP"][1] == "gp" and devices[SAMPLER]["XMTN"][1] == "gn"
+    assert devices[SAMPLER]["XRPO"][:2] == ["tp", "gp"] and devices[SAMPLER]["XRNO"][:2] == ["tn", "gn"]
     # t_i drives ladder P's leg through one inverter and ladder N's through two, so tn rises with the code
+    dac = devices[TRIMDAC]
     for bit in range(8):
         for kind in "NP":
-            assert devices[f"XMDP{bit}{kind}"][:2] == [f"cp{bit}", f"t{bit}"]
-            assert devices[f"XMDN{bit}{kind}"][:2] == [f"cn{bit}", f"cp{bit}"]
-        assert devices[f"XRPL{bit}"][0] == f"cp{bit}" and devices[f"XRNL{bit}"][0] == f"cn{bit}"
+            assert dac[f"XMDP{bit}{kind}"][:2] == [f"cp{bit}", f"t{bit}"]
+            assert dac[f"XMDN{bit}{kind}"][:2] == [f"cn{bit}", f"cp{bit}"]
+        assert dac[f"XRPL{bit}"][0] == f"cp{bit}" and dac[f"XRNL{bit}"][0] == f"cn{bit}"
+    assert dac["XRPL7"][1] == "tp" and dac["XRNL7"][1] == "tn"
 
 
 @pytest.mark.parametrize("code, ladder", [
@@ -210,7 +237,7 @@ def test_failing_ngspice_raises(tmp_path):
 
 def test_dac_step_sign_and_size_at_tt(tmp_path):
     text = header("tt")
-    netlist = NETLIST.read_text()
+    netlist = NETLIST
     # at the level the samplers see in use; 1.65 V never occurs there
     zero = char.trip_mv(text, netlist, 0, tmp_path, vcm=IN_USE_CM_TT)
     plus = char.trip_mv(text, netlist, 64, tmp_path, vcm=IN_USE_CM_TT)
@@ -220,7 +247,7 @@ def test_dac_step_sign_and_size_at_tt(tmp_path):
 
 def test_range_at_ss_hot(tmp_path):
     text = header("ss_hot")
-    netlist = NETLIST.read_text()
+    netlist = NETLIST
     high = char.trip_mv(text, netlist, 127, tmp_path)
     low = char.trip_mv(text, netlist, -127, tmp_path)
     assert high >= 360.0
@@ -229,7 +256,7 @@ def test_range_at_ss_hot(tmp_path):
 
 def test_history_at_code_100_at_tt(tmp_path):
     text = header("tt")
-    netlist = NETLIST.read_text()
+    netlist = NETLIST
     centre = char.trip_mv(text, netlist, 100, tmp_path)
     after_ones = char.history_trip_mv(text, netlist, 100, tmp_path, 1, centre)
     after_zeros = char.history_trip_mv(text, netlist, 100, tmp_path, 0, centre)
@@ -238,7 +265,7 @@ def test_history_at_code_100_at_tt(tmp_path):
 
 def test_five_millivolts_resolve_in_hold_at_ss_hot(tmp_path):
     hold = char.HOLD_BY_CORNER_PS["ss_hot"]
-    result = char.timing(header("ss_hot"), NETLIST.read_text(), tmp_path, vin_mv=5.0, hold_ps=hold)
+    result = char.timing(header("ss_hot"), NETLIST, tmp_path, vin_mv=5.0, hold_ps=hold)
     for tag in ("a", "b"):
         assert result[tag]["correct"]
         assert result[tag]["resolve_ps"] < hold
@@ -249,10 +276,11 @@ def test_zeros_one_step_apart_under_mismatch(tmp_path):
     # With ladders swapped onto the trim gates by the sign, -0 and +0 lay up to 9 steps apart
     # under mismatch, either way round.
     text = header("tt")
-    netlist = NETLIST.read_text()
+    netlist = NETLIST
     step = 0.2 * char.header_vdd(text) / 128 * 1000
     for seed in range(1, 7):
         split = char.gate_split_mv(char.mismatch_header(text, seed), netlist, [-1, "-0", 0, 1], tmp_path, f"gates{seed}")
         steps = [(low - high) / step for low, high in zip(split, split[1:])]
         assert 0.8 <= steps[0] <= 1.2 and 0.8 <= steps[2] <= 1.2, f"seed {seed}: steps {steps}"
         assert -0.5 <= steps[1] <= 2.5, f"seed {seed}: -0 to +0 is {steps[1]:.2f} steps"
+
