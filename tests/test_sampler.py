@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import sampler_char as char  # noqa: E402
+import thresholds as th  # noqa: E402
 from corner import header  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sampler"
@@ -284,3 +286,21 @@ def test_zeros_one_step_apart_under_mismatch(tmp_path):
         assert 0.8 <= steps[0] <= 1.2 and 0.8 <= steps[2] <= 1.2, f"seed {seed}: steps {steps}"
         assert -0.5 <= steps[1] <= 2.5, f"seed {seed}: -0 to +0 is {steps[1]:.2f} steps"
 
+
+# THRESHOLDS IN USE ACROSS THE TRIM DAC'S MOVE
+
+PRE_SPLIT = tomllib.loads((CASES / "pre_split_thresholds.toml").read_text())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_thresholds_unmoved_by_the_separate_trim_dac(corner, tmp_path, monkeypatch):
+    monkeypatch.setattr(th, "SERVO_CYCLES", PRE_SPLIT["servo_cycles"])
+    codes = PRE_SPLIT["codes"]
+    before = PRE_SPLIT[corner]["thresholds_mv"]
+    step = (before[-1] - before[0]) / (codes[-1] - codes[0])
+    header_file, cells, vdd = th.prepare(corner, tmp_path)
+    found = th.thresholds_in_use(header_file, cells, vdd, codes, tmp_path)
+    assert found.v0_one_mv == pytest.approx(PRE_SPLIT[corner]["v0_one_mv"], rel=0.02)
+    assert found.v0_zero_mv == pytest.approx(PRE_SPLIT[corner]["v0_zero_mv"], rel=0.02)
+    for code, old, new in zip(codes, before, found.thresholds_mv):
+        assert abs(new - old) <= step, f"code {code:+d}: {new:.1f} mV against {old:.1f} mV before, step {step:.2f} mV"
