@@ -51,7 +51,8 @@ PULSE_STEP = 5e-12
 CODE_CYCLES = 3
 CODE_START = 2e-9
 THRESHOLD_CODES = (-127, -48, -32, -16, 0, 16, 32, 48, 127)
-LINE_CODES = (-127, 127)   # beyond the full-bit level, so not run; they come from the line
+RUN_CODES = (-48, 0, 48)   # the others come from the line through these, which all seven met within 1 LSB
+NEAR_CODES = {-48: (-16, 16, 32), 48: (-32, -16, 16)}   # second run where an end lies beyond reach
 BENCH_CODES = {"da": 0, "epa": 64, "ena": -64, "db": 0, "epb": 64, "enb": -64}   # levels and clock runs
 
 NOISE = {
@@ -653,11 +654,21 @@ def threshold_table(codes, values):
 
 
 def measure_thresholds(setup):
-    """Thresholds in use of each half on its own clock phase, all codes in one run; nan for the
-    codes left to the line."""
-    codes = [code for code in THRESHOLD_CODES if code not in LINE_CODES]
+    """Thresholds in use of each half on its own clock phase, at RUN_CODES in one run; nan for
+    the codes left to the line. Where an end code lies beyond the integrator's reach (a trim range
+    pushed off centre), a second run takes three codes on the side still in reach."""
+    codes = list(RUN_CODES)
     found = thresholds.thresholds_by_half(setup.header, setup.cells, setup.vdd, codes, setup.workdir / "thresholds")
-    return {half: spread(codes, found[half].thresholds_mv) for half in HALVES}
+    values = {half: dict(zip(codes, found[half].thresholds_mv)) for half in HALVES}
+    lost = sorted({code for half in HALVES for code, value in values[half].items() if not np.isfinite(value)})
+    more = sorted({near for code in lost for near in NEAR_CODES.get(code, NEAR_CODES[-48] + NEAR_CODES[48])})
+    if more:
+        again = thresholds.thresholds_by_half(setup.header, setup.cells, setup.vdd, more,
+                                              setup.workdir / "thresholds", name="near")
+        for half in HALVES:
+            values[half].update(zip(more, again[half].thresholds_mv))
+    return {half: spread(sorted(values[half]), [values[half][code] for code in sorted(values[half])])
+            for half in HALVES}
 
 
 def spread(codes, values):
@@ -713,6 +724,40 @@ def parameters(setup, levels, clock, phase_buffer, threshold_values):
     }
 
 
+def table_changes(before, after):
+    """Largest change of each table and delay from one parameter file to another, in its own
+    unit (mV or ps); a table missing from either, or of another shape, fails."""
+    def values(params, path):
+        item = params
+        for key in path:
+            if not isinstance(item, dict) or key not in item:
+                raise CharError(f"no {'.'.join(path)} in a parameter file")
+            item = item[key]
+        return np.asarray(item, dtype=float)
+
+    tables = {"pulse_mv": [("pulse", "mv")],
+              "integrator_mv": [("integrator", half, history) for half in HALVES for history in HISTORIES],
+              "threshold_mv": [("samplers", half, "threshold_mv") for half in HALVES],
+              "clock_ps": [("clock", half, key) for half in HALVES
+                           for key in ("int_rise_ps", "int_fall_ps", "smp_ps")],
+              "data_delay_ps": [("data_delay_ps",)], "clock_delay_ps": [("clock_delay_ps",)],
+              "bench_ps": [("bench", key) for key in ("data_buffer_ps", "clock_buffer_ps", "phase_buffer_ps")],
+              "threshold_step_mv": [("bench", "threshold_step_mv", half) for half in HALVES]}
+    changes = {}
+    for name, paths in tables.items():
+        largest = 0.0
+        for path in paths:
+            old, new = values(before, path), values(after, path)
+            if old.shape != new.shape:
+                raise CharError(f"{'.'.join(path)}: {old.size} values against {new.size}")
+            difference = new - old
+            if name == "clock_ps":
+                difference = (difference + PERIOD * 1e12 / 2) % (PERIOD * 1e12) - PERIOD * 1e12 / 2
+            largest = max(largest, float(np.max(np.abs(difference))))
+        changes[name] = largest
+    return changes
+
+
 def cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system
@@ -747,6 +792,7 @@ def main():
     parser.add_argument("--dir", help="work folder (default $SIGNOFF_DIR)")
     parser.add_argument("-o", "--output", help="parameter file (default params.json in the work folder)")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--compare", help="earlier parameter file: print the largest change of each table")
     args = parser.parse_args()
     setup = workspace(args.corner, args.dir)
     began = clock.time()
@@ -758,6 +804,9 @@ def main():
     print(f"data_delay_ps = {params['data_delay_ps']:.1f}")
     print(f"clock_delay_ps = {params['clock_delay_ps']:.1f}")
     print(f"parameters: {output}")
+    if args.compare:
+        for name, change in table_changes(json.loads(Path(args.compare).read_text()), params).items():
+            print(f"largest change {name} = {change:.2f}")
 
 
 if __name__ == "__main__":

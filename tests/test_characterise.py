@@ -1,3 +1,4 @@
+import json
 import math
 import re
 
@@ -7,6 +8,7 @@ import pytest
 import characterise as ch
 
 PS = 1e-12
+NOMINAL = ch.ROOT / "tests" / "cases" / "model" / "nominal.json"
 
 
 def pwl_points(line):
@@ -258,12 +260,48 @@ HALF_B = [float("nan"), -150.2, -99.0, -50.3, 10.1, 52.0, 98.7, 151.3, float("na
 
 
 def test_spread_places_codes_and_leaves_line_codes_empty():
-    codes = [code for code in ch.THRESHOLD_CODES if code not in ch.LINE_CODES]
+    codes = [-48, -32, -16, 0, 16, 32, 48]
     values = ch.spread(codes, [float(code) * 3 for code in codes])
     assert np.isnan(values[0]) and np.isnan(values[-1])
     assert values[1:-1] == pytest.approx([code * 3.0 for code in codes])
+    values = ch.spread(list(ch.RUN_CODES), [-150.0, 2.0, 160.0])
+    assert values[1] == -150.0 and values[4] == 2.0 and values[7] == 160.0
+    assert sum(np.isfinite(values)) == 3
     with pytest.raises(ch.CharError):
         ch.spread(codes, [1.0] * (len(codes) - 1))
+
+
+def fake_runs(monkeypatch, offset_mv, reach_mv=200.0):
+    """Threshold runs of a line 3.4 mV a code with its centre at offset_mv, nan beyond reach; the
+    codes of each run are recorded."""
+    runs = []
+
+    def by_half(header, cells, vdd, codes, workdir, name="halves"):
+        runs.append(list(codes))
+        result = {}
+        for half, skew in (("a", 0.0), ("b", 4.0)):
+            values = [3.4 * code + offset_mv + skew for code in codes]
+            values = [value if abs(value) < reach_mv else float("nan") for value in values]
+            result[half] = ch.thresholds.InUse(values, 230.0, -210.0, [0] * len(codes))
+        return result
+
+    monkeypatch.setattr(ch.thresholds, "thresholds_by_half", by_half)
+    return runs
+
+
+@pytest.mark.parametrize("offset_mv, second", [(0.0, None), (-90.0, [-16, 16, 32]), (90.0, [-32, -16, 16])])
+def test_thresholds_run_again_on_the_side_in_reach(monkeypatch, tmp_path, offset_mv, second):
+    runs = fake_runs(monkeypatch, offset_mv)
+    setup = ch.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, "tt", "tt", 25.0)
+    found = ch.measure_thresholds(setup)
+    assert runs[0] == list(ch.RUN_CODES)
+    assert runs[1:] == ([second] if second else [])
+    samplers, steps = ch.sampler_tables(found)
+    for half, skew in (("a", 0.0), ("b", 4.0)):
+        assert steps[half] == pytest.approx(3.4)
+        assert samplers[half]["threshold_mv"] == pytest.approx(
+            [3.4 * code + offset_mv + skew for code in ch.THRESHOLD_CODES])
+        assert sum(samplers[half]["measured"]) == (3 if second is None else 5)
 
 
 @pytest.mark.parametrize("first, second", [(HALF_A, HALF_B), (HALF_B, HALF_A)])
@@ -374,3 +412,33 @@ def test_tiled_clock_rises_where_asked(first_rise):
     assert np.allclose(rises, first_rise % ch.PERIOD + ch.PERIOD * np.arange(len(rises)), atol=2e-12)
     falls = ch.lm.crossings(times, values, 0.9, "fall")
     assert np.allclose((falls - rises[0]) % ch.PERIOD, 600e-12, atol=2e-12)
+
+
+def parameter_file():
+    params = json.loads(NOMINAL.read_text())
+    params["bench"] = {"data_buffer_ps": 51.4, "clock_buffer_ps": 53.5, "phase_buffer_ps": 77.1,
+                       "threshold_step_mv": {"a": 3.45, "b": 3.35}}
+    return params
+
+
+def test_table_changes_known_answer_and_wrap():
+    before = parameter_file()
+    after = parameter_file()
+    after["integrator"]["b"]["101"][3] += 2.5
+    after["samplers"]["a"]["threshold_mv"][0] -= 4.0
+    after["clock"]["a"]["smp_ps"][2] = (before["clock"]["a"]["smp_ps"][2] + 1248.0) % 1250.0   # 2 ps early
+    after["data_delay_ps"] += 1.0
+    changes = ch.table_changes(before, after)
+    assert changes["integrator_mv"] == pytest.approx(2.5)
+    assert changes["threshold_mv"] == pytest.approx(4.0)
+    assert changes["clock_ps"] == pytest.approx(2.0)
+    assert changes["data_delay_ps"] == pytest.approx(1.0)
+    assert changes["pulse_mv"] == 0.0 and changes["clock_delay_ps"] == 0.0
+    assert ch.table_changes(after, before)["integrator_mv"] == pytest.approx(2.5)
+    del after["clock"]["b"]
+    with pytest.raises(ch.CharError):
+        ch.table_changes(before, after)
+    after = parameter_file()
+    after["pulse"]["mv"] = after["pulse"]["mv"][:-1]
+    with pytest.raises(ch.CharError):
+        ch.table_changes(before, after)
