@@ -223,13 +223,20 @@ def code_resistors(codes, prefixes=SAMPLERS):
 
 # HALVES
 
-def halves_text(vdd="vdd_rx"):
+def halves_text(vdd="vdd_rx", shared=False):
     """Both receiver halves with a trim DAC for each sampler, as letnull_rx places them; the
-    code pins stay for the caller to drive."""
-    text = thresholds.trim_dacs(SAMPLERS, vdd)
+    code pins stay for the caller to drive. Shared, half B's samplers take the trim nets of half
+    A's samplers of their kind, each net with both routes' estimates, and only half A's pins
+    remain."""
+    placed = [sampler for sampler in SAMPLERS if not (shared and sampler.endswith("b"))]
+    text = thresholds.trim_dacs(placed, vdd)
     for half in HALVES:
         samplers = [kind + half for kind in ("d", "ep", "en")]
-        trims = " ".join(f"{sampler}_tp {sampler}_tn" for sampler in samplers)
+        nets = [kind + ("a" if shared else half) for kind in ("d", "ep", "en")]
+        trims = " ".join(f"{net}_tp {net}_tn" for net in nets)
+        if shared and half == "b":
+            text += "".join(f"Cw_{sampler}_{side} {net}_{side} 0 {thresholds.TRIM_ROUTE_FF:g}f\n"
+                            for sampler, net in zip(samplers, nets) for side in ("tp", "tn"))
         text += (f"X{half} rxo ref int_{half} rst_{half} equ smp_{half} ibias\n+ {trims}\n"
                  f"+ {' '.join(samplers)} {vdd} 0 letnull_rxhalf\n")
     return text
@@ -311,7 +318,9 @@ def level_deck(setup, clock_period, clock_delay, folder):
     deck = "* integrator levels, pulse response and path delays\n" + setup.includes(receiver=False)
     deck += "\n* SUPPLIES, REFERENCE, BIAS AND CODES\n" + supplies(vdd)
     deck += "Rsync sync vdd_b 1k\nRslip slip 0 1k\nRequ equ 0 1k\n"
-    deck += code_resistors(BENCH_CODES)
+    if any(BENCH_CODES[kind + "a"] != BENCH_CODES[kind + "b"] for kind in ("d", "ep", "en")):
+        raise CharError("the halves share trim DACs in the level run, so their bench codes must agree")
+    deck += code_resistors(BENCH_CODES, [sampler for sampler in SAMPLERS if sampler.endswith("a")])
     deck += "\n* DATA, NEIGHBOURS STILL\n" + data_pwl("data", "src_d", bits, START, vdd, delays)
     deck += """Xbd1 src_d bd1 vdd_b 0 bench_inv
 Xbd2 bd1 tx_d vdd_b 0 bench_inv
@@ -359,7 +368,9 @@ Cck_rxo ck_rxo 0 20f
 Cw_clk clk 0 3f
 Xgen clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd_rx 0 letnull_clkgen
 """
-    deck += halves_text()
+    # The halves share the DACs of equal codes, which cuts a fifth of the run. Nothing here reads
+    # a decision, and the table moved by 0.7 mV at tt against a DAC for each sampler.
+    deck += halves_text(shared=True)
     deck += """* deserialiser inputs and clock pins as capacitors, three flops on each sampler clock
 Cl_int_a int_a 0 3f
 Cl_int_b int_b 0 3f

@@ -364,6 +364,30 @@ def test_halves_get_a_trim_dac_for_each_sampler():
     assert text.count("letnull_rxhalf") == 2
 
 
+def test_shared_halves_take_half_a_trim_nets():
+    text = ch.halves_text(shared=True)
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines if line.startswith("Xtrim_")] == ["Xtrim_da", "Xtrim_epa", "Xtrim_ena"]
+    assert "+ da_tp da_tn epa_tp epa_tn ena_tp ena_tn" in lines and "+ db epb enb vdd_rx 0 letnull_rxhalf" in lines
+    assert lines.count("+ da_tp da_tn epa_tp epa_tn ena_tp ena_tn") == 2
+    # each shared net keeps both routes
+    assert "Cw_da_tp da_tp 0 5f" in lines and "Cw_db_tp da_tp 0 5f" in lines and "Cw_enb_tn ena_tn 0 5f" in lines
+    nodes = {node for line in lines for node in line.split()[1:]}
+    assert "db_t7" not in nodes and "db_tp" not in nodes and "enb_tn" not in nodes
+
+
+def test_level_deck_needs_equal_bench_codes(tmp_path, monkeypatch):
+    setup = ch.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, "tt", "tt", 25.0)
+    (tmp_path / "cells.spice").write_text("")
+    period = (np.arange(0.0, ch.PERIOD, ch.MUX_GRID), np.zeros(int(round(ch.PERIOD / ch.MUX_GRID))), 0.3e-9)
+    deck, _ = ch.level_deck(setup, period, 0.2e-9, tmp_path)
+    assert "Rda_t7 da_t7 code_hi 1k" in deck and "Rdb_t7" not in deck
+    assert "Repa_t6 epa_t6 code_hi 1k" in deck and "Rena_t6 ena_t6 code_lo 1k" in deck
+    monkeypatch.setitem(ch.BENCH_CODES, "epb", 32)
+    with pytest.raises(ch.CharError):
+        ch.level_deck(setup, period, 0.2e-9, tmp_path)
+
+
 def test_includes_take_the_half_from_the_cells_when_drawn(tmp_path):
     cells = tmp_path / "cells.spice"
     setup = ch.Setup(tmp_path / "header.spice", cells, tmp_path, 1.8, "tt", "tt", 25.0)
