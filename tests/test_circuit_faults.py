@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import characterise as ch  # noqa: E402
 
-TRIM_CODES = (0, 16, 48)
+TRIM_CODES = (-16, 0, 16)   # within the integrator's reach with the range off centre too
 
 
 def figures(text):
@@ -63,11 +63,11 @@ def test_trace_fault_moves_the_channel_loss(tmp_path, fault, low, high):
     assert low <= channel_loss(root) <= high
 
 
-# SAMPLER TRIM PAIR
+# TRIM DAC PULL-UP
 
 def trim_table(root):
-    """The characterisation's threshold table from three codes measured on the copy at tt, the
-    other codes filled from the line through them."""
+    """The characterisation's threshold table of half A from three codes measured on the copy at
+    tt, the other codes filled from the line through them."""
     require_ngspice()
     codes = ",".join(str(code) for code in TRIM_CODES)
     run = subprocess.run([sys.executable, "scripts/thresholds.py", "tt", f"--codes={codes}", "--jobs", "1",
@@ -77,7 +77,7 @@ def trim_table(root):
     found = {int(code): float(value)
              for code, value in re.findall(r"^half a code\s+([+-]?\d+) threshold\s+(\S+) mV", run.stdout, re.M)}
     assert sorted(found) == sorted(TRIM_CODES), run.stdout
-    values = [found.get(code, math.nan) for code in ch.THRESHOLD_CODES]
+    values = ch.spread(sorted(found), [found[code] for code in sorted(found)])
     return ch.threshold_table(ch.THRESHOLD_CODES, values)[0]
 
 
@@ -93,19 +93,24 @@ def model_bench(model, table, folder):
     return figures(run.stdout)
 
 
-@pytest.mark.parametrize("fault, flagged", [(None, 1), ("trim_pair_short", 0)])
-def test_trim_pair_fault_clears_the_calibration_failure(tmp_path, model, fault, flagged):
-    root = project_copy(tmp_path, ["scripts", "netlists", "signoff/letnull.limits.toml"], fault)
+@pytest.mark.parametrize("fault, flagged", [(None, 1), ("trim_pullup_low", 0)])
+def test_trim_pullup_fault_clears_the_calibration_failure(tmp_path, model, fault, flagged):
+    root = project_copy(tmp_path, ["scripts", "netlists", "spice", "signoff/letnull.limits.toml"], fault)
     table = trim_table(root)
     half_range = (table[-1] - table[0]) / 2
     centre = (table[-1] + table[0]) / 2
+    assert half_range > 0
     if fault:
+        # tp's short span pulls every threshold down
         assert centre < -0.2 * half_range
     else:
         assert abs(centre) < 0.05 * half_range
 
-    # The bench trims an offset of 1.2 times the half range, which an off-centre range can reach.
+    # The bench trims an offset of 1.2 times the half range, which an off-centre range can reach;
+    # pushed much further, as by a 4 kohm pull-up, the edge samplers' levels fall out of range and
+    # every wire fails training, flagged or not.
     found = model_bench(model, table, tmp_path)
     assert found["cal_fail_flagged"] == flagged
-    assert found["cal_fail_others"] == 0
     assert found["latency_ns"] > 0
+    if not fault:
+        assert found["cal_fail_others"] == 0
