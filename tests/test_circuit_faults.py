@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import characterise as ch  # noqa: E402
 
-TRIM_CODES = (-16, 0, 16)   # within the integrator's reach with the range off centre too
+TRIM_CODES = (-48, -32, -16)   # within the integrator's reach with the range off centre too
 
 
 def figures(text):
@@ -93,7 +93,7 @@ def model_bench(model, table, folder):
     return figures(run.stdout)
 
 
-@pytest.mark.parametrize("fault, flagged", [(None, 1), ("trim_pullup_low", 0)])
+@pytest.mark.parametrize("fault, flagged", [(None, 1), ("trim_pullup_high", 0)])
 def test_trim_pullup_fault_clears_the_calibration_failure(tmp_path, model, fault, flagged):
     root = project_copy(tmp_path, ["scripts", "netlists", "spice", "signoff/letnull.limits.toml"], fault)
     table = trim_table(root)
@@ -101,14 +101,12 @@ def test_trim_pullup_fault_clears_the_calibration_failure(tmp_path, model, fault
     centre = (table[-1] + table[0]) / 2
     assert half_range > 0
     if fault:
-        # tp's short span pulls every threshold down
-        assert centre < -0.2 * half_range
+        # tp's long span lifts every threshold
+        assert centre > 0.2 * half_range
     else:
         assert abs(centre) < 0.05 * half_range
 
-    # The bench trims an offset of 1.2 times the half range, which an off-centre range can reach;
-    # pushed much further, as by a 4 kohm pull-up, the edge samplers' levels fall out of range and
-    # every wire fails training, flagged or not.
+    # The bench trims an offset of 1.2 times the half range, which an off-centre range can reach.
     found = model_bench(model, table, tmp_path)
     assert found["cal_fail_flagged"] == flagged
     assert found["latency_ns"] > 0
