@@ -3,7 +3,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor

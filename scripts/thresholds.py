@@ -61,19 +61,6 @@ def code_bits(code):
         raise ThresholdError(f"sampler {error}") from None
 
 
-def subcircuit(path, name):
-    """Lines of one subcircuit of a netlist file, from its .subckt line to its .ends."""
-    lines = Path(path).read_text().splitlines()
-    first = None
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            first = index
-        elif first is not None and fields and fields[0].lower().startswith(".ends"):
-            return lines[first:index + 1]
-    raise ThresholdError(f"{path}: no subcircuit {name}")
-
-
 def defines(path, name):
     """Whether a netlist file holds a subcircuit of this name."""
     for line in Path(path).read_text().splitlines():
