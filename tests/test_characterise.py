@@ -1,3 +1,4 @@
+import json
 import math
 import re
 
@@ -7,6 +8,7 @@ import pytest
 import characterise as ch
 
 PS = 1e-12
+NOMINAL = ch.ROOT / "tests" / "cases" / "model" / "nominal.json"
 
 
 def pwl_points(line):
@@ -258,12 +260,48 @@ HALF_B = [float("nan"), -150.2, -99.0, -50.3, 10.1, 52.0, 98.7, 151.3, float("na
 
 
 def test_spread_places_codes_and_leaves_line_codes_empty():
-    codes = [code for code in ch.THRESHOLD_CODES if code not in ch.LINE_CODES]
+    codes = [-48, -32, -16, 0, 16, 32, 48]
     values = ch.spread(codes, [float(code) * 3 for code in codes])
     assert np.isnan(values[0]) and np.isnan(values[-1])
     assert values[1:-1] == pytest.approx([code * 3.0 for code in codes])
+    values = ch.spread(list(ch.RUN_CODES), [-150.0, 2.0, 160.0])
+    assert values[1] == -150.0 and values[4] == 2.0 and values[7] == 160.0
+    assert sum(np.isfinite(values)) == 3
     with pytest.raises(ch.CharError):
         ch.spread(codes, [1.0] * (len(codes) - 1))
+
+
+def fake_runs(monkeypatch, offset_mv, reach_mv=200.0):
+    """Threshold runs of a line 3.4 mV a code with its centre at offset_mv, nan beyond reach; the
+    codes of each run are recorded."""
+    runs = []
+
+    def by_half(header, cells, vdd, codes, workdir, name="halves"):
+        runs.append(list(codes))
+        result = {}
+        for half, skew in (("a", 0.0), ("b", 4.0)):
+            values = [3.4 * code + offset_mv + skew for code in codes]
+            values = [value if abs(value) < reach_mv else float("nan") for value in values]
+            result[half] = ch.thresholds.InUse(values, 230.0, -210.0, [0] * len(codes))
+        return result
+
+    monkeypatch.setattr(ch.thresholds, "thresholds_by_half", by_half)
+    return runs
+
+
+@pytest.mark.parametrize("offset_mv, second", [(0.0, None), (-90.0, [-16, 16, 32]), (90.0, [-32, -16, 16])])
+def test_thresholds_run_again_on_the_side_in_reach(monkeypatch, tmp_path, offset_mv, second):
+    runs = fake_runs(monkeypatch, offset_mv)
+    setup = ch.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, "tt", "tt", 25.0)
+    found = ch.measure_thresholds(setup)
+    assert runs[0] == list(ch.RUN_CODES)
+    assert runs[1:] == ([second] if second else [])
+    samplers, steps = ch.sampler_tables(found)
+    for half, skew in (("a", 0.0), ("b", 4.0)):
+        assert steps[half] == pytest.approx(3.4)
+        assert samplers[half]["threshold_mv"] == pytest.approx(
+            [3.4 * code + offset_mv + skew for code in ch.THRESHOLD_CODES])
+        assert sum(samplers[half]["measured"]) == (3 if second is None else 5)
 
 
 @pytest.mark.parametrize("first, second", [(HALF_A, HALF_B), (HALF_B, HALF_A)])
@@ -300,7 +338,8 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
         if fields and fields[0][0] in "XxCc" and fields[-1] != "letnull_deser":
             assert line in text
     assert "Cl_smp_a smp_a vss 12f" in text and "Cl_div div vss 25f" in text
-    assert "+ da epa ena vdd vss letnull_rxhalf_still" in text and "+ db epb enb vdd vss letnull_rxhalf_still" in text
+    assert "+ da epa ena vdd vss letnull_rxhalf" in text and "+ db epb enb vdd vss letnull_rxhalf" in text
+    assert text.count("letnull_trimdac") == 6
     assert len([line for line in text.splitlines() if line.startswith("Rq_")]) == 24
     # a receiver without its deserialisers or subcircuit line fails
     (tmp_path / "netlists").mkdir()
@@ -311,56 +350,54 @@ def test_clock_receiver_drops_the_deserialisers_only(tmp_path, monkeypatch):
 
 
 
-@pytest.mark.parametrize("code, high", [(0, ["cn7"] + [f"cp{bit}" for bit in range(7)]),
-                                        (64, ["cn7", "cn6"] + [f"cp{bit}" for bit in range(6)]),
-                                        (-64, ["cp7", "cp6"] + [f"cn{bit}" for bit in range(6)]),
-                                        ("-0", ["cp7"] + [f"cn{bit}" for bit in range(7)])])
-def test_ladder_inputs_of_a_code(code, high):
-    levels = ch.ladder_inputs(code)
-    assert len(levels) == 16
-    assert sorted(node for node, level in levels.items() if level) == sorted(high)
+def test_halves_get_a_trim_dac_for_each_sampler():
+    text = ch.halves_text()
+    lines = text.splitlines()
+    dacs = [line.split() for line in lines if line.startswith("Xtrim_")]
+    assert len(dacs) == 6
+    for sampler, fields in zip(ch.SAMPLERS, dacs):
+        assert fields[1:9] == [f"{sampler}_t{bit}" for bit in range(7, -1, -1)]
+        assert fields[9:] == [f"{sampler}_tp", f"{sampler}_tn", "vdd_rx", "0", "letnull_trimdac"]
+        assert f"Cw_{sampler}_tp {sampler}_tp 0 5f" in lines and f"Cw_{sampler}_tn {sampler}_tn 0 5f" in lines
+    assert "Xb rxo ref int_b rst_b equ smp_b ibias" in lines
+    assert "+ db_tp db_tn epb_tp epb_tn enb_tp enb_tn" in lines and "+ db epb enb vdd_rx 0 letnull_rxhalf" in lines
+    assert text.count("letnull_rxhalf") == 2
 
 
-SAMPLER = ch.ROOT / "netlists" / "letnull_sampler.spice"
+def test_shared_halves_take_half_a_trim_nets():
+    text = ch.halves_text(shared=True)
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines if line.startswith("Xtrim_")] == ["Xtrim_da", "Xtrim_epa", "Xtrim_ena"]
+    assert "+ da_tp da_tn epa_tp epa_tn ena_tp ena_tn" in lines and "+ db epb enb vdd_rx 0 letnull_rxhalf" in lines
+    assert lines.count("+ da_tp da_tn epa_tp epa_tn ena_tp ena_tn") == 2
+    # each shared net keeps both routes
+    assert "Cw_da_tp da_tp 0 5f" in lines and "Cw_db_tp da_tp 0 5f" in lines and "Cw_enb_tn ena_tn 0 5f" in lines
+    nodes = {node for line in lines for node in line.split()[1:]}
+    assert "db_t7" not in nodes and "db_tp" not in nodes and "enb_tn" not in nodes
 
 
-def test_still_sampler_keeps_the_signal_path():
-    name, text = ch.still_sampler(-64, SAMPLER)
-    sampler = SAMPLER.read_text()
-    assert name == "letnull_sampler_n64" and text.startswith(".subckt letnull_sampler_n64 inp inn clk ")
-    assert text.rstrip().endswith(".ends letnull_sampler_n64")
-    for line in sampler.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] == "X" and not ch.LADDER_DRIVERS.match(fields[0]):
-            assert line in text
-    assert "XMDN0N" not in text and "XMDP7P" not in text and "XMTP " in text
-    assert "Rd_cp7 cp7 vdd 260" in text and "Rd_cn7 cn7 vss 260" in text and "Rd_cn0 cn0 vdd 260" in text
-
-
-def test_still_half_places_each_code_once():
-    text = ch.still_half([0, 64, -64], SAMPLER)
-    assert text.count(".subckt letnull_sampler_") == 3 and ".subckt letnull_rxhalf_still " in text
-    assert "d vdd vss letnull_sampler_p0" in text and "en vdd vss letnull_sampler_n64" in text
-    shared = ch.still_half([64, 64, -64], SAMPLER)
-    assert shared.count(".subckt letnull_sampler_") == 2
-
-
-def test_still_sampler_of_a_changed_netlist_fails(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(SAMPLER.read_text().replace("XMDN0N", "XMBUF0N"))
+def test_level_deck_needs_equal_bench_codes(tmp_path, monkeypatch):
+    setup = ch.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, "tt", "tt", 25.0)
+    (tmp_path / "cells.spice").write_text("")
+    period = (np.arange(0.0, ch.PERIOD, ch.MUX_GRID), np.zeros(int(round(ch.PERIOD / ch.MUX_GRID))), 0.3e-9)
+    deck, _ = ch.level_deck(setup, period, 0.2e-9, tmp_path)
+    assert "Rda_t7 da_t7 code_hi 1k" in deck and "Rdb_t7" not in deck
+    assert "Repa_t6 epa_t6 code_hi 1k" in deck and "Rena_t6 ena_t6 code_lo 1k" in deck
+    monkeypatch.setitem(ch.BENCH_CODES, "epb", 32)
     with pytest.raises(ch.CharError):
-        ch.still_sampler(0, cells)
-    cells.write_text(SAMPLER.read_text().replace("letnull_sampler", "letnull_latch"))
-    with pytest.raises(Exception, match="no subcircuit"):
-        ch.still_sampler(0, cells)
+        ch.level_deck(setup, period, 0.2e-9, tmp_path)
 
 
-def test_still_sampler_comes_from_the_cells_given(tmp_path):
+def test_includes_take_the_half_from_the_cells_when_drawn(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text("* other cells\n.subckt other a b\nR1 a b 1k\n.ends\n"
-                     + SAMPLER.read_text().replace("l=0.35", "l=0.25", 1))
-    _, text = ch.still_sampler(0, cells)
-    assert "XMTP xp tp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.25" in text and "R1 a b" not in text
+    setup = ch.Setup(tmp_path / "header.spice", cells, tmp_path, 1.8, "tt", "tt", 25.0)
+    cells.write_text(".subckt letnull_sampler inp inn clk tp tn q vdd vss\n.ends\n")
+    text = setup.includes()
+    assert "netlists/letnull_rxhalf.spice" in text and "netlists/letnull_rx.spice" in text
+    assert "netlists/letnull_rx.spice" not in setup.includes(receiver=False)
+    cells.write_text(".SUBCKT letnull_rxhalf in ref int rst\n.ends\n")
+    text = setup.includes()
+    assert "netlists/letnull_rxhalf.spice" not in text and "netlists/letnull_rx.spice" in text
 
 
 def square_clock(time, rise, high):
@@ -399,3 +436,33 @@ def test_tiled_clock_rises_where_asked(first_rise):
     assert np.allclose(rises, first_rise % ch.PERIOD + ch.PERIOD * np.arange(len(rises)), atol=2e-12)
     falls = ch.lm.crossings(times, values, 0.9, "fall")
     assert np.allclose((falls - rises[0]) % ch.PERIOD, 600e-12, atol=2e-12)
+
+
+def parameter_file():
+    params = json.loads(NOMINAL.read_text())
+    params["bench"] = {"data_buffer_ps": 51.4, "clock_buffer_ps": 53.5, "phase_buffer_ps": 77.1,
+                       "threshold_step_mv": {"a": 3.45, "b": 3.35}}
+    return params
+
+
+def test_table_changes_known_answer_and_wrap():
+    before = parameter_file()
+    after = parameter_file()
+    after["integrator"]["b"]["101"][3] += 2.5
+    after["samplers"]["a"]["threshold_mv"][0] -= 4.0
+    after["clock"]["a"]["smp_ps"][2] = (before["clock"]["a"]["smp_ps"][2] + 1248.0) % 1250.0   # 2 ps early
+    after["data_delay_ps"] += 1.0
+    changes = ch.table_changes(before, after)
+    assert changes["integrator_mv"] == pytest.approx(2.5)
+    assert changes["threshold_mv"] == pytest.approx(4.0)
+    assert changes["clock_ps"] == pytest.approx(2.0)
+    assert changes["data_delay_ps"] == pytest.approx(1.0)
+    assert changes["pulse_mv"] == 0.0 and changes["clock_delay_ps"] == 0.0
+    assert ch.table_changes(after, before)["integrator_mv"] == pytest.approx(2.5)
+    del after["clock"]["b"]
+    with pytest.raises(ch.CharError):
+        ch.table_changes(before, after)
+    after = parameter_file()
+    after["pulse"]["mv"] = after["pulse"]["mv"][:-1]
+    with pytest.raises(ch.CharError):
+        ch.table_changes(before, after)
