@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -138,11 +139,24 @@ def sources(vdd, bench, clock_delay_ps, bits, phase, codes, data_delay=0.0, stop
     return text, stop
 
 
+def defines(text, cell):
+    return re.search(rf"^[ \t]*\.subckt[ \t]+{cell}(?=\s)", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def models_text(setup, receiver=None):
+    """Includes of a run. The half and the trim DAC come from the schematics only where the
+    cells file does not define them, so a drawn, extracted half in the sign-off netlist stands
+    in both halves beside the schematic trim DACs."""
     receiver = receiver or ROOT / "netlists" / "letnull_rx.spice"
-    return (f".include {setup.header}\n.include {setup.cells}\n"
-            f".include {ROOT}/netlists/letnull_rxhalf.spice\n.include {receiver}\n"
-            f".include {ROOT}/channel/letnull_channel.spice\n" + ch.BENCH_CELLS)
+    try:
+        cells = Path(setup.cells).read_text()
+    except OSError as error:
+        raise LaneError(f"cells file: {error}") from error
+    text = f".include {setup.header}\n.include {setup.cells}\n"
+    for parent in ("letnull_trimdac", "letnull_rxhalf"):
+        if not defines(cells, parent):
+            text += f".include {ROOT}/netlists/{parent}.spice\n"
+    return text + f".include {receiver}\n.include {ROOT}/channel/letnull_channel.spice\n" + ch.BENCH_CELLS
 
 
 def run_text(name, saves, stop, options=""):
@@ -237,6 +251,31 @@ def replay_files(recorded, shift, stop, folder):
             + ch.filesource("clocks", ("ck_pad", "selected"), "clock.txt"))
 
 
+def simulate(folder, name, deck):
+    """Runs one deck in its folder and returns the CPU seconds of that ngspice process alone, so
+    two runs at once are told apart; an error line, a failed exit or a missing raw file fails."""
+    folder = Path(folder)
+    raw = folder / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    log = folder / f"{name}.log"
+    try:
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    except FileNotFoundError as error:
+        raise LaneError("ngspice not found") from error
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower() or "aborted" in line.lower()]
+    if process.returncode != 0 or errors or not raw.is_file():
+        raise LaneError(f"ngspice failed in {folder}: {errors[:3] or process.returncode}")
+    return usage.ru_utime + usage.ru_stime
+
+
 def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options="", recorded=None):
     """One run through the drivers and traces, or, given the main run, of the receiver alone on
     its recorded pads and mux output with the data data_delay later."""
@@ -256,11 +295,12 @@ def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, opt
         (folder / "lane_replay.spice").write_text(replay_files(recorded, data_delay, stop, folder))
     (folder / "lane_sources.spice").write_text(text)
     (folder / "lane_run.spice").write_text(run_text(name, saves, stop, options))
-    ch.ngspice(folder, name, deck)
+    seconds = simulate(folder, name, deck)
     data = rawfile.read(folder / f"{name}.raw")
     missing = [vector for vector in saves if vector.lower() not in data]
     if missing:
         raise LaneError(f"{name}: {missing[:3]} missing from the raw file")
+    print(f"{name}_run: {seconds:.0f} CPU s, {data['time'].size} time points", flush=True)
     return data
 
 

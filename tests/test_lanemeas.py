@@ -421,3 +421,43 @@ def test_deserialised_without_edges_fails():
     data = deserialiser_waves(7.5e-9, [[0] * 8] * 4, stale=set())
     with pytest.raises(lane.LaneError):
         lane.deserialised(data, 1.8)
+
+
+def includes(text):
+    return [line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include ")]
+
+
+def test_models_take_the_half_and_trim_dac_from_the_cells_where_defined(tmp_path):
+    import lane
+    from types import SimpleNamespace
+    cells = tmp_path / "cells.spice"
+    setup = SimpleNamespace(header=tmp_path / "header.spice", cells=cells)
+    schematic_half = f"{lane.ROOT}/netlists/letnull_rxhalf.spice"
+    schematic_dac = f"{lane.ROOT}/netlists/letnull_trimdac.spice"
+
+    # schematic cells only: both parents from the netlists, the half after the DAC and before the receiver
+    cells.write_text(".subckt letnull_sampler inp inn clk tp tn q vdd vss\n.ends\n")
+    found = includes(lane.models_text(setup))
+    assert found[:2] == [str(setup.header), str(cells)]
+    assert found.index(schematic_dac) < found.index(schematic_half) < found.index(f"{lane.ROOT}/netlists/letnull_rx.spice")
+
+    # a drawn, extracted half in the cells file, spelt in capitals, stands in both halves
+    cells.write_text(".SUBCKT LETNULL_RXHALF in ref int rst equ smp ibias d_tp d_tn\n.ENDS\n"
+                     ".subckt letnull_trimdac t7 t6 t5 t4 t3 t2 t1 t0 tp tn vdd vss\n.ends\n")
+    found = includes(lane.models_text(setup))
+    assert schematic_half not in found and schematic_dac not in found
+
+    # a longer name or a comment does not count as the half
+    cells.write_text(".subckt letnull_rxhalf_still in\n.ends\n* .subckt letnull_rxhalf in\n")
+    assert schematic_half in includes(lane.models_text(setup))
+
+    cells.unlink()
+    with pytest.raises(lane.LaneError):
+        lane.models_text(setup)
+
+
+def test_replay_receiver_keeps_the_six_trim_dacs():
+    import lane
+    text = lane.replay_receiver()
+    assert len(re.findall(r"^Xt\S+ .* letnull_trimdac$", text, re.M)) == 6
+    assert re.search(r"^Xa rxo ref int_a rst_a equ smp_a ibias da_tp da_tn epa_tp epa_tn ena_tp ena_tn$", text, re.M)
