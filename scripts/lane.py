@@ -168,6 +168,7 @@ def run_text(name, saves, stop, options=""):
 # trtol the latch's regeneration is stepped so coarsely that the decision follows the step
 # control. The threshold runs of the characterisation use trtol=1 for the same reason.
 PD_OPTIONS = ".options trtol=1\n"
+MAIN_OPTIONS = ""
 
 # pads of the wire, its neighbours and the forwarded clock, and the mux output, recorded in the
 # main run for the phase-detector runs
@@ -187,10 +188,12 @@ PD_SAVES = (["v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.out
 DESERIALISER_FF = {"smp": 12, "div": 25, "data": 7}   # pin loads, as the characterisation's runs take them
 
 
-def replay_receiver(source=None):
+def replay_receiver(source=None, still=False):
     """The receiver with the output of its phase mux as a port, for the replay, and its
-    deserialisers replaced by the loads of their pins."""
+    deserialisers replaced by the loads of their pins; with still, each trim DAC is the one that
+    still_trimdacs holds at its sampler's code."""
     source = Path(source or ROOT / "netlists" / "letnull_rx.spice")
+    held = set()
     lines = [".subckt letnull_rx_replay pad ref ibias equ sync slip clk"]
     lines += ["+ " + " ".join(ladder_code.pin_names(sampler))
               for sampler in SAMPLERS]
@@ -214,6 +217,12 @@ def replay_receiver(source=None):
         if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_deser":
             deserialisers += 1
             continue
+        if still and fields and fields[0][0] in "Xx" and fields[-1] == "letnull_trimdac":
+            sampler = fields[1].rpartition("_t")[0]
+            if sampler not in SAMPLERS:
+                raise LaneError(f"{source.name}: trim DAC {fields[0]} on no sampler's code pins")
+            held.add(sampler)
+            line = line[:line.rindex("letnull_trimdac")] + f"letnull_trimdac_{sampler}"
         if fields and fields[0].lower().startswith(".ends"):
             lines += ["", "* DESERIALISER PINS",
                       f"Cl_smp_a smp_a vss {DESERIALISER_FF['smp']:g}f", f"Cl_smp_b smp_b vss {DESERIALISER_FF['smp']:g}f",
@@ -225,7 +234,68 @@ def replay_receiver(source=None):
         lines.append(line)
     if not found_mux or deserialisers != len(SAMPLERS) or lines[-1] != ".ends letnull_rx_replay":
         raise LaneError(f"{source.name}: receiver, its mux or its {len(SAMPLERS)} deserialisers not found")
+    if still and held != set(SAMPLERS):
+        raise LaneError(f"{source.name}: trim DACs of {', '.join(sorted(set(SAMPLERS) - held))} not found")
     return "\n".join(lines) + "\n"
+
+
+TRIM_DRIVERS = re.compile(r"^XMD[NP][0-7][NP]$", re.IGNORECASE)
+DRIVER_OHMS = 260.0   # on-resistance of a ladder driver, which the legs are cut to
+
+
+def subcircuit(text, cell):
+    """Lines of one subcircuit, its header's continuation lines included."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == cell
+        if inside:
+            lines.append(line)
+            if fields and fields[0].lower().startswith(".ends"):
+                return lines
+    raise LaneError(f"no subcircuit {cell}")
+
+
+def still_trimdacs(codes, cells=None):
+    """One trim DAC for each sampler, held at its code, with the ladder drivers replaced by their
+    on-resistance to the rail each one holds (pin t_i drives cp_i through one inverter and cn_i
+    through two). The codes do not change in a run, and the drivers are most of the DAC's
+    transistors. The DAC comes from the cells text where it defines one."""
+    if cells is None or not defines(cells, "letnull_trimdac"):
+        cells = (ROOT / "netlists" / "letnull_trimdac.spice").read_text()
+    source = subcircuit(cells, "letnull_trimdac")
+    missing = [sampler for sampler in SAMPLERS if sampler not in codes]
+    if missing:
+        raise LaneError(f"no code for {', '.join(missing)}")
+    text = ""
+    for sampler in SAMPLERS:
+        try:
+            pins = ladder_code.ladder_bits(codes[sampler])
+        except ladder_code.CodeError as error:
+            raise LaneError(f"trim DAC of {sampler}: {error}") from None
+        name = f"letnull_trimdac_{sampler}"
+        lines = []
+        dropped = 0
+        for line in source:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                line = line.replace(fields[1], name, 1)
+            elif fields and TRIM_DRIVERS.match(fields[0]):
+                dropped += 1
+                continue
+            elif fields and fields[0].lower().startswith(".ends"):
+                lines.append(f"\n* LADDER DRIVERS HELD AT CODE {codes[sampler]}")
+                for bit, level in zip(range(7, -1, -1), pins):
+                    lines.append(f"Rd_cn{bit} cn{bit} {'vdd' if level else 'vss'} {DRIVER_OHMS:g}")
+                    lines.append(f"Rd_cp{bit} cp{bit} {'vss' if level else 'vdd'} {DRIVER_OHMS:g}")
+                line = f".ends {name}"
+            lines.append(line)
+        if dropped != 32:
+            raise LaneError(f"letnull_trimdac: {dropped} ladder driver transistors, 32 expected")
+        text += "\n".join(lines) + "\n"
+    return text
 
 
 def replay_files(recorded, shift, stop, folder):
@@ -278,7 +348,7 @@ def simulate(folder, name, deck):
 
 def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options="", recorded=None):
     """One run through the drivers and traces, or, given the main run, of the receiver alone on
-    its recorded pads and mux output with the data data_delay later."""
+    its recorded pads and mux output with the data data_delay later and its trim DACs held."""
     folder = setup.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     text, stop = sources(setup.vdd, params["bench"], params["clock_delay_ps"], bits, phase, codes,
@@ -290,7 +360,8 @@ def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, opt
     else:
         deck = "lane_pd.sp"
         shutil.copyfile(REPLAY_DECK, folder / deck)
-        (folder / "letnull_rx_replay.spice").write_text(replay_receiver())
+        (folder / "letnull_rx_replay.spice").write_text(still_trimdacs(codes, Path(setup.cells).read_text())
+                                                         + replay_receiver(still=True))
         (folder / "lane_models.spice").write_text(models_text(setup, folder / "letnull_rx_replay.spice"))
         (folder / "lane_replay.spice").write_text(replay_files(recorded, data_delay, stop, folder))
     (folder / "lane_sources.spice").write_text(text)
@@ -300,8 +371,7 @@ def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, opt
     missing = [vector for vector in saves if vector.lower() not in data]
     if missing:
         raise LaneError(f"{name}: {missing[:3]} missing from the raw file")
-    print(f"{name}_run: {seconds:.0f} CPU s, {data['time'].size} time points", flush=True)
-    return data
+    return data, seconds
 
 
 # MEASUREMENTS
@@ -451,6 +521,7 @@ def main():
     parser.add_argument("--params", help="by hand: parameter file of an earlier characterisation at this corner")
     parser.add_argument("--codes", help="by hand: code file in the model's format, in place of training")
     parser.add_argument("--skip-pd", action="store_true", help="main run only")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default 2)")
     args = parser.parse_args()
 
     setup = ch.workspace(args.corner, args.dir, sub="lane")
@@ -465,7 +536,7 @@ def main():
         params = json.loads(params_path.read_text())
         char_cpu = 0.0
     else:
-        params, char_cpu = ch.characterise(setup, 2)
+        params, char_cpu = ch.characterise(setup, max(1, args.jobs))
         params_path = setup.workdir / "params.json"
         params_path.write_text(json.dumps(params, indent=1) + "\n")
     if args.codes:
@@ -483,11 +554,11 @@ def main():
         print(f"model_train_cycles = {train_cycles:.0f}")
 
     # MAIN RUN
-    cpu = cpu_seconds()
     sent = prbs.prbs7(MAIN_BITS).tolist()
     reference = prbs.prbs7(MAIN_BITS + 127)
-    data = lane_run(setup, params, "main", sent, phase, codes, MAIN_SAVES)
-    main_cpu = cpu_seconds() - cpu
+    data, main_cpu = lane_run(setup, params, "main", sent, phase, codes, MAIN_SAVES, options=MAIN_OPTIONS)
+    print(f"main_cpu_s = {main_cpu:.0f}")
+    print(f"main_time_points = {data['time'].size}")
     errors, bit_count, _ = min(prbs.compare(stream, reference) for stream in deserialised(data, vdd))
     rows = decisions(data, vdd, SETTLE - 4e-9)
     window_bits, _ = aligned(rows, reference)
@@ -526,31 +597,33 @@ def main():
         return
 
     # PHASE-DETECTOR RUNS
-    # the receiver on the pads and mux output of the main run, the data 1.5 steps late and early
-    # of the window centre measured there
-    cpu = cpu_seconds()
+    # The receiver on the pads and mux output of the main run, the data 1.5 steps late and early
+    # of the window centre measured there. Its trim DACs are held by resistors, since their
+    # drivers were 40 % of these runs' transistors and never switch.
     pd_sent = prbs.prbs7(PD_BITS).tolist()
     runs = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    pd_cpu = 0.0
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {direction: pool.submit(lane_run, setup, params, f"pd_{direction}", pd_sent, phase, codes,
                                           PD_SAVES, centre_ps * 1e-12 + sign * PD_STEPS * STEP, PD_OPTIONS,
                                           recorded=data)
                    for direction, sign in (("early", 1), ("late", -1))}
         for direction, future in futures.items():
-            early, late, count = pd_counts(decisions(future.result(), vdd, PD_SETTLE))
+            pd_data, seconds = future.result()
+            early, late, count = pd_counts(decisions(pd_data, vdd, PD_SETTLE))
             runs.append((early, late, count, direction))
+            pd_cpu += seconds
             print(f"pd_{direction}_run: early {early}, late {late}, of {count} bits")
-    pd_cpu = cpu_seconds() - cpu
+            print(f"pd_{direction}_cpu_s = {seconds:.0f}")
+            print(f"pd_{direction}_time_points = {pd_data['time'].size}")
     rate, right = lm.pd_figures(runs)
     print(f"pd_updates_per_bit = {rate:.3f}")
     print(f"pd_right_pct = {right:.1f}")
 
-    simulated = MAIN_BITS + 2 * PD_BITS
     print(f"char_cpu_s = {char_cpu:.0f}")
-    print(f"main_cpu_s = {main_cpu:.0f}")
     print(f"pd_cpu_s = {pd_cpu:.0f}")
-    print(f"lane_cpu_s_per_bit = {(main_cpu + pd_cpu) / simulated:.2f}")
-    print(f"lane_cpu_s = {char_cpu + main_cpu + pd_cpu:.0f}")
+    print(f"runs_cpu_s = {main_cpu + pd_cpu:.0f}")
+    print(f"lane_cpu_s = {cpu_seconds() - cpu:.0f}")
     print(f"lane_wall_s = {clock.time() - began:.0f}")
 
 

@@ -461,3 +461,50 @@ def test_replay_receiver_keeps_the_six_trim_dacs():
     text = lane.replay_receiver()
     assert len(re.findall(r"^Xt\S+ .* letnull_trimdac$", text, re.M)) == 6
     assert re.search(r"^Xa rxo ref int_a rst_a equ smp_a ibias da_tp da_tn epa_tp epa_tn ena_tp ena_tn$", text, re.M)
+
+
+def test_still_trimdacs_hold_each_ladder_at_its_code():
+    import lane
+    codes = {"da": -1, "epa": 49, "ena": -45, "db": 3, "epb": 127, "enb": -127}
+    text = lane.still_trimdacs(codes)
+    for sampler in lane.SAMPLERS:
+        body = text[text.index(f".subckt letnull_trimdac_{sampler} "):text.index(f".ends letnull_trimdac_{sampler}")]
+        assert not re.search(r"^XMD", body, re.M)
+        assert len(re.findall(r"^XR", body, re.M)) == 34
+        assert len(re.findall(r"^Rd_c[np][0-7] c[np][0-7] (vdd|vss) 260$", body, re.M)) == 16
+    # -1 is ladder code 0111 1110: t7 and t0 low, so cn7 and cn0 to vss and cp7 and cp0 to vdd
+    da = text[:text.index(".ends letnull_trimdac_da")]
+    assert re.search(r"^Rd_cn7 cn7 vss 260$", da, re.M) and re.search(r"^Rd_cp7 cp7 vdd 260$", da, re.M)
+    assert re.search(r"^Rd_cn6 cn6 vdd 260$", da, re.M) and re.search(r"^Rd_cp6 cp6 vss 260$", da, re.M)
+    assert re.search(r"^Rd_cn0 cn0 vss 260$", da, re.M) and re.search(r"^Rd_cp0 cp0 vdd 260$", da, re.M)
+    # +127 is all ones, -127 all zeros
+    epb = text[text.index(".subckt letnull_trimdac_epb"):text.index(".ends letnull_trimdac_epb")]
+    assert len(re.findall(r"^Rd_cn\d cn\d vdd", epb, re.M)) == 8
+    enb = text[text.index(".subckt letnull_trimdac_enb"):text.index(".ends letnull_trimdac_enb")]
+    assert len(re.findall(r"^Rd_cn\d cn\d vss", enb, re.M)) == 8
+
+
+def test_still_trimdacs_from_the_cells_text_and_bad_inputs():
+    import lane
+    codes = {"da": -1, "epa": 49, "ena": -45, "db": 3, "epb": 49, "enb": -45}
+    source = (Path(lane.ROOT) / "netlists" / "letnull_trimdac.spice").read_text()
+    marked = source.replace("* WIRE ESTIMATES", "Cmark tp vss 1f\n* WIRE ESTIMATES")
+    assert lane.still_trimdacs(codes, marked).count("Cmark tp vss 1f") == 6
+    assert "Cmark" not in lane.still_trimdacs(codes, "* no trim DAC here\n")
+    # a DAC whose drivers are not all found fails
+    short = "\n".join(line for line in source.splitlines() if not line.startswith("XMDN3P"))
+    with pytest.raises(lane.LaneError):
+        lane.still_trimdacs(codes, short)
+    with pytest.raises(lane.LaneError):
+        lane.still_trimdacs({**codes, "epa": 128}, source)
+    with pytest.raises(lane.LaneError):
+        lane.still_trimdacs({name: codes[name] for name in ("da", "epa")}, source)
+
+
+def test_replay_receiver_with_held_trim_dacs():
+    import lane
+    text = lane.replay_receiver(still=True)
+    for sampler in lane.SAMPLERS:
+        assert len(re.findall(rf"^Xt{sampler} {sampler}_t7 .* {sampler}_tp {sampler}_tn vdd vss letnull_trimdac_{sampler}$",
+                              text, re.M)) == 1
+    assert not re.search(r"letnull_trimdac$", text, re.M)
