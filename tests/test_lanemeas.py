@@ -290,6 +290,10 @@ def test_deck_includes_the_generated_files():
         assert f".include {name}" in deck
     assert "set num_threads=1" in lane.run_text("main", ["v(div)"], 1e-7)
     assert ".save v(div)" in lane.run_text("main", ["v(div)"], 1e-7)
+    # the phase-detector runs keep trtol=1, and the main run's tolerances stay out of them
+    pd = lane.run_text("pd_early", ["v(xdut.smp_a)"], 1e-7, lane.PD_OPTIONS)
+    assert re.search(r"^\.options trtol=1$", pd, re.M) and "reltol" not in pd and "chgtol" not in pd
+    assert "trtol" not in lane.MAIN_OPTIONS
 
 
 def test_full_levels_by_half_use_neighbours_in_time():
