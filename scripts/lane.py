@@ -159,9 +159,8 @@ def models_text(setup, receiver=None):
     return text + f".include {receiver}\n.include {ROOT}/channel/letnull_channel.spice\n" + ch.BENCH_CELLS
 
 
-def run_text(name, saves, stop, options="", max_step=None):
-    limit = f" 0 {max_step:.4e}" if max_step else ""
-    return (f".save {' '.join(saves)}\n{options}.control\nset num_threads=1\ntran 20p {stop:.4e}{limit}\n"
+def run_text(name, saves, stop, options=""):
+    return (f".save {' '.join(saves)}\n{options}.control\nset num_threads=1\ntran 20p {stop:.4e}\n"
             f"write {name}.raw\nrusage all\n.endc\n")
 
 
@@ -174,7 +173,6 @@ PD_OPTIONS = ".options trtol=1\n"
 # Looser relative and charge tolerances take about 30 % of its iterations out, and moved the
 # figures at tt and ss_hot less than a change of abstol alone does.
 MAIN_OPTIONS = ".options reltol=2e-3 chgtol=1e-13\n"
-MAIN_MAX_STEP = None
 
 # pads of the wire, its neighbours and the forwarded clock, and the mux output, recorded in the
 # main run for the phase-detector runs
@@ -352,8 +350,7 @@ def simulate(folder, name, deck):
     return usage.ru_utime + usage.ru_stime
 
 
-def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options="", recorded=None,
-             max_step=None):
+def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, options="", recorded=None):
     """One run through the drivers and traces, or, given the main run, of the receiver alone on
     its recorded pads and mux output with the data data_delay later and its trim DACs held."""
     folder = setup.workdir / name
@@ -372,7 +369,7 @@ def lane_run(setup, params, name, bits, phase, codes, saves, data_delay=0.0, opt
         (folder / "lane_models.spice").write_text(models_text(setup, folder / "letnull_rx_replay.spice"))
         (folder / "lane_replay.spice").write_text(replay_files(recorded, data_delay, stop, folder))
     (folder / "lane_sources.spice").write_text(text)
-    (folder / "lane_run.spice").write_text(run_text(name, saves, stop, options, max_step))
+    (folder / "lane_run.spice").write_text(run_text(name, saves, stop, options))
     seconds = simulate(folder, name, deck)
     data = rawfile.read(folder / f"{name}.raw")
     missing = [vector for vector in saves if vector.lower() not in data]
@@ -563,8 +560,7 @@ def main():
     # MAIN RUN
     sent = prbs.prbs7(MAIN_BITS).tolist()
     reference = prbs.prbs7(MAIN_BITS + 127)
-    data, main_cpu = lane_run(setup, params, "main", sent, phase, codes, MAIN_SAVES, options=MAIN_OPTIONS,
-                              max_step=MAIN_MAX_STEP)
+    data, main_cpu = lane_run(setup, params, "main", sent, phase, codes, MAIN_SAVES, options=MAIN_OPTIONS)
     print(f"main_cpu_s = {main_cpu:.0f}")
     print(f"main_time_points = {data['time'].size}")
     errors, bit_count, _ = min(prbs.compare(stream, reference) for stream in deserialised(data, vdd))
