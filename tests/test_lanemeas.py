@@ -512,3 +512,17 @@ def test_replay_receiver_with_held_trim_dacs():
         assert len(re.findall(rf"^Xt{sampler} {sampler}_t7 .* {sampler}_tp {sampler}_tn vdd vss letnull_trimdac_{sampler}$",
                               text, re.M)) == 1
     assert not re.search(r"letnull_trimdac$", text, re.M)
+
+
+def test_simulate_returns_its_own_cpu_and_fails_without_a_raw_file(tmp_path):
+    import lane
+    deck = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1n 1u\nwrite rc.raw\n.endc\n.end\n"
+    (tmp_path / "rc.sp").write_text(deck)
+    seconds = lane.simulate(tmp_path, "rc", "rc.sp")
+    assert 0 <= seconds < 10 and (tmp_path / "rc.raw").is_file()
+    (tmp_path / "none.sp").write_text(deck.replace("write rc.raw\n", ""))
+    with pytest.raises(lane.LaneError):
+        lane.simulate(tmp_path, "none", "none.sp")
+    (tmp_path / "bad.sp").write_text(deck.replace("tran 1n 1u", "tran 1n"))
+    with pytest.raises(lane.LaneError):
+        lane.simulate(tmp_path, "bad", "bad.sp")
