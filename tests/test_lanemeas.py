@@ -290,6 +290,10 @@ def test_deck_includes_the_generated_files():
         assert f".include {name}" in deck
     assert "set num_threads=1" in lane.run_text("main", ["v(div)"], 1e-7)
     assert ".save v(div)" in lane.run_text("main", ["v(div)"], 1e-7)
+    # the phase-detector runs keep trtol=1, and the main run's tolerances stay out of them
+    pd = lane.run_text("pd_early", ["v(xdut.smp_a)"], 1e-7, lane.PD_OPTIONS)
+    assert re.search(r"^\.options trtol=1$", pd, re.M) and "reltol" not in pd and "chgtol" not in pd
+    assert "trtol" not in lane.MAIN_OPTIONS
 
 
 def test_full_levels_by_half_use_neighbours_in_time():
@@ -421,3 +425,104 @@ def test_deserialised_without_edges_fails():
     data = deserialiser_waves(7.5e-9, [[0] * 8] * 4, stale=set())
     with pytest.raises(lane.LaneError):
         lane.deserialised(data, 1.8)
+
+
+def includes(text):
+    return [line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include ")]
+
+
+def test_models_take_the_half_and_trim_dac_from_the_cells_where_defined(tmp_path):
+    import lane
+    from types import SimpleNamespace
+    cells = tmp_path / "cells.spice"
+    setup = SimpleNamespace(header=tmp_path / "header.spice", cells=cells)
+    schematic_half = f"{lane.ROOT}/netlists/letnull_rxhalf.spice"
+    schematic_dac = f"{lane.ROOT}/netlists/letnull_trimdac.spice"
+
+    # schematic cells only: both parents from the netlists, the half after the DAC and before the receiver
+    cells.write_text(".subckt letnull_sampler inp inn clk tp tn q vdd vss\n.ends\n")
+    found = includes(lane.models_text(setup))
+    assert found[:2] == [str(setup.header), str(cells)]
+    assert found.index(schematic_dac) < found.index(schematic_half) < found.index(f"{lane.ROOT}/netlists/letnull_rx.spice")
+
+    # a drawn, extracted half in the cells file, spelt in capitals, stands in both halves
+    cells.write_text(".SUBCKT LETNULL_RXHALF in ref int rst equ smp ibias d_tp d_tn\n.ENDS\n"
+                     ".subckt letnull_trimdac t7 t6 t5 t4 t3 t2 t1 t0 tp tn vdd vss\n.ends\n")
+    found = includes(lane.models_text(setup))
+    assert schematic_half not in found and schematic_dac not in found
+
+    # a longer name or a comment does not count as the half
+    cells.write_text(".subckt letnull_rxhalf_still in\n.ends\n* .subckt letnull_rxhalf in\n")
+    assert schematic_half in includes(lane.models_text(setup))
+
+    cells.unlink()
+    with pytest.raises(lane.LaneError):
+        lane.models_text(setup)
+
+
+def test_replay_receiver_keeps_the_six_trim_dacs():
+    import lane
+    text = lane.replay_receiver()
+    assert len(re.findall(r"^Xt\S+ .* letnull_trimdac$", text, re.M)) == 6
+    assert re.search(r"^Xa rxo ref int_a rst_a equ smp_a ibias da_tp da_tn epa_tp epa_tn ena_tp ena_tn$", text, re.M)
+
+
+def test_still_trimdacs_hold_each_ladder_at_its_code():
+    import lane
+    codes = {"da": -1, "epa": 49, "ena": -45, "db": 3, "epb": 127, "enb": -127}
+    text = lane.still_trimdacs(codes)
+    for sampler in lane.SAMPLERS:
+        body = text[text.index(f".subckt letnull_trimdac_{sampler} "):text.index(f".ends letnull_trimdac_{sampler}")]
+        assert not re.search(r"^XMD", body, re.M)
+        assert len(re.findall(r"^XR", body, re.M)) == 34
+        assert len(re.findall(r"^Rd_c[np][0-7] c[np][0-7] (vdd|vss) 260$", body, re.M)) == 16
+    # -1 is ladder code 0111 1110: t7 and t0 low, so cn7 and cn0 to vss and cp7 and cp0 to vdd
+    da = text[:text.index(".ends letnull_trimdac_da")]
+    assert re.search(r"^Rd_cn7 cn7 vss 260$", da, re.M) and re.search(r"^Rd_cp7 cp7 vdd 260$", da, re.M)
+    assert re.search(r"^Rd_cn6 cn6 vdd 260$", da, re.M) and re.search(r"^Rd_cp6 cp6 vss 260$", da, re.M)
+    assert re.search(r"^Rd_cn0 cn0 vss 260$", da, re.M) and re.search(r"^Rd_cp0 cp0 vdd 260$", da, re.M)
+    # +127 is all ones, -127 all zeros
+    epb = text[text.index(".subckt letnull_trimdac_epb"):text.index(".ends letnull_trimdac_epb")]
+    assert len(re.findall(r"^Rd_cn\d cn\d vdd", epb, re.M)) == 8
+    enb = text[text.index(".subckt letnull_trimdac_enb"):text.index(".ends letnull_trimdac_enb")]
+    assert len(re.findall(r"^Rd_cn\d cn\d vss", enb, re.M)) == 8
+
+
+def test_still_trimdacs_from_the_cells_text_and_bad_inputs():
+    import lane
+    codes = {"da": -1, "epa": 49, "ena": -45, "db": 3, "epb": 49, "enb": -45}
+    source = (Path(lane.ROOT) / "netlists" / "letnull_trimdac.spice").read_text()
+    marked = source.replace("* WIRE ESTIMATES", "Cmark tp vss 1f\n* WIRE ESTIMATES")
+    assert lane.still_trimdacs(codes, marked).count("Cmark tp vss 1f") == 6
+    assert "Cmark" not in lane.still_trimdacs(codes, "* no trim DAC here\n")
+    # a DAC whose drivers are not all found fails
+    short = "\n".join(line for line in source.splitlines() if not line.startswith("XMDN3P"))
+    with pytest.raises(lane.LaneError):
+        lane.still_trimdacs(codes, short)
+    with pytest.raises(lane.LaneError):
+        lane.still_trimdacs({**codes, "epa": 128}, source)
+    with pytest.raises(lane.LaneError):
+        lane.still_trimdacs({name: codes[name] for name in ("da", "epa")}, source)
+
+
+def test_replay_receiver_with_held_trim_dacs():
+    import lane
+    text = lane.replay_receiver(still=True)
+    for sampler in lane.SAMPLERS:
+        assert len(re.findall(rf"^Xt{sampler} {sampler}_t7 .* {sampler}_tp {sampler}_tn vdd vss letnull_trimdac_{sampler}$",
+                              text, re.M)) == 1
+    assert not re.search(r"letnull_trimdac$", text, re.M)
+
+
+def test_simulate_returns_its_own_cpu_and_fails_without_a_raw_file(tmp_path):
+    import lane
+    deck = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1n 1u\nwrite rc.raw\n.endc\n.end\n"
+    (tmp_path / "rc.sp").write_text(deck)
+    seconds = lane.simulate(tmp_path, "rc", "rc.sp")
+    assert 0 <= seconds < 10 and (tmp_path / "rc.raw").is_file()
+    (tmp_path / "none.sp").write_text(deck.replace("write rc.raw\n", ""))
+    with pytest.raises(lane.LaneError):
+        lane.simulate(tmp_path, "none", "none.sp")
+    (tmp_path / "bad.sp").write_text(deck.replace("tran 1n 1u", "tran 1n"))
+    with pytest.raises(lane.LaneError):
+        lane.simulate(tmp_path, "bad", "bad.sp")
