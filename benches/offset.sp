@@ -95,11 +95,19 @@ Rt2_en t2_en_src en_t2 1k
 Rt1_en t1_en_src en_t1 1k
 Rt0_en t0_en_src en_t0 1k
 
+* TRIM DACS
+Xtd d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_tp d_tn vdd_rx 0 letnull_trimdac
+Xtep ep_t7 ep_t6 ep_t5 ep_t4 ep_t3 ep_t2 ep_t1 ep_t0 ep_tp ep_tn vdd_rx 0 letnull_trimdac
+Xten en_t7 en_t6 en_t5 en_t4 en_t3 en_t2 en_t1 en_t0 en_tp en_tn vdd_rx 0 letnull_trimdac
+Cw_d_tp d_tp 0 5f    $ trim route, DAC into the half
+Cw_d_tn d_tn 0 5f
+Cw_ep_tp ep_tp 0 5f
+Cw_ep_tn ep_tn 0 5f
+Cw_en_tp en_tp 0 5f
+Cw_en_tn en_tn 0 5f
+
 * RECEIVER HALF
-Xhalf in ref int_a rst_a equ smp_a ibias
-+ d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ ep_t7 ep_t6 ep_t5 ep_t4 ep_t3 ep_t2 ep_t1 ep_t0
-+ en_t7 en_t6 en_t5 en_t4 en_t3 en_t2 en_t1 en_t0
+Xhalf in ref int_a rst_a equ smp_a ibias d_tp d_tn ep_tp ep_tn en_tp en_tn
 + d ep en vdd_rx 0 letnull_rxhalf
 Cd d 0 5f    $ deserialiser input
 Cep ep 0 5f
