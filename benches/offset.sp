@@ -130,71 +130,60 @@ let edge = 50e-12
 let first_stop = 3.2e-9
 * A run stops a margin after each predicted read.
 let stop_margin = 50e-12
-let t_end = 2e-6
+let t_end = 40e-9
 
-* LOGIC'S SEARCH, IN WINDOWS
-* The logic blanks four words (40 ns) after a code change and then counts one decision a word
-* for four words. A decision reaches the word register up to 21.75 ns after its window, so the
-* first one that the logic counts was made about 18.25 ns after the change. The bench counts
-* four windows from window 15 (18.75 ns), which sees the same settling in fewer windows.
-let blank_windows = 15
-let votes = 4
-let verify_rounds = 6
+* STAGES
+* Each stage is a run of its own, from the operating point at its codes: stage 0 at +0, stage 1
+* near each sampler's crossing, stage 2 at the codes that the logic's search ends on. From the
+* operating point the trim gates take the clock's kick, a few mV of held difference, to within
+* 0.1 LSB in six windows at ss_hot, and to the value of a long run, where a code step through
+* the ladders needs 20 windows. Stage 0 opens with four equalised windows and a guard window.
+compose warm_windows values 5 6 6
+let equalised_windows = 4
 
 * THRESHOLD TRIALS, LEVELS IN MV, GAIN IN MV PER V
-* The last verify round leaves the ladders one LSB away, often across a carry. The trials wait
-* 25 ns, where the trim gates are within 0.1 LSB at ss_hot.
-let settle_windows = 20
-let reach = 12
+* A point at +0 sets only the curve's slope, so there a bracket may span a quarter of its
+* distance from the equalised level.
+compose reach values 24 8 3
 let finest = 1.0
 let gain_guess = 2000
 let max_trials = 16
+* Step of the curve after stage 0, which places only stage 1's codes.
+let lsb_guess = 3
+
+* LOGIC'S SEARCH
+let verify_rounds = 6
 
 * STATE
 * Vectors made before the analysis live in the constants plot, where later lets update them.
 let supply = 0
 let half = 0
 let first_smp = 0
-compose sign values 1 1 1
-compose magnitude values 0 0 0
-compose code_sign values 1 1 1
-compose code_magnitude values 0 0 0
-compose ones values 0 0 0
-compose toggled values 0 0 0
-compose final_above values 0 0 0
-compose verified values 0 0 0
-compose at_end values 0 0 0
-compose across_sign values 0 0 0
-compose across_magnitude values 0 0 0
-compose signed values 0 0 0
+let level_eq = 0
+compose ladder values 128 128 128
+compose curve_code values 128 128 128
+compose curve_from values 0 0 0
+compose curve_to values 0 0 0
+compose predicted values 0 0 0
+compose final_code values 0 0 0
+compose final_flag values 0 0 0
 compose decided values 0 0 0
-let inputs = 0 * vector(max_trials)
-let levels = 0 * vector(max_trials)
 compose low values 0 0 0
 compose high values 0 0 0
 compose has_low values 0 0 0
 compose has_high values 0 0 0
-let step = 0
-let round = 0
+let inputs = 0 * vector(3 * max_trials)
+let levels = 0 * vector(3 * max_trials)
+let stage = 0
+let total = 0
+let last = 0
 let index = 0
-let vote = 0
 let window = 0
-let last_window = 0
 let count = 0
 let bit = 0
 let code = 0
-let code_d = 0
-let code_ep = 0
-let code_en = 0
 let volts = 0
 let level = 0
-let above = 0
-let keep = 0
-let away = 0
-let all_verified = 0
-let verified_d = 0
-let verified_ep = 0
-let verified_en = 0
 let input = 0
 let next_input = 0
 let target = 0
@@ -204,207 +193,134 @@ let mean_level = 0
 let spread = 0
 let nearest = 0
 let widest = 0
+let allowed = 0
+let aim = 0
+let unsettled = 0
+let done = 0
+let away = 0
+let threshold = 0
+let ladder_d = 0
+let ladder_ep = 0
+let ladder_en = 0
+let value_d = 0
+let value_ep = 0
+let value_en = 0
+let flag_d = 0
+let flag_ep = 0
+let flag_en = 0
+let sign_bit = 0
+let magnitude = 0
+let trial_magnitude = 0
+let trial_code = 0
+let above = 0
+let keep = 0
+let step = 0
+let round = 0
+let verified = 0
+let final_above = 0
+let at_end = 0
+let beyond_sign = 0
+let beyond_magnitude = 0
+let toggles = 0
 let t_edge = 0
 let t_from = 0
 let t_read = 0
 let t_stop = 0
 let t_change = 0
 let t_settled = 0
-let done = 0
-let phase = 0
 echo "bench offset" > offset_trials.txt
 
-* SEARCH AND MEASUREMENT
-* One run carries the search, the verify rounds and the trials, so the trim gates keep the
-* clock's kick. Phases 0 to 7 are the search steps from +0, sign then magnitude bits 6 to 0, and
-* up to six verify rounds follow, at the held code and one LSB beyond it in turn, as in the
-* logic's VERIFY state until its time-out. The last phase holds the final codes with the outputs
-* free and brackets each threshold.
-stop when time gt $&first_stop
-tran 50p $&t_end
-let supply = v(vdd_b)[0]
-let half = supply / 2
-meas tran smp_first when v(smp_a)=$&half rise=1 > /dev/null
-let first_smp = smp_first
-echo "supply $&supply" >> offset_trials.txt
-let phase = 0
-while phase lt 8 + verify_rounds + 1
-  let step = phase
-  let round = phase - 8
-
-  * TRIAL CODES
-  let index = 0
-  while index lt 3
-    let code_sign[index] = sign[index]
-    let code_magnitude[index] = magnitude[index]
-    if phase gt 0 and phase lt 8
-      let code_magnitude[index] = magnitude[index] + 2^(7 - phase)
-    end
-    if phase ge 8 and phase lt 8 + verify_rounds and round - 2 * floor(round / 2) eq 1
-      let code_sign[index] = across_sign[index]
-      let code_magnitude[index] = across_magnitude[index]
-    end
-    let signed[index] = (2 * code_sign[index] - 1) * code_magnitude[index]
-    let index = index + 1
-  end
-
+while stage lt 3
   * CODES
   * ladder code: +m at 128 + m, -m at 127 - m
-  let index = 0
-  foreach name d ep en
-    let code = 127 - code_magnitude[index] + code_sign[index] * (2 * code_magnitude[index] + 1)
-    let bit = floor(code / 128)
-    let volts = bit * supply
-    alter vt7$name dc = $&volts
-    let bit = floor(code / 64) - 2 * floor(code / 128)
-    let volts = bit * supply
-    alter vt6$name dc = $&volts
-    let bit = floor(code / 32) - 2 * floor(code / 64)
-    let volts = bit * supply
-    alter vt5$name dc = $&volts
-    let bit = floor(code / 16) - 2 * floor(code / 32)
-    let volts = bit * supply
-    alter vt4$name dc = $&volts
-    let bit = floor(code / 8) - 2 * floor(code / 16)
-    let volts = bit * supply
-    alter vt3$name dc = $&volts
-    let bit = floor(code / 4) - 2 * floor(code / 8)
-    let volts = bit * supply
-    alter vt2$name dc = $&volts
-    let bit = floor(code / 2) - 2 * floor(code / 4)
-    let volts = bit * supply
-    alter vt1$name dc = $&volts
-    let bit = code - 2 * floor(code / 2)
-    let volts = bit * supply
-    alter vt0$name dc = $&volts
-    let index = index + 1
-  end
-
-  if phase lt 8 + verify_rounds
-    * COUNTED WINDOWS
-    let ones[0] = 0
-    let ones[1] = 0
-    let ones[2] = 0
-    let toggled[0] = 0
-    let toggled[1] = 0
-    let toggled[2] = 0
-    let vote = 1
-    while vote le votes
-      let window = last_window + blank_windows + vote
-      let t_edge = first_smp + (window - 1) * period
-      let t_stop = t_edge + read_delay + stop_margin
-      delete all
-      stop when time gt $&t_stop
-      resume
-      let t_from = t_edge - period / 2
-      meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
-      let t_read = smp_edge + read_delay
-      meas tran out_p find v(xhalf.outp) at=$&smp_edge > /dev/null
-      meas tran out_n find v(xhalf.outn) at=$&smp_edge > /dev/null
-      meas tran q_d find v(d) at=$&t_read > /dev/null
-      meas tran q_ep find v(ep) at=$&t_read > /dev/null
-      meas tran q_en find v(en) at=$&t_read > /dev/null
-      let level = (out_p - out_n) * 1e3
-      let code_d = signed[0]
-      let code_ep = signed[1]
-      let code_en = signed[2]
-      if phase lt 8
-        echo "sar $&step $&vote $&code_d $&code_ep $&code_en $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
-      else
-        echo "verify $&round $&vote $&code_d $&code_ep $&code_en $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
-      end
-      let decided[0] = q_d gt half
-      let decided[1] = q_ep gt half
-      let decided[2] = q_en gt half
-      let index = 0
-      while index lt 3
-        let ones[index] = ones[index] + decided[index]
-        if final_above[index] eq 1 and decided[index] eq 1
-          let toggled[index] = 1
-        end
-        if final_above[index] eq 0 and decided[index] eq 0
-          let toggled[index] = 1
-        end
-        let index = index + 1
-      end
-      let vote = vote + 1
-    end
-    let last_window = last_window + blank_windows + votes
-
-    * DECISIONS
-    * A threshold above the input takes more zeros than ones, so a tie counts as below.
+  if stage gt 0
     let index = 0
-    while index lt 3
-      let above = 2 * ones[index] lt votes
-      if phase eq 0
-        let sign[index] = 1 - above
-      end
-      if phase gt 0 and phase lt 8
-        let keep = above
-        if sign[index] eq 1
-          let keep = 1 - above
-        end
-        if keep eq 1
-          let magnitude[index] = code_magnitude[index]
-        end
-      end
-      if phase ge 8 and round - 2 * floor(round / 2) eq 0
-        * one LSB beyond the held code, toward the other decision
-        let final_above[index] = above
-        let away = above ne sign[index]
-        let at_end[index] = away and magnitude[index] eq 127
-        let across_sign[index] = sign[index]
-        let across_magnitude[index] = magnitude[index]
-        if away eq 1 and at_end[index] eq 0
-          let across_magnitude[index] = magnitude[index] + 1
-        end
-        if away eq 0 and magnitude[index] gt 0
-          let across_magnitude[index] = magnitude[index] - 1
-        end
-        if away eq 0 and magnitude[index] eq 0
-          let across_sign[index] = 1 - sign[index]
-          let across_magnitude[index] = 1
-        end
-      end
-      if phase ge 8 and round - 2 * floor(round / 2) eq 1 and verified[index] eq 0
-        * a round beyond that does not toggle walks the held code there
-        if toggled[index] eq 1 and at_end[index] eq 0
-          let verified[index] = 1
-        end
-        if toggled[index] eq 0
-          let sign[index] = across_sign[index]
-          let magnitude[index] = across_magnitude[index]
-        end
+    foreach name d ep en
+      let code = ladder[index]
+      let bit = floor(code / 128)
+      let volts = bit * supply
+      alter vt7$name dc = $&volts
+      let bit = floor(code / 64) - 2 * floor(code / 128)
+      let volts = bit * supply
+      alter vt6$name dc = $&volts
+      let bit = floor(code / 32) - 2 * floor(code / 64)
+      let volts = bit * supply
+      alter vt5$name dc = $&volts
+      let bit = floor(code / 16) - 2 * floor(code / 32)
+      let volts = bit * supply
+      alter vt4$name dc = $&volts
+      let bit = floor(code / 8) - 2 * floor(code / 16)
+      let volts = bit * supply
+      alter vt3$name dc = $&volts
+      let bit = floor(code / 4) - 2 * floor(code / 8)
+      let volts = bit * supply
+      alter vt2$name dc = $&volts
+      let bit = floor(code / 2) - 2 * floor(code / 4)
+      let volts = bit * supply
+      alter vt1$name dc = $&volts
+      let bit = code - 2 * floor(code / 2)
+      let volts = bit * supply
+      alter vt0$name dc = $&volts
+      let index = index + 1
+    end
+  end
+  let ladder_d = ladder[0]
+  let ladder_ep = ladder[1]
+  let ladder_en = ladder[2]
+  echo "stage $&stage $&ladder_d $&ladder_ep $&ladder_en" >> offset_trials.txt
+
+  * FIRST TRIAL INPUT
+  * Stage 0 starts at the reference. Later stages aim between the thresholds that the curve
+  * predicts, from the trial nearest that level and the slope of all trials so far.
+  let input = 0
+  if stage gt 0
+    let target = (vecmin(predicted) + vecmax(predicted)) / 2
+    let last = total - 1
+    let mean_input = mean(inputs[0,last])
+    let mean_level = mean(levels[0,last])
+    let spread = mean((inputs[0,last] - mean_input)^2)
+    let slope = gain_guess
+    if spread gt 1e-12
+      let slope = mean((inputs[0,last] - mean_input) * (levels[0,last] - mean_level)) / spread
+    end
+    if slope lt gain_guess / 4
+      let slope = gain_guess
+    end
+    let nearest = 0
+    let index = 1
+    while index lt total
+      if abs(levels[index] - target) lt abs(levels[nearest] - target)
+        let nearest = index
       end
       let index = index + 1
     end
-    let all_verified = verified[0] and verified[1] and verified[2]
-    if phase ge 8 and round - 2 * floor(round / 2) eq 1 and all_verified eq 1
-      let phase = 8 + verify_rounds - 1
-    end
-  else
-    * THRESHOLDS IN USE
-    * The outputs are free and each trial input is held for one window. An input changes as the
-    * run resumes after a read, while the next window opens, and its level is read at the
-    * sampling edge. Each trial aims at an output level: one reach past a sampler's only side,
-    * else the middle of the widest bracket.
-    let code_d = signed[0]
-    let code_ep = signed[1]
-    let code_en = signed[2]
-    let verified_d = verified[0]
-    let verified_ep = verified[1]
-    let verified_en = verified[2]
-    echo "final $&code_d $&code_ep $&code_en $&verified_d $&verified_ep $&verified_en" >> offset_trials.txt
-    alter vequ dc = 0
-    let window = last_window + settle_windows + 1
-    let input = 0
-    let count = 0
-    while count lt max_trials
+    let input = inputs[nearest] + (target - levels[nearest]) / slope
+  end
+  alter @vstep[pwl] = [ 0 $&input 1 $&input ]
+
+  * RUN FROM THE OPERATING POINT
+  delete all
+  if stage eq 0
+    stop when time gt $&first_stop
+    tran 50p $&t_end
+    let supply = v(vdd_b)[0]
+    let half = supply / 2
+    echo "supply $&supply" >> offset_trials.txt
+    meas tran smp_first when v(smp_a)=$&half rise=1 > /dev/null
+    let first_smp = smp_first
+
+    * EQUALISED LEVEL
+    * The logic searches with the outputs equalised, so the curve is compared with the level
+    * that the samplers see then. The first window is left out.
+    let t_edge = first_smp + (equalised_windows - 1) * period
+    let t_stop = t_edge + read_delay + stop_margin
+    delete all
+    stop when time gt $&t_stop
+    resume
+    let level_eq = 0
+    let window = 2
+    while window le equalised_windows
       let t_edge = first_smp + (window - 1) * period
-      let t_stop = t_edge + read_delay + stop_margin
-      delete all
-      stop when time gt $&t_stop
-      resume
       let t_from = t_edge - period / 2
       meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
       let t_read = smp_edge + read_delay
@@ -414,93 +330,276 @@ while phase lt 8 + verify_rounds + 1
       meas tran q_ep find v(ep) at=$&t_read > /dev/null
       meas tran q_en find v(en) at=$&t_read > /dev/null
       let level = (out_p - out_n) * 1e3
-      let volts = input * 1e3
-      echo "trial $&count $&window $&volts $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
-      let inputs[count] = input
-      let levels[count] = level
-      let decided[0] = q_d gt half
-      let decided[1] = q_ep gt half
-      let decided[2] = q_en gt half
-
-      * level brackets: highest level decided 0, lowest decided 1
-      let index = 0
-      while index lt 3
-        if decided[index] eq 1
-          if has_high[index] eq 0 or level lt high[index]
-            let high[index] = level
-          end
-          let has_high[index] = 1
-        else
-          if has_low[index] eq 0 or level gt low[index]
-            let low[index] = level
-          end
-          let has_low[index] = 1
-        end
-        let index = index + 1
-      end
-
-      * next target level
-      let done = 1
-      let index = 0
-      while index lt 3
-        if done eq 1 and has_high[index] eq 0
-          let target = low[index] + reach
-          let done = 0
-        end
-        if done eq 1 and has_low[index] eq 0
-          let target = high[index] - reach
-          let done = 0
-        end
-        let index = index + 1
-      end
-      if done eq 1
-        let widest = finest
-        let index = 0
-        while index lt 3
-          if high[index] - low[index] gt widest
-            let widest = high[index] - low[index]
-            let target = (low[index] + high[index]) / 2
-            let done = 0
-          end
-          let index = index + 1
-        end
-      end
-      if done eq 1
-        break
-      end
-
-      * input for that level: slope of all trials, from the trial nearest the target
-      let slope = gain_guess
-      if count gt 0
-        let mean_input = mean(inputs[0,count])
-        let mean_level = mean(levels[0,count])
-        let spread = mean((inputs[0,count] - mean_input)^2)
-        if spread gt 1e-12
-          let slope = mean((inputs[0,count] - mean_input) * (levels[0,count] - mean_level)) / spread
-        end
-        if slope lt gain_guess / 4
-          let slope = gain_guess
-        end
-      end
-      let nearest = 0
-      let index = 1
-      while index le count
-        if abs(levels[index] - target) lt abs(levels[nearest] - target)
-          let nearest = index
-        end
-        let index = index + 1
-      end
-      let next_input = inputs[nearest] + (target - levels[nearest]) / slope
-
-      let t_change = smp_edge + change_delay
-      let t_settled = t_change + edge
-      alter @vstep[pwl] = [ 0 $&input $&t_change $&input $&t_settled $&next_input 1 $&next_input ]
-      let input = next_input
+      echo "equalised $&window $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+      let level_eq = level_eq + level / (equalised_windows - 1)
       let window = window + 1
-      let count = count + 1
+    end
+    let level_eq = floor(level_eq * 1000 + 0.5) / 1000
+    echo "level $&level_eq" >> offset_trials.txt
+    alter vequ dc = 0
+  else
+    let t_edge = first_smp + warm_windows[stage] * period
+    let t_stop = t_edge + read_delay + stop_margin
+    stop when time gt $&t_stop
+    tran 50p $&t_end
+  end
+
+  * THRESHOLD TRIALS
+  * The outputs are free and each trial input is held for one window. An input changes as the
+  * run resumes after a read, while the next window opens, and its level is read at the
+  * sampling edge. Each trial aims at an output level: just past the predicted threshold, or
+  * one reach past a sampler's only side once that has failed, else the middle of a bracket.
+  let has_low[0] = 0
+  let has_low[1] = 0
+  let has_low[2] = 0
+  let has_high[0] = 0
+  let has_high[1] = 0
+  let has_high[2] = 0
+  let window = warm_windows[stage] + 1
+  let count = 0
+  while count lt max_trials
+    let t_edge = first_smp + (window - 1) * period
+    let t_stop = t_edge + read_delay + stop_margin
+    if count gt 0 or stage eq 0
+      delete all
+      stop when time gt $&t_stop
+      resume
+    end
+    let t_from = t_edge - period / 2
+    meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
+    let t_read = smp_edge + read_delay
+    meas tran out_p find v(xhalf.outp) at=$&smp_edge > /dev/null
+    meas tran out_n find v(xhalf.outn) at=$&smp_edge > /dev/null
+    meas tran q_d find v(d) at=$&t_read > /dev/null
+    meas tran q_ep find v(ep) at=$&t_read > /dev/null
+    meas tran q_en find v(en) at=$&t_read > /dev/null
+    let level = (out_p - out_n) * 1e3
+    let volts = input * 1e3
+    echo "trial $&stage $&count $&window $&volts $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+    let inputs[total] = input
+    let levels[total] = level
+    let total = total + 1
+    let decided[0] = q_d gt half
+    let decided[1] = q_ep gt half
+    let decided[2] = q_en gt half
+
+    * level brackets: highest level decided 0, lowest decided 1
+    let index = 0
+    while index lt 3
+      if decided[index] eq 1
+        if has_high[index] eq 0 or level lt high[index]
+          let high[index] = level
+        end
+        let has_high[index] = 1
+      else
+        if has_low[index] eq 0 or level gt low[index]
+          let low[index] = level
+        end
+        let has_low[index] = 1
+      end
+      let index = index + 1
+    end
+
+    * next target level
+    * Of the samplers still unsettled, the one whose aim lies nearest the last level goes first, which
+    * keeps the steps between trials small.
+    let done = 1
+    let index = 0
+    while index lt 3
+      let allowed = finest
+      if stage eq 0 and abs((low[index] + high[index]) / 2 - level_eq) / 4 gt finest
+        let allowed = abs((low[index] + high[index]) / 2 - level_eq) / 4
+      end
+      let aim = (low[index] + high[index]) / 2
+      let unsettled = high[index] - low[index] gt allowed
+      if has_high[index] eq 0
+        let aim = low[index] + reach[stage]
+        if stage gt 0 and predicted[index] gt low[index]
+          let aim = predicted[index] + finest / 2
+        end
+        let unsettled = 1
+      end
+      if has_low[index] eq 0
+        let aim = high[index] - reach[stage]
+        if stage gt 0 and predicted[index] lt high[index]
+          let aim = predicted[index] - finest / 2
+        end
+        let unsettled = 1
+      end
+      if unsettled eq 1
+        if done eq 1 or abs(aim - level) lt abs(target - level)
+          let target = aim
+        end
+        let done = 0
+      end
+      let index = index + 1
+    end
+    if done eq 1
+      break
+    end
+
+    * input for that level: slope of all trials, from the last trial
+    * The level of a window follows the inputs of a few windows before it by up to 10 % of a
+    * large step, so the last trial is the anchor. From the nearest one a bisection stalled.
+    let slope = gain_guess
+    if total gt 1
+      let last = total - 1
+      let mean_input = mean(inputs[0,last])
+      let mean_level = mean(levels[0,last])
+      let spread = mean((inputs[0,last] - mean_input)^2)
+      if spread gt 1e-12
+        let slope = mean((inputs[0,last] - mean_input) * (levels[0,last] - mean_level)) / spread
+      end
+      if slope lt gain_guess / 4
+        let slope = gain_guess
+      end
+    end
+    let next_input = input + (target - level) / slope
+
+    let t_change = smp_edge + change_delay
+    let t_settled = t_change + edge
+    alter @vstep[pwl] = [ 0 $&input $&t_change $&input $&t_settled $&next_input 1 $&next_input ]
+    let input = next_input
+    let window = window + 1
+    let count = count + 1
+  end
+
+  * CURVE POINT
+  * A sampler left without a bracket gets a point one reach past its only side, and the post
+  * script fails the run.
+  if stage lt 2
+    let index = 0
+    while index lt 3
+      let threshold = (low[index] + high[index]) / 2
+      if has_high[index] eq 0
+        let threshold = low[index] + reach[stage]
+      end
+      if has_low[index] eq 0
+        let threshold = high[index] - reach[stage]
+      end
+      let threshold = floor(threshold * 1000 + 0.5) / 1000
+      if stage eq 0
+        let curve_from[index] = threshold
+      else
+        let curve_to[index] = threshold
+        let curve_code[index] = ladder[index]
+      end
+      let index = index + 1
+    end
+    if stage eq 0
+      let value_d = curve_from[0]
+      let value_ep = curve_from[1]
+      let value_en = curve_from[2]
+    else
+      let value_d = curve_to[0]
+      let value_ep = curve_to[1]
+      let value_en = curve_to[2]
+    end
+    echo "curve $&stage $&ladder_d $&ladder_ep $&ladder_en $&value_d $&value_ep $&value_en" >> offset_trials.txt
+  end
+
+  * LOGIC'S SEARCH ON THE CURVE
+  * After stage 0 the curve is the measured point at +0 with the guessed step, and the search's
+  * end on it becomes stage 1's code, never +0 itself. After stage 1 the curve is the line through
+  * both points. Every vote of a step agrees, so the search goes by the sign of the threshold
+  * against the equalised level: sign at +0, then magnitude bits 6 to 0, then verify rounds at the
+  * held code and one LSB beyond it toward the other decision, as in the logic's VERIFY state
+  * until its time-out.
+  if stage lt 2
+    let index = 0
+    while index lt 3
+      let slope = lsb_guess
+      if stage eq 1
+        let slope = (curve_to[index] - curve_from[index]) / (curve_code[index] - 128)
+      end
+      let trial_code = 128
+      let threshold = curve_from[index] + slope * (trial_code - 128)
+      let above = threshold gt level_eq
+      let sign_bit = 1 - above
+      let magnitude = 0
+      let step = 1
+      while step lt 8
+        let trial_magnitude = magnitude + 2^(7 - step)
+        let trial_code = 127 - trial_magnitude + sign_bit * (2 * trial_magnitude + 1)
+        let threshold = curve_from[index] + slope * (trial_code - 128)
+        let above = threshold gt level_eq
+        let keep = above
+        if sign_bit eq 1
+          let keep = 1 - above
+        end
+        if keep eq 1
+          let magnitude = trial_magnitude
+        end
+        let step = step + 1
+      end
+
+      let verified = 0
+      let round = 0
+      while round lt verify_rounds
+        if verified eq 0
+          let trial_code = 127 - magnitude + sign_bit * (2 * magnitude + 1)
+          let threshold = curve_from[index] + slope * (trial_code - 128)
+          let final_above = threshold gt level_eq
+          let away = final_above ne sign_bit
+          let at_end = away and magnitude eq 127
+          let beyond_sign = sign_bit
+          let beyond_magnitude = magnitude
+          if away eq 1 and at_end eq 0
+            let beyond_magnitude = magnitude + 1
+          end
+          if away eq 0 and magnitude gt 0
+            let beyond_magnitude = magnitude - 1
+          end
+          if away eq 0 and magnitude eq 0
+            let beyond_sign = 1 - sign_bit
+            let beyond_magnitude = 1
+          end
+          let trial_code = 127 - beyond_magnitude + beyond_sign * (2 * beyond_magnitude + 1)
+          let threshold = curve_from[index] + slope * (trial_code - 128)
+          let above = threshold gt level_eq
+          let toggles = above ne final_above
+          if toggles eq 1 and at_end eq 0
+            let verified = 1
+          end
+          if toggles eq 0
+            let sign_bit = beyond_sign
+            let magnitude = beyond_magnitude
+          end
+        end
+        let round = round + 2
+      end
+
+      let code = 127 - magnitude + sign_bit * (2 * magnitude + 1)
+      if stage eq 0 and code eq 128
+        let code = 129
+        if curve_from[index] gt level_eq
+          let code = 127
+        end
+      end
+      let final_code[index] = (2 * sign_bit - 1) * magnitude
+      let final_flag[index] = verified
+      let ladder[index] = code
+      let predicted[index] = curve_from[index] + slope * (code - 128)
+      let index = index + 1
     end
   end
-  let phase = phase + 1
+
+  * FINAL CODES
+  * Where the search ends on stage 1's codes, stage 1's trials are the residual's and stage 2
+  * is left out.
+  if stage eq 1
+    let value_d = final_code[0]
+    let value_ep = final_code[1]
+    let value_en = final_code[2]
+    let flag_d = final_flag[0]
+    let flag_ep = final_flag[1]
+    let flag_en = final_flag[2]
+    echo "final $&value_d $&value_ep $&value_en $&flag_d $&flag_ep $&flag_en" >> offset_trials.txt
+    if ladder[0] eq curve_code[0] and ladder[1] eq curve_code[1] and ladder[2] eq curve_code[2]
+      let stage = stage + 1
+    end
+  end
+  let stage = stage + 1
 end
 echo "end" >> offset_trials.txt
 .endc

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Residual offsets of the three samplers after the offset search and verify, from the offset bench's log."""
+"""Residual offsets of the three samplers after the logic's offset search and verify, replayed on
+each sampler's threshold curve, from the offset bench's log."""
 import argparse
 import math
 import os
@@ -12,9 +13,11 @@ MAGNITUDE_BITS = 7
 LARGEST = (1 << MAGNITUDE_BITS) - 1
 VOTES = 4
 VERIFY_ROUNDS = 6             # three rounds beyond the held code before the logic's time-out
+STAGES = 3
 LOW, HIGH = 0.2, 0.8          # decided levels of q, fractions of the supply
 LOG_NAME = "offset_trials.txt"
 HISTORY_SPREAD_MV = 1.0       # a threshold after one history counts when bracketed this closely
+ROUNDING_MV = 0.002           # the deck prints levels it has rounded to 1 uV
 
 
 class OffsetError(Exception):
@@ -47,20 +50,22 @@ def _code(value, where):
     return (0 if math.copysign(1.0, value) < 0 else 1, magnitude)
 
 
+def _ladder(value, where):
+    code = _whole(value, where)
+    if not 0 <= code <= 2 * LARGEST + 1:
+        raise OffsetError(f"{where}: ladder code {code} out of range")
+    return code
+
+
 def _flag(value, where):
     if value not in (0.0, 1.0):
         raise OffsetError(f"{where}: flag {value:g} is not 0 or 1")
     return int(value)
 
 
-def _window_row(values, where):
-    return {"number": _whole(values[0], where), "vote": _whole(values[1], where),
-            "codes": [_code(value, where) for value in values[2:5]],
-            "level": values[5], "q": values[6:9]}
-
-
 def read_log(path):
-    """Supply, search and verify rows, final codes, verify flags and trial rows of one run."""
+    """Supply, equalised windows and level, each stage's codes and trials, the curve points, final
+    codes and verify flags of one run."""
     path = Path(path)
     if not path.is_file():
         raise OffsetError(f"no bench log {path}")
@@ -69,30 +74,51 @@ def read_log(path):
         raise OffsetError(f"{path}: not an offset bench log")
     if lines[-1] != ["end"]:
         raise OffsetError(f"{path}: the run stopped before the end of its log")
-    log = {"supply": None, "search": [], "verify": [], "final": None, "verified": None, "trials": []}
+    log = {"supply": None, "equalised": [], "level": None, "stages": [], "curves": [],
+           "final": None, "verified": None}
     for number, fields in enumerate(lines[1:-1], start=2):
         where = f"{path}:{number}"
         kind, rest = fields[0], fields[1:]
         if kind == "supply":
             (log["supply"],) = _numbers(rest, 1, where)
-        elif kind == "sar":
-            log["search"].append(_window_row(_numbers(rest, 9, where), where))
-        elif kind == "verify":
-            log["verify"].append(_window_row(_numbers(rest, 9, where), where))
+        elif kind == "equalised":
+            values = _numbers(rest, 5, where)
+            log["equalised"].append({"window": _whole(values[0], where), "level": values[1], "q": values[2:]})
+        elif kind == "level":
+            (log["level"],) = _numbers(rest, 1, where)
+        elif kind == "stage":
+            values = _numbers(rest, 4, where)
+            if _whole(values[0], where) != len(log["stages"]):
+                raise OffsetError(f"{where}: stage {values[0]:g} out of order")
+            log["stages"].append({"codes": [_ladder(value, where) for value in values[1:]], "trials": []})
+        elif kind == "trial":
+            values = _numbers(rest, 8, where)
+            if not log["stages"] or _whole(values[0], where) != len(log["stages"]) - 1:
+                raise OffsetError(f"{where}: trial outside its stage")
+            log["stages"][-1]["trials"].append({"count": _whole(values[1], where), "window": _whole(values[2], where),
+                                                "input": values[3], "level": values[4], "q": values[5:]})
+        elif kind == "curve":
+            values = _numbers(rest, 7, where)
+            if _whole(values[0], where) != len(log["curves"]):
+                raise OffsetError(f"{where}: curve point {values[0]:g} out of order")
+            log["curves"].append({"codes": [_ladder(value, where) for value in values[1:4]],
+                                  "thresholds": values[4:]})
         elif kind == "final":
             values = _numbers(rest, 6, where)
             log["final"] = [_code(value, where) for value in values[:3]]
             log["verified"] = [_flag(value, where) for value in values[3:]]
-        elif kind == "trial":
-            values = _numbers(rest, 7, where)
-            log["trials"].append({"count": _whole(values[0], where), "window": _whole(values[1], where),
-                                  "input": values[2], "level": values[3], "q": values[4:7]})
         else:
             raise OffsetError(f"{where}: unknown record {kind!r}")
     if log["supply"] is None or log["supply"] <= 0:
         raise OffsetError(f"{path}: no supply")
+    if log["level"] is None or not log["equalised"]:
+        raise OffsetError(f"{path}: no equalised level")
+    if len(log["curves"]) != 2:
+        raise OffsetError(f"{path}: {len(log['curves'])} curve points a sampler, expected 2")
     if log["final"] is None:
         raise OffsetError(f"{path}: no final codes")
+    if not 2 <= len(log["stages"]) <= STAGES:
+        raise OffsetError(f"{path}: {len(log['stages'])} stages, expected 2 or 3")
     return log
 
 
@@ -104,40 +130,22 @@ def decision(volts, supply):
     raise OffsetError(f"q undecided at {volts:.3f} V")
 
 
-def signed(code):
-    sign, magnitude = code
-    return magnitude if sign else -magnitude
-
-
 def text(code):
     return ("" if code[0] else "-") + str(code[1])
 
 
-def _phases(rows, count, what):
-    """Rows grouped by phase number, each phase with votes 1 to VOTES in order."""
-    numbers = sorted({row["number"] for row in rows})
-    if numbers != list(range(len(numbers))) or not count[0] <= len(numbers) <= count[1]:
-        raise OffsetError(f"{what} {numbers}, expected 0 to between {count[0] - 1} and {count[1] - 1}")
-    phases = []
-    for number in numbers:
-        own = [row for row in rows if row["number"] == number]
-        if [row["vote"] for row in own] != list(range(1, VOTES + 1)):
-            raise OffsetError(f"{what} {number}: votes {[row['vote'] for row in own]}, expected 1 to {VOTES}")
-        phases.append(own)
-    return phases
+def ladder(code):
+    """Offset-binary ladder code: +m at 128 + m, -m at 127 - m."""
+    sign, magnitude = code
+    return LARGEST + 1 + magnitude if sign else LARGEST - magnitude
 
 
-def _check_codes(own, expected, where):
-    for row in own:
-        if row["codes"] != expected:
-            raise OffsetError(f"{where}: codes {' '.join(text(code) for code in row['codes'])}, "
-                              f"the logic gives {' '.join(text(code) for code in expected)}")
+# LOGIC'S SEARCH
+# decide(index, code) gives the VOTES counted decisions of a sampler at a sign-magnitude code.
 
-
-def above(own, index, supply):
+def above(bits):
     """Majority of the counted decisions below the input's level; a tie counts as not above."""
-    ones = sum(decision(row["q"][index], supply) for row in own)
-    return 2 * ones < VOTES
+    return 2 * sum(bits) < VOTES
 
 
 def across(code, threshold_above):
@@ -151,16 +159,14 @@ def across(code, threshold_above):
     return (sign, magnitude - 1)
 
 
-def replay_search(rows, supply):
-    """Codes of the logic's sign-magnitude search from the logged decisions, checked against the
-    codes that the bench applied. The search starts at +0."""
+def search(decide):
+    """Codes at the end of the logic's sign-magnitude search, which starts at +0."""
     codes = [(1, 0)] * len(SAMPLERS)
-    for step, own in enumerate(_phases(rows, (SEARCH_STEPS, SEARCH_STEPS), "search steps")):
+    for step in range(SEARCH_STEPS):
         weight = 0 if step == 0 else 1 << (MAGNITUDE_BITS - step)
         trial = [(sign, magnitude + weight) for sign, magnitude in codes]
-        _check_codes(own, trial, f"search step {step}")
         for index in range(len(SAMPLERS)):
-            threshold_above = above(own, index, supply)
+            threshold_above = above(decide(index, trial[index]))
             if step == 0:
                 codes[index] = (int(not threshold_above), 0)
             elif threshold_above != trial[index][0]:
@@ -168,40 +174,42 @@ def replay_search(rows, supply):
     return codes
 
 
-def replay_verify(rows, codes, supply):
-    """Held codes and verify flags after the logic's verify rounds. Even rounds count at the held
+def verify(decide, codes):
+    """Held codes, verify flags and rounds run of the logic's verify. Even rounds count at the held
     code, odd rounds one LSB beyond it. A round beyond in which no decision differs from the held
-    code's majority walks the held code there, and one that differs verifies the sampler."""
+    code's majority walks the held code there, and one that differs verifies the sampler. Rounds
+    go on until every sampler is verified or the time-out."""
     codes = list(codes)
-    phases = _phases(rows, (2, VERIFY_ROUNDS), "verify rounds")
-    if len(phases) % 2:
-        raise OffsetError(f"{len(phases)} verify rounds, expected an even count")
-    held_above = [False] * len(SAMPLERS)
-    beyond = list(codes)
     verified = [0] * len(SAMPLERS)
-    for number, own in enumerate(phases):
-        if number % 2 == 0:
-            _check_codes(own, codes, f"verify round {number}")
-            for index in range(len(SAMPLERS)):
-                held_above[index] = above(own, index, supply)
-                beyond[index] = across(codes[index], held_above[index])
-            continue
-        _check_codes(own, beyond, f"verify round {number}")
+    rounds = 0
+    while rounds < VERIFY_ROUNDS and not all(verified):
+        held_above = [above(decide(index, code)) for index, code in enumerate(codes)]
+        beyond = [across(code, held) for code, held in zip(codes, held_above)]
         for index in range(len(SAMPLERS)):
             if verified[index]:
                 continue
-            bits = [decision(row["q"][index], supply) for row in own]
-            toggles = any(bit == int(held_above[index]) for bit in bits)
+            toggles = any(bit == int(held_above[index]) for bit in decide(index, beyond[index]))
             if toggles and beyond[index] != codes[index]:
                 verified[index] = 1
             elif not toggles:
                 codes[index] = beyond[index]
-        if all(verified) and number < len(phases) - 1:
-            raise OffsetError(f"verify went on after round {number}, where every sampler was verified")
-    if not all(verified) and len(phases) != VERIFY_ROUNDS:
-        raise OffsetError(f"verify stopped after {len(phases)} rounds with a sampler unverified")
-    return codes, verified
+        rounds += 2
+    return codes, verified, rounds
 
+
+def on_line(curves, level):
+    """Decisions of the logic's counted windows on the line through each sampler's two curve
+    points, every vote alike: 1 where the threshold lies below the equalised level."""
+    def decide(index, code):
+        (from_code, from_mv), (to_code, to_mv) = [(curve["codes"][index], curve["thresholds"][index])
+                                                  for curve in curves]
+        slope = (to_mv - from_mv) / (to_code - from_code)
+        threshold = from_mv + slope * (ladder(code) - from_code)
+        return [0 if threshold > level else 1] * VOTES
+    return decide
+
+
+# THRESHOLDS
 
 def threshold(levels, decisions):
     """Output level (mV) at which a sampler's decision flips, half the width of the interval
@@ -220,6 +228,15 @@ def threshold(levels, decisions):
     return worst, (top_zero - bottom_one) / 2, True
 
 
+def midpoint(levels, decisions):
+    """Middle of the highest level decided 0 and the lowest decided 1, as the deck takes a curve
+    point."""
+    threshold(levels, decisions)
+    zeros = [level for level, bit in zip(levels, decisions) if bit == 0]
+    ones = [level for level, bit in zip(levels, decisions) if bit == 1]
+    return (max(zeros) + min(ones)) / 2
+
+
 def after_history(levels, decisions):
     """Thresholds after a decision of 0 and after a 1, each from the trials that follow one, or
     None where those trials do not bracket it."""
@@ -231,34 +248,89 @@ def after_history(levels, decisions):
     return found
 
 
+def _trial_bits(trials, index, supply):
+    return [decision(trial["q"][index], supply) for trial in trials]
+
+
+def _check_trials(stage, number):
+    trials = stage["trials"]
+    if len(trials) < 2:
+        raise OffsetError(f"stage {number}: {len(trials)} trials, at least 2 needed")
+    if [trial["count"] for trial in trials] != list(range(len(trials))):
+        raise OffsetError(f"stage {number}: trials out of order")
+    windows = [trial["window"] for trial in trials]
+    if any(later <= earlier for earlier, later in zip(windows, windows[1:])):
+        raise OffsetError(f"stage {number}: trial windows out of order")
+
+
 def residuals(log):
-    """Final codes, verify flags, and for each sampler the threshold in use farthest from zero:
-    over all trials, and over the trials after a 0 and after a 1 where those bracket it closely,
-    since a decision shifts the next one's threshold."""
-    searched = replay_search(log["search"], log["supply"])
-    final, verified = replay_verify(log["verify"], searched, log["supply"])
+    """Final codes, verify flags, curve slopes, and for each sampler the threshold in use farthest
+    from zero at the final code: over all its trials, and over the trials after a 0 and after a 1
+    where those bracket it closely, since a decision shifts the next one's threshold."""
+    supply, stages, curves = log["supply"], log["stages"], log["curves"]
+
+    # equalised level
+    level = sum(row["level"] for row in log["equalised"]) / len(log["equalised"])
+    if abs(level - log["level"]) > ROUNDING_MV:
+        raise OffsetError(f"equalised level {log['level']:.3f} mV, its windows give {level:.3f} mV")
+
+    # curve points
+    if stages[0]["codes"] != [LARGEST + 1] * len(SAMPLERS):
+        raise OffsetError(f"stage 0 at ladder codes {stages[0]['codes']}, expected +0")
+    for number, curve in enumerate(curves):
+        stage = stages[number]
+        _check_trials(stage, number)
+        if curve["codes"] != stage["codes"]:
+            raise OffsetError(f"curve point {number} at ladder codes {curve['codes']}, its stage ran at {stage['codes']}")
+        levels = [trial["level"] for trial in stage["trials"]]
+        for index, name in enumerate(SAMPLERS):
+            try:
+                found = midpoint(levels, _trial_bits(stage["trials"], index, supply))
+            except OffsetError as error:
+                raise OffsetError(f"stage {number}, sampler {name}: {error}") from None
+            if abs(found - curve["thresholds"][index]) > ROUNDING_MV:
+                raise OffsetError(f"stage {number}, sampler {name}: curve point {curve['thresholds'][index]:.3f} mV, "
+                                  f"its trials give {found:.3f} mV")
+    for index, name in enumerate(SAMPLERS):
+        if curves[1]["codes"][index] == curves[0]["codes"][index]:
+            raise OffsetError(f"sampler {name}: both curve points at ladder code {curves[0]['codes'][index]}")
+
+    # search and verify on the curve
+    decide = on_line(curves, log["level"])
+    final, verified, _ = verify(decide, search(decide))
     if final != log["final"]:
         raise OffsetError(f"final codes {' '.join(text(code) for code in log['final'])}, "
                           f"the logic gives {' '.join(text(code) for code in final)}")
     if verified != log["verified"]:
         raise OffsetError(f"verify flags {log['verified']}, the logic gives {verified}")
-    trials = log["trials"]
-    if len(trials) < 2:
-        raise OffsetError(f"{len(trials)} trials, at least 2 needed")
-    if [trial["count"] for trial in trials] != list(range(len(trials))):
-        raise OffsetError("trials out of order")
-    levels = [trial["level"] for trial in trials]
+
+    # residual at the final codes
+    final_ladder = [ladder(code) for code in final]
+    if len(stages) == STAGES:
+        if final_ladder == stages[1]["codes"]:
+            raise OffsetError("stage 2 ran at stage 1's codes")
+    elif final_ladder != stages[1]["codes"]:
+        raise OffsetError(f"no stage at the final ladder codes {final_ladder}")
+    last = stages[-1]
+    if last["codes"] != final_ladder:
+        raise OffsetError(f"residual trials at ladder codes {last['codes']}, the final codes are {final_ladder}")
+    _check_trials(last, len(stages) - 1)
+    levels = [trial["level"] for trial in last["trials"]]
     result = {}
     for index, name in enumerate(SAMPLERS):
-        bits = [decision(trial["q"][index], log["supply"]) for trial in trials]
+        bits = _trial_bits(last["trials"], index, supply)
         try:
             overall = threshold(levels, bits)
         except OffsetError as error:
             raise OffsetError(f"sampler {name}: {error}") from None
         history = after_history(levels, bits)
         candidates = [overall] + [found for found in history.values() if found and found[1] <= HISTORY_SPREAD_MV]
+        (from_code, from_mv), (to_code, to_mv) = [(curve["codes"][index], curve["thresholds"][index])
+                                                  for curve in curves]
         result[name] = {"threshold": max(candidates, key=lambda found: abs(found[0])),
-                        "overall": overall, "after": history}
+                        "overall": overall, "after": history,
+                        "step": (to_mv - from_mv) / (to_code - from_code),
+                        "sign_votes": [decision(row["q"][index], supply) for row in log["equalised"]]}
     return final, verified, result
 
 
@@ -271,7 +343,8 @@ def main():
         print("error: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        final, verified, result = residuals(read_log(Path(folder) / LOG_NAME))
+        log = read_log(Path(folder) / LOG_NAME)
+        final, verified, result = residuals(log)
     except OffsetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -280,18 +353,24 @@ def main():
     for name, flag in zip(SAMPLERS, verified):
         if not flag:
             print(f"note: sampler {name} was not verified, so the logic raises its wire's fail bit")
-    for name in SAMPLERS:
-        value, spread, overlap = result[name]["threshold"]
+    sign_above = on_line(log["curves"], log["level"])
+    for index, name in enumerate(SAMPLERS):
+        found = result[name]
+        value, spread, overlap = found["threshold"]
         print(f"residual_{name}_mv = {value:.3f}")
+        print(f"note: sampler {name} curve step {found['step']:.3f} mV a code")
+        votes = found["sign_votes"]
+        if (2 * sum(votes) < len(votes)) != above(sign_above(index, (1, 0))):
+            print(f"note: sampler {name} at +0 with the outputs equalised voted {votes}, "
+                  f"against the curve's sign")
         if overlap:
             print(f"note: sampler {name} decided both ways over {2 * spread:.3f} mV; the end farther from zero stands")
         else:
             print(f"note: sampler {name} flips within {spread:.3f} mV of that level")
-        after = result[name]["after"]
         for before in (0, 1):
-            if after[before]:
-                print(f"note: sampler {name} after a {before} flips at {after[before][0]:.3f} "
-                      f"within {after[before][1]:.3f} mV")
+            if found["after"][before]:
+                print(f"note: sampler {name} after a {before} flips at {found['after'][before][0]:.3f} "
+                      f"within {found['after'][before][1]:.3f} mV")
     print(f"residual_mv = {max(abs(found['threshold'][0]) for found in result.values()):.3f}")
     return 0
 
