@@ -8,53 +8,46 @@ import offset_post as post
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "offset_post.py"
 ONE, ZERO = "1.79999", "-2.1E-05"
+LEVEL = -0.2
+EQUALISED = (-0.25, -0.2, -0.15)
 
-# SEARCH AND VERIFY CASE
-# Samplers d, ep and en need codes of about +6.5, -3.2 and +2.5. The en sampler's step at +2
-# decides 0 by a majority, so the search ends at +1 and the verify walks it to +2.
-SEARCH = [
-    ((0, 0, 0), ("1111", "0000", "1010")),
-    ((64, -64, 64), ("0000", "1111", "0000")),
-    ((32, -32, 32), ("0000", "1111", "0000")),
-    ((16, -16, 16), ("0000", "1111", "0000")),
-    ((8, -8, 8), ("0000", "1111", "0000")),
-    ((4, -4, 4), ("1111", "1111", "0000")),
-    ((6, -2, 2), ("1111", "0000", "0001")),
-    ((7, -3, 1), ("0000", "0000", "1111")),
-]
-VERIFY = [
-    ((6, -3, 1), ("1111", "0000", "1111")),
-    ((7, -4, 2), ("0000", "1111", "1111")),
-    ((6, -3, 2), ("1111", "0000", "1111")),
-    ((7, -4, 3), ("0000", "1111", "0000")),
-]
-FINAL = "final 6 -3 2 1 1 1"
-
-# levels in mV and decisions of d, ep, en: thresholds 3.0, -5.2 and 0.4 mV
-TRIALS = [
-    (24.0, "111"), (12.0, "111"), (0.0, "010"), (-12.0, "000"), (-6.0, "000"), (-5.4, "000"),
-    (-5.0, "010"), (2.8, "011"), (3.2, "111"), (0.2, "010"), (0.6, "011"),
-]
+# CURVE CASE
+# Three mV a code on every sampler. At +0 the thresholds of d, ep and en are 20.3, -9.0 and 1.0 mV,
+# so against -0.2 mV the logic ends at -5, +2 and -0 (ladder codes 122, 130 and 127), all verified.
+STAGE_0 = ((128, 128, 128), (20.3, -9.0, 1.0))
+STAGE_1 = ((123, 130, 127), (5.3, -3.0, -2.0))
+STAGE_2 = ((122, 130, 127), (2.6, -3.2, -0.9))
+FINAL = "final -5 2 -0 1 1 1"
 
 
-def phase_rows(kind, number, codes, decisions):
+def trial_rows(stage, thresholds):
+    """Trials 0.3 mV either side of each threshold, alternating sides."""
+    levels = []
+    for threshold in thresholds:
+        levels += [threshold + 0.3, threshold - 0.3]
     rows = []
-    for vote in range(4):
-        q = [ONE if bits[vote] == "1" else ZERO for bits in decisions]
-        rows.append(f"{kind} {number} {vote + 1} {' '.join(str(c) for c in codes)} 0.01 {' '.join(q)}")
+    for count, level in enumerate(levels):
+        q = [ONE if level > threshold else ZERO for threshold in thresholds]
+        rows.append(f"trial {stage} {count} {6 + count} {level / 2:.4f} {level:.4f} {' '.join(q)}")
     return rows
 
 
-def log_text(search=SEARCH, verify=VERIFY, final=FINAL, trials=TRIALS):
-    lines = ["bench offset", "supply 1.8"]
-    for step, (codes, decisions) in enumerate(search):
-        lines += phase_rows("sar", step, codes, decisions)
-    for number, (codes, decisions) in enumerate(verify):
-        lines += phase_rows("verify", number, codes, decisions)
-    lines.append(final)
-    for count, (level, bits) in enumerate(trials):
-        q = [ONE if bit == "1" else ZERO for bit in bits]
-        lines.append(f"trial {count} {7 + count} {level / 2:.4f} {level:.4f} {' '.join(q)}")
+def log_text(stages=(STAGE_0, STAGE_1, STAGE_2), curves=None, final=FINAL, level=LEVEL, equalised=EQUALISED):
+    curves = curves if curves is not None else stages[:2]
+    lines = ["bench offset", "stage 0 128 128 128", "supply 1.8"]
+    for window, value in enumerate(equalised, start=2):
+        lines.append(f"equalised {window} {value} {ZERO} {ONE} {ZERO}")
+    lines.append(f"level {level}")
+    for number, (codes, thresholds) in enumerate(stages):
+        if number > 0:
+            lines.append(f"stage {number} {' '.join(str(code) for code in codes)}")
+        lines += trial_rows(number, thresholds)
+        if number < 2:
+            curve_codes, curve_values = curves[number]
+            lines.append(f"curve {number} {' '.join(str(code) for code in curve_codes)} "
+                         f"{' '.join(str(value) for value in curve_values)}")
+        if number == 1:
+            lines.append(final)
     lines.append("end")
     return "\n".join(lines) + "\n"
 
@@ -65,48 +58,77 @@ def run_text(tmp_path, text):
 
 
 def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+    return {line.split(" = ")[0]: line.split(" = ")[1] for line in text.splitlines() if " = " in line}
 
 
-def test_known_search_verify_and_thresholds(tmp_path):
+def test_known_codes_and_residuals(tmp_path):
     done = run_text(tmp_path, log_text())
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert [found["code_d"], found["code_ep"], found["code_en"]] == [6, -3, 2]
-    assert found["residual_d_mv"] == pytest.approx(3.0)
-    assert found["residual_ep_mv"] == pytest.approx(-5.2)
-    assert found["residual_en_mv"] == pytest.approx(0.4)
-    assert found["residual_mv"] == pytest.approx(5.2)
+    assert [found["code_d"], found["code_ep"], found["code_en"]] == ["-5", "2", "-0"]
+    assert float(found["residual_d_mv"]) == pytest.approx(2.6)
+    assert float(found["residual_ep_mv"]) == pytest.approx(-3.2)
+    assert float(found["residual_en_mv"]) == pytest.approx(-0.9)
+    assert float(found["residual_mv"]) == pytest.approx(3.2)
+    assert "curve step 3.000 mV" in done.stdout
     assert "not verified" not in done.stdout
+    assert "against the curve's sign" not in done.stdout
 
 
-def test_worst_sampler_first(tmp_path):
-    swapped = [(-level, "".join("1" if bit == "0" else "0" for bit in bits)) for level, bits in TRIALS]
-    done = run_text(tmp_path, log_text(trials=swapped))
+def test_search_ending_on_stage_1_codes_measures_there(tmp_path):
+    stage_1 = ((122, 130, 127), (2.3, -3.0, -2.0))
+    done = run_text(tmp_path, log_text(stages=(STAGE_0, stage_1)))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["residual_d_mv"] == pytest.approx(-3.0)
-    assert found["residual_ep_mv"] == pytest.approx(5.2)
-    assert found["residual_mv"] == pytest.approx(5.2)
+    assert [found["code_d"], found["code_ep"], found["code_en"]] == ["-5", "2", "-0"]
+    assert float(found["residual_d_mv"]) == pytest.approx(2.3)
+    assert float(found["residual_mv"]) == pytest.approx(3.0)
 
 
-def test_search_starts_at_plus_zero_and_ties_count_as_ones(tmp_path):
-    (tmp_path / post.LOG_NAME).write_text(log_text())
-    log = post.read_log(tmp_path / post.LOG_NAME)
-    assert log["search"][0]["codes"] == [(1, 0)] * 3
-    assert post.replay_search(log["search"], 1.8) == [(1, 6), (0, 3), (1, 1)]
-
-
-def test_sign_of_zero_is_checked(tmp_path):
-    search = [((0, 0, 0), ("1111", "0000", "0000"))]
-    search += [((64 >> step, -(64 >> step), -(64 >> step)), ("0000", "1111", "1111")) for step in range(7)]
-    verify = [((0, "-0", "-0"), ("1111", "0000", "0000")), ((1, -1, -1), ("0000", "1111", "1111"))]
-    done = run_text(tmp_path, log_text(search=search, verify=verify, final="final 0 -0 -0 1 1 1"))
+@pytest.mark.parametrize("thresholds, worst", [
+    ((3.5, -2.6, -1.9), 3.5), ((2.6, -3.5, -1.9), 3.5), ((2.6, -1.9, -3.5), 3.5), ((-1.9, 2.6, 3.5), 3.5),
+])
+def test_worst_sampler_in_any_place(tmp_path, thresholds, worst):
+    done = run_text(tmp_path, log_text(stages=(STAGE_0, STAGE_1, (STAGE_2[0], thresholds))))
     assert done.returncode == 0, done.stderr
-    assert "code_ep = -0" in done.stdout
-    done = run_text(tmp_path, log_text(search=search, verify=verify, final="final 0 0 -0 1 1 1"))
-    assert done.returncode != 0
-    assert "the logic gives" in done.stderr
+    assert float(figures(done.stdout)["residual_mv"]) == pytest.approx(worst)
+
+
+def test_curve_of_half_or_swapped_step_gives_other_codes():
+    curves = [{"codes": list(codes), "thresholds": list(values)} for codes, values in (STAGE_0, STAGE_1)]
+    decide = post.on_line(curves, LEVEL)
+    assert post.verify(decide, post.search(decide))[:2] == ([(0, 5), (1, 2), (0, 0)], [1, 1, 1])
+    halved = [dict(curves[0]), {"codes": curves[1]["codes"], "thresholds": [12.8, -6.0, -0.5]}]
+    decide = post.on_line(halved, LEVEL)
+    assert post.search(decide) == [(0, 12), (1, 5), (0, 0)]
+    swapped = [dict(curves[0]), {"codes": curves[1]["codes"], "thresholds": [35.3, -15.0, 4.0]}]
+    decide = post.on_line(swapped, LEVEL)
+    codes, verified, rounds = post.verify(decide, post.search(decide))
+    assert codes == [(0, 127), (1, 127), (0, 127)]
+    assert verified == [0, 0, 0]
+    assert rounds == post.VERIFY_ROUNDS
+
+
+def table(decisions):
+    """Decisions from a table of (sampler, code) to the vote strings that successive calls give."""
+    calls = {}
+
+    def decide(index, code):
+        key = (index, code)
+        answers = decisions[key]
+        taken = calls.get(key, 0)
+        calls[key] = taken + 1
+        return [int(bit) for bit in answers[min(taken, len(answers) - 1)]]
+    return decide
+
+
+def test_search_starts_at_plus_zero_and_ties_count_as_not_above():
+    decisions = {(index, (1, 0)): ["1111"] for index in range(3)}
+    for index, below in enumerate((6, 3, 1)):
+        for magnitude in range(1, 128):
+            decisions[(index, (1, magnitude))] = ["1111" if magnitude <= below else "0000"]
+    decisions[(2, (1, 2))] = ["0011"]
+    assert post.search(table(decisions)) == [(1, 6), (1, 3), (1, 2)]
 
 
 def test_one_lsb_beyond():
@@ -119,33 +141,23 @@ def test_one_lsb_beyond():
     assert post.across((1, 127), False) == (1, 127)
 
 
-def verify_rows(rounds):
-    return [{"number": number, "vote": vote + 1, "codes": list(codes),
-             "q": [1.8 if bits[vote] == "1" else 0.0 for bits in decisions]}
-            for number, (codes, decisions) in enumerate(rounds) for vote in range(4)]
-
-
 def test_end_of_range_is_never_verified():
-    held = [(1, 127), (0, 3), (1, 2)]
-    rounds = []
-    for number in range(post.VERIFY_ROUNDS):
-        if number % 2 == 0:
-            rounds.append((held, ("1111", "0000", "1111")))
-        else:
-            rounds.append(([(1, 127), (0, 4), (1, 3)], ("1111", "1111", "0000")))
-    assert post.replay_verify(verify_rows(rounds), held, 1.8) == (held, [0, 1, 1])
-    with pytest.raises(post.OffsetError, match="unverified"):
-        post.replay_verify(verify_rows(rounds[:4]), held, 1.8)
+    decisions = {(0, (1, 127)): ["1111"], (1, (0, 3)): ["0000"], (1, (0, 4)): ["1111"],
+                 (2, (1, 2)): ["1111"], (2, (1, 3)): ["0000"]}
+    codes, verified, rounds = post.verify(table(decisions), [(1, 127), (0, 3), (1, 2)])
+    assert codes == [(1, 127), (0, 3), (1, 2)]
+    assert verified == [0, 1, 1]
+    assert rounds == post.VERIFY_ROUNDS
 
 
-def test_walk_moves_the_held_code():
-    held = [(1, 6), (0, 3), (1, 1)]
-    as_codes = [([(0 if c < 0 else 1, abs(c)) for c in codes], bits) for codes, bits in VERIFY]
-    codes, verified = post.replay_verify(verify_rows(as_codes), held, 1.8)
+def test_walk_moves_the_held_code_and_stops_when_all_verified():
+    decisions = {(0, (1, 6)): ["1111"], (0, (1, 7)): ["0000"],
+                 (1, (0, 3)): ["0000"], (1, (0, 4)): ["1111"],
+                 (2, (1, 1)): ["1111"], (2, (1, 2)): ["1111"], (2, (1, 3)): ["0000"]}
+    codes, verified, rounds = post.verify(table(decisions), [(1, 6), (0, 3), (1, 1)])
     assert codes == [(1, 6), (0, 3), (1, 2)]
     assert verified == [1, 1, 1]
-    with pytest.raises(post.OffsetError, match="went on"):
-        post.replay_verify(verify_rows(as_codes + as_codes[2:]), held, 1.8)
+    assert rounds == 4
 
 
 def test_threshold_midpoint_and_order():
@@ -154,9 +166,10 @@ def test_threshold_midpoint_and_order():
     assert post.threshold([-1.0, -2.0, -9.0], [1, 1, 0]) == pytest.approx((-5.5, 3.5, False))
 
 
-def test_overlap_keeps_the_end_farther_from_zero(tmp_path):
+def test_overlap_keeps_the_end_farther_from_zero():
     assert post.threshold([3.2, 2.6, -1.0, 5.0], [0, 1, 0, 1]) == pytest.approx((3.2, 0.3, True))
     assert post.threshold([-2.6, -3.2, -5.0, 1.0], [0, 1, 0, 1]) == pytest.approx((-3.2, 0.3, True))
+    assert post.midpoint([3.2, 2.6, -1.0, 5.0], [0, 1, 0, 1]) == pytest.approx(2.9)
 
 
 def test_threshold_after_each_history():
@@ -171,14 +184,20 @@ def test_threshold_after_each_history():
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("1.79999", "0.9", 1), "undecided"),
     (lambda text: text.replace("\nend\n", "\n"), "stopped before the end"),
-    (lambda text: text.replace("trial 3 10 -6.0000", "trial 3 10 -6.0x00"), "unreadable number"),
-    (lambda text: text.replace("final 6 -3 2 1 1 1", "final 6 -3 3 1 1 1"), "the logic gives"),
-    (lambda text: text.replace("final 6 -3 2 1 1 1", "final 6 -3 2 1 1 0"), "verify flags"),
-    (lambda text: text.replace("sar 5 4 4 -4 4", "sar 5 4 4 -4 5"), "the logic gives"),
-    (lambda text: text.replace("sar 3 4 ", "sar 3 5 "), "votes"),
-    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("verify 3")) + "\n",
-     "verify rounds"),
     (lambda text: text.replace("bench offset", "bench other"), "not an offset bench log"),
+    (lambda text: text.replace("trial 1 3 9 -1.6500 -3.3000", "trial 1 3 9 -1.6500 -3.3x00"), "unreadable number"),
+    (lambda text: text.replace("trial 1 3 9", "trial 1 4 9"), "trials out of order"),
+    (lambda text: text.replace("level -0.2", "level -0.1"), "equalised level"),
+    (lambda text: text.replace("stage 0 128 128 128", "stage 0 128 128 127"), "expected +0"),
+    (lambda text: text.replace("curve 1 123 130 127 5.3", "curve 1 123 130 127 10.6"), "its trials give"),
+    (lambda text: text.replace("curve 1 123 130 127", "curve 1 124 130 127"), "its stage ran at"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("curve 0")) + "\n",
+     "curve point 1 out of order"),
+    (lambda text: text.replace(FINAL, "final -5 2 0 1 1 1"), "the logic gives"),
+    (lambda text: text.replace(FINAL, "final 5 -2 -0 1 1 1"), "the logic gives"),
+    (lambda text: text.replace(FINAL, "final -5 2 -0 1 0 1"), "verify flags"),
+    (lambda text: text.replace("stage 2 122 130 127", "stage 2 122 131 127"), "final codes are"),
+    (lambda text: text.replace("stage 2 122", "stage 3 122"), "out of order"),
 ])
 def test_broken_logs_fail(tmp_path, change, message):
     text = change(log_text())
@@ -189,11 +208,19 @@ def test_broken_logs_fail(tmp_path, change, message):
     assert "residual_mv" not in done.stdout
 
 
-def test_outside_the_trials_fails(tmp_path):
-    trials = [(level, bits[0] + "0" + bits[2]) for level, bits in TRIALS]
-    done = run_text(tmp_path, log_text(trials=trials))
+def test_no_stage_at_the_final_codes_fails(tmp_path):
+    done = run_text(tmp_path, log_text(stages=(STAGE_0, STAGE_1)))
     assert done.returncode != 0
-    assert "no trial decided 1" in done.stderr
+    assert "no stage at the final ladder codes" in done.stderr
+
+
+def test_unbracketed_sampler_fails(tmp_path):
+    lines = log_text().splitlines()
+    text = "\n".join(line.rsplit(" ", 1)[0] + " " + ZERO if line.startswith("trial 2") else line
+                     for line in lines) + "\n"
+    done = run_text(tmp_path, text)
+    assert done.returncode != 0
+    assert "sampler en: no trial decided 1" in done.stderr
 
 
 def test_missing_log_and_folder_fail(tmp_path):
