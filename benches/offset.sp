@@ -34,7 +34,9 @@ Cint int_a 0 3f      $ window wire
 Crst rst_a 0 11f     $ clock generator's slip and sync flops, and wire
 
 * EQUALISE
-Vequ equ_src 0 {vdd}
+* The first run frees the outputs between the third window's sampling edge (3.63 ns) and the
+* fourth window's start (4.3 ns), and later runs start free.
+Vequ equ_src 0 PWL(0 {vdd} 3.9n {vdd} 3.95n 0)
 Requ equ_src equ 1k
 
 * INPUT
@@ -136,20 +138,20 @@ let t_end = 40e-9
 * Each stage is a run of its own, from the operating point at its codes: stage 0 at +0, stage 1
 * near each sampler's crossing, stage 2 at the codes that the logic's search ends on. From the
 * operating point the trim gates take the clock's kick, a few mV of held difference, to within
-* 0.1 LSB in six windows at ss_hot, and to the value of a long run, where a code step through
-* the ladders needs 20 windows. Stage 0 opens with four equalised windows and a guard window.
-compose warm_windows values 5 6 6
-let equalised_windows = 4
+* 0.2 LSB in five windows at ss_hot, and to the value of a long run, where a code step through
+* the ladders needs 20 windows. Stage 0 opens with three equalised windows.
+compose warm_windows values 3 5 5
+let equalised_windows = 3
 
 * THRESHOLD TRIALS, LEVELS IN MV, GAIN IN MV PER V
-* A point at +0 sets only the curve's slope, so there a bracket may span a quarter of its
+* A point at +0 sets only the curve's slope, so there a bracket may span a third of its
 * distance from the equalised level.
-compose reach values 24 8 3
+compose reach values 24 4 3
 let finest = 1.0
 let gain_guess = 2000
 let max_trials = 16
 * Step of the curve after stage 0, which places only stage 1's codes.
-let lsb_guess = 3
+let lsb_guess = 3.3
 
 * LOGIC'S SEARCH
 let verify_rounds = 6
@@ -297,6 +299,9 @@ while stage lt 3
     let input = inputs[nearest] + (target - levels[nearest]) / slope
   end
   alter @vstep[pwl] = [ 0 $&input 1 $&input ]
+  if stage gt 0
+    alter @vequ[pwl] = [ 0 0 1 0 ]
+  end
 
   * RUN FROM THE OPERATING POINT
   delete all
@@ -336,7 +341,6 @@ while stage lt 3
     end
     let level_eq = floor(level_eq * 1000 + 0.5) / 1000
     echo "level $&level_eq" >> offset_trials.txt
-    alter vequ dc = 0
   else
     let t_edge = first_smp + warm_windows[stage] * period
     let t_stop = t_edge + read_delay + stop_margin
@@ -407,8 +411,8 @@ while stage lt 3
     let index = 0
     while index lt 3
       let allowed = finest
-      if stage eq 0 and abs((low[index] + high[index]) / 2 - level_eq) / 4 gt finest
-        let allowed = abs((low[index] + high[index]) / 2 - level_eq) / 4
+      if stage eq 0 and abs((low[index] + high[index]) / 2 - level_eq) / 3 gt finest
+        let allowed = abs((low[index] + high[index]) / 2 - level_eq) / 3
       end
       let aim = (low[index] + high[index]) / 2
       let unsettled = high[index] - low[index] gt allowed
