@@ -35,7 +35,7 @@ Crst rst_a 0 11f     $ clock generator's slip and sync flops, and wire
 
 * EQUALISE
 * The first run frees the outputs between the third window's sampling edge (3.63 ns) and the
-* fourth window's start (4.3 ns), and later runs start free.
+* fourth window's start (4.3 ns), and later runs after their warm-up windows in the same way.
 Vequ equ_src 0 PWL(0 {vdd} 3.9n {vdd} 3.95n 0)
 Requ equ_src equ 1k
 
@@ -130,6 +130,8 @@ let read_delay = 0.6e-9
 let change_delay = 0.25e-9
 let edge = 50e-12
 let first_stop = 3.2e-9
+* Outputs freed between a sampling edge and the next window's start, 0.665 ns after it.
+let free_delay = 0.3e-9
 * A run stops a margin after each predicted read.
 let stop_margin = 50e-12
 let t_end = 40e-9
@@ -139,7 +141,9 @@ let t_end = 40e-9
 * near each sampler's crossing, stage 2 at the codes that the logic's search ends on. From the
 * operating point the trim gates take the clock's kick, a few mV of held difference, to within
 * 0.2 LSB in five windows at ss_hot, and to the value of a long run, where a code step through
-* the ladders needs 20 windows. Stage 0 opens with three equalised windows.
+* the ladders needs 20 windows. Every run opens equalised at the reference: stage 0 for three
+* windows, which give the equalised level, and the later stages for their warm-up windows, whose
+* last two give the decisions that the logic counts at their codes.
 compose warm_windows values 3 5 5
 let equalised_windows = 3
 
@@ -170,6 +174,8 @@ compose predicted values 0 0 0
 compose final_code values 0 0 0
 compose final_flag values 0 0 0
 compose decided values 0 0 0
+compose ones_plus_zero values 0 0 0
+compose ones_stage_one values 0 0 0
 compose low values 0 0 0
 compose high values 0 0 0
 compose has_low values 0 0 0
@@ -224,12 +230,15 @@ let at_end = 0
 let beyond_sign = 0
 let beyond_magnitude = 0
 let toggles = 0
+let ones = 0
 let t_edge = 0
 let t_from = 0
 let t_read = 0
 let t_stop = 0
 let t_change = 0
 let t_settled = 0
+let t_free = 0
+let t_freed = 0
 echo "bench offset" > offset_trials.txt
 
 while stage lt 3
@@ -299,9 +308,6 @@ while stage lt 3
     let input = inputs[nearest] + (target - levels[nearest]) / slope
   end
   alter @vstep[pwl] = [ 0 $&input 1 $&input ]
-  if stage gt 0
-    alter @vequ[pwl] = [ 0 0 1 0 ]
-  end
 
   * RUN FROM THE OPERATING POINT
   delete all
@@ -335,17 +341,50 @@ while stage lt 3
       meas tran q_ep find v(ep) at=$&t_read > /dev/null
       meas tran q_en find v(en) at=$&t_read > /dev/null
       let level = (out_p - out_n) * 1e3
-      echo "equalised $&window $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+      echo "equalised $&stage $&window $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+      let ones_plus_zero[0] = ones_plus_zero[0] + (q_d gt half)
+      let ones_plus_zero[1] = ones_plus_zero[1] + (q_ep gt half)
+      let ones_plus_zero[2] = ones_plus_zero[2] + (q_en gt half)
       let level_eq = level_eq + level / (equalised_windows - 1)
       let window = window + 1
     end
     let level_eq = floor(level_eq * 1000 + 0.5) / 1000
     echo "level $&level_eq" >> offset_trials.txt
   else
+    * The warm-up windows are equalised at the reference, so their decisions are those that the
+    * logic counts at these codes. The outputs are freed and the first trial's input is set
+    * after the last one's sampling edge, before the next window opens.
+    let t_edge = first_smp + (warm_windows[stage] - 1) * period
+    let t_change = t_edge + change_delay
+    let t_settled = t_change + edge
+    let t_free = t_edge + free_delay
+    let t_freed = t_free + edge
+    alter @vequ[pwl] = [ 0 $&supply $&t_free $&supply $&t_freed 0 1 0 ]
+    alter @vstep[pwl] = [ 0 0 $&t_change 0 $&t_settled $&input 1 $&input ]
     let t_edge = first_smp + warm_windows[stage] * period
     let t_stop = t_edge + read_delay + stop_margin
     stop when time gt $&t_stop
     tran 50p $&t_end
+    let window = warm_windows[stage] - 1
+    while window le warm_windows[stage]
+      let t_edge = first_smp + (window - 1) * period
+      let t_from = t_edge - period / 2
+      meas tran smp_edge when v(smp_a)=$&half rise=1 td=$&t_from > /dev/null
+      let t_read = smp_edge + read_delay
+      meas tran out_p find v(xhalf.outp) at=$&smp_edge > /dev/null
+      meas tran out_n find v(xhalf.outn) at=$&smp_edge > /dev/null
+      meas tran q_d find v(d) at=$&t_read > /dev/null
+      meas tran q_ep find v(ep) at=$&t_read > /dev/null
+      meas tran q_en find v(en) at=$&t_read > /dev/null
+      let level = (out_p - out_n) * 1e3
+      echo "equalised $&stage $&window $&level $&q_d $&q_ep $&q_en" >> offset_trials.txt
+      if stage eq 1
+        let ones_stage_one[0] = ones_stage_one[0] + (q_d gt half)
+        let ones_stage_one[1] = ones_stage_one[1] + (q_ep gt half)
+        let ones_stage_one[2] = ones_stage_one[2] + (q_en gt half)
+      end
+      let window = window + 1
+    end
   end
 
   * THRESHOLD TRIALS
@@ -505,10 +544,13 @@ while stage lt 3
   * LOGIC'S SEARCH ON THE CURVE
   * After stage 0 the curve is the measured point at +0 with the guessed step, and the search's
   * end on it becomes stage 1's code, never +0 itself. After stage 1 the curve is the line through
-  * both points. Every vote of a step agrees, so the search goes by the sign of the threshold
-  * against the equalised level: sign at +0, then magnitude bits 6 to 0, then verify rounds at the
-  * held code and one LSB beyond it toward the other decision, as in the logic's VERIFY state
-  * until its time-out.
+  * both points. At a code that a run has had, the decisions are the two equalised votes of its
+  * warm-up, since a threshold with the outputs equalised sat up to 2 mV from the one in use
+  * (seed 2 at tt). At any other code both votes go by the sign of the curve against the
+  * equalised level. The search takes the sign at +0, then magnitude bits 6 to 0, then verify
+  * rounds at the held code and one LSB beyond it toward the other decision, as in the logic's
+  * VERIFY state until its time-out. A majority is more ones than zeros, a tie counts as the
+  * threshold not above.
   if stage lt 2
     let index = 0
     while index lt 3
@@ -518,7 +560,14 @@ while stage lt 3
       end
       let trial_code = 128
       let threshold = curve_from[index] + slope * (trial_code - 128)
-      let above = threshold gt level_eq
+      let ones = 2 * (threshold le level_eq)
+      if trial_code eq 128
+        let ones = ones_plus_zero[index]
+      end
+      if stage eq 1 and trial_code eq curve_code[index]
+        let ones = ones_stage_one[index]
+      end
+      let above = 2 * ones lt 2
       let sign_bit = 1 - above
       let magnitude = 0
       let step = 1
@@ -526,7 +575,14 @@ while stage lt 3
         let trial_magnitude = magnitude + 2^(7 - step)
         let trial_code = 127 - trial_magnitude + sign_bit * (2 * trial_magnitude + 1)
         let threshold = curve_from[index] + slope * (trial_code - 128)
-        let above = threshold gt level_eq
+        let ones = 2 * (threshold le level_eq)
+        if trial_code eq 128
+          let ones = ones_plus_zero[index]
+        end
+        if stage eq 1 and trial_code eq curve_code[index]
+          let ones = ones_stage_one[index]
+        end
+        let above = 2 * ones lt 2
         let keep = above
         if sign_bit eq 1
           let keep = 1 - above
@@ -543,7 +599,14 @@ while stage lt 3
         if verified eq 0
           let trial_code = 127 - magnitude + sign_bit * (2 * magnitude + 1)
           let threshold = curve_from[index] + slope * (trial_code - 128)
-          let final_above = threshold gt level_eq
+          let ones = 2 * (threshold le level_eq)
+          if trial_code eq 128
+            let ones = ones_plus_zero[index]
+          end
+          if stage eq 1 and trial_code eq curve_code[index]
+            let ones = ones_stage_one[index]
+          end
+          let final_above = 2 * ones lt 2
           let away = final_above ne sign_bit
           let at_end = away and magnitude eq 127
           let beyond_sign = sign_bit
@@ -560,8 +623,18 @@ while stage lt 3
           end
           let trial_code = 127 - beyond_magnitude + beyond_sign * (2 * beyond_magnitude + 1)
           let threshold = curve_from[index] + slope * (trial_code - 128)
-          let above = threshold gt level_eq
-          let toggles = above ne final_above
+          let ones = 2 * (threshold le level_eq)
+          if trial_code eq 128
+            let ones = ones_plus_zero[index]
+          end
+          if stage eq 1 and trial_code eq curve_code[index]
+            let ones = ones_stage_one[index]
+          end
+          * one decision against the held code's majority toggles
+          let toggles = ones lt 2
+          if final_above eq 1
+            let toggles = ones gt 0
+          end
           if toggles eq 1 and at_end eq 0
             let verified = 1
           end

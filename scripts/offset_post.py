@@ -11,7 +11,8 @@ SAMPLERS = ("d", "ep", "en")
 SEARCH_STEPS = 8
 MAGNITUDE_BITS = 7
 LARGEST = (1 << MAGNITUDE_BITS) - 1
-VOTES = 4
+VOTES = 4                     # counted decisions a step, as the logic takes them
+EQUALISED_VOTES = 2           # equalised windows a run gives at its codes
 VERIFY_ROUNDS = 6             # three rounds beyond the held code before the logic's time-out
 STAGES = 3
 LOW, HIGH = 0.2, 0.8          # decided levels of q, fractions of the supply
@@ -64,8 +65,8 @@ def _flag(value, where):
 
 
 def read_log(path):
-    """Supply, equalised windows and level, each stage's codes and trials, the curve points, final
-    codes and verify flags of one run."""
+    """Supply, each stage's codes, equalised windows and trials, the equalised level, the curve
+    points, final codes and verify flags of one run."""
     path = Path(path)
     if not path.is_file():
         raise OffsetError(f"no bench log {path}")
@@ -74,7 +75,7 @@ def read_log(path):
         raise OffsetError(f"{path}: not an offset bench log")
     if lines[-1] != ["end"]:
         raise OffsetError(f"{path}: the run stopped before the end of its log")
-    log = {"supply": None, "equalised": [], "level": None, "stages": [], "curves": [],
+    log = {"supply": None, "level": None, "stages": [], "curves": [],
            "final": None, "verified": None}
     for number, fields in enumerate(lines[1:-1], start=2):
         where = f"{path}:{number}"
@@ -82,15 +83,19 @@ def read_log(path):
         if kind == "supply":
             (log["supply"],) = _numbers(rest, 1, where)
         elif kind == "equalised":
-            values = _numbers(rest, 5, where)
-            log["equalised"].append({"window": _whole(values[0], where), "level": values[1], "q": values[2:]})
+            values = _numbers(rest, 6, where)
+            if not log["stages"] or _whole(values[0], where) != len(log["stages"]) - 1:
+                raise OffsetError(f"{where}: equalised window outside its stage")
+            log["stages"][-1]["equalised"].append({"window": _whole(values[1], where), "level": values[2],
+                                                   "q": values[3:]})
         elif kind == "level":
             (log["level"],) = _numbers(rest, 1, where)
         elif kind == "stage":
             values = _numbers(rest, 4, where)
             if _whole(values[0], where) != len(log["stages"]):
                 raise OffsetError(f"{where}: stage {values[0]:g} out of order")
-            log["stages"].append({"codes": [_ladder(value, where) for value in values[1:]], "trials": []})
+            log["stages"].append({"codes": [_ladder(value, where) for value in values[1:]], "trials": [],
+                                  "equalised": []})
         elif kind == "trial":
             values = _numbers(rest, 8, where)
             if not log["stages"] or _whole(values[0], where) != len(log["stages"]) - 1:
@@ -111,7 +116,7 @@ def read_log(path):
             raise OffsetError(f"{where}: unknown record {kind!r}")
     if log["supply"] is None or log["supply"] <= 0:
         raise OffsetError(f"{path}: no supply")
-    if log["level"] is None or not log["equalised"]:
+    if log["level"] is None:
         raise OffsetError(f"{path}: no equalised level")
     if len(log["curves"]) != 2:
         raise OffsetError(f"{path}: {len(log['curves'])} curve points a sampler, expected 2")
@@ -141,11 +146,11 @@ def ladder(code):
 
 
 # LOGIC'S SEARCH
-# decide(index, code) gives the VOTES counted decisions of a sampler at a sign-magnitude code.
+# decide(index, code) gives the counted decisions of a sampler at a sign-magnitude code.
 
 def above(bits):
     """Majority of the counted decisions below the input's level; a tie counts as not above."""
-    return 2 * sum(bits) < VOTES
+    return 2 * sum(bits) < len(bits)
 
 
 def across(code, threshold_above):
@@ -197,16 +202,29 @@ def verify(decide, codes):
     return codes, verified, rounds
 
 
-def on_line(curves, level):
-    """Decisions of the logic's counted windows on the line through each sampler's two curve
-    points, every vote alike: 1 where the threshold lies below the equalised level."""
+def on_line(curves, level, measured=None):
+    """Decisions of the logic's counted windows: the equalised votes where a run had the code
+    (measured, by sampler and ladder code), else on the line through the sampler's two curve
+    points, every vote alike, 1 where the threshold lies below the equalised level."""
+    measured = measured or {}
+
     def decide(index, code):
+        if (index, ladder(code)) in measured:
+            return measured[(index, ladder(code))]
         (from_code, from_mv), (to_code, to_mv) = [(curve["codes"][index], curve["thresholds"][index])
                                                   for curve in curves]
         slope = (to_mv - from_mv) / (to_code - from_code)
         threshold = from_mv + slope * (ladder(code) - from_code)
-        return [0 if threshold > level else 1] * VOTES
+        return [0 if threshold > level else 1] * EQUALISED_VOTES
     return decide
+
+
+def equalised_votes(stage, supply, windows):
+    """Decisions of the given equalised windows of a stage, one list a sampler."""
+    rows = stage["equalised"]
+    if [row["window"] for row in rows] != list(windows):
+        raise OffsetError(f"equalised windows {[row['window'] for row in rows]}, expected {list(windows)}")
+    return [[decision(row["q"][index], supply) for row in rows] for index in range(len(SAMPLERS))]
 
 
 # THRESHOLDS
@@ -269,8 +287,10 @@ def residuals(log):
     where those bracket it closely, since a decision shifts the next one's threshold."""
     supply, stages, curves = log["supply"], log["stages"], log["curves"]
 
-    # equalised level
-    level = sum(row["level"] for row in log["equalised"]) / len(log["equalised"])
+    # equalised level and votes
+    level = sum(row["level"] for row in stages[0]["equalised"]) / max(1, len(stages[0]["equalised"]))
+    votes = [equalised_votes(stage, supply, (2, 3) if number == 0 else (4, 5))
+             for number, stage in enumerate(stages)]
     if abs(level - log["level"]) > ROUNDING_MV:
         raise OffsetError(f"equalised level {log['level']:.3f} mV, its windows give {level:.3f} mV")
 
@@ -295,8 +315,12 @@ def residuals(log):
         if curves[1]["codes"][index] == curves[0]["codes"][index]:
             raise OffsetError(f"sampler {name}: both curve points at ladder code {curves[0]['codes'][index]}")
 
-    # search and verify on the curve
-    decide = on_line(curves, log["level"])
+    # search and verify on the curve and the votes
+    measured = {}
+    for number in (0, 1):
+        for index in range(len(SAMPLERS)):
+            measured[(index, stages[number]["codes"][index])] = votes[number][index]
+    decide = on_line(curves, log["level"], measured)
     final, verified, _ = verify(decide, search(decide))
     if final != log["final"]:
         raise OffsetError(f"final codes {' '.join(text(code) for code in log['final'])}, "
@@ -330,7 +354,8 @@ def residuals(log):
         result[name] = {"threshold": max(candidates, key=lambda found: abs(found[0])),
                         "overall": overall, "after": history,
                         "step": (to_mv - from_mv) / (to_code - from_code),
-                        "sign_votes": [decision(row["q"][index], supply) for row in log["equalised"]]}
+                        "final_votes": votes[-1][index],
+                        "curve_above": above(on_line(curves, log["level"])(index, final[index]))}
     return final, verified, result
 
 
@@ -353,16 +378,14 @@ def main():
     for name, flag in zip(SAMPLERS, verified):
         if not flag:
             print(f"note: sampler {name} was not verified, so the logic raises its wire's fail bit")
-    sign_above = on_line(log["curves"], log["level"])
-    for index, name in enumerate(SAMPLERS):
+    for name in SAMPLERS:
         found = result[name]
         value, spread, overlap = found["threshold"]
         print(f"residual_{name}_mv = {value:.3f}")
         print(f"note: sampler {name} curve step {found['step']:.3f} mV a code")
-        votes = found["sign_votes"]
-        if (2 * sum(votes) < len(votes)) != above(sign_above(index, (1, 0))):
-            print(f"note: sampler {name} at +0 with the outputs equalised voted {votes}, "
-                  f"against the curve's sign")
+        if above(found["final_votes"]) != found["curve_above"]:
+            print(f"note: sampler {name} at its final code voted {found['final_votes']} with the outputs "
+                  f"equalised, against the curve's side")
         if overlap:
             print(f"note: sampler {name} decided both ways over {2 * spread:.3f} mV; the end farther from zero stands")
         else:

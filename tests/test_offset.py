@@ -9,7 +9,7 @@ import offset_post as post
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "offset_post.py"
 ONE, ZERO = "1.79999", "-2.1E-05"
 LEVEL = -0.2
-EQUALISED = (-0.25, -0.2, -0.15)
+EQUALISED = (-0.25, -0.15)
 
 # CURVE CASE
 # Three mV a code on every sampler. At +0 the thresholds of d, ep and en are 20.3, -9.0 and 1.0 mV,
@@ -18,6 +18,9 @@ STAGE_0 = ((128, 128, 128), (20.3, -9.0, 1.0))
 STAGE_1 = ((123, 130, 127), (5.3, -3.0, -2.0))
 STAGE_2 = ((122, 130, 127), (2.6, -3.2, -0.9))
 FINAL = "final -5 2 -0 1 1 1"
+
+# equalised votes of d, ep and en in each run, on the curve's side
+VOTES = (("00", "11", "00"), ("00", "11", "11"), ("00", "11", "11"))
 
 
 def trial_rows(stage, thresholds):
@@ -32,15 +35,22 @@ def trial_rows(stage, thresholds):
     return rows
 
 
-def log_text(stages=(STAGE_0, STAGE_1, STAGE_2), curves=None, final=FINAL, level=LEVEL, equalised=EQUALISED):
+def equalised_rows(stage, votes, levels):
+    first = 2 if stage == 0 else 4
+    return [f"equalised {stage} {first + row} {levels[row]} "
+            f"{' '.join(ONE if bits[row] == '1' else ZERO for bits in votes)}" for row in range(2)]
+
+
+def log_text(stages=(STAGE_0, STAGE_1, STAGE_2), curves=None, final=FINAL, level=LEVEL, equalised=EQUALISED,
+             votes=VOTES):
     curves = curves if curves is not None else stages[:2]
     lines = ["bench offset", "stage 0 128 128 128", "supply 1.8"]
-    for window, value in enumerate(equalised, start=2):
-        lines.append(f"equalised {window} {value} {ZERO} {ONE} {ZERO}")
+    lines += equalised_rows(0, votes[0], equalised)
     lines.append(f"level {level}")
     for number, (codes, thresholds) in enumerate(stages):
         if number > 0:
             lines.append(f"stage {number} {' '.join(str(code) for code in codes)}")
+            lines += equalised_rows(number, votes[number], (level, level))
         lines += trial_rows(number, thresholds)
         if number < 2:
             curve_codes, curve_values = curves[number]
@@ -72,7 +82,7 @@ def test_known_codes_and_residuals(tmp_path):
     assert float(found["residual_mv"]) == pytest.approx(3.2)
     assert "curve step 3.000 mV" in done.stdout
     assert "not verified" not in done.stdout
-    assert "against the curve's sign" not in done.stdout
+    assert "against the curve's side" not in done.stdout
 
 
 def test_search_ending_on_stage_1_codes_measures_there(tmp_path):
@@ -83,6 +93,34 @@ def test_search_ending_on_stage_1_codes_measures_there(tmp_path):
     assert [found["code_d"], found["code_ep"], found["code_en"]] == ["-5", "2", "-0"]
     assert float(found["residual_d_mv"]) == pytest.approx(2.3)
     assert float(found["residual_mv"]) == pytest.approx(3.0)
+
+
+def test_equalised_votes_where_a_run_had_the_code(tmp_path):
+    # ep's votes at +2 say its threshold is above the level, against the curve's -3.0 mV, so
+    # the logic ends at +1 and verifies there against +2
+    votes = (VOTES[0], ("00", "00", "11"), VOTES[2])
+    stage_2 = ((122, 129, 127), (2.6, -3.2, -0.9))
+    done = run_text(tmp_path, log_text(stages=(STAGE_0, STAGE_1, stage_2), votes=votes, final="final -5 1 -0 1 1 1"))
+    assert done.returncode == 0, done.stderr
+    assert "code_ep = 1" in done.stdout
+    done = run_text(tmp_path, log_text(votes=votes))
+    assert done.returncode != 0
+    assert "the logic gives -5 1 -0" in done.stderr
+
+
+def test_final_votes_against_the_curve_are_noted(tmp_path):
+    votes = (VOTES[0], VOTES[1], ("11", "11", "11"))
+    done = run_text(tmp_path, log_text(votes=votes))
+    assert done.returncode == 0, done.stderr
+    assert "sampler d at its final code voted [1, 1]" in done.stdout
+    assert "sampler ep at its final code" not in done.stdout
+
+
+def test_tied_votes_count_as_not_above():
+    assert post.above([0, 1]) is False
+    assert post.above([0, 0]) is True
+    assert post.above([0, 0, 1, 1]) is False
+    assert post.above([0, 0, 0, 1]) is True
 
 
 @pytest.mark.parametrize("thresholds, worst", [
@@ -188,6 +226,8 @@ def test_threshold_after_each_history():
     (lambda text: text.replace("trial 1 3 9 -1.6500 -3.3000", "trial 1 3 9 -1.6500 -3.3x00"), "unreadable number"),
     (lambda text: text.replace("trial 1 3 9", "trial 1 4 9"), "trials out of order"),
     (lambda text: text.replace("level -0.2", "level -0.1"), "equalised level"),
+    (lambda text: text.replace("equalised 1 4", "equalised 1 3"), "equalised windows"),
+    (lambda text: text.replace("equalised 2 5", "equalised 1 5"), "equalised window outside its stage"),
     (lambda text: text.replace("stage 0 128 128 128", "stage 0 128 128 127"), "expected +0"),
     (lambda text: text.replace("curve 1 123 130 127 5.3", "curve 1 123 130 127 10.6"), "its trials give"),
     (lambda text: text.replace("curve 1 123 130 127", "curve 1 124 130 127"), "its stage ran at"),
