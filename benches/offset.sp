@@ -139,11 +139,12 @@ let t_end = 40e-9
 * STAGES
 * Each stage is a run of its own, from the operating point at its codes: stage 0 at +0, stage 1
 * near each sampler's crossing, stage 2 at the codes that the logic's search ends on. From the
-* operating point the trim gates take the clock's kick, a few mV of held difference, to within
-* 0.2 LSB in five windows at ss_hot, and to the value of a long run, where a code step through
-* the ladders needs 20 windows. Every run opens equalised at the reference: stage 0 for three
-* windows, which give the equalised level, and the later stages for their warm-up windows, whose
-* last two give the decisions that the logic counts at their codes.
+* operating point the trim gates take the clock's kick, a few mV of held difference, with a time
+* constant of about one window at tt and two at ss_hot, where a code step through the ladders
+* needs 20 windows. At ss_hot they are within 0.35 LSB of a long run's value in the fourth window
+* and within 0.1 LSB in the sixth. Every run opens equalised at the reference: stage 0 for three
+* windows, which give the equalised level, and the later stages for their five warm-up windows,
+* whose last two stand for the decisions that the logic counts at their codes.
 compose warm_windows values 3 5 5
 let equalised_windows = 3
 
