@@ -154,7 +154,9 @@ let equalised_windows = 3
 compose reach values 24 4 3
 let finest = 1.0
 let gain_guess = 2000
-let max_trials = 16
+let max_trials = 20
+* The integrator's level saturates near 270 mV, reached from about 0.15 V.
+let input_limit = 0.15
 * Step of the curve after stage 0, which places only stage 1's codes.
 let lsb_guess = 3.3
 
@@ -175,6 +177,10 @@ compose predicted values 0 0 0
 compose final_code values 0 0 0
 compose final_flag values 0 0 0
 compose decided values 0 0 0
+compose span values 0 0 0
+let reaching = 0
+let choice = 0
+let choice_reaching = 0
 compose ones_plus_zero values 0 0 0
 compose ones_stage_one values 0 0 0
 compose low values 0 0 0
@@ -392,13 +398,17 @@ while stage lt 3
   * The outputs are free and each trial input is held for one window. An input changes as the
   * run resumes after a read, while the next window opens, and its level is read at the
   * sampling edge. Each trial aims at an output level: just past the predicted threshold, or
-  * one reach past a sampler's only side once that has failed, else the middle of a bracket.
+  * one reach past a sampler's only side once that has failed, the reach doubling each time it
+  * is tried, else the middle of a bracket.
   let has_low[0] = 0
   let has_low[1] = 0
   let has_low[2] = 0
   let has_high[0] = 0
   let has_high[1] = 0
   let has_high[2] = 0
+  let span[0] = reach[stage]
+  let span[1] = reach[stage]
+  let span[2] = reach[stage]
   let window = warm_windows[stage] + 1
   let count = 0
   while count lt max_trials
@@ -456,23 +466,30 @@ while stage lt 3
       end
       let aim = (low[index] + high[index]) / 2
       let unsettled = high[index] - low[index] gt allowed
+      let reaching = 0
       if has_high[index] eq 0
-        let aim = low[index] + reach[stage]
+        let aim = low[index] + span[index]
+        let reaching = 1
         if stage gt 0 and predicted[index] gt low[index]
           let aim = predicted[index] + finest / 2
+          let reaching = 0
         end
         let unsettled = 1
       end
       if has_low[index] eq 0
-        let aim = high[index] - reach[stage]
+        let aim = high[index] - span[index]
+        let reaching = 1
         if stage gt 0 and predicted[index] lt high[index]
           let aim = predicted[index] - finest / 2
+          let reaching = 0
         end
         let unsettled = 1
       end
       if unsettled eq 1
         if done eq 1 or abs(aim - level) lt abs(target - level)
           let target = aim
+          let choice = index
+          let choice_reaching = reaching
         end
         let done = 0
       end
@@ -480,6 +497,9 @@ while stage lt 3
     end
     if done eq 1
       break
+    end
+    if choice_reaching eq 1
+      let span[choice] = 2 * span[choice]
     end
 
     * input for that level: slope of all trials, from the last trial
@@ -499,6 +519,9 @@ while stage lt 3
       end
     end
     let next_input = input + (target - level) / slope
+    if abs(next_input) gt input_limit
+      let next_input = input_limit * next_input / abs(next_input)
+    end
 
     let t_change = smp_edge + change_delay
     let t_settled = t_change + edge
