@@ -154,7 +154,7 @@ let equalised_windows = 3
 compose reach values 24 4 3
 let finest = 1.0
 let gain_guess = 2000
-let max_trials = 20
+let max_trials = 24
 * The integrator's level saturates near 270 mV, reached from about 0.15 V.
 let input_limit = 0.15
 * Step of the curve after stage 0, which places only stage 1's codes.
@@ -398,8 +398,9 @@ while stage lt 3
   * The outputs are free and each trial input is held for one window. An input changes as the
   * run resumes after a read, while the next window opens, and its level is read at the
   * sampling edge. Each trial aims at an output level: just past the predicted threshold, or
-  * one reach past a sampler's only side once that has failed, the reach doubling each time it
-  * is tried, else the middle of a bracket.
+  * one reach past a sampler's only side once that has failed, else the middle of a bracket.
+  * After stage 0 the reach doubles each time it is tried, since a sampler far from its
+  * prediction has a step guessed wrong by up to 20 %.
   let has_low[0] = 0
   let has_low[1] = 0
   let has_low[2] = 0
@@ -498,7 +499,7 @@ while stage lt 3
     if done eq 1
       break
     end
-    if choice_reaching eq 1
+    if choice_reaching eq 1 and stage gt 0
       let span[choice] = 2 * span[choice]
     end
 
