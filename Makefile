@@ -3,9 +3,10 @@ CORNER ?= tt
 
 .PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed
 
-# Each file goes whole to one worker, or every worker repeats the file's shared runs.
+# A file's tests share one worker and its runs, except where a corner's long run is marked as
+# a group of its own. tests/conftest.py hands out the longest groups first.
 test:
-	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup tests
 
 lane:
 	$(PYTHON) scripts/lane.py --corner $(CORNER)

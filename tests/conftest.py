@@ -1,5 +1,7 @@
+import collections
 import fcntl
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +12,16 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "scripts"))
 MODEL = HERE.parent / "build" / "model" / "letnull_model"
 os.environ.setdefault("SPICE_USERINIT_DIR", str(HERE.parent / "spice"))   # ngspice as sign-off runs it
+
+# LONGEST FIRST
+# Files and groups by their CPU seconds at -n 3, longest first. A worker gets its next group
+# in this order, so the long ngspice runs start at once and no worker ends alone on one.
+ORDER = [
+    "tests/test_model.py", "clkgen_mux_ff_cold", "clkgen_mux_ss_hot", "clkgen_mux_tt",
+    "tests/test_integrator.py", "tests/test_phasemux.py", "deser_ss_hot", "deser_ff_cold",
+    "tests/test_clkgen.py",
+]
+CPU_SECONDS = pytest.StashKey[dict]()
 
 
 def known_misses():
@@ -23,11 +35,92 @@ def known_misses():
     return misses
 
 
+def group_of(item):
+    marker = item.get_closest_marker("xdist_group")
+    if marker:
+        return marker.args[0] if marker.args else marker.kwargs["name"]
+    return item.nodeid.split("::")[0]
+
+
+def rank(group):
+    return ORDER.index(group) if group in ORDER else len(ORDER)
+
+
+def pytest_configure(config):
+    # xdist otherwise queues the groups with the most tests first, whatever their cost
+    if hasattr(config.option, "loadscopereorder"):
+        config.option.loadscopereorder = False
+
+
+@pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(config, items):
     misses = known_misses()
     for item in items:
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=False))
+
+    # Under --dist loadgroup a file stays on one worker unless its tests name their own group.
+    for item in items:
+        if not item.get_closest_marker("xdist_group"):
+            item.add_marker(pytest.mark.xdist_group(group_of(item)))
+    items.sort(key=lambda item: rank(group_of(item)))
+
+
+# CPU COST
+# The worker's own time and that of the simulators it waited for, carried on each report
+# so that the controller can add them up by file.
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    waited = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + waited.ru_utime + waited.ru_stime
+
+
+def timed_phase(item, when):
+    start = cpu_seconds()
+    yield
+    item.stash.setdefault(CPU_SECONDS, {})[when] = cpu_seconds() - start
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_setup(item):
+    yield from timed_phase(item, "setup")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_call(item):
+    yield from timed_phase(item, "call")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_teardown(item):
+    yield from timed_phase(item, "teardown")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    spent = item.stash.get(CPU_SECONDS, {}).get(call.when)
+    if spent is not None:
+        outcome.get_result().user_properties.append(("cpu_seconds", spent))
+
+
+FILE_CPU = collections.Counter()
+
+
+def pytest_runtest_logreport(report):
+    for name, value in report.user_properties:
+        if name == "cpu_seconds":
+            FILE_CPU[report.nodeid.split("::")[0]] += value
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not FILE_CPU:
+        return
+    terminalreporter.write_sep("=", "CPU seconds by file, with the simulators they ran")
+    for name, seconds in FILE_CPU.most_common():
+        terminalreporter.write_line(f"{seconds:8.1f}  {name}")
+    terminalreporter.write_line(f"{sum(FILE_CPU.values()):8.1f}  total")
 
 
 @pytest.fixture(scope="session")
