@@ -48,25 +48,21 @@ def read_waves(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise BenchError(f"empty waveform file {path}")
-    names = lines[0].split()
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise BenchError(f"{path}: columns missing: {' '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names:
+            raise BenchError(f"empty waveform file {path}")
+        missing = [name for name in columns if name not in names]
+        if missing:
+            raise BenchError(f"{path}: columns missing: {' '.join(missing)}")
         try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unreadable number") from None
-    if len(rows) < 100:
-        raise BenchError(f"{path}: only {len(rows)} time points")
-    table = np.array(rows)
+            table = np.loadtxt(handle, ndmin=2, comments=None)
+        except ValueError as error:
+            raise BenchError(f"{path}: {error}") from None
+    if table.size and table.shape[1] != len(names):
+        raise BenchError(f"{path}: {table.shape[1]} fields, expected {len(names)}")
+    if len(table) < 100:
+        raise BenchError(f"{path}: only {len(table)} time points")
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: non-finite values")
     step = np.diff(table[:, names.index("time")])
@@ -101,7 +97,10 @@ def edges(time, wave, supply):
     state = zone[0] if zone[0] != 1 else None
     left = False
     last_mid = None
-    for index in range(1, len(wave)):
+    # only samples where the zone changes or the wave crosses mid-supply can move the state
+    before, after = wave[:-1], wave[1:]
+    moved = (zone[1:] != zone[:-1]) | ((before - mid) * (after - mid) < 0) | ((after == mid) & (before != mid))
+    for index in np.flatnonzero(moved) + 1:
         if (wave[index - 1] - mid) * (wave[index] - mid) < 0 or (wave[index] == mid != wave[index - 1]):
             last_mid = crossing(time, wave, index, mid)
         here = zone[index]

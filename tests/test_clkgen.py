@@ -15,6 +15,7 @@ PERIOD = 1250e-12
 UI = PERIOD / 2
 EDGE = 50e-12
 STEP = "5p"
+MAX_STEP = "10p"
 TIMEOUT = 600
 CORNERS = ("ss_hot", "ff_cold")  # divider and deserialiser
 WINDOW_CORNERS = ("tt",) + CORNERS
@@ -130,7 +131,10 @@ def clkgen_bench(corner, stop, start, sync_time, slips, loads=True):
 
 
 def control(stop, output, vectors):
-    return (f".option interp klu\n.tran {STEP} {stop * 1e12:.0f}p\n.control\nset num_threads=1\nrun\n"
+    # Steps of up to 10 ps move the edges by under 0.7 ps against 5 ps steps, at two thirds
+    # of the cost or less. The raw points are written, because interp output goes wrong
+    # once the step is longer than the print step.
+    return (f".option klu\n.tran {STEP} {stop * 1e12:.0f}p 0 {MAX_STEP}\n.control\nset num_threads=1\nrun\n"
             f"set wr_singlescale\nset wr_vecnames\nwrdata {output} {' '.join(vectors)}\n.endc\n.end\n")
 
 
@@ -152,7 +156,7 @@ def finish_run(process, folder, name, output, stop):
 
 # CLOCK GENERATOR RUN
 
-STOP = 46e-9
+STOP = 42e-9        # the second slip's long divider period ends near 40.4 ns
 START = 500e-12
 SYNC = 5e-9
 SLIPS = ((18e-9, 28e-9), (34e-9, 36.6e-9))
@@ -160,19 +164,35 @@ SETTLE = 6e-9
 VECTORS = ["v(clk)", "v(int_a)", "v(rst_a)", "v(smp_a)", "v(int_b)", "v(rst_b)", "v(smp_b)", "v(div)"]
 
 
+class Runs(dict):
+    """One simulation a corner, started by the first test that asks for that corner. A run
+    that failed fails every later test of its corner without running again."""
+
+    def __init__(self, simulate):
+        super().__init__()
+        self.simulate = simulate
+        self.failed = {}
+
+    def __missing__(self, corner):
+        if corner in self.failed:
+            raise self.failed[corner]
+        try:
+            self[corner] = self.simulate(corner)
+        except Exception as error:
+            self.failed[corner] = error
+            raise
+        return self[corner]
+
+
+def main_run(tmp_path_factory, corner):
+    folder = tmp_path_factory.mktemp(corner)
+    deck = clkgen_bench(corner, STOP, START, SYNC, SLIPS) + control(STOP, "clkgen.txt", VECTORS)
+    return finish_run(start_run(deck, folder, "clkgen"), folder, "clkgen", "clkgen.txt", STOP)
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    waves = {}
-    # two simulations at a time
-    for first in range(0, len(WINDOW_CORNERS), 2):
-        jobs = {}
-        for corner in WINDOW_CORNERS[first:first + 2]:
-            folder = tmp_path_factory.mktemp(corner)
-            deck = clkgen_bench(corner, STOP, START, SYNC, SLIPS) + control(STOP, "clkgen.txt", VECTORS)
-            jobs[corner] = (start_run(deck, folder, "clkgen"), folder)
-        for corner, (process, folder) in jobs.items():
-            waves[corner] = finish_run(process, folder, "clkgen", "clkgen.txt", STOP)
-    return waves
+    return Runs(lambda corner: main_run(tmp_path_factory, corner))
 
 
 def edges(waves, corner, name, rising, after=SETTLE):
@@ -403,18 +423,15 @@ def code_windows(time, int_a, int_b, vdd):
     return {half: np.array(values) for half, values in widths.items()}
 
 
+def mux_run(tmp_path_factory, corner):
+    folder = tmp_path_factory.mktemp(f"mux_{corner}")
+    deck = mux_bench(corner) + control(MUX_STOP, "mux.txt", ["v(clk)", "v(int_a)", "v(int_b)"])
+    return finish_run(start_run(deck, folder, "mux"), folder, "mux", "mux.txt", MUX_STOP)
+
+
 @pytest.fixture(scope="module")
 def mux_runs(tmp_path_factory):
-    waves = {}
-    for first in range(0, len(MUX_CORNERS), 2):
-        jobs = {}
-        for corner in MUX_CORNERS[first:first + 2]:
-            folder = tmp_path_factory.mktemp(f"mux_{corner}")
-            deck = mux_bench(corner) + control(MUX_STOP, "mux.txt", ["v(clk)", "v(int_a)", "v(int_b)"])
-            jobs[corner] = (start_run(deck, folder, "mux"), folder)
-        for corner, (process, folder) in jobs.items():
-            waves[corner] = finish_run(process, folder, "mux", "mux.txt", MUX_STOP)
-    return waves
+    return Runs(lambda corner: mux_run(tmp_path_factory, corner))
 
 
 def test_code_windows_known_signal():
@@ -433,7 +450,9 @@ def test_code_windows_known_signal():
         code_windows(time, int_a, 0 * int_b, 1.8)
 
 
-@pytest.mark.parametrize("corner", MUX_CORNERS)
+# each corner's run is a test group of its own, so that parallel workers share them
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xdist_group(f"clkgen_mux_{corner}"))
+                                    for corner in MUX_CORNERS])
 def test_windows_alike_behind_mux(mux_runs, corner):
     waves = mux_runs[corner]
     vdd = corners()[corner]["vdd"]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from test_clkgen import (CORNERS, NETLISTS, PERIOD, SETTLE, buffered, clkgen_bench, control, corners,
+from test_clkgen import (CORNERS, NETLISTS, PERIOD, SETTLE, Runs, buffered, clkgen_bench, control, corners,
                          crossings, delays, finish_run, level_source, read_waves, start_run)
 
 CASES = NETLISTS.parent / "tests" / "cases" / "clkgen"
@@ -49,16 +49,20 @@ def deser_bench(corner, delay, launch_delay, stop=STOP, probes=()):
     return deck + control(stop, "deser.txt", vectors), bits, launch
 
 
+def deser_run(tmp_path_factory, corner):
+    folder = tmp_path_factory.mktemp(corner)
+    delay = sampler_delay(corner, folder)
+    deck, bits, launch = deser_bench(corner, delay, LAUNCH[corner])
+    return finish_run(start_run(deck, folder, "deser"), folder, "deser", "deser.txt", STOP), bits, launch
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    jobs = {}
-    for corner in CORNERS:
-        folder = tmp_path_factory.mktemp(corner)
-        delay = sampler_delay(corner, folder)
-        deck, bits, launch = deser_bench(corner, delay, LAUNCH[corner])
-        jobs[corner] = (start_run(deck, folder, "deser"), folder, bits, launch)
-    return {corner: (finish_run(process, folder, "deser", "deser.txt", STOP), bits, launch)
-            for corner, (process, folder, bits, launch) in jobs.items()}
+    return Runs(lambda corner: deser_run(tmp_path_factory, corner))
+
+
+# each corner's runs are a test group of their own, so that parallel workers share them
+BY_CORNER = [pytest.param(corner, marks=pytest.mark.xdist_group(f"deser_{corner}")) for corner in CORNERS]
 
 
 # WORD CHECKS
@@ -128,7 +132,7 @@ def test_waves_reader_fails_on_bad_files(tmp_path):
         read_waves(CASES / "garbled.txt")
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", BY_CORNER)
 def test_sampler_output_timing(runs, corner):
     waves, _, _ = runs[corner]
     vdd = corners()[corner]["vdd"]
@@ -141,7 +145,7 @@ def test_sampler_output_timing(runs, corner):
         assert lag.min() > 100e-12 and lag.max() < 450e-12, lag
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", BY_CORNER)
 def test_words(runs, corner):
     waves, bits, launch = runs[corner]
     div_rise, errors = word_errors(waves, corner, bits, launch)
@@ -150,7 +154,7 @@ def test_words(runs, corner):
     assert errors == {"a": [], "b": []}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", BY_CORNER)
 @pytest.mark.parametrize("half", "ab")
 def test_outputs_change_only_after_div(runs, corner, half):
     waves, _, _ = runs[corner]

@@ -1,4 +1,7 @@
+import contextlib
+import io
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +17,7 @@ PERIOD = 1250.0
 SUPPLY = 1.8
 HOLD = 8100.0
 START = 12000.0
-CODES = list(range(16)) + [0] + list(range(15, -1, -1)) + [15, 0]
+CODES = list(range(16)) + [0] + list(range(15, 0, -1)) + [0]
 NOMINAL = [PERIOD / 16] * 16
 
 
@@ -121,7 +124,10 @@ def write_selects(path, grid, codes, changes, select_at, skew, lag):
 
 
 def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
-                drop_clk=None, reverse=False, short_high=None, select_at=None, skew=10.0, lag=None):
+                drop_clk=None, reverse=False, short_high=None, select_at=None, skew=10.0, lag=None,
+                selects_from=None):
+    """Main file, and the select file beside it, or a copy of selects_from (the selects follow
+    CODES and the select timing only)."""
     stop = START + len(CODES) * HOLD
     grid = np.arange(0.0, stop, 5.0)
     p0_rises = np.arange(1000.0, stop - PERIOD, PERIOD)
@@ -158,26 +164,58 @@ def write_waves(path, steps=NOMINAL, delay=180.0, runt_at=None, drop_div=None,
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, table, fmt="%.9e")
-    write_selects(Path(path).parent / "phasemux_select.txt", grid, CODES, changes, select_at or {}, skew,
-                  lag or {})
+    select = Path(path).parent / "phasemux_select.txt"
+    if selects_from:
+        shutil.copy(selects_from, select)
+    else:
+        write_selects(select, grid, CODES, changes, select_at or {}, skew, lag or {})
     return clk_rises
 
 
-def figures(path):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "phasemux_post.py"), str(path)],
-                            capture_output=True, text=True, timeout=120)
+def parse(text):
     values = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         name, _, value = line.partition(" = ")
         values[name] = float(value)
-    return result.returncode, values, result.stderr
+    return values
+
+
+def figures(path):
+    """The script's main in this process: a new interpreter for each case costs more than the case."""
+    out, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(errors):
+        code = post.main([str(path)])
+    return code, parse(out.getvalue()), errors.getvalue()
+
+
+def figures_from_command(path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "phasemux_post.py"), str(path)],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, parse(result.stdout), result.stderr
+
+
+def nominal_selects(nominal):
+    return nominal[0].parent / "phasemux_select.txt"
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    """Nominal steps, written once; cases that garble it work on a copy."""
+    folder = tmp_path_factory.mktemp("nominal")
+    rises = write_waves(folder / "phasemux.txt")
+    return folder / "phasemux.txt", rises
+
+
+def copy_of(nominal, folder):
+    path, _ = nominal
+    for name in (path.name, "phasemux_select.txt"):
+        shutil.copy(path.parent / name, folder / name)
+    return folder / path.name
 
 
 # MEASUREMENT ON KNOWN WAVEFORMS
-def test_clean_nominal_steps(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
-    code, values, errors = figures(path)
+def test_clean_nominal_steps(nominal):
+    code, values, errors = figures_from_command(nominal[0])
     assert code == 0, errors
     assert values["step_min_ps"] == pytest.approx(78.125, abs=0.5)
     assert values["step_max_ps"] == pytest.approx(78.125, abs=0.5)
@@ -189,13 +227,13 @@ def test_clean_nominal_steps(tmp_path):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_unequal_steps_either_order(tmp_path, order):
+def test_unequal_steps_either_order(tmp_path, nominal, order):
     steps = [78.125] * 16
     steps[2] -= 30.0
     steps[11] += 30.0
     steps = steps[::order]
     path = tmp_path / "phasemux.txt"
-    write_waves(path, steps=steps)
+    write_waves(path, steps=steps, selects_from=nominal_selects(nominal))
     code, values, errors = figures(path)
     assert code == 0, errors
     assert values["step_min_ps"] == pytest.approx(48.125, abs=0.5)
@@ -203,18 +241,17 @@ def test_unequal_steps_either_order(tmp_path, order):
     assert values["glitches"] == 0
 
 
-def test_step_sign(tmp_path):
+def test_step_sign(tmp_path, nominal):
     path = tmp_path / "phasemux.txt"
-    write_waves(path, reverse=True)
+    write_waves(path, reverse=True, selects_from=nominal_selects(nominal))
     code, values, errors = figures(path)
     assert code == 0, errors
     assert values["step_max_ps"] == pytest.approx(-78.125, abs=0.5)
 
 
-def test_runt_counted(tmp_path):
+def test_runt_counted(tmp_path, nominal):
     path = tmp_path / "phasemux.txt"
-    rises = write_waves(path)
-    write_waves(path, runt_at=rises[100] + 900.0)
+    write_waves(path, runt_at=nominal[1][100] + 900.0, selects_from=nominal_selects(nominal))
     code, values, errors = figures(path)
     assert code == 0, errors
     assert values["glitches"] == 1
@@ -226,9 +263,9 @@ def test_runt_counted(tmp_path):
     ({"drop_div": 40}, 1),
     ({"drop_clk": 145}, 2),
 ])
-def test_broken_clock_counted(tmp_path, fault, expected):
+def test_broken_clock_counted(tmp_path, nominal, fault, expected):
     path = tmp_path / "phasemux.txt"
-    write_waves(path, **fault)
+    write_waves(path, **fault, selects_from=nominal_selects(nominal))
     code, values, errors = figures(path)
     assert code == 0, errors
     assert values["glitches"] == expected
@@ -306,14 +343,13 @@ def test_edge_errors_order():
 
 # BAD INPUT
 def test_missing_file_fails(tmp_path):
-    code, values, _ = figures(tmp_path / "absent.txt")
+    code, values, _ = figures_from_command(tmp_path / "absent.txt")
     assert code != 0
     assert not values
 
 
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_garbled_file_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -322,9 +358,8 @@ def test_garbled_file_fails(tmp_path):
     assert not values
 
 
-def test_truncated_row_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_truncated_row_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     lines = path.read_text().splitlines()
     lines[700] = " ".join(lines[700].split()[:5])
     path.write_text("\n".join(lines) + "\n")
@@ -332,9 +367,8 @@ def test_truncated_row_fails(tmp_path):
     assert code != 0
 
 
-def test_missing_column_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_missing_column_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     lines = path.read_text().splitlines()
     lines[0] = lines[0].replace("v(div)", "v(dvi)")
     path.write_text("\n".join(lines) + "\n")
@@ -342,18 +376,16 @@ def test_missing_column_fails(tmp_path):
     assert code != 0
 
 
-def test_missing_select_file_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_missing_select_file_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     (tmp_path / "phasemux_select.txt").unlink()
     code, values, _ = figures(path)
     assert code != 0
     assert not values
 
 
-def test_garbled_select_file_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_garbled_select_file_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     select = tmp_path / "phasemux_select.txt"
     lines = select.read_text().splitlines()
     lines[900] = lines[900].replace("e", "#", 2)
@@ -363,9 +395,8 @@ def test_garbled_select_file_fails(tmp_path):
     assert not values
 
 
-def test_select_file_of_other_run_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_select_file_of_other_run_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     select = tmp_path / "phasemux_select.txt"
     lines = select.read_text().splitlines()
     select.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
@@ -373,9 +404,8 @@ def test_select_file_of_other_run_fails(tmp_path):
     assert code != 0
 
 
-def test_short_run_fails(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_short_run_fails(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     code, values, _ = figures(path)
@@ -405,7 +435,8 @@ def test_q3_carries_little():
 
 
 def mux_deck(header, netlist, waves):
-    """Code 15, 0, 15: the wrap in both directions, mux alone with a clock load."""
+    """Code 15, 0, 15: the wrap in both directions, mux alone with a clock load, phases and
+    solver as in the phasemux bench."""
     lines = ["phase mux wrap", f".include {header}", f".include {netlist}",
              "Vmux vdd_mux 0 {vdd}", "Vbuf vdd_buf 0 {vdd}",
              ".subckt bench_buffer in out vdd vss",
@@ -415,7 +446,8 @@ def mux_deck(header, netlist, waves):
              "XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
              ".ends"]
     for k in range(16):
-        lines.append(f"Vp{k} src{k} 0 PWL(0 0 50p {{vdd}} 625p {{vdd}} 675p 0 1250p 0) r=0 td={1000 + k * 78.125:.3f}p")
+        centre = (1025 + k * 78.125) * 1e-12
+        lines.append(f"Bp{k} src{k} 0 V = {{vdd}} / 2 * (1 + tanh(11 * sin({2 * math.pi / 1250e-12:.6e} * (time - {centre:.6e}))))")
         lines.append(f"Xbp{k} src{k} p{k} vdd_buf 0 bench_buffer")
     lines.append("Vg3 gsrc3 0 PWL(0 {vdd} 9.3n {vdd} 9.35n 0 18.7n 0 18.75n {vdd})")
     lines.append("Xbg3 gsrc3 g3 vdd_buf 0 bench_buffer")
@@ -424,8 +456,8 @@ def mux_deck(header, netlist, waves):
     ports = " ".join(f"p{k}" for k in range(16))
     lines.append(f"Xmux {ports} g3 g2 g1 g0 clk vdd_mux 0 letnull_phasemux")
     lines.append("Cl_clk clk 0 12f")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "tran 20p 28n 0 100p",
+    lines += [".options klu bypass=1", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "tran 20p 28n 0 15p",
               f"wrdata {waves} v(p0) v(clk) v(g3) v(vdd_mux)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -458,9 +490,8 @@ def test_mux_wrap_on_transistors(tmp_path):
     assert 40 <= post.wrap(phase_0 - phase_back) <= 120
 
 
-def test_time_order(tmp_path):
-    path = tmp_path / "phasemux.txt"
-    write_waves(path)
+def test_time_order(tmp_path, nominal):
+    path = copy_of(nominal, tmp_path)
     lines = path.read_text().splitlines()
     repeated = lines[:800] + [lines[800]] + lines[800:]
     path.write_text("\n".join(repeated) + "\n")
