@@ -181,7 +181,8 @@ def parse(text):
 
 
 def figures(path):
-    """The script's main in this process: a new interpreter for each case costs more than the case."""
+    """The script's main, run in this process, because a new interpreter for each case costs more
+    than the case."""
     out, errors = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(errors):
         code = post.main([str(path)])
@@ -200,7 +201,7 @@ def nominal_selects(nominal):
 
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
-    """Nominal steps, written once; cases that garble it work on a copy."""
+    """Nominal steps, written once. Cases that garble them work on a copy."""
     folder = tmp_path_factory.mktemp("nominal")
     rises = write_waves(folder / "phasemux.txt")
     return folder / "phasemux.txt", rises
