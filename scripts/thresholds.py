@@ -26,6 +26,11 @@ START = 0.5e-9
 KINDS = ("d", "ep", "en")
 HALVES = ("a", "b")
 SHIFT = {"a": 0.0, "b": UI}   # half B integrates while the clock is low
+
+# The servo brings a level within microvolts of the trip, where the drawn sampler can take most
+# of a UI to regenerate. Its output latch holds a decision until the half's next sampling
+# instant, so the decision is read just before it.
+READ = PERIOD - 60e-12
 MAX_TURNS = 9
 CELLS = ["letnull_integrator", "letnull_sampler", "letnull_trimdac", "letnull_clkgen"]
 TRIM_ROUTE_FF = 5.0       # each trim net, DAC into the half, as in letnull_rx
@@ -317,7 +322,7 @@ def analyse(time, smp, outp, outn, outputs, vdd, count, shift=0.0):
     for index, begin in enumerate(turns):
         kind = KINDS[index % 3]
         pick = (cycle >= begin + SETTLE_CYCLES) & (cycle < begin + SERVO_CYCLES)
-        reads = lm.sample(time, outputs[kind], instants[pick] + UI)
+        reads = lm.sample(time, outputs[kind], instants[pick] + READ)
         if np.any((reads > 0.2 * vdd) & (reads < 0.8 * vdd)):
             raise ThresholdError(f"{kind} sampler undecided at a read")
         decisions = (reads > vdd / 2).astype(int)
