@@ -385,8 +385,9 @@ def analyse_half(data, half, vdd, count):
                    {kind: data[vector] for kind, vector in zip(KINDS, outputs)}, vdd, count, SHIFT[half])
 
 
-def prepare(corner, workdir, temp=None):
-    """Header and cell files for a corner of the limits file, optionally at another temperature."""
+def prepare(corner, workdir, temp=None, half=None):
+    """Header and cell files for a corner of the limits file, optionally at another temperature,
+    and with the text of a drawn half's extracted netlist ahead of the schematics."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     text = corners.header(corner)
@@ -396,7 +397,7 @@ def prepare(corner, workdir, temp=None):
     header = workdir / "header.spice"
     header.write_text(text)
     cells = workdir / "cells.spice"
-    cells.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in CELLS))
+    cells.write_text((half or "") + "".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in CELLS))
     return header, cells, corners.corners()[corner]["vdd"]
 
 

@@ -1,6 +1,7 @@
 import collections
 import fcntl
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -135,3 +136,28 @@ def model():
     assert build.returncode == 0, build.stdout + build.stderr
     assert MODEL.is_file()
     return MODEL
+
+
+@pytest.fixture(scope="session")
+def extracted_half():
+    """Text of the drawn half's extracted netlist. Once drawn, the half's wiring holds most of its
+    integration capacitance, so tests of thresholds and levels in use run on this netlist and not
+    on the schematic. Parallel workers share one extraction under a lock."""
+    root = HERE.parent
+    layout = root / "build" / "layout" / "letnull_rxhalf.gds"
+    extracted = root / "build" / "extracted" / "letnull_rxhalf.spice"
+    extracted.parent.mkdir(parents=True, exist_ok=True)
+    with open(extracted.parent / "extract.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not layout.is_file():
+            result = subprocess.run(["make", "-s", "layout"], cwd=root, capture_output=True, text=True)
+            assert result.returncode == 0 and layout.is_file(), "make layout failed: " + result.stderr[-300:]
+        if not extracted.is_file() or extracted.stat().st_mtime < layout.stat().st_mtime:
+            result = subprocess.run(["signoff", "extract", "signoff/rxhalf.toml", "letnull_rxhalf"],
+                                    cwd=root, capture_output=True, text=True)
+            assert result.returncode == 0 and extracted.is_file(), \
+                "signoff extract failed: " + (result.stdout + result.stderr)[-300:]
+    text = extracted.read_text()
+    assert re.search(r"^\.subckt\s+letnull_rxhalf\s", text, re.MULTILINE | re.IGNORECASE), \
+        f"{extracted} holds no letnull_rxhalf"
+    return text

@@ -271,8 +271,6 @@ SEARCH_SPAN = (-0.06, 0.06)
 SETTLE_WINDOWS = 8
 ROUNDS = 12
 READ_DELAY = 450e-12      # q read, and the input changed, before the next window opens
-EXTRACTED = ROOT / "build" / "extracted" / "letnull_rxhalf.spice"
-LAYOUT = ROOT / "build" / "layout" / "letnull_rxhalf.gds"
 TRIALS_NAME = "coupling_trials.txt"
 
 COUPLING_BENCH = """
@@ -514,24 +512,6 @@ def run_coupling(folder, half_netlist):
     return read_trials(folder / TRIALS_NAME)
 
 
-def extracted_half():
-    """The drawn half's extracted netlist, built where missing or older than the layout."""
-    if not LAYOUT.is_file():
-        result = subprocess.run(["make", "layout"], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0 or not LAYOUT.is_file():
-            pytest.fail(f"make layout did not give {LAYOUT.name}: "
-                        + (result.stderr.strip().splitlines() or ["no output"])[-1])
-    if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < LAYOUT.stat().st_mtime:
-        result = subprocess.run(["signoff", "extract", "signoff/rxhalf.toml", "letnull_rxhalf"],
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0 or not EXTRACTED.is_file():
-            pytest.fail("signoff extract did not give the extracted half: "
-                        + (result.stdout + result.stderr).strip()[-300:])
-    text = EXTRACTED.read_text()
-    if not re.search(r"^\.subckt\s+letnull_rxhalf\s", text, re.MULTILINE | re.IGNORECASE):
-        pytest.fail(f"{EXTRACTED} holds no letnull_rxhalf")
-    return text
-
 
 # The schematic run at ss_hot recorded in the case file: thresholds bracketed within 0.037 mV.
 SCHEMATIC_AFTER_ZERO_MV = -1.967
@@ -588,9 +568,9 @@ def test_trial_file_garbled_or_missing(tmp_path):
         read_trials(tmp_path / "missing.txt")
 
 
-def test_trim_coupling_on_the_extracted_half(tmp_path):
+def test_trim_coupling_on_the_extracted_half(tmp_path, extracted_half):
     """The data sampler's threshold after a one and after a zero decision, drawn half, ss_hot."""
-    rows = run_coupling(tmp_path, extracted_half())
+    rows = run_coupling(tmp_path, extracted_half)
     found = thresholds(rows, float(corners()[COUPLING_CORNER]["vdd"]))
     for name in ("zero", "one"):
         assert found[name][1] <= RESOLUTION_MV, f"threshold after a {name} bracketed to {found[name][1]:.3f} mV"

@@ -293,12 +293,12 @@ PRE_SPLIT = tomllib.loads((CASES / "pre_split_thresholds.toml").read_text())
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_thresholds_unmoved_by_the_separate_trim_dac(corner, tmp_path, monkeypatch):
+def test_thresholds_unmoved_by_the_separate_trim_dac(corner, tmp_path, monkeypatch, extracted_half):
     monkeypatch.setattr(th, "SERVO_CYCLES", PRE_SPLIT["servo_cycles"])
     codes = PRE_SPLIT["codes"]
     before = PRE_SPLIT[corner]["thresholds_mv"]
     step = (before[-1] - before[0]) / (codes[-1] - codes[0])
-    header_file, cells, vdd = th.prepare(corner, tmp_path)
+    header_file, cells, vdd = th.prepare(corner, tmp_path, half=extracted_half)
     found = th.thresholds_in_use(header_file, cells, vdd, codes, tmp_path)
     assert found.v0_one_mv == pytest.approx(PRE_SPLIT[corner]["v0_one_mv"], rel=0.02)
     assert found.v0_zero_mv == pytest.approx(PRE_SPLIT[corner]["v0_zero_mv"], rel=0.02)

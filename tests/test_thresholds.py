@@ -275,17 +275,17 @@ def test_failing_ngspice_raises(tmp_path):
 # TRANSISTOR RUNS
 
 @functools.lru_cache(maxsize=None)
-def measured(corner, temp=None, codes=CODES):
+def measured(half, corner, temp=None, codes=CODES):
     if shutil.which("ngspice") is None:
         raise th.ThresholdError("ngspice not found")
     folder = ROOT / "build" / "tests" / "thresholds" / (corner if temp is None else f"{corner}_{temp}")
-    header, cells, vdd = th.prepare(corner, folder, temp)
+    header, cells, vdd = th.prepare(corner, folder, temp, half)
     return th.thresholds_in_use(header, cells, vdd, codes, folder)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_thresholds_in_use(corner):
-    result = measured(corner)
+def test_thresholds_in_use(corner, extracted_half):
+    result = measured(extracted_half, corner)
     values = result.thresholds_mv
     assert all(np.isfinite(values)), f"threshold beyond the integrator's reach: {values}"
     step = th.step_mv(CODES, values)
@@ -299,12 +299,12 @@ def test_thresholds_in_use(corner):
     assert th.worst_deviation(CODES, values) <= LINEARITY_CODES
 
 
-def test_ratio_to_v0_over_temperature():
-    reference = measured("tt")
+def test_ratio_to_v0_over_temperature(extracted_half):
+    reference = measured(extracted_half, "tt")
     nominal = [reference.thresholds_mv[0] / reference.v0_zero_mv, reference.thresholds_mv[2] / reference.v0_one_mv]
     ratios = {}
     for temp in (-40, 125):
-        result = measured("tt", temp, (CODES[0], CODES[2]))
+        result = measured(extracted_half, "tt", temp, (CODES[0], CODES[2]))
         ratios[temp] = [result.thresholds_mv[0] / result.v0_zero_mv, result.thresholds_mv[1] / result.v0_one_mv]
     for temp, values in ratios.items():
         for value, centre in zip(values, nominal):
