@@ -170,8 +170,8 @@ def run_text(name, saves, stop, options=""):
 PD_OPTIONS = ".options trtol=1\n"
 # The trace's lumped sections ring, and at the default tolerances their small fluxes set the time
 # step of the whole main run: the drivers and traces alone took as many steps as the whole lane.
-# Looser relative and charge tolerances take about 30 % of its iterations out, and moved the
-# figures at tt and ss_hot less than a change of abstol alone does.
+# Looser relative and charge tolerances take about 30 % of its iterations out. At tt and ss_hot
+# they moved the eye height by under 0.6 % and the model agreement by under a point.
 MAIN_OPTIONS = ".options reltol=2e-3 chgtol=1e-13\n"
 
 # pads of the wire, its neighbours and the forwarded clock, and the mux output, recorded in the
