@@ -116,6 +116,7 @@ Offset bench
 - **Cost.** A sample took about 110 CPU s. Of its 220 windows, 190 are the search and verify steps, each 15 blank windows and 4 counted, and about 75 of the 97 time points a window follow the 12 pulse corners. KLU and saving only the measured vectors took it to about 90 s with identical codes and residuals on 9 samples. Merging near-coincident pulse corners saved 26 % of the points but moved codes (see the entry above), and smooth clock sources made decisions flip from vote to vote.
 - **Clocks parked in the blanks.** Holding the bench clocks through the blank and settle windows, and restarting them 6 windows (``smp`` 7) before each counted window, cut the Newton iterations by 34 %, but the trim gates' kicked level recovers by only a factor of about 0.44 a window at tt and 0.53 at ss_hot, and one code of ss_hot sample 20 moved by one step with two fewer verify rounds. Not adopted.
 - **Residual resolved only to its bracket.** The trials stop at 1 mV brackets and break near-ties on microvolts, so a sample's residual is reproducible only within its bracket (half-widths 0.19 to 1.6 mV); a residual of 12.06 mV against the 12 mV limit is not resolved by the bench. Not changed yet.
+- **Curve replay off the logic's code by one step.** To cut the bench from about 85 to about 28 CPU s a sample, the logic's search is replayed on a threshold curve of each sampler measured at a few codes, and the residual is measured on transistors at the code the replay ends on. The curve is taken with the outputs free, but the logic searches with them equalised, and a sampler's equalised threshold sits 0.7 to more than 2.3 mV from its free one (tt, seed 2). In 19 of 60 samplers at tt the replay ended one code below the full transistor search, and the residual can then read up to about 3.8 mV low (tt sample 10: 1.16 against 4.94 mV). Not mended; the post script prints a note wherever the final code's equalised votes disagree with the curve (14, 20 and 18 samplers at tt, ss_hot and ff_cold).
 
 Lane
 ----
@@ -165,3 +166,6 @@ Drawn receiver half
 - **Via and track spacing after moves.** A capacitor strap's via2 came 17 nm from an output riser's (strap aligned on the riser now), the ``int`` and ``rstb`` columns overlapped in the integrator's channel (tracks swapped), two ``outp`` drops landed 0.1 µm apart on the bus (drops closer than 0.7 µm are joined), and the bias MIM's plate lost its ``vss`` tab when the channel grew (placed from the ``vss`` rail now).
 - **Integration capacitance in the wiring.** The extracted outputs carry 22.0 and 24.1 fF of wiring (4.8 fF from one output to the other) and the integrator's drains another 9 fF each, against the 13 fF that the schematic estimated. ``XCP`` and ``XCN`` are now about 7.5 and 5.5 fF, sized so that V0 and the output imbalance of the extracted half match the schematic with its estimates at ss_hot (119.9 against 119.7 mV in a DC-input run of the half); ``XCN`` is the smaller one because the drawn ``outn`` already carries more wiring.
 - **Samplers that always decided one.** On the first complete drawing the extracted samplers decided one on every bit (63 errors in 127 bits of the ``rxhalf`` bench at every corner). The drawn ``op`` and ``on`` carried about 12 fF each against a 1 fF estimate, ``xp`` and ``xn`` 6.8 fF against 0.5, and ``op`` coupled 2.3 fF to the falling ``xp`` and ``xn`` against 1.0 fF for ``on``, so the imbalance of the wiring decided; 100 ps before the next clock edge ``op`` and ``on`` were still 76 mV apart. Balancing the tracks brought ±5 mV to decide both ways, but the bench still missed at ss_hot (63 errors), where regeneration took 161 ps for ±50 mV against 92 ps on the schematic and 42 mV of imbalance was left 520 ps after the clock fell.
+- **Sampler copied its last decision at ss_hot.** With 0.84 µm precharge devices the drawn sampler restored ``op`` and ``on`` only to 1.62 V before the next clock, and their coupling pushed the other node to 1.79 V, so −83 mV decided one. The output and internal precharge devices are 2 and 3 µm now, in two fingers on a shared drain: 0.4 to 0.8 mV of ``op`` against ``on`` is left at the next edge, and the ``rxhalf`` bench makes no error in 127 bits at the three corners (extracted).
+- **Threshold followed the last decision by 3 mV.** The trim gates' columns ran beside the drains of the output latch's set and reset devices, so each edge of ``q`` kicked ``gp`` against ``gn`` (0.09 fF each). Keepers placed there only moved the coupling to 0.11 fF and the shift to 2.25 mV the other way. The trim devices sit beside the tail devices now, 0.002 fF from ``q`` and ``qb``.
+- **Drawn sampler slow near its threshold, open.** The drawn ``op`` and ``on`` carry 7.7 fF of wiring each and ``xp`` and ``xn`` 6.8 fF, against 1 and 0.5 fF in the schematic's estimates, so regeneration takes 43 ps a time constant and a 1 to 20 mV input resolves 266 to 292 ps after ``smp`` at ss_hot, against the 150 ps hold (92 ps for ±50 mV on the schematic). Latch devices 1.5 times wider gave 38 ps and 8 to 13 % faster decisions and were not taken, since the offset bench had not run on them. The characterisation's threshold servo brings a level within microvolts of the trip, where the first extracted run stopped with "d sampler undecided at a read" one UI after the clock; it now reads each decision just before the half's next sampling instant, which the output latch holds.

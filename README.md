@@ -2,15 +2,16 @@
 
 Letnull is the receive slice of a 16-wire die-to-die link on a silicon interposer, built in SKY130. Each single-ended wire runs at 1.6 Gb/s (UI 625 ps) beside a forwarded 800 MHz clock. Two integrating receivers per wire take turns, one per clock half, and three StrongARM samplers on each decide the bit and flag a lost level against ±Vref. The phase of every wire is tracked by an integrating baud-rate Mueller-Muller phase detector built on those samples, so the slice needs no edge samplers and no delay trim set once at test.
 
-This release holds the data path of one wire on transistors (about 1,200 of them), the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the layout, the integration model and the datasheet are not built yet (see `signoff/pending`).
+This release holds the data path of one wire on transistors, the logic for all 16 wires in SystemVerilog, and a bit-by-bit C++ model that runs two Verilated dies against tables characterised from the transistor blocks at each corner. The receiver half (integrator and three samplers) is drawn by a klayout.db script, passes DRC and LVS, and its extraction stands in both halves of every lane, characterisation and offset run. The logic trains on the model, and the transistor lane then carries PRBS7 on the codes that the logic found there. The OpenROAD flow, the integration model and the datasheet are not built yet (see `signoff/pending`).
 
 ```
  far die (letnull_top)            interposer, 3 mm                    near die, one wire of 16
- tx_words ► driver ─► 150 fF ══ RLGC trace, two neighbours ══ 150 fF ─► rxin ─┬─► rxhalf A ─► 3 deser (d, ep, en) ─┐
- clk ─────► driver ─► 150 fF ══ RLGC trace ══════════════════ 150 fF ─► clock receiver load                         │
-                                                 16 bench phases ─► phasemux ─► clkgen ─┴─► rxhalf B ─► 3 deser ────┤ nibbles
-                                                                     ▲ Gray code   ▲ sync, slip                      ▼
-                                                                     └──────── letnull_top (near die, 16 wires) ◄──┘
+ tx_words ► driver ─► 150 fF ══ RLGC trace, two neighbours ══ 150 fF ─► rxin ─┬─► rxhalf A (drawn) ─► 3 deser (d, ep, en) ─┐
+ clk ─────► driver ─► 150 fF ══ RLGC trace ══════════════════ 150 fF ─► clock receiver load      ▲ tp, tn                    │
+                                                                            3 trimdac A ─┘                            │
+                                                 16 bench phases ─► phasemux ─► clkgen ─┴─► rxhalf B (drawn) ─► 3 deser ────┤ nibbles
+                                                                     ▲ Gray code   ▲ sync, slip   ▲ 3 trimdac B             ▼
+                                                                     └──────── letnull_top (near die, 16 wires) ◄───────────┘
                                                                               codes, equ, word_swallow, rx_words
 
  model: far letnull_top ─► driver, trace and rxin pulse response ─► integrator levels by history and offset
@@ -48,14 +49,16 @@ A short transistor run proves no low error rate: the lane compares 256 bits per 
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `netlists/`. The leaf blocks are the sign-off cells; `letnull_rxhalf` and `letnull_rx` are parents included by the decks.
+Each block is one hand-written subcircuit in `netlists/`. The leaf blocks and the drawn `letnull_rxhalf` are the sign-off cells, and `letnull_rx` is a parent included by the decks.
 
 | Block | Ports | Function |
 |---|---|---|
-| `letnull_driver` | `in out vdd vss` | Four inverters and two `res_high_po` legs, about 70 Ω out at tt. Drives data, the forwarded clock and both neighbours. |
+| `letnull_driver` | `in out vdd vss` | Two input inverters, a predriver of its own for each output device, the output inverter and two `res_high_po` legs, about 70 Ω out at tt. Each predriver turns its output device off before the other device turns on, so ones and zeros leave the far pad within 6 ps of each other at tt, ss_hot and ff_cold and within 9 ps at the crossed corners (pad-edge deck, schematic). Drives data, the forwarded clock and both neighbours. |
 | `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by five around `ref` (±0.18 V at the pair); the pad sees no termination. |
 | `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
-| `letnull_sampler` | `inp inn clk t7..t0 q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail. The logic drives the 8-bit offset-binary ladder code (+m at 128 + m, −m at 127 − m), and each bit drives a leg of two equal R-2R ladders (80 kΩ legs, 8 kΩ feeds), one on each trim gate, through an inverter of its own, so −0 sits one step below +0. 55 transistors. In use (block runs, schematic) 3.42 to 3.55 mV a code, range at least ±1.48·V0 at every corner, a held code keeps its ratio to V0 within 2.5 % from −40 to 125 °C at tt, and a 64-code step settles to 0.2 LSB in 8.5 ns at ss_hot. |
+| `letnull_sampler` | `inp inn clk tp tn q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates are held by 50 fF MIM capacitors behind 8 kΩ feeds from `tp` and `tn`, and an output latch. 29 devices. |
+| `letnull_trimdac` | `t7..t0 tp tn vdd vss` | Two equal 8-bit R-2R ladders of `res_high_po` (80 kΩ legs), one for each trim gate, each leg behind a driver of its own. The logic drives the offset-binary code (+m at 128 + m, −m at 127 − m), so −0 sits one step below +0. Static, one for each sampler, placed beside the drawn half and kept schematic. |
+| `letnull_rxhalf` | `in ref int rst equ smp ibias`, `tp tn` of each sampler, `d ep en vdd vss` | The drawn block: one integrator and three samplers (103 devices), drawn by `layout/letnull_rxhalf.py`. |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
 | `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the input inverter's trip point set for the mux's slow edges so that behind the mux the two halves' windows differ by −2.7, +0.4 and −2.1 ps on average over the 16 codes at tt, ss_hot and ff_cold (receiver clock runs, schematic), sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
