@@ -24,6 +24,7 @@ plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py build/lane/tt/eye.npz doc/eye_tt.png
 	$(PYTHON) scripts/plot_training.py build/char/tt/params.json doc/training_tt.png
+	$(PYTHON) scripts/plot_layout.py build/layout/letnull_rxhalf.gds doc/layout_rxhalf.png
 
 model:
 	$(MAKE) --no-print-directory -C model

@@ -65,6 +65,21 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks and th
 
 The channel (`channel/`) is our own model of the interposer: ten RLGC sections over 3 mm per wire with skin-effect and dielectric branches, copper's temperature coefficient, coupling to one neighbour on each side, and 150 fF of pad and ESD capacitance at each end. It is no model of any standard's channel.
 
+## Layout
+
+`layout/letnull_rxhalf.py` draws the receiver half with klayout.db (`make layout` writes `build/layout/letnull_rxhalf.gds`; no GDS is committed). It has its own small functions for the kit's MOS devices, `res_high_po` and `cap_mim_m3_1`, and places every track by coordinates. The integrator's input pair is common-centroid (in, ref, ref, in), its two sides and every sampler's input pair and latch are mirrored about the cell's centre line, and the three samplers sit in a row under the output buses. Each sampler's trim gates run between grounded tracks beside its tail devices, away from the clock and the output latch, with the hold capacitors at the gate risers. Every port and the nets `outp` and `outn` are labelled on metal in the top cell.
+
+![The drawn receiver half](doc/layout_rxhalf.png)
+
+The drawn wiring carries 22.0 and 24.1 fF on `outp` and `outn` and about 9 fF on each of the integrator's drains, far more than the 13 fF that the schematic had estimated, so the integration capacitors are now about 7.5 and 5.5 fF and the estimates are gone from the schematics. `signoff/rxhalf.toml` (kind analog) holds the half to zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and `rxhalf_eye` from the `rxhalf` bench (PRBS7 through a bench inverter, 200 Ω, 150 fF and `letnull_rxin`, bench clocks through inverters, schematic trim DACs, 254 compared bits). The layout fault `rxhalf_inn_drain_on_xp` (one sampler device's drain on the wrong shared track) is caught by LVS.
+
+| Drawn half | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Eye height, `rxhalf` bench, extracted (mV) | RXTT | RXSS | RXFF |
+| Data sampler errors, of 127 compared bits | 0 | 0 | 0 |
+
+Area AREA µm², wiring capacitance WIRING fF (`signoff run signoff/rxhalf.toml`, same clean-clone run). The drawn samplers regenerate more slowly than the schematic did, since their `op`, `on`, `xp` and `xn` carry 7.7 and 6.8 fF of wiring: a 1 to 20 mV input resolves 266 to 292 ps after `smp` at ss_hot, against the architecture's 150 ps hold. The deserialisers read a decision a UI later and no bench has seen an error from it, but the trim-coupling test cannot close its bisection near the trip (a listed test miss), and the item stands in `signoff/pending`.
+
 ## Logic
 
 `rtl/` holds one module a file, and `letnull_top` serves either die: the transmit side sends PRBS7 words with a marker word (eight ones, eight zeros) every 64 words, and the receive side trains and tracks 16 wires on the 100 MHz word clock with a 200 MHz capture clock.
@@ -82,7 +97,9 @@ The channel (`channel/`) is our own model of the interposer: ten RLGC sections o
 | `letnull_prbs7` | Generator with the marker, checker with per-wire error counters |
 | `letnull_regs` | Registers |
 
-Training runs by itself after reset and on a retrain: `sync`, the offset search of all six samplers with the outputs equalised and its verify, word-clock alignment, `sync` again with two centring slips, phase acquisition, the V0 and Vmin searches of the four error samplers, relock, framing and confirmation.
+Training runs by itself after reset and on a retrain: `sync`, the offset search of all six samplers with the outputs equalised and its verify, phase acquisition on the first training (a retrain walks back to that code meanwhile), word-clock alignment, `sync` again with two centring slips, phase acquisition, the V0 and Vmin searches of the four error samplers, relock, framing and confirmation.
+
+The alignment makes the latency independent of the two-way outcome of `sync`. `letnull_capture` takes the data nibbles again on the falling edge of the 200 MHz clock and flags whether they match, and over two readings, one slip apart, the lead wire's flags place the newest nibble load in one of the four cycles before the capture edge. The sum of that count and the marker's position is the marker's age at the capture edge, which follows only the far-to-near timing, and the word clock is swallowed to bring that age to 2 bits, the earliest that leaves every load at least 1.5 ns clear of the capture edge on every table. Every training aligns at the first training's phase code, so a retrain, with or without a far-die reset, lands on the same word boundary.
 
 | Address | Register | Fields |
 |---|---|---|
@@ -106,19 +123,35 @@ The logic synthesises to about 35,000 cells with Yosys on the sky130hd library, 
 | Command | Use |
 |---|---|
 | `letnull_model train` | trains 16 wires and writes wire 0's codes for the transistor lane |
-| `letnull_model bench` | training time, latency and its spread over 17 trainings, the calibration failure at both signs, speed and memory |
+| `letnull_model bench` | training time, the worst latency and its spread over the first training and 64 seeded retrains (drift within ±120 ps, random `sync` outcomes, a far-die reset at a random divider phase before every fourth), the calibration failure at both signs, speed and memory |
+| `letnull_model stamps` | the latency of one word on wire 0, stage by stage, from the model's time stamps |
 | `letnull_model replay` | the model's sampling margin on a transistor run's bits, corner and codes |
-| `letnull_model logic` | the self-checking logic bench (10 cases) |
+| `letnull_model logic` | the self-checking logic bench (10 cases; the retrain case runs the same 65-training sweep on its nominal table) |
+
+The latency of the first bit of a word, stage by stage, from the model's time stamps (`letnull_model stamps` on the tables that the clean-clone run's `model` bench characterised from the extracted half):
+
+| Stage | tt (ns) | ss_hot (ns) | Architecture's budget (ns) |
+|---|---|---|---|
+| driver, trace and receiver input | S_IN_TT | S_IN_SS | 0.2 |
+| the 16 bits of the word, integration of the last | S_BITS_TT | S_BITS_SS | 10.0 |
+| integration end to the sampler clock | S_SMP_TT | S_SMP_SS | 0.3 |
+| sampler clock to the nibble load that closes the word | 1.400 | 1.400 | at most 1.25 |
+| nibble load to the 200 MHz capture edge | S_CAP_TT | S_CAP_SS | at most 5 |
+| capture edge to the 100 MHz word register | 5.000 | 5.000 | at most 5 |
+| total | S_TOT_TT | S_TOT_SS | at most 21.75, against 25 |
+
+The load that closes a word waits a whole clock cycle and the 150 ps hold after its sampler clock when half A closes it, so that stage takes 1.40 ns against the architecture's 1.25; the total stays under the budget because the alignment leaves the load 2.3 ns before the capture edge.
 
 The model runs 1.3 to 1.5 million wire-bits per CPU second in 39 to 41 MB (model bench of the clean-clone run). It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
 
 ## Use
 
-Run the typical lane, on the codes that the logic trains on the model (about 25 minutes in up to two ngspice processes):
+Run the typical lane on the codes that the logic trains on the model, with the drawn half extracted by `signoff` in both halves (about 25 CPU minutes in up to two ngspice processes):
 
-    make lane CORNER=tt
+    make layout
+    signoff sim signoff/letnull.toml lane --corner tt
 
-Other targets: `make test` (the tests, in parallel), `make model` (builds `build/model/letnull_model`), `make char CORNER=tt` (the model's tables), `make model-bench CORNER=tt`, `make logic-bench`, `make reset-test`, `make rtl-units` and `make crossed` (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`).
+Other targets: `make test` (the tests, in parallel), `make lane CORNER=tt` (the lane by hand, on the schematic half unless the cells file holds a drawn one), `make plots`, `make model` (builds `build/model/letnull_model`), `make char CORNER=tt` (the model's tables), `make model-bench CORNER=tt`, `make logic-bench`, `make reset-test`, `make rtl-units` and `make crossed` (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`).
 
 Sign-off needs the `signoff` command of this machine, which judges every row against `signoff/letnull.limits.toml`, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
@@ -131,4 +164,5 @@ The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Veril
 - `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossed_corners.rst`: each block at the crossed corners, written by `make crossed`.
-- `doc/channel_loss.png`, `doc/eye_tt.png` and `doc/training_tt.png`: the channel's loss, the typical eye at the sampling instant from the lane bench, and the model's training of 16 wires on the tt tables, generated by `scripts/plot_channel.py`, `scripts/plot_eye.py` and `scripts/plot_training.py`.
+- `doc/channel_loss.png`, `doc/eye_tt.png` and `doc/training_tt.png`: the channel's loss, the typical eye at the sampling instant from the lane bench (schematic half, before the layout), and the model's training of 16 wires on the tt tables with the wires skewed over about ±1 UI (`--skew-ps 600`), so the loops walk in and then hold, generated by `scripts/plot_channel.py`, `scripts/plot_eye.py` and `scripts/plot_training.py`.
+- `doc/layout_rxhalf.png`: the drawn receiver half, rendered from `build/layout/letnull_rxhalf.gds` by `scripts/plot_layout.py` with KLayout in batch, drawn layers in colour and port labels on top.
