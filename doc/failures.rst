@@ -169,3 +169,4 @@ Drawn receiver half
 - **Sampler copied its last decision at ss_hot.** With 0.84 µm precharge devices the drawn sampler restored ``op`` and ``on`` only to 1.62 V before the next clock, and their coupling pushed the other node to 1.79 V, so −83 mV decided one. The output and internal precharge devices are 2 and 3 µm now, in two fingers on a shared drain: 0.4 to 0.8 mV of ``op`` against ``on`` is left at the next edge, and the ``rxhalf`` bench makes no error in 127 bits at the three corners (extracted).
 - **Threshold followed the last decision by 3 mV.** The trim gates' columns ran beside the drains of the output latch's set and reset devices, so each edge of ``q`` kicked ``gp`` against ``gn`` (0.09 fF each). Keepers placed there only moved the coupling to 0.11 fF and the shift to 2.25 mV the other way. The trim devices sit beside the tail devices now, 0.002 fF from ``q`` and ``qb``.
 - **Drawn sampler slow near its threshold, open.** The drawn ``op`` and ``on`` carry 7.7 fF of wiring each and ``xp`` and ``xn`` 6.8 fF, against 1 and 0.5 fF in the schematic's estimates, so regeneration takes 43 ps a time constant and a 1 to 20 mV input resolves 266 to 292 ps after ``smp`` at ss_hot, against the 150 ps hold (92 ps for ±50 mV on the schematic). Latch devices 1.5 times wider gave 38 ps and 8 to 13 % faster decisions and were not taken, since the offset bench had not run on them. The characterisation's threshold servo brings a level within microvolts of the trip, where the first extracted run stopped with "d sampler undecided at a read" one UI after the clock; it now reads each decision just before the half's next sampling instant, which the output latch holds.
+- **Phase detector loses updates on the early side, open.** With the extracted half in both halves of the lane at tt (``signoff sim``), the run with the data 1.5 steps early gave 33 right and 3 wrong updates of 127 bits, against 64 right in the late run (0.283 updates a bit, 91.7 % right). Bits beside a differing neighbour on the early side kept 0.746 and 0.751 V0 for ones (halves A and B, up to 0.824) and 0.696 and 0.694 V0 for zeros, against at most 0.70; on the late side they kept 0.62 to 0.64 V0. Two causes lie in the drawn wiring. The reset gate ``rstb`` carries 10.75 fF, partly to ``int``, ``intb`` and ``rst``, which its 0.84 µm PMOS lifts to 1.5 V only about 210 ps after ``int`` rises, so the precharge equaliser bleeds off the differential through the first 150 to 200 ps of the window and the window's start counts less than its end. The tail carries 5.7 fF of wiring and four separate source diffusions, which brings back the tail dump that favours ones (about 0.05 V0). On a copy of the extracted netlist, a 2.52 µm ``rstb`` PMOS brought the early-side levels to 0.686 and 0.698 V0 for ones and 0.65 V0 for zeros with the late run unchanged, and with the tail's wiring also removed to 0.60 to 0.62 V0. The error samplers also trip about 10 mV nearer zero in the lane (124 to 130 mV) than the characterised table for their codes (135.5 to 139.5 mV). Not mended in this release: the fix needs the wider PMOS drawn, the tail's source shared in the drawing, a new characterisation and retrained codes at every corner.
