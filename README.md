@@ -75,10 +75,10 @@ The drawn wiring carries 22.0 and 24.1 fF on `outp` and `outn` and about 9 fF on
 
 | Drawn half | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Eye height, `rxhalf` bench, extracted (mV) | RXTT | RXSS | RXFF |
+| Eye height, `rxhalf` bench, extracted (mV) | 303.8 | 253.6 | 348.1 |
 | Data sampler errors, of 127 compared bits | 0 | 0 | 0 |
 
-Area AREA µm², wiring capacitance WIRING fF (`signoff run signoff/rxhalf.toml`, same clean-clone run). The drawn samplers regenerate more slowly than the schematic did, since their `op`, `on`, `xp` and `xn` carry 7.7 and 6.8 fF of wiring: a 1 to 20 mV input resolves 266 to 292 ps after `smp` at ss_hot, against the architecture's 150 ps hold. The deserialisers read a decision a UI later and no bench has seen an error from it, but the trim-coupling test cannot close its bisection near the trip (a listed test miss), and the item stands in `signoff/pending`.
+Area 3,903 µm², wiring capacitance 352.5 fF (`signoff run signoff/rxhalf.toml`, same clean-clone run). The drawn samplers regenerate more slowly than the schematic did, since their `op`, `on`, `xp` and `xn` carry 7.7 and 6.8 fF of wiring: a 1 to 20 mV input resolves 266 to 292 ps after `smp` at ss_hot, against the architecture's 150 ps hold. The deserialisers read a decision a UI later and no bench has seen an error from it, but the trim-coupling test cannot close its bisection near the trip (a listed test miss), and the item stands in `signoff/pending`.
 
 ## Logic
 
