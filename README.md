@@ -20,30 +20,31 @@ This release holds the data path of one wire on transistors, the logic for all 1
 
 ## Results
 
-All figures are from one clean-clone run of `.ci/run` on this release (`signoff run signoff/letnull.toml`). "Schematic" figures come from ngspice on the hand-written netlists with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from the schematic blocks at that corner. No block is drawn yet.
+All figures are from one clean-clone run of `.ci/run` on this release (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`). "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner.
 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors through the lane, of bits compared | schematic, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | schematic, `lane` | 379.3 | 273.6 | 466.9 | at least 80 |
-| Energy (pJ/b) | schematic, `lane` | 4.91 | 4.46 | 5.38 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off (worse run) | schematic, `lane` | 0.504 | 0.386 | 0.504 | at least 0.35 |
-| Updates pointing back to the centre (%, worse run) | schematic, `lane` | 100.0 | **91.8** | 100.0 | at least 95 |
-| Model against transistors on sampling margin (%) | schematic and model, `lane` | 8.4 | 7.0 | 6.8 | at most 20 |
-| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −1, 49, −45, 3, 49, −45 | 14; −1, 39, −35, 4, 38, −34 | 2; −1, 59, −56, 5, 61, −56 | |
-| Training, reset release to error-free words (word cycles) | model, `model` | 776 | 776 | 776 | at most 2,000 |
-| Latency, driver input to word register (ns) | model, `model` | 24.04 | 24.13 | 23.97 | at most 25 |
-| Latency spread over 17 trainings (UI) | model, `model` | 2.0 | 2.0 | 2.0 | at most 2 |
+| PRBS7 errors through the lane, of bits compared | extracted, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
+| Eye height at the sampling instant (mV) | extracted, `lane` | 318.6 | 248.9 | 358.3 | at least 80 |
+| Energy (pJ/b) | extracted, `lane` | 5.52 | 4.98 | 6.09 | at most 12 at tt |
+| Phase-detector updates per bit, data 1.5 steps off (worse run) | extracted, `lane` | **0.283** | **0.173** | 0.488 | at least 0.35 |
+| Updates pointing back to the centre (%, worse run) | extracted, `lane` | **91.7** | **86.4** | 100.0 | at least 95 |
+| Model against transistors on sampling margin (%) | extracted and model, `lane` | 4.3 | 1.1 | 1.3 | at most 20 |
+| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −4, 40, −42, 0, 40, −41 | 13; −3, 33, −33, 1, 32, −33 | 1; −4, 48, −50, 2, 50, −48 | |
+| Training, reset release to error-free words (word cycles) | model, `model` | 777 | 841 | 841 | at most 2,000 |
+| Latency, driver input to word register, worst of 65 trainings (ns) | model, `model` | 19.01 | 19.09 | 18.95 | at most 25 |
+| Latency spread over 65 trainings (UI) | model, `model` | 0.0 | 0.0 | 0.0 | at most 2 |
 | Offset beyond range, each sign: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| Residual sampler offset after trim, worst of 20 samples (mV) | schematic, `offset` | 4.9 | 4.7 | 5.8 | at most 12 |
-| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.4 / 102.8 | 64.8 / 104.1 | 63.1 / 102.0 | 40 / 120 |
+| Residual sampler offset after trim, worst of 20 samples (mV) | extracted, `offset` | **no figure** (0 of 20 runs) | **3.8** (1 of 20 runs) | **3.5** (3 of 20 runs) | at most 12 |
+| Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.7 / 102.7 | 64.1 / 104.9 | 64.1 / 102.6 | 40 / 120 |
 | Glitches over every step up and down | schematic, `phasemux` | 0 | 0 | 0 | 0 |
-| Select-timing margin of the mux (ps) | schematic, `phasemux` | 158.6 | 80.2 | 75.2 | at least 50 (architecture) |
+| Select-timing margin of the mux (ps) | schematic, `phasemux` | 158.7 | 79.7 | 74.5 | at least 50 (architecture) |
+| Eye height of the drawn half alone (mV) | extracted, `rxhalf` | 303.8 | 253.6 | 348.1 | at least 80 |
 | Channel loss at 800 MHz, pads excluded (dB) | schematic, `channel` | 2.000 | | | 1.9 to 2.1 at 25 °C |
 | Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
 | Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The phase-detector runs use `trtol=1`, as the threshold runs do, because at the default the error samplers' decisions near their trip followed the step control, and they simulate the receiver alone on the main run's recorded pads and selected clock, the data shifted by 1.5 steps. At ss_hot four updates point the wrong way, all the pattern 1 0 1 1 with the window early: a one after a zero keeps level at the +error threshold, because the driver makes ones wider than zeros and the pad's slow upper edge places the level-balanced centre late (see `doc/failures.rst`). The offset bench runs at `trtol=1` too, since its breakpoint grid never acted. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its 28 rows fail and are listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. Each of the three rows was met on the schematic half before the half was drawn. The drawn wiring slows the integrator's reset gate and adds tail capacitance, so bits beside a differing neighbour on the early side keep 0.69 to 0.75 V0 against the hand-over budget's 0.70 and the phase detector loses updates there (see `doc/failures.rst`, which names a fix not yet drawn). The drawn sampler also regenerates more slowly than the schematic did, and near its trip the offset bench reads it before it has decided, so 56 of its 60 runs stop without a figure. The phase-detector runs use `trtol=1`, as the threshold runs do, and simulate the receiver alone on the main run's recorded pads and selected clock, with the data shifted by 1.5 steps and each trim DAC held at its code. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its rows fail and are listed in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
@@ -132,17 +133,17 @@ The latency of the first bit of a word, stage by stage, from the model's time st
 
 | Stage | tt (ns) | ss_hot (ns) | Architecture's budget (ns) |
 |---|---|---|---|
-| driver, trace and receiver input | S_IN_TT | S_IN_SS | 0.2 |
-| the 16 bits of the word, integration of the last | S_BITS_TT | S_BITS_SS | 10.0 |
-| integration end to the sampler clock | S_SMP_TT | S_SMP_SS | 0.3 |
+| driver, trace and receiver input | 0.272 | 0.345 | 0.2 |
+| the 16 bits of the word, integration of the last | 9.991 | 9.968 | 10.0 |
+| integration end to the sampler clock | 0.032 | 0.036 | 0.3 |
 | sampler clock to the nibble load that closes the word | 1.400 | 1.400 | at most 1.25 |
-| nibble load to the 200 MHz capture edge | S_CAP_TT | S_CAP_SS | at most 5 |
+| nibble load to the 200 MHz capture edge | 2.319 | 2.337 | at most 5 |
 | capture edge to the 100 MHz word register | 5.000 | 5.000 | at most 5 |
-| total | S_TOT_TT | S_TOT_SS | at most 21.75, against 25 |
+| total | 19.013 | 19.086 | at most 21.75, against 25 |
 
-The load that closes a word waits a whole clock cycle and the 150 ps hold after its sampler clock when half A closes it, so that stage takes 1.40 ns against the architecture's 1.25; the total stays under the budget because the alignment leaves the load 2.3 ns before the capture edge.
+Two stages exceed their rows of the architecture's budget. The input path takes 0.27 to 0.35 ns against 0.2, and the load that closes a word waits a whole clock cycle and the 150 ps hold after its sampler clock when half A closes it, so it takes 1.40 ns against 1.25. The total stays under the budget because the alignment leaves the load 2.3 ns before the capture edge.
 
-The model runs 1.3 to 1.5 million wire-bits per CPU second in 39 to 41 MB (model bench of the clean-clone run). It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
+The model runs 2.7 to 3.0 million wire-bits per CPU second in 37 to 39 MB (model bench of the clean-clone run). It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
 
 ## Use
 
@@ -153,9 +154,11 @@ Run the typical lane on the codes that the logic trains on the model, with the d
 
 Other targets: `make test` (the tests, in parallel), `make lane CORNER=tt` (the lane by hand, on the schematic half unless the cells file holds a drawn one), `make plots`, `make model` (builds `build/model/letnull_model`), `make char CORNER=tt` (the model's tables), `make model-bench CORNER=tt`, `make logic-bench`, `make reset-test`, `make rtl-units` and `make crossed` (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`).
 
-Sign-off needs the `signoff` command of this machine, which judges every row against `signoff/letnull.limits.toml`, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
+Sign-off needs the `signoff` command of this machine, which judges every row against `signoff/letnull.limits.toml` and the drawn half against `signoff/rxhalf.limits.toml`, copies of the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
+    make layout
     signoff run signoff/letnull.toml
+    signoff run signoff/rxhalf.toml
 
 The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 53 wall and 279 CPU minutes on 8 cores (SIGNOFF OPEN, 365 tests passed and 2 known misses), still over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 82 CPU minutes over three corners), the offset bench (about 85 CPU s a sample, 60 samples), the characterisation in each model bench and fault rerun, the tests and the phase mux bench make up most of it.
 
