@@ -160,7 +160,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
     signoff run signoff/letnull.toml
     signoff run signoff/rxhalf.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model, runs the tests, runs `signoff run` on each configuration, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 53 wall and 279 CPU minutes on 8 cores (SIGNOFF OPEN, 365 tests passed and 2 known misses), still over the 180 CPU minutes that a 2-core machine needs to finish inside CI's limit; the lane (about 82 CPU minutes over three corners), the offset bench (about 85 CPU s a sample, 60 samples), the characterisation in each model bench and fault rerun, the tests and the phase mux bench make up most of it.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 56 wall and 253 CPU minutes on 8 cores (453 tests passed and 6 known misses; `rxhalf` SIGNOFF PASS, the layout fault caught; `letnull` with every fault caught and the rows of `signoff/pending` failing). That is still over the 150 CPU minutes that the architecture allows before the flow, so a 2-core machine would need about 127 minutes against CI's 120. The characterisation makes most of it: it runs in each lane and model bench and in the trim fault's three reruns, nine times at 7 to 16 CPU minutes each, since the six trim DACs add 192 transistors to its level run. The tests take 24 CPU minutes, the lane's main and phase-detector runs 35 over three corners, and the phase mux bench about 11.
 
 ## Documents
 
