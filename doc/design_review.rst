@@ -106,12 +106,12 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - Latency was judged on the first training only. Every training restarts ``div`` with a two-way ``sync`` outcome, the alignment read the marker through it, and the later outcome took one swallow less, so 64 random retrains gave two latencies 2 UI apart at tt (22.79 and 24.04 ns) and three on the logic bench's nominal table (21.51, 22.76 and 24.01 ns).
      - The alignment adds the marker's position to the whole cycles between the newest nibble load and the capture edge, which ``letnull_capture`` reads with a second capture on the falling edge, so their sum, the marker's age at the capture edge, follows only the far-to-near timing. Every training aligns at the phase code of the first, and the target age is the earliest that keeps the loads clear of the capture edge (2 bits, at least 1.57 ns of capture margin on every table).
-     - The ``model`` bench runs the first training and 64 seeded retrains (drift within ±120 ps, random sync outcomes, a far-die reset at a random divider phase before every fourth) at every corner and prints the worst latency and the spread over all 65. The logic bench's retrain case runs the same sweep on the nominal table and fails on a spread over 2 UI. Model runs on the tables of this release: 19.04 ns and 0 UI at tt, 19.13 ns and 0 UI at ss_hot, 17.76 ns and 0 UI on the nominal table.
+     - The ``model`` bench runs the first training and 64 seeded retrains (drift within ±120 ps, random sync outcomes, a far-die reset at a random divider phase before every fourth) at every corner and prints the worst latency and the spread over all 65. The logic bench's retrain case runs the same sweep on the nominal table and fails on a spread over 2 UI. Clean-clone run on the extracted half: 19.01, 19.09 and 18.95 ns at tt, ss_hot and ff_cold, 0 UI at every corner; 17.76 ns and 0 UI on the nominal table.
    * - R20
      - high
      - CI cost 279 CPU minutes before the drawn block and the flow, so a 2-core machine could not finish inside 120 minutes.
      - Each part has a CPU budget. The offset bench replays the logic's search on a threshold curve taken from a few codes and measures the residual on transistors at the final codes; the characterisation takes both halves' thresholds at three codes in one run; the lane's main run and the tests take larger time steps where edge times moved by under a picosecond; the phase mux bench drops its breakpoints.
-     - ``.ci/run`` prints its wall and CPU minutes, and the README records them for the clean-clone run. Parts still over their budget are listed in ``signoff/pending`` under ``ci-cost``.
+     - ``.ci/run`` prints its wall and CPU minutes, and the README records them: 56 wall and 253 CPU minutes in the clean-clone run with the drawn half, still over 150. The characterisation, which runs nine times, takes 7 to 16 CPU minutes against about 3; it stands in ``signoff/pending`` under ``ci-cost``.
    * - R21
      - medium
      - Ones left the far pad 37 to 51 ps wider than zeros, which the phase detector read as a timing offset, and one tuned width met 15 ps at the three corners only by a picosecond.
@@ -121,7 +121,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - Once the half is drawn its extraction stands in for the integrator and samplers, so the model-moving fault in the sampler's schematic would be lost, and scripts that included the schematic half would never reach the drawn block.
      - The ladders moved into ``letnull_trimdac``, which stays schematic, and the fault is an unequal pull-up on one of its ladders (``trim_pullup_high``). The characterisation, lane and offset benches include the schematic half only where the sign-off netlist lacks one, and ``signoff/letnull.toml`` lists the drawn half with its layout and ``parasitics = "c"``.
-     - The fault rows of ``signoff/letnull.toml``; ``model_agreement`` at three corners on the extracted half; ``tests/test_sampler.py`` holds the thresholds in use within one step of those recorded before the ladders moved.
+     - The fault rows of ``signoff/letnull.toml`` (``trim_pullup_high`` caught at every corner in the clean-clone run); ``model_agreement`` on the extracted half, 4.3, 1.1 and 1.3 % at tt, ss_hot and ff_cold; ``tests/test_sampler.py`` holds the thresholds in use within one step of those recorded before the ladders moved.
    * - R23
      - medium
      - The trim gates sit behind 16 kΩ, and about 1 fF from a sampler's own output along a shared route would leave about 5 mV on a gate at the next decision, moving the threshold by about 6 mV with the sign of the last decision.
