@@ -20,7 +20,7 @@ This release holds the data path of one wire on transistors, the logic for all 1
 
 ## Results
 
-All figures are from one clean-clone run of `.ci/run` on this release (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`). "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner.
+All figures are from the clean-clone runs of `.ci/run` on this release (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`), which gave the same figures twice. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner.
 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
     signoff run signoff/letnull.toml
     signoff run signoff/rxhalf.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run took 56 wall and 253 CPU minutes on 8 cores (453 tests passed and 6 known misses; `rxhalf` SIGNOFF PASS, the layout fault caught; `letnull` with every fault caught and the rows of `signoff/pending` failing). That is still over the 150 CPU minutes that the architecture allows before the flow, so a 2-core machine would need about 127 minutes against CI's 120. The characterisation makes most of it: it runs in each lane and model bench and in the trim fault's three reruns, nine times at 7 to 16 CPU minutes each, since the six trim DACs add 192 transistors to its level run. The tests take 24 CPU minutes, the lane's main and phase-detector runs 35 over three corners, and the phase mux bench about 11.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run (on 31d5ca8, which differs from this release only in documents) took 60 wall and 246 CPU minutes on 8 cores: 453 tests passed with 6 known misses, `rxhalf` ended SIGNOFF PASS with its layout fault caught, and `letnull` ended SIGNOFF OPEN with every fault caught. The figures of the results table come from the run before it (on 8be91f7), which gave the same figures and 56 wall and 253 CPU minutes, and ended SIGNOFF FAIL only because `sampler_offset` was not yet on the pending list. That is still over the 150 CPU minutes that the architecture allows before the flow, so a 2-core machine would need about 125 minutes against CI's 120. The characterisation makes most of it: it runs in each lane and model bench and in the trim fault's three reruns, nine times at 7 to 16 CPU minutes each, since the six trim DACs add 192 transistors to its level run. The tests take 24 CPU minutes, the lane's main and phase-detector runs 35 over three corners, and the phase mux bench about 11.
 
 ## Documents
 
