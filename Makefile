@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed
+.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed held-vref
 
 # A file's tests share one worker and its runs, except where a corner's long run is marked as
 # a group of its own. tests/conftest.py hands out the longest groups first.
@@ -43,6 +43,13 @@ rtl-system:
 
 crossed:
 	$(PYTHON) scripts/crossed.py
+
+# codes trained at TRAIN (temperature,supply), held at HOLD, typical process, on HALF
+TRAIN ?= -40,1.89
+HOLD ?= 125,1.71
+HALF ?= build/extracted/letnull_rxhalf.spice
+held-vref:
+	$(PYTHON) scripts/heldvref.py --train=$(TRAIN) --hold=$(HOLD) --half $(HALF)
 
 clean:
 	rm -rf build

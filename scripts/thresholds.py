@@ -385,20 +385,22 @@ def analyse_half(data, half, vdd, count):
                    {kind: data[vector] for kind, vector in zip(KINDS, outputs)}, vdd, count, SHIFT[half])
 
 
-def prepare(corner, workdir, temp=None, half=None):
-    """Header and cell files for a corner of the limits file, optionally at another temperature,
-    and with the text of a drawn half's extracted netlist ahead of the schematics."""
+def prepare(corner, workdir, temp=None, half=None, vdd=None):
+    """Header and cell files for a corner of the limits file, optionally at another temperature
+    and supply, and with the text of a drawn half's extracted netlist ahead of the schematics."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     text = corners.header(corner)
+    vdd = corners.corners()[corner]["vdd"] if vdd is None else vdd
+    lines = text.splitlines()
     if temp is not None:
-        lines = [f".temp {temp}" if line.startswith(".temp ") else line for line in text.splitlines()]
-        text = "\n".join(lines) + "\n"
+        lines = [f".temp {temp}" if line.startswith(".temp ") else line for line in lines]
+    lines = [f".param vdd={vdd}" if line.startswith(".param vdd=") else line for line in lines]
     header = workdir / "header.spice"
-    header.write_text(text)
+    header.write_text("\n".join(lines) + "\n")
     cells = workdir / "cells.spice"
     cells.write_text((half or "") + "".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in CELLS))
-    return header, cells, corners.corners()[corner]["vdd"]
+    return header, cells, vdd
 
 
 def thresholds_in_use(header, cells, vdd, codes, workdir, jobs=1):

@@ -18,7 +18,7 @@ os.environ.setdefault("SPICE_USERINIT_DIR", str(HERE.parent / "spice"))   # ngsp
 # Files and groups by their CPU seconds at -n 3, longest first. A worker gets its next group
 # in this order, so the long ngspice runs start at once and no worker ends alone on one.
 ORDER = [
-    "clkgen_mux_ff_cold", "clkgen_mux_ss_hot", "clkgen_mux_tt",
+    "heldvref", "clkgen_mux_ff_cold", "clkgen_mux_ss_hot", "clkgen_mux_tt",
     "tests/test_integrator.py", "tests/test_phasemux.py", "deser_ss_hot", "deser_ff_cold",
     "tests/test_clkgen.py", "tests/test_model.py",
 ]
