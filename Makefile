@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed held-vref
+.PHONY: test lane signoff plots clean model logic-bench reset-test rtl-units rtl-system char model-bench crossed held-vref held-vref-grid
 
 # A file's tests share one worker and its runs, except where a corner's long run is marked as
 # a group of its own. tests/conftest.py hands out the longest groups first.
@@ -50,6 +50,9 @@ HOLD ?= 125,1.71
 HALF ?= build/extracted/letnull_rxhalf.spice
 held-vref:
 	$(PYTHON) scripts/heldvref.py --train=$(TRAIN) --hold=$(HOLD) --half $(HALF)
+
+held-vref-grid:
+	$(PYTHON) scripts/heldvref.py --grid --half $(HALF) --jobs 4
 
 clean:
 	rm -rf build

@@ -17,7 +17,8 @@ Vbench vdd_b 0 {vdd}
 Rref1 vdd_b ref {ref_ohms}
 Rref2 ref 0 {ref_ohms}
 Cref ref 0 2p
-Rbias vdd_rx ibias {bias_ohms}  $ both halves' bias, the value of the block runs
+Ibias vdd_rx ibias {bias_amps}  $ both halves' bias, as in the block runs
+Rbias vdd_rx ibias {bias_ohms}
 Rhi code_hi vdd_b 100
 Rlo code_lo 0 100
 Rslip slip 0 1k

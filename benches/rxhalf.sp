@@ -19,7 +19,8 @@ Vbench vdd_b 0 {vdd}
 Rref1 vdd_b ref 10k
 Rref2 ref 0 10k
 Cref ref 0 2p
-Rbias vdd_rx ibias 164k   $ the lane's 82 kohm feeds both halves
+Ibias vdd_rx ibias 5.75u   $ one half's share of the lane's bias
+Rbias vdd_rx ibias 450k
 Rhi code_hi vdd_b 100
 Rlo code_lo 0 100
 Requ equ 0 1k

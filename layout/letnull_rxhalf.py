@@ -488,14 +488,14 @@ class Channels:
 INTEGRATOR_N_LEFT = [
     Device("ref_a", 2, 0.15, 1, "dp", "ref", "tail", "lvt"),
     Device("in_a", 2, 0.15, 1, "dn", "in", "tail", "lvt"),
-    Device("bias", 1, 0.18, 1, "ibias", "ibias", "vss", "lvt"),
+    Device("bias", 1, 0.25, 1, "ibias", "ibias", "vss"),
     Device("in1", 2, 0.15, 1, "intb", "int", "vss"),
     Device("rn", 0.42, 0.15, 1, "rstb", "rst", "vss"),
 ]
 INTEGRATOR_N_RIGHT = [
     Device("ref_b", 2, 0.15, 1, "dp", "ref", "tail", "lvt"),
     Device("in_b", 2, 0.15, 1, "dn", "in", "tail", "lvt"),
-    Device("tail", 4, 0.18, 4, "tail", "ibias", "vss", "lvt"),
+    Device("tail", 4, 0.25, 4, "tail", "ibias", "vss"),
     Device("qn", 0.42, 0.15, 1, "short", "equ", "vss"),
 ]
 INTEGRATOR_P_LEFT = [

@@ -23,12 +23,12 @@ XMDP dp int vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.25 ad=0.17 as=0.17 pd=
 XMDE dn int dp vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ no memory of the last bit
 
 * TAIL CURRENT
-* Diode and tail are the same 1/0.18 um unit, so the ratio holds over temperature. A 1 um diode
-* against 2 um tail fingers mirrored 5.2 at -40 C and 4.2 at 125 C, and V0 fell with it. At this
-* length the tail's drain voltage, which follows ref, gives the current about the supply
-* dependence of the samplers' trim step.
-XMBIAS ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 1:4 mirror
-XMTAIL tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ four unit fingers, two shared drains
+* Diode and tail are the same 1/0.25 um unit, so the ratio holds over temperature. A 1 um diode
+* against 2 um tail fingers mirrored 5.2 at -40 C and 4.2 at 125 C, and V0 fell with it. At
+* 0.18 um the tail's current moved 9 to 12 % between the drain voltages of a one and a zero, and
+* ones kept level that zeros lost.
+XMBIAS ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 1:4 mirror
+XMTAIL tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ four unit fingers, two shared drains
 
 * BIAS FILTER
 XCBIAS ibias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14      $ about 400 fF, holds the mirror gate

@@ -33,7 +33,6 @@ HALVES = ("a", "b")
 HISTORIES = [f"{value:03b}" for value in range(8)]
 
 # bench, as in the lane
-IBIAS_OHMS = 82e3         # bench resistor from the receiver supply into ibias, both halves
 REF_OHMS = 10e3           # each leg of the bench reference divider
 
 # integrator levels
@@ -245,7 +244,7 @@ def supplies(vdd):
     return (f"Vrx vdd_rx 0 {vdd}\nVdrv vdd_drv 0 {vdd}\nVck vdd_ck 0 {vdd}\n"
             f"Vph vdd_ph 0 {vdd}\nVnb vdd_nb 0 {vdd}\nVbench vdd_b 0 {vdd}\n"
             f"Rref1 vdd_b ref {REF_OHMS:g}\nRref2 ref 0 {REF_OHMS:g}\nCref ref 0 2p\n"
-            f"Rbias vdd_rx ibias {IBIAS_OHMS:g}\nRhi code_hi vdd_b 100\nRlo code_lo 0 100\n")
+            + thresholds.bias(len(HALVES)) + "Rhi code_hi vdd_b 100\nRlo code_lo 0 100\n")
 
 
 def receiver_pins(cell="letnull_rx", prefix="xdut"):

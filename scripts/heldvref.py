@@ -31,7 +31,7 @@ RATIO = 205
 # bench
 TRACE_OHMS = 200          # stands in for the trace, as in the rxhalf bench
 PAD_FF = 150
-CLOCK_RISE = 2.0e-9       # first rise of the bench phase
+CLOCK_RISE = 2.0e-9       # first rise of p0
 TIMING_BITS = 40
 RUN_BITS = 150            # one PRBS7 period after SETTLE, and the windows around it
 SETTLE = 6e-9
@@ -132,22 +132,23 @@ def measured_lines(files, folder):
 
 def prepare(condition, folder, half_text):
     """Header and cells at the condition's temperature and supply, typical process; the input
-    divider and the driver join the threshold runs' cells."""
+    divider, the driver and the mux join the threshold runs' cells."""
     header, cells, vdd = th.prepare("tt", folder, condition.temp, half_text, condition.vdd)
     with open(cells, "a") as handle:
-        for cell in ("letnull_rxin", "letnull_driver"):
+        for cell in ("letnull_rxin", "letnull_driver", "letnull_phasemux"):
             handle.write((ROOT / "netlists" / f"{cell}.spice").read_text())
     return Files(header, cells, vdd)
 
 
-def deck(files, folder, bits, delay, codes):
-    """The receiver with its deserialisers as pin loads and its trim DACs held at the codes,
-    its data from the driver through a resistor into the pad, and its clock from one bench
-    phase through a bench buffer in place of the mux."""
+def deck(files, folder, bits, delay, codes, clock=None):
+    """The receiver with its deserialisers as pin loads and its trim DACs held at the codes, and
+    its data from the driver through a resistor into the pad. Its mux runs on the bench phases at
+    code 0, or, given a clock (times and values), that mux output is replayed in its place. The
+    mux's slow edges set the halves' windows, which a sharp bench clock left 40 ps apart."""
     folder = Path(folder)
     vdd = files.vdd
     (folder / "receiver.spice").write_text(lane.still_trimdacs(codes, Path(files.cells).read_text())
-                                           + lane.replay_receiver(still=True))
+                                           + lane.replay_receiver(still=True, mux=clock is None))
     setup = ch.Setup(files.header, files.cells, folder, vdd, "tt", "tt", 0.0)
     text = "* held codes: receiver on a driven pad\n" + lane.models_text(setup, folder / "receiver.spice")
     text += "\n* SUPPLIES, REFERENCE, BIAS AND CODE RAILS\n" + ch.supplies(vdd)
@@ -156,27 +157,37 @@ def deck(files, folder, bits, delay, codes):
     text += (f"Xbd1 src_d bd1 vdd_b 0 bench_inv\nXbd2 bd1 tx_d vdd_b 0 bench_inv\n"
              f"Xtx tx_d pad_tx vdd_drv 0 letnull_driver\nCtx pad_tx 0 {PAD_FF}f\n"
              f"Rtrace pad_tx pad {TRACE_OHMS}\nCpad pad 0 {PAD_FF}f\n")
-    text += "\n* CLOCK\n" + ch.sine("clock", "src_c", vdd, CLOCK_RISE)
-    text += "Xck src_c selected vdd_ph 0 bench_buf\nCck selected 0 3f\n"
-    text += "\n* RECEIVER\nXdut pad ref ibias equ sync slip selected\n"
+    if clock is None:
+        text += "\n* BENCH PHASES, CODE 0\n"
+        for index in range(16):
+            text += ch.sine(f"p{index}", f"src_p{index}", vdd, CLOCK_RISE + index * STEP)
+            text += f"Xph{index} src_p{index} p{index} vdd_ph 0 bench_buf\n"
+        text += "".join(f"Rg{bit} g{bit} code_lo 1k\n" for bit in range(4))
+        text += "\n* RECEIVER\nXdut pad ref ibias equ sync slip g3 g2 g1 g0\n"
+        text += "+ " + " ".join(f"p{index}" for index in range(16)) + "\n"
+    else:
+        np.savetxt(folder / "clock.txt", np.column_stack(clock), fmt="%.12e")
+        text += "\n* MUX OUTPUT OF THE TIMING RUN\n" + ch.filesource("clocks", ("selected",), "clock.txt")
+        text += "\n* RECEIVER\nXdut pad ref ibias equ sync slip selected\n"
     text += "".join("+ " + " ".join(ch.ladder_code.pin_names(s)) + "\n" for s in SAMPLERS)
     text += "+ vdd_rx 0 letnull_rx_replay\n"
     text += "\n* CODES " + " ".join(f"{name} {codes[name]}" for name in SAMPLERS) + "\n"
     return text + ch.code_resistors(codes)
 
 
-def run(files, folder, name, bits, delay, codes, options=""):
+def run(files, folder, name, bits, delay, codes, options="", clock=None):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     stop = START + len(bits) * UI
-    text = deck(files, folder, bits, delay, codes) + lane.run_text(name, SAVES, stop, options) + ".end\n"
+    saves = SAVES + (["v(xdut.clk)"] if clock is None else [])
+    text = deck(files, folder, bits, delay, codes, clock) + lane.run_text(name, saves, stop, options) + ".end\n"
     (folder / f"{name}.sp").write_text(text)
     try:
         seconds = lane.simulate(folder, name, f"{name}.sp")
     except lane.LaneError as error:
         raise HeldError(str(error)) from None
     data = rawfile.read(folder / f"{name}.raw")
-    missing = [vector for vector in SAVES if vector.lower() not in data]
+    missing = [vector for vector in saves if vector.lower() not in data]
     if missing:
         raise HeldError(f"{name}: {missing[:3]} missing from the raw file")
     print(f"ngspice run {name}: {seconds:.0f} CPU s", flush=True)
@@ -230,33 +241,53 @@ def lane_figures(data, vdd, reference, window_ps):
     return rows, bits, errors, found, centre
 
 
-def centred(files, folder, condition, codes, jobs):
-    """A timing run, then a run with the data centred on the windows; returns its figures, the
-    data delay and the window length."""
+def centred(files, folder, condition, codes):
+    """A timing run with the mux, then a run on its replayed output with the data centred on the
+    windows; returns its figures, the data delay, the window length and the clock."""
     sent = prbs.prbs7(RUN_BITS).tolist()
     reference = prbs.prbs7(RUN_BITS + 127)
     timing, _ = run(files, folder, f"timing_{condition.name}", sent[:TIMING_BITS], 0.0, codes)
     window_ps, offset_ps = window_timing(timing, files.vdd)
+    try:
+        period = ch.mux_period(timing["time"], timing["v(xdut.clk)"], files.vdd, CLOCK_RISE + 2 * ch.PERIOD)
+    except ch.CharError as error:
+        raise HeldError(str(error)) from None
+    first = lm.crossings(timing["time"], timing["v(xdut.clk)"], files.vdd / 2, "rise")
+    first = first[first >= CLOCK_RISE + 2 * ch.PERIOD][0]
+    clock = ch.tiled_clock(period, first, START + RUN_BITS * UI + ch.PERIOD)
     delay = offset_ps * 1e-12
-    data, _ = run(files, folder, f"centre_{condition.name}", sent, delay, codes)
+    data, _ = run(files, folder, f"centre_{condition.name}", sent, delay, codes, clock=clock)
     rows, bits, errors, levels, centre_ps = lane_figures(data, files.vdd, reference, window_ps)
     return {"delay": delay + centre_ps * 1e-12, "window_ps": window_ps, "levels": levels,
-            "errors": errors, "bits": len(bits), "centre_ps": centre_ps}
+            "errors": errors, "bits": len(bits), "centre_ps": centre_ps, "clock": clock}
 
 
-def pd_runs(files, folder, condition, codes, delay, jobs):
+def pd_runs(files, folder, condition, codes, delay, clock, jobs):
     """Updates of the two runs with the data 1.5 steps late and early of the centre."""
     sent = prbs.prbs7(RUN_BITS).tolist()
     runs = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {direction: pool.submit(run, files, folder, f"pd_{direction}_{condition.name}", sent,
-                                          delay + sign * PD_STEPS * STEP, codes, lane.PD_OPTIONS)
+                                          delay + sign * PD_STEPS * STEP, codes, lane.PD_OPTIONS, clock)
                    for direction, sign in (("early", 1), ("late", -1))}
         for direction, future in futures.items():
             data, _ = future.result()
             early, late, count = lane.pd_counts(lane.decisions(data, files.vdd, SETTLE))
             runs.append((early, late, count, direction))
     return runs
+
+
+def restoring_per_bit(runs):
+    """Updates a bit that point back to the centre, in the worse of the offset runs; a run is
+    (early, late, bits, direction) as lanemeas.pd_figures takes it."""
+    rates = []
+    for early, late, bits, direction in runs:
+        if bits <= 0 or direction not in ("early", "late"):
+            raise HeldError(f"run of {bits} bits, direction {direction!r}")
+        rates.append((early if direction == "early" else late) / bits)
+    if not rates:
+        raise HeldError("no phase-detector runs")
+    return min(rates)
 
 
 def held(train, hold, folder, half_text, jobs=2):
@@ -270,20 +301,22 @@ def held(train, hold, folder, half_text, jobs=2):
     # TRAINING
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         lines_future = pool.submit(measured_lines, train_files, folder / train.name)
-        trained = centred(train_files, folder / train.name, train, start, 1)
+        trained = centred(train_files, folder / train.name, train, start)
         lines = lines_future.result()
     codes = codes_from(lines, trained["levels"])
 
     # HELD
-    running = centred(hold_files, folder / hold.name, hold, codes, 1)
-    runs = pd_runs(hold_files, folder / hold.name, hold, codes, running["delay"], jobs)
+    running = centred(hold_files, folder / hold.name, hold, codes)
+    runs = pd_runs(hold_files, folder / hold.name, hold, codes, running["delay"], running["clock"], jobs)
     rate, right = lm.pd_figures(runs)
+    restoring = restoring_per_bit(runs)
     threshold_codes = [codes[name] for name in ("da", "epa", "ena")]
     in_use = th.thresholds_in_use(hold_files.header, hold_files.cells, hold_files.vdd, threshold_codes,
                                   folder / hold.name)
     one, zero, smallest_one, largest_zero = running["levels"]["a"]
     return {
         "codes": codes,
+        "window_ps": running["window_ps"],
         "train_levels_mv": trained["levels"],
         "hold_levels_mv": running["levels"],
         "hold_errors": running["errors"],
@@ -291,11 +324,48 @@ def held(train, hold, folder, half_text, jobs=2):
         "runs": runs,
         "pd_updates_per_bit": rate,
         "pd_right_pct": right,
+        "pd_restoring_per_bit": restoring,
         "plus_ratio": in_use.thresholds_mv[1] / one,
         "minus_ratio": in_use.thresholds_mv[2] / zero,
         "plus_smallest_ratio": smallest_one / one,
         "minus_smallest_ratio": largest_zero / zero,
     }
+
+
+GRID_TEMPS = (-40.0, 25.0, 125.0)
+GRID_SUPPLIES = (1.71, 1.8, 1.89)
+GRID_CODE = 40
+
+
+def ratio_grid(folder, half_text, jobs=2):
+    """Threshold of the error samplers at a fixed code against the full-bit level of a run, at
+    every temperature and supply of the grid, typical process. A code trained to ratio r at A
+    sits near r * ratio(B) / ratio(A) of V0 at B."""
+    conditions = [Condition(f"t{temp:g}_v{vdd:g}", temp, vdd) for temp in GRID_TEMPS for vdd in GRID_SUPPLIES]
+    codes = {name: 0 for name in SAMPLERS}
+    codes.update({"epa": GRID_CODE, "ena": -GRID_CODE, "epb": GRID_CODE, "enb": -GRID_CODE})
+
+    def one(condition):
+        files = prepare(condition, Path(folder) / condition.name, half_text)
+        levels = centred(files, Path(folder) / condition.name, condition, codes)["levels"]["a"]
+        in_use = th.thresholds_in_use(files.header, files.cells, files.vdd, [0, GRID_CODE, -GRID_CODE],
+                                      Path(folder) / condition.name)
+        return {"temp": condition.temp, "vdd": condition.vdd, "one_mv": levels[0], "zero_mv": levels[1],
+                "plus_ratio": in_use.thresholds_mv[1] / levels[0], "minus_ratio": in_use.thresholds_mv[2] / levels[1]}
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        rows = list(pool.map(one, conditions))
+    return rows, {sign: held_range([row[f"{sign}_ratio"] for row in rows]) for sign in ("plus", "minus")}
+
+
+def held_range(ratios, ratio=RATIO):
+    """Smallest and largest threshold against V0 of a code trained to ratio/256 at one condition
+    and held at another, from each condition's threshold of one code against its V0."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size < 2 or not np.all(np.isfinite(ratios)) or not np.all(ratios > 0):
+        raise HeldError(f"ratios {ratios} not all positive and finite")
+    held = ratio / 256 * ratios[:, None] / ratios[None, :]
+    return float(held.min()), float(held.max())
 
 
 def main():
@@ -305,12 +375,26 @@ def main():
     parser.add_argument("--half", help="extracted netlist of the drawn half (default: schematic)")
     parser.add_argument("--dir", default=str(ROOT / "build" / "heldvref"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--grid", action="store_true", help="ratio of a fixed code's threshold to V0 over "
+                        "temperature and supply, in place of the held run")
     args = parser.parse_args()
+    half_text = Path(args.half).read_text() if args.half else None
+    if args.grid:
+        folder = Path(args.dir) / "grid"
+        if folder.exists():
+            shutil.rmtree(folder)
+        rows, held_ratios = ratio_grid(folder, half_text, args.jobs)
+        for row in rows:
+            print(f"{row['temp']:6.0f} C {row['vdd']:.2f} V  one {row['one_mv']:6.1f} mV  zero {row['zero_mv']:6.1f} mV  "
+                  f"threshold at +{GRID_CODE} / V0 {row['plus_ratio']:.3f}  at -{GRID_CODE} / V0 {row['minus_ratio']:.3f}")
+        for sign, (low, high) in held_ratios.items():
+            print(f"{sign} error sampler, trained at {RATIO}/256 anywhere, held anywhere: "
+                  f"{low:.3f} to {high:.3f} of V0")
+        return
     conditions = []
     for name, text in (("train", args.train), ("hold", args.hold)):
         temp, vdd = (float(item) for item in text.split(","))
         conditions.append(Condition(name, temp, vdd))
-    half_text = Path(args.half).read_text() if args.half else None
     folder = Path(args.dir)
     if folder.exists():
         shutil.rmtree(folder)

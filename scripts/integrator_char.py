@@ -399,6 +399,7 @@ def build_deck(corner_header, stream, shifts, case, equalise_from=None, inner=Fa
         f"Rref1 vdd ref {case['ref_top']}",
         f"Rref2 ref 0 {case['ref_bottom']}",
         f"Cref ref 0 {case['ref_filter']}",
+        f"Ibias vdd ibias {case['bias_current']}",
         f"Rbias vdd ibias {case['bias_resistor']}",
         "",
         "XRX pad ref in vdd 0 letnull_rxin",

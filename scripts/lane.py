@@ -116,7 +116,8 @@ def sources(vdd, bench, clock_delay_ps, bits, phase, codes, data_delay=0.0, stop
     launch = START + bench["data_buffer_ps"] * 1e-12
     left = np.roll(prbs.prbs7(len(bits) + 127), -NEIGHBOUR_OFFSETS[0])[:len(bits)]
     right = np.roll(prbs.prbs7(len(bits) + 127), -NEIGHBOUR_OFFSETS[1])[:len(bits)]
-    text = f"* BENCH VALUES OF THE BLOCK RUNS\n.param ref_ohms={ch.REF_OHMS:g} bias_ohms={ch.IBIAS_OHMS:g}\n"
+    text = (f"* BENCH VALUES OF THE BLOCK RUNS\n.param ref_ohms={ch.REF_OHMS:g} "
+            f"bias_amps={2 * ch.thresholds.BIAS_UA * 1e-6:g} bias_ohms={ch.thresholds.BIAS_SUPPLY_OHMS / 2:g}\n")
     if driven:
         text += "\n* DATA AND NEIGHBOURS\n"
         text += ch.data_pwl("data", "src_d", bits, START, vdd, data_delay)
@@ -192,13 +193,18 @@ PD_SAVES = (["v(xdut.smp_a)", "v(xdut.smp_b)", "v(xdut.xa.outp)", "v(xdut.xa.out
 DESERIALISER_FF = {"smp": 12, "div": 25, "data": 7}   # pin loads, as the characterisation's runs take them
 
 
-def replay_receiver(source=None, still=False):
+def replay_receiver(source=None, still=False, mux=False):
     """The receiver with the output of its phase mux as a port, for the replay, and its
     deserialisers replaced by the loads of their pins; with still, each trim DAC is the one that
-    still_trimdacs holds at its sampler's code."""
+    still_trimdacs holds at its sampler's code. With mux, the mux stays and its phase and code
+    pins are ports in place of its output."""
     source = Path(source or ROOT / "netlists" / "letnull_rx.spice")
     held = set()
-    lines = [".subckt letnull_rx_replay pad ref ibias equ sync slip clk"]
+    if mux:
+        lines = [".subckt letnull_rx_replay pad ref ibias equ sync slip g3 g2 g1 g0",
+                 "+ " + " ".join(f"p{index}" for index in range(16))]
+    else:
+        lines = [".subckt letnull_rx_replay pad ref ibias equ sync slip clk"]
     lines += ["+ " + " ".join(ladder_code.pin_names(sampler))
               for sampler in SAMPLERS]
     lines.append("+ vdd vss")
@@ -217,7 +223,8 @@ def replay_receiver(source=None, still=False):
         continuing = False
         if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_phasemux":
             found_mux = True
-            continue
+            if not mux:
+                continue
         if fields and fields[0][0] in "Xx" and fields[-1] == "letnull_deser":
             deserialisers += 1
             continue

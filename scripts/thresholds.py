@@ -36,7 +36,8 @@ CELLS = ["letnull_integrator", "letnull_sampler", "letnull_trimdac", "letnull_cl
 TRIM_ROUTE_FF = 5.0       # each trim net, DAC into the half, as in letnull_rx
 
 # bench
-IBIAS_OHMS = 164e3         # one half of the lane's bias resistor
+BIAS_UA = 5.75             # constant part of each half's bias into ibias
+BIAS_SUPPLY_OHMS = 450e3   # each half's part from the receiver supply
 REF_OHMS = 10e3
 SOURCE_OHMS = 1e3
 SOURCE_FF = 30.0
@@ -81,6 +82,14 @@ def half_include(cells):
     if Path(cells).is_file() and defines(cells, "letnull_rxhalf"):
         return ""
     return f".include {ROOT}/netlists/letnull_rxhalf.spice\n"
+
+
+def bias(halves, supply="vdd_rx"):
+    """The bias of `halves` receiver halves that share ibias: a constant current, and a resistor
+    from the receiver supply, which lets the tail current follow the supply as the threshold
+    step does."""
+    return (f"Ibias {supply} ibias {BIAS_UA * halves:g}u\n"
+            f"Rbias {supply} ibias {BIAS_SUPPLY_OHMS / halves:g}\n")
 
 
 def trim_dacs(samplers, vdd="vdd_rx", vss="0"):
@@ -220,7 +229,7 @@ Vbench vdd_b 0 {vdd}
 Rref1 vdd_b ref {REF_OHMS}
 Rref2 ref 0 {REF_OHMS}
 Cref ref 0 2p
-Rbias vdd_rx ibias {IBIAS_OHMS / len(halves):g}
+{bias(len(halves)).rstrip()}
 Rhi code_hi vdd_b 100
 Rlo code_lo 0 100
 Rsync sync vdd_b 1k

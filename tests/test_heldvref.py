@@ -14,9 +14,9 @@ import heldvref as hv  # noqa: E402
 UI = hv.UI
 VDD = 1.8
 
-# the specification's phase-detector rows, and Vref between 0.75 V0 and the smallest full bit
+# the specification's update rate, counted here on the updates toward the centre, and Vref
+# between 0.75 V0 and the smallest full bit
 UPDATE_RATE = 0.35
-RIGHT_PCT = 95.0
 VREF_FLOOR = 0.75
 
 
@@ -61,6 +61,32 @@ def test_codes_of_both_halves():
     levels = {"a": (210.0, -200.0, 190.0, -185.0), "b": (180.0, -180.0, 170.0, -170.0)}
     codes = hv.codes_from(lines, levels)
     assert codes == {"da": 1, "epa": 46, "ena": -47, "db": 0, "epb": 48, "enb": -48}
+
+
+@pytest.mark.parametrize("ratios", [(0.5, 0.55), (0.55, 0.5)])
+def test_held_range_in_either_order(ratios):
+    low, high = hv.held_range(list(ratios) + [0.52])
+    assert low == pytest.approx(205 / 256 / 1.1)
+    assert high == pytest.approx(205 / 256 * 1.1)
+
+
+@pytest.mark.parametrize("ratios", [[0.5], [0.5, float("nan")], [0.5, -0.5]])
+def test_held_range_of_garbled_ratios_raises(ratios):
+    with pytest.raises(hv.HeldError):
+        hv.held_range(ratios)
+
+
+@pytest.mark.parametrize("runs, rate", [([(40, 3, 100, "early"), (2, 30, 100, "late")], 0.30),
+                                         ([(2, 30, 100, "late"), (40, 3, 100, "early")], 0.30),
+                                         ([(3, 40, 100, "early"), (30, 2, 100, "late")], 0.02)])
+def test_restoring_updates_of_the_worse_run(runs, rate):
+    assert hv.restoring_per_bit(runs) == pytest.approx(rate)
+
+
+@pytest.mark.parametrize("runs", [[], [(1, 1, 0, "early")], [(1, 1, 10, "sideways")]])
+def test_restoring_updates_of_garbled_runs_raise(runs):
+    with pytest.raises(hv.HeldError):
+        hv.restoring_per_bit(runs)
 
 
 # TIMING
@@ -111,5 +137,4 @@ def test_cold_trained_codes_held_hot(extracted_half):
     for sign in ("plus", "minus"):
         ratio = result[f"{sign}_ratio"]
         assert VREF_FLOOR <= ratio < result[f"{sign}_smallest_ratio"], f"held {sign} Vref at {ratio:.3f} V0"
-    assert result["pd_updates_per_bit"] >= UPDATE_RATE
-    assert result["pd_right_pct"] >= RIGHT_PCT
+    assert result["pd_restoring_per_bit"] >= UPDATE_RATE

@@ -17,7 +17,7 @@ def load_case(path=CASE):
     with open(path, "rb") as handle:
         case = tomllib.load(handle)
     for key in ("source_ohms", "trace_load", "ref_top", "ref_bottom", "ref_filter",
-                "bias_resistor", "sampler_load", "sampler_clock_load", "divider_load",
+                "bias_current", "bias_resistor", "sampler_load", "sampler_clock_load", "divider_load",
                 "offset_steps", "data_trim", "clock", "limits"):
         if key not in case:
             raise KeyError(f"{key} missing from {path}")

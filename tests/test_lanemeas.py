@@ -253,8 +253,8 @@ def test_generated_sources_codes_and_alignment():
     assert re.search(r"^Repa_t7 epa_t7 code_hi 1k$", text, re.M)
     assert len(re.findall(r"^Bp\d+ src_p\d+ 0 V = ", text, re.M)) == 16
     # the lane's bias and reference resistors are those of the block runs
-    assert f"bias_ohms={ch.IBIAS_OHMS:g}" in text and f"ref_ohms={ch.REF_OHMS:g}" in text
-    assert "{bias_ohms}" in lane.DECK.read_text() and "{ref_ohms}" in lane.DECK.read_text()
+    assert f"bias_amps={2 * ch.thresholds.BIAS_UA * 1e-6:g}" in text and f"ref_ohms={ch.REF_OHMS:g}" in text
+    assert "{bias_amps}" in lane.DECK.read_text() and "{ref_ohms}" in lane.DECK.read_text()
     # the clock reaches the driver with the data, p0 rises 350 ps after it, p_i steps 78.125 ps
     launch = ch.START + 40e-12
     assert sine_rise(text, "clock") == pytest.approx((launch - 90e-12) % 1250e-12, abs=0.01e-12)

@@ -128,7 +128,7 @@ def test_deck_of_both_halves():
     assert "Xhalf in ref int_a rst_a equ smp_a ibias" in text
     assert "Xhalf_b in_b ref int_b rst_b equ smp_b ibias" in text
     assert "Csmp_b" not in text and "Csmp_a" not in text
-    assert f"Rbias vdd_rx ibias {th.IBIAS_OHMS / 2:g}" in text
+    assert f"Ibias vdd_rx ibias {2 * th.BIAS_UA:g}u" in text
     # d takes -48, 0, 48: its top ladder pin rises as its first turn ends, half B one UI later
     for half, node in (("a", "d_t7"), ("b", "d_b_t7")):
         line = next(line for line in text.splitlines() if line.startswith(f"V{node} "))

@@ -3,7 +3,8 @@ trace_load = "300f"
 ref_top = "10k"
 ref_bottom = "10k"
 ref_filter = "2p"
-bias_resistor = "82k"         # both halves, as in the lane
+bias_current = "11.5u"        # both halves, as in the lane: a constant part
+bias_resistor = "225k"        # and a part from the supply
 sampler_load = "12f"          # gates of three samplers per output
 sampler_clock_load = "45f"    # three sampler clocks and their wire
 divider_load = "25f"          # six deserialisers
