@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - medium
      - A 63-step DAC cannot hold an LSB of 8 mV and a range of ±360 mV over the spread of gm with temperature, and a cold-trained Vref sits near 1.12 V0 when hot.
      - Sign and 7-bit magnitude, LSB at most 4 mV at tt and range at least ±1.25·V0 in use; a held code keeps its ratio to V0 within ±10 % over temperature.
-     - ``tests/test_thresholds.py`` measures step, range and the ratio over temperature in use: 3.4 to 3.6 mV a code, range at least 1.5·V0 at every corner, and a held ratio within 4.7 % at tt. The model's cold-trained, hot-run target is not built yet.
+     - ``tests/test_thresholds.py`` measures step and range in use (at most 4 mV a code at tt, range at least 1.25·V0 at every corner). On the held-code bench (the receiver on a driven pad, V0 from its full bits, tt) a code's threshold stays within 4.5 % of its mean from −40 to 125 °C and 1.71 to 1.89 V, and ``tests/test_heldvref.py`` holds codes trained at −40 °C and 1.89 V at 125 °C and 1.71 V. The model's cold-trained, hot-run target is not built yet.
    * - R8
      - medium
      - A 7-step SAR always ends in time, so an offset beyond the trim range could never time out.
@@ -132,3 +132,8 @@ The plan was reviewed before any design work, by reading it against the specific
      - The training trace at tt showed every wire flat at code 0, because the centre sits at the start code there.
      - The trace is drawn from a model run whose wires are skewed over about ±1 UI (``--skew-ps 600``), with the phase unwrapped and the first acquisition drawn at a finer scale.
      - ``doc/training_tt.png`` from ``scripts/plot_training.py`` on the tt tables.
+   * - R25
+     - high
+     - Codes trained cold at 1.89 V held Vref at 1.11 V0 at 125 °C and 1.71 V, silencing the phase detector.
+     - Equal mirror units, and a bias partly from the supply.
+     - ``tests/test_heldvref.py``: 0.82 V0, 0.51 restoring updates a bit.

@@ -26,7 +26,7 @@ Receiver input and integrator
 - **Drain memory.** While the current was dumped, the drain of the side that had conducted sat about 60 mV lower and cost 0.04 V0 on a differing next bit. The drains are shorted outside the window.
 - **Switches still open while the samplers decided.** With a 1 µm ``intb`` inverter PMOS, ``intb`` was still at 0.71 V 45 ps after ``int`` fell at ff_cold, after the samplers had fired. The PMOS is 2 µm now.
 - **Hand-over short of its budget.** With the real clock generator's windows, at ss_hot a one after a zero kept up to 0.718 V0 with the data 1.5 steps late (budget at most 0.70), and at ff_cold isolated bits of half A kept 0.885 V0 centred (budget at least 0.90). The tail follows the larger of ``in`` and ``ref`` (0.30 V for a one, 0.175 V for a zero at ss_hot), where the mirror gives 25.0 against 22.9 µA, so a zero next to a one took less off it than the reverse; longer or wider mirrors still moved 3.5 to 7 % and added tail charge, which also favours ones. At ±0.15 V the pair steered over most of the received edge, so half A's 595 ps window at ff_cold took in both neighbours' edges, and moving the window 8 ps changed nothing. The divider is one fifth now, the pair 4 µm, ``outn`` carries 8 % more capacitance than ``outp`` so both signs ramp alike, and weaker dumps start the integration on the drains earlier: 0.694 and 0.909 V0 in the block runs, and the integrator's test passes at all three corners. A rectangular window with step data keeps 0.708 V0 at ss_hot's 552 ps, so the margin is about 5 ps of window length.
-- **Held error threshold above V0 when hot.** Codes trained at −40 °C and 1.89 V put the held +error threshold at 1.106 V0 and the −error threshold at 1.056 V0 at 125 °C and 1.71 V (held-code bench, typical process, extracted half), above every full bit, and the phase detector gave 0.088 updates a bit with 58 % right. On the threshold bench with the integrator's input stepped to the level that the input divider passes from a full-swing pad, one code's threshold against V0 varied by a factor of 1.35 over −40 to 125 °C and 1.71 to 1.89 V at tt (1.29 at ss, 1.50 at ff). The inner nodes showed three causes. The mirror's 1 µm diode against 2 µm tail fingers differed in threshold by their widths, which counts for more at the small overdrive of the cold diode, so the tail took 5.24, 4.69 and 4.25 times the bias current at −40, 25 and 125 °C (operating point, 7 µA in) and V0 fell 32 % with a constant bias. The 82 kΩ from the supply raised the bias 18 % from 1.71 to 1.89 V and V0 26 %, against 15 % for the threshold step. And at a fixed tail current V0 still lost about 10 % from 25 to 125 °C: half of it in the samplers' input capacitance, which grows as their floating tails let the input devices conduct more when hot (with fixed capacitors in place of their gates V0 lost 5 %), and most of the rest in the pair's steering at ±0.18 V. The ratio test of ``tests/test_thresholds.py`` did not see it, because its V0 comes from a vdd/5 step that steers the pair fully. Tried on the threshold bench, as the largest over the smallest ratio: matched 1/0.25 µm units on 82 kΩ, 1.22, through the supply; matched low-threshold 1/0.25 µm units on 82 kΩ, 1.14; matched low-threshold 1/0.18 µm units on a constant current, 1.08 to 1.10, whose short tail gave the current the supply dependence of the threshold step. That mirror was drawn and run in the lane, where its current moved 9 to 12 % between the tail voltages of a one and a zero (4 to 5 % for 1/0.25 µm units), so ones kept 5 % more level than zeros at ff_cold, and the phase detector there fell from 0.488 to 0.252 updates a bit and from 100 to 90.6 % right; it was dropped. Matched 1/0.25 µm units on a constant 16 µA gave 1.13 and restored ff_cold, but left V0 5 % short of the step's rise from 1.71 to 1.89 V, so a code held anywhere in the range lay at 0.695 to 0.923 V0 on the held-code bench. The mirror is now four 1/0.25 µm units against one, and ``ibias`` takes 11.5 µA from a constant reference and the current of 225 kΩ from the receiver supply (16 µA at 1.8 V), which gives the tail the step's dependence on the supply: 1.08 on the threshold bench, HELDGRID on the held-code bench, and HELDCASE for the case above. What is left is a bow of about 4 % over temperature, lowest at 25 °C, from the losses at 125 °C above.
+- **Held error threshold above V0 when hot.** Codes trained at −40 °C and 1.89 V put the held +error threshold at 1.106 V0 and the −error threshold at 1.056 V0 at 125 °C and 1.71 V (held-code bench, typical process, extracted half), above every full bit, and the phase detector gave 0.088 updates a bit with 58 % right. On the threshold bench with the integrator's input stepped to the level that the input divider passes from a full-swing pad, one code's threshold against V0 varied by a factor of 1.35 over −40 to 125 °C and 1.71 to 1.89 V at tt (1.29 at ss, 1.50 at ff). The inner nodes showed three causes. The mirror's 1 µm diode against 2 µm tail fingers differed in threshold by their widths, which counts for more at the small overdrive of the cold diode, so the tail took 5.24, 4.69 and 4.25 times the bias current at −40, 25 and 125 °C (operating point, 7 µA in) and V0 fell 32 % with a constant bias. The 82 kΩ from the supply raised the bias 18 % from 1.71 to 1.89 V and V0 26 %, against 15 % for the threshold step. And at a fixed tail current V0 still lost about 10 % from 25 to 125 °C: half of it in the samplers' input capacitance, which grows as their floating tails let the input devices conduct more when hot (with fixed capacitors in place of their gates V0 lost 5 %), and most of the rest in the pair's steering at ±0.18 V. The ratio test of ``tests/test_thresholds.py`` did not see it, because its V0 comes from a vdd/5 step that steers the pair fully. Tried on the threshold bench, as the largest over the smallest ratio: matched 1/0.25 µm units on 82 kΩ, 1.22, through the supply; matched low-threshold 1/0.25 µm units on 82 kΩ, 1.14; matched low-threshold 1/0.18 µm units on a constant current, 1.08 to 1.10, whose short tail gave the current the supply dependence of the threshold step. That mirror was drawn and run in the lane, where its current moved 9 to 12 % between the tail voltages of a one and a zero (4 to 5 % for 1/0.25 µm units), so ones kept 5 % more level than zeros at ff_cold, and the phase detector there fell from 0.488 to 0.252 updates a bit and from 100 to 90.6 % right; it was dropped. Matched 1/0.25 µm units on a constant 16 µA gave 1.13 and restored ff_cold, but left V0 5 % short of the step's rise from 1.71 to 1.89 V, so a code held anywhere in the range lay at 0.695 to 0.923 V0 on the held-code bench. The mirror is now four 1/0.25 µm units against one, and ``ibias`` takes 11.5 µA from a constant reference and the current of 225 kΩ from the receiver supply (16 µA at 1.8 V), which gives the tail the step's dependence on the supply: 1.08 on the threshold bench and 1.09 on the held-code bench, where a code trained anywhere in the range and held anywhere lies at 0.734 to 0.874 V0, and +0.818 and −0.814 V0 with 0.507 updates a bit toward the centre (100 % right) for the case above. What is left is a bow of about 4 % over temperature, lowest at 25 °C, from the losses at 125 °C above, so a code trained at either end of the range and held at 25 °C lies up to 2 % under 0.75 V0.
 
 Clock generator and deserialiser
 --------------------------------

@@ -24,8 +24,9 @@ XMRSXN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.5
 * The pair sits on the tail beside the input pair, and the trim DAC's ladders hold its gates.
 * Sign switches in its sources held it off for the first 20 ps of a decision, so it ran in
 * weak inversion and its share grew with temperature (+22 to +28 % of threshold/V0 at 125 C).
-* Long devices lose gm with temperature like the integrator's V0, and the short input pair
-* less so, which holds a code's threshold to V0 within 4 % from -40 to 125 C at tt.
+* Long devices lose gm with temperature much as the integrator's V0 falls, and the short input
+* pair less so. With the integrator's bias a held code's threshold stays within 4.5 % of its mean
+* against the full-bit level of a lane on a driven pad from -40 to 125 C and 1.71 to 1.89 V at tt.
 XMTP xp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
 XMTN xn gn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ long, gm follows V0; range 1.25 V0 at ff_cold
 
