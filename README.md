@@ -20,7 +20,7 @@ This release holds the data path of one wire on transistors, the logic for all 1
 
 ## Results
 
-All figures are from the clean-clone runs of `.ci/run` on this release (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`), which gave the same figures twice. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner.
+All figures are from the clean-clone runs of `.ci/run` on this release (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`), which gave the same figures twice. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner. `ibias` must take 11.5 µA from a constant reference plus the current of 225 kΩ from the receiver supply, for both halves together (16 µA at 1.8 V), and every figure here was measured so. A constant current is not supported: the tail current then no longer follows the trim step over supply, and a held error threshold leaves its band (`make held-vref-grid`, run by hand at tt on the extracted half: a code trained anywhere from −40 to 125 °C and 1.71 to 1.89 V and held anywhere lies at 0.695 to 0.923 V0 on a constant 16 µA, and at 0.734 to 0.874 V0 on this bias, where 0.75 V0 to the smallest full bit is the band set in training).
 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -56,10 +56,10 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks and th
 |---|---|---|
 | `letnull_driver` | `in out vdd vss` | Two input inverters, a predriver of its own for each output device, the output inverter and two `res_high_po` legs, about 70 Ω out at tt. Each predriver turns its output device off before the other device turns on, so ones and zeros leave the far pad within 6 ps of each other at tt, ss_hot and ff_cold and within 9 ps at the crossed corners (pad-edge deck, schematic). Drives data, the forwarded clock and both neighbours. |
 | `letnull_rxin` | `pad ref out vdd vss` | Compensated resistive and capacitive divider by five around `ref` (±0.18 V at the pair); the pad sees no termination. |
-| `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
+| `letnull_integrator` | `in ref int rst equ outp outn ibias vdd vss` | Low-threshold NMOS pair against `ref`, its tail mirrored 1:4 from `ibias` by equal 1/0.25 µm units. PMOS switches put its current on the outputs while `int` is high; outside the window the current goes to vdd, so the tail holds its working point, and the drains are shorted. PMOS precharge while `rst` is high. `equ` shorts the outputs for offset calibration. |
 | `letnull_sampler` | `inp inn clk tp tn q vdd vss` | StrongARM with a low-threshold input pair and one long trim pair on the tail, whose gates are held by 50 fF MIM capacitors behind 8 kΩ feeds from `tp` and `tn`, and an output latch. 29 devices. |
 | `letnull_trimdac` | `t7..t0 tp tn vdd vss` | Two equal 8-bit R-2R ladders of `res_high_po` (80 kΩ legs), one for each trim gate, each leg behind a driver of its own. The logic drives the offset-binary code (+m at 128 + m, −m at 127 − m), so −0 sits one step below +0. Static, one for each sampler, placed beside the drawn half and kept schematic. |
-| `letnull_rxhalf` | `in ref int rst equ smp ibias`, `tp tn` of each sampler, `d ep en vdd vss` | The drawn block: one integrator and three samplers (103 devices), drawn by `layout/letnull_rxhalf.py`. |
+| `letnull_rxhalf` | `in ref int rst equ smp ibias`, `tp tn` of each sampler, `d ep en vdd vss` | The drawn block: one integrator and three samplers (103 devices), drawn by `layout/letnull_rxhalf.py`. Each half takes 5.75 µA and 450 kΩ from the receiver supply at `ibias` (see Results). |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
 | `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the input inverter's trip point set for the mux's slow edges so that behind the mux the two halves' windows differ by −2.7, +0.4 and −2.1 ps on average over the 16 codes at tt, ss_hot and ff_cold (receiver clock runs, schematic), sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
@@ -152,7 +152,7 @@ Run the typical lane on the codes that the logic trains on the model, with the d
     make layout
     signoff sim signoff/letnull.toml lane --corner tt
 
-Other targets: `make test` (the tests, in parallel), `make lane CORNER=tt` (the lane by hand, on the schematic half unless the cells file holds a drawn one), `make plots`, `make model` (builds `build/model/letnull_model`), `make char CORNER=tt` (the model's tables), `make model-bench CORNER=tt`, `make logic-bench`, `make reset-test`, `make rtl-units` and `make crossed` (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`).
+Other targets: `make test` (the tests, in parallel), `make lane CORNER=tt` (the lane by hand, on the schematic half unless the cells file holds a drawn one), `make plots`, `make model` (builds `build/model/letnull_model`), `make char CORNER=tt` (the model's tables), `make model-bench CORNER=tt`, `make logic-bench`, `make reset-test`, `make rtl-units`, `make crossed` (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`), `make held-vref` (codes trained at one temperature and supply and held at another, `TRAIN=-40,1.89 HOLD=125,1.71` by default) and `make held-vref-grid` (a code's threshold against the full bits over the temperature and supply range).
 
 Sign-off needs the `signoff` command of this machine, which judges every row against `signoff/letnull.limits.toml` and the drawn half against `signoff/rxhalf.limits.toml`, copies of the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
@@ -167,5 +167,5 @@ The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Veril
 - `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossed_corners.rst`: each block at the crossed corners, written by `make crossed`.
-- `doc/channel_loss.png`, `doc/eye_tt.png` and `doc/training_tt.png`: the channel's loss, the typical eye at the sampling instant from the lane bench (schematic half, before the layout), and the model's training of 16 wires on the tt tables with the wires skewed over about ±1 UI (`--skew-ps 600`), so the loops walk in and then hold, generated by `scripts/plot_channel.py`, `scripts/plot_eye.py` and `scripts/plot_training.py`.
+- `doc/channel_loss.png`, `doc/eye_tt.png` and `doc/training_tt.png`: the channel's loss, the typical eye at the sampling instant from the lane bench on the extracted half (`signoff sim` at tt on this release's netlists), and the model's training of 16 wires on the tt tables with the wires skewed over about ±1 UI (`--skew-ps 600`), so the loops walk in and then hold, generated by `scripts/plot_channel.py`, `scripts/plot_eye.py` and `scripts/plot_training.py`.
 - `doc/layout_rxhalf.png`: the drawn receiver half, rendered from `build/layout/letnull_rxhalf.gds` by `scripts/plot_layout.py` with KLayout in batch, drawn layers in colour and port labels on top.
