@@ -41,7 +41,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - An update-rate run offset from a trained code that rests anywhere in the dead zone leaves a third of cases with no updates.
      - The two phase-detector runs place the data 1.5 steps late and 1.5 steps early of the window centre measured in the main run.
-     - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench, with the phase-detector runs at ``trtol=1`` on the receiver alone, replaying the main run's pads and selected clock. Met at tt and ff_cold; at ss_hot ``pd_direction`` misses at 91.8 % in the clean-clone sign-off run: with the window 1.5 steps early a one after a zero keeps level at the +error threshold, through the driver's wider ones and the pad's slow upper edge (``signoff/pending``).
+     - ``pd_update_rate`` and ``pd_direction`` at every corner, in the lane bench, with the phase-detector runs at ``trtol=1`` on the receiver alone, replaying the main run's pads and selected clock. Met on the schematic half at every corner; on the drawn half both rows miss at tt and ss_hot in the clean-clone run on dd287f4 (0.197, 0.173 and 0.488 updates a bit, 92.0, 86.4 and 100 % right at tt, ss_hot and ff_cold; ``signoff/pending``).
    * - R7
      - medium
      - A 63-step DAC cannot hold an LSB of 8 mV and a range of ±360 mV over the spread of gm with temperature, and a cold-trained Vref sits near 1.12 V0 when hot.
@@ -61,7 +61,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - medium
      - Calibrating with the input tied to the reference trims the integrator's own offset into the samplers, and copied codes carry one sampler's residual to the others.
      - Offset calibration integrates with the outputs equalised (``equ``); each error sampler gets its own level search, and the data sampler is centred between the one and zero levels.
-     - The ``offset`` bench trims a receiver half over 20 mismatch samples with the outputs equalised, by the logic's own search and verify, and measures each sampler in use (met at the three corners in the clean-clone sign-off run, at most 5.8 mV, since the sign and magnitude became one offset-binary code and the bench runs at ``trtol=1``; the earlier ff_cold miss at 19.2 mV was the bench's step control). The model case at ss_hot with +12 mV residuals is not built yet.
+     - The ``offset`` bench trims a receiver half over 20 mismatch samples with the outputs equalised, by the logic's own search and verify, and measures each sampler in use (met at the three corners on the schematic half, at most 5.8 mV, since the sign and magnitude became one offset-binary code and the bench runs at ``trtol=1``; the earlier ff_cold miss at 19.2 mV was the bench's step control). On the drawn half only 3 of 60 runs give a figure in the clean-clone run on dd287f4, because the drawn sampler resolves after the deck reads it (``signoff/pending``). The model case at ss_hot with +12 mV residuals is not built yet.
    * - R11
      - medium
      - The flow's cell count was about 19,000, which would take CI past its 30-minute aim.
@@ -111,7 +111,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - CI cost 279 CPU minutes before the drawn block and the flow, so a 2-core machine could not finish inside 120 minutes.
      - Each part has a CPU budget. The offset bench replays the logic's search on a threshold curve taken from a few codes and measures the residual on transistors at the final codes; the characterisation takes both halves' thresholds at three codes in one run; the lane's main run and the tests take larger time steps where edge times moved by under a picosecond; the phase mux bench drops its breakpoints.
-     - ``.ci/run`` prints its wall and CPU minutes, and the README records them: 56 wall and 253 CPU minutes in the clean-clone run with the drawn half, still over 150. The characterisation, which runs nine times, takes 7 to 16 CPU minutes against about 3; it stands in ``signoff/pending`` under ``ci-cost``.
+     - ``.ci/run`` prints its wall and CPU minutes, and the README records them: 25 wall and 104.3 CPU minutes in the clean-clone run on dd287f4, 246 to 253 CPU minutes for the release before, in runs where the same benches cost 2.4 to 3 times as much. The characterisation, which runs nine times, took 3.3 to 5.4 CPU minutes in that run (7 to 16 in those) against about 3; it stands in ``signoff/pending`` under ``ci-cost``.
    * - R21
      - medium
      - Ones left the far pad 37 to 51 ps wider than zeros, which the phase detector read as a timing offset, and one tuned width met 15 ps at the three corners only by a picosecond.
@@ -121,7 +121,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - Once the half is drawn its extraction stands in for the integrator and samplers, so the model-moving fault in the sampler's schematic would be lost, and scripts that included the schematic half would never reach the drawn block.
      - The ladders moved into ``letnull_trimdac``, which stays schematic, and the fault is an unequal pull-up on one of its ladders (``trim_pullup_high``). The characterisation, lane and offset benches include the schematic half only where the sign-off netlist lacks one, and ``signoff/letnull.toml`` lists the drawn half with its layout and ``parasitics = "c"``.
-     - The fault rows of ``signoff/letnull.toml`` (``trim_pullup_high`` caught at every corner in the clean-clone run); ``model_agreement`` on the extracted half, 4.3, 1.1 and 1.3 % at tt, ss_hot and ff_cold; ``tests/test_sampler.py`` holds the thresholds in use within one step of those recorded before the ladders moved.
+     - The fault rows of ``signoff/letnull.toml`` (``trim_pullup_high`` caught at every corner in the clean-clone run); ``model_agreement`` on the extracted half, 5.7, 1.1 and 1.7 % at tt, ss_hot and ff_cold in the clean-clone run on dd287f4; ``tests/test_sampler.py`` held the thresholds in use within one step of those recorded before the ladders moved, and is a listed test miss on the extracted half, whose V0 differs from that record's.
    * - R23
      - medium
      - The trim gates sit behind 16 kΩ, and about 1 fF from a sampler's own output along a shared route would leave about 5 mV on a gate at the next decision, moving the threshold by about 6 mV with the sign of the last decision.

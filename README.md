@@ -20,31 +20,31 @@ This release holds the data path of one wire on transistors, the logic for all 1
 
 ## Results
 
-All figures are from the clean-clone runs of `.ci/run` on this release (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`), which gave the same figures twice. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner. `ibias` must take 11.5 µA from a constant reference plus the current of 225 kΩ from the receiver supply, for both halves together (16 µA at 1.8 V), and every figure here was measured so. A constant current is not supported: the tail current then no longer follows the trim step over supply, and a held error threshold leaves its band (`make held-vref-grid`, run by hand at tt on the extracted half: a code trained anywhere from −40 to 125 °C and 1.71 to 1.89 V and held anywhere lies at 0.695 to 0.923 V0 on a constant 16 µA, and at 0.734 to 0.874 V0 on this bias, where 0.75 V0 to the smallest full bit is the band set in training).
+All figures of the Results and Layout tables are from one clean-clone run of `.ci/run` (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`) on dd287f4, which differs from this release only in documents and in the reasons of `signoff/pending`; every row was run again there on the current design. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner. `ibias` must take 11.5 µA from a constant reference plus the current of 225 kΩ from the receiver supply, for both halves together (16 µA at 1.8 V), and every figure here was measured so. A constant current is not supported: a held error threshold then leaves its band over supply (codes trained and held anywhere from −40 to 125 °C and 1.71 to 1.89 V lie at 0.695 to 0.923 V0 on a constant 16 µA and at 0.734 to 0.874 V0 on this bias, against the band from 0.75 V0 to the smallest full bit; `make held-vref-grid` by hand at tt, extracted half).
 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors through the lane, of bits compared | extracted, `lane` | 0 of 256 | 0 of 256 | 0 of 256 | 0, at least 254 bits |
-| Eye height at the sampling instant (mV) | extracted, `lane` | 318.6 | 248.9 | 358.3 | at least 80 |
-| Energy (pJ/b) | extracted, `lane` | 5.52 | 4.98 | 6.09 | at most 12 at tt |
-| Phase-detector updates per bit, data 1.5 steps off (worse run) | extracted, `lane` | **0.283** | **0.173** | 0.488 | at least 0.35 |
-| Updates pointing back to the centre (%, worse run) | extracted, `lane` | **91.7** | **86.4** | 100.0 | at least 95 |
-| Model against transistors on sampling margin (%) | extracted and model, `lane` | 4.3 | 1.1 | 1.3 | at most 20 |
-| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −4, 40, −42, 0, 40, −41 | 13; −3, 33, −33, 1, 32, −33 | 1; −4, 48, −50, 2, 50, −48 | |
+| Eye height at the sampling instant (mV) | extracted, `lane` | 346.0 | 292.0 | 360.5 | at least 80 |
+| Energy (pJ/b) | extracted, `lane` | 5.55 | 5.05 | 6.11 | at most 12 at tt |
+| Phase-detector updates per bit, data 1.5 steps off (worse run) | extracted, `lane` | **0.197** | **0.173** | 0.488 | at least 0.35 |
+| Updates pointing back to the centre (%, worse run) | extracted, `lane` | **92.0** | **86.4** | 100.0 | at least 95 |
+| Model against transistors on sampling margin (%) | extracted and model, `lane` | 5.7 | 1.1 | 1.7 | at most 20 |
+| Codes trained on the model (phase; da, epa, ena, db, epb, enb) | model, `lane` | 0; −2, 43, −43, 1, 43, −43 | 13; −2, 38, −38, 2, 37, −37 | 1; −3, 49, −49, 1, 51, −50 | |
 | Training, reset release to error-free words (word cycles) | model, `model` | 777 | 841 | 841 | at most 2,000 |
-| Latency, driver input to word register, worst of 65 trainings (ns) | model, `model` | 19.01 | 19.09 | 18.95 | at most 25 |
+| Latency, driver input to word register, worst of 65 trainings (ns) | model, `model` | 19.013 | 19.086 | 18.955 | at most 25 |
 | Latency spread over 65 trainings (UI) | model, `model` | 0.0 | 0.0 | 0.0 | at most 2 |
 | Offset beyond range, each sign: its wire flagged / others flagged | model, `model` | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| Residual sampler offset after trim, worst of 20 samples (mV) | extracted, `offset` | **no figure** (0 of 20 runs) | **3.8** (1 of 20 runs) | **3.5** (3 of 20 runs) | at most 12 |
+| Residual sampler offset after trim, worst of 20 samples (mV) | extracted, `offset` | **no figure** (0 of 20 runs) | **no figure** (0 of 20 runs) | **4.4** (3 of 20 runs) | at most 12 |
 | Phase step, smallest / largest (ps) | schematic, `phasemux` | 63.7 / 102.7 | 64.1 / 104.9 | 64.1 / 102.6 | 40 / 120 |
 | Glitches over every step up and down | schematic, `phasemux` | 0 | 0 | 0 | 0 |
 | Select-timing margin of the mux (ps) | schematic, `phasemux` | 158.7 | 79.7 | 74.5 | at least 50 (architecture) |
-| Eye height of the drawn half alone (mV) | extracted, `rxhalf` | 303.8 | 253.6 | 348.1 | at least 80 |
+| Eye height of the drawn half alone (mV) | extracted, `rxhalf` | 330.8 | 298.2 | 350.3 | at least 80 |
 | Channel loss at 800 MHz, pads excluded (dB) | schematic, `channel` | 2.000 | | | 1.9 to 2.1 at 25 °C |
 | Logic bench around the model: cases, failures | model, `logic` | 10, 0 | | | at least 6, 0 |
 | Output bits unknown after reset, of bits checked | Icarus, `reset` | 0 of 1,427 | | | 0, at least 256 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. Each of the three rows was met on the schematic half before the half was drawn. The drawn wiring slows the integrator's reset gate and adds tail capacitance, so bits beside a differing neighbour on the early side keep 0.69 to 0.75 V0 against the hand-over budget's 0.70 and the phase detector loses updates there (see `doc/failures.rst`, which names a fix not yet drawn). The drawn sampler also regenerates more slowly than the schematic did, and near its trip the offset bench reads it before it has decided, so 56 of its 60 runs stop without a figure. The phase-detector runs use `trtol=1`, as the threshold runs do, and simulate the receiver alone on the main run's recorded pads and selected clock, with the data shifted by 1.5 steps and each trim DAC held at its code. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its rows fail and are listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. Each of the three rows was met on the schematic half before the half was drawn. On the drawn half, bits beside a differing neighbour on the early side keep 0.67 to 0.78 V0 at tt against the hand-over budget's 0.70, and in the run with the data late the error samplers trip at 0.69 to 0.73 V0 against 0.82 to 0.85 V0 for the same codes in the run with the data early, because they decide while the window switches still conduct (inner nodes of the lane at tt by `signoff sim` on this release). The drawn reset gate rises slowly and lets the precharge equaliser bleed the window's start; `doc/failures.rst` names a fix that is not yet drawn. The drawn sampler also regenerates more slowly than the schematic did, and near its trip the offset bench reads it before it has decided, so 57 of its 60 runs stop without a figure. The phase-detector runs use `trtol=1`, as the threshold runs do, and simulate the receiver alone on the main run's recorded pads and selected clock, with the data shifted by 1.5 steps and each trim DAC held at its code. The flow rows are not measured yet. Each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.rst`; 3 of its rows fail and are listed in `signoff/pending`, and its integrator and sampler rows were run on the schematics before the half was drawn and not again.
 
 A short transistor run proves no low error rate: the lane compares 256 bits per corner, and no error rate is claimed from it. ngspice's devices are silent in transient, so the transistor runs carry no noise. The model adds 1.0 mV rms at the integrator's output and 2.0 ps rms of clock jitter, both stated assumptions (no noise analysis has been run yet), and the sampler offsets it draws are 5 mV rms.
 
@@ -61,7 +61,7 @@ Each block is one hand-written subcircuit in `netlists/`. The leaf blocks and th
 | `letnull_trimdac` | `t7..t0 tp tn vdd vss` | Two equal 8-bit R-2R ladders of `res_high_po` (80 kΩ legs), one for each trim gate, each leg behind a driver of its own. The logic drives the offset-binary code (+m at 128 + m, −m at 127 − m), so −0 sits one step below +0. Static, one for each sampler, placed beside the drawn half and kept schematic. |
 | `letnull_rxhalf` | `in ref int rst equ smp ibias`, `tp tn` of each sampler, `d ep en vdd vss` | The drawn block: one integrator and three samplers (103 devices), drawn by `layout/letnull_rxhalf.py`. Each half takes 5.75 µA and 450 kΩ from the receiver supply at `ibias` (see Results). |
 | `letnull_phasemux` | `p0..p15 g3..g0 clk vdd vss` | Four-level transmission-gate tree, Gray bit j at level j. Each bit is synchronised by held latches and changes while both adjacent phases are low. |
-| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the input inverter's trip point set for the mux's slow edges so that behind the mux the two halves' windows differ by −2.7, +0.4 and −2.1 ps on average over the 16 codes at tt, ss_hot and ff_cold (receiver clock runs, schematic), sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
+| `letnull_clkgen` | `clk sync slip int_a rst_a smp_a int_b rst_b smp_b div vdd vss` | Each half integrates for half a clock period less two gate delays, the input inverter's trip point set for the mux's slow edges so that behind the mux the two halves' windows differ by −2.9, +0.4 and −2.3 ps (half A less half B) on average over the 16 codes at tt, ss_hot and ff_cold (the model bench's clock runs in the clean-clone run, extracted half), sampler clocks as the window closes, and the ÷4 clock `div`, started by `sync` and slowed by one clock cycle for each `slip` pulse. |
 | `letnull_deser` | `din clk div q3 q2 q1 q0 vdd vss` | 1:4 deserialiser on transmission gates, six per wire, shifted by the other half's sampler clock and loaded on `div`. `q3` is the oldest bit. |
 
 The channel (`channel/`) is our own model of the interposer: ten RLGC sections over 3 mm per wire with skin-effect and dielectric branches, copper's temperature coefficient, coupling to one neighbour on each side, and 150 fF of pad and ESD capacitance at each end. It is no model of any standard's channel.
@@ -72,14 +72,14 @@ The channel (`channel/`) is our own model of the interposer: ten RLGC sections o
 
 ![The drawn receiver half](doc/layout_rxhalf.png)
 
-The drawn wiring carries 22.0 and 24.1 fF on `outp` and `outn` and about 9 fF on each of the integrator's drains, far more than the 13 fF that the schematic had estimated, so the integration capacitors are now about 7.5 and 5.5 fF and the estimates are gone from the schematics. `signoff/rxhalf.toml` (kind analog) holds the half to zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and `rxhalf_eye` from the `rxhalf` bench (PRBS7 through a bench inverter, 200 Ω, 150 fF and `letnull_rxin`, bench clocks through inverters, schematic trim DACs, 254 compared bits). The layout fault `rxhalf_inn_drain_on_xp` (one sampler device's drain on the wrong shared track) is caught by LVS.
+The drawn wiring carries 22.3 and 24.4 fF on `outp` and `outn` and about 9 fF on each of the integrator's drains, far more than the 13 fF that the schematic had estimated, so the integration capacitors are now about 7.5 and 5.5 fF and the estimates are gone from the schematics. `signoff/rxhalf.toml` (kind analog) holds the half to zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and `rxhalf_eye` from the `rxhalf` bench (PRBS7 through a bench inverter, 200 Ω, 150 fF and `letnull_rxin`, bench clocks through inverters, schematic trim DACs, 254 compared bits). The layout fault `rxhalf_inn_drain_on_xp` (one sampler device's drain on the wrong shared track) is caught by LVS.
 
 | Drawn half | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Eye height, `rxhalf` bench, extracted (mV) | 303.8 | 253.6 | 348.1 |
+| Eye height, `rxhalf` bench, extracted (mV) | 330.8 | 298.2 | 350.3 |
 | Data sampler errors, of 127 compared bits | 0 | 0 | 0 |
 
-Area 3,903 µm², wiring capacitance 352.5 fF (`signoff run signoff/rxhalf.toml`, same clean-clone run). The drawn samplers regenerate more slowly than the schematic did, since their `op`, `on`, `xp` and `xn` carry 7.7 and 6.8 fF of wiring: a 1 to 20 mV input resolves 266 to 292 ps after `smp` at ss_hot, against the architecture's 150 ps hold. The deserialisers read a decision a UI later and no bench has seen an error from it, but the trim-coupling test cannot close its bisection near the trip (a listed test miss), and the item stands in `signoff/pending`.
+Area 3,903 µm², wiring capacitance 353.0 fF (`signoff run signoff/rxhalf.toml`, same clean-clone run). The drawn samplers regenerate more slowly than the schematic did, since their `op` and `on` carry 7.6 to 7.7 fF of wiring and `xp` and `xn` 5.2 fF (same extraction): a 1 to 20 mV input resolves 266 to 292 ps after `smp` at ss_hot, against the architecture's 150 ps hold (measured before the integrator's mirror changed and not run again; the samplers' drawing has not changed since). The deserialisers read a decision a UI later and no bench has seen an error from it, but the trim-coupling test cannot close its bisection near the trip (a listed test miss), and the item stands in `signoff/pending`.
 
 ## Logic
 
@@ -129,7 +129,7 @@ The logic synthesises to about 35,000 cells with Yosys on the sky130hd library, 
 | `letnull_model replay` | the model's sampling margin on a transistor run's bits, corner and codes |
 | `letnull_model logic` | the self-checking logic bench (10 cases; the retrain case runs the same 65-training sweep on its nominal table) |
 
-The latency of the first bit of a word, stage by stage, from the model's time stamps (`letnull_model stamps` on the tables that the clean-clone run's `model` bench characterised from the extracted half):
+The latency of the first bit of a word, stage by stage, from the model's time stamps (`letnull_model stamps`, run by hand on the tables that the clean-clone run's `model` bench characterised from the extracted half):
 
 | Stage | tt (ns) | ss_hot (ns) | Architecture's budget (ns) |
 |---|---|---|---|
@@ -143,11 +143,11 @@ The latency of the first bit of a word, stage by stage, from the model's time st
 
 Two stages exceed their rows of the architecture's budget. The input path takes 0.27 to 0.35 ns against 0.2, and the load that closes a word waits a whole clock cycle and the 150 ps hold after its sampler clock when half A closes it, so it takes 1.40 ns against 1.25. The total stays under the budget because the alignment leaves the load 2.3 ns before the capture edge.
 
-The model runs 2.7 to 3.0 million wire-bits per CPU second in 37 to 39 MB (model bench of the clean-clone run). It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
+The model runs 4.4 to 4.6 million wire-bits per CPU second in 36 to 39 MB (model bench of the clean-clone run). It refuses a missing or garbled parameter file, a corner with no table and a code out of range.
 
 ## Use
 
-Run the typical lane on the codes that the logic trains on the model, with the drawn half extracted by `signoff` in both halves (about 25 CPU minutes in up to two ngspice processes):
+Run the typical lane on the codes that the logic trains on the model, with the drawn half extracted by `signoff` in both halves (11 CPU minutes at tt in the clean-clone run, in up to two ngspice processes):
 
     make layout
     signoff sim signoff/letnull.toml lane --corner tt
@@ -160,7 +160,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
     signoff run signoff/letnull.toml
     signoff run signoff/rxhalf.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run (on 31d5ca8, which differs from this release only in documents) took 60 wall and 246 CPU minutes on 8 cores: 453 tests passed with 6 known misses, `rxhalf` ended SIGNOFF PASS with its layout fault caught, and `letnull` ended SIGNOFF OPEN with every fault caught. The figures of the results table come from the run before it (on 8be91f7), which gave the same figures and 56 wall and 253 CPU minutes, and ended SIGNOFF FAIL only because `sampler_offset` was not yet on the pending list. That is still over the 150 CPU minutes that the architecture allows before the flow, so a 2-core machine would need about 125 minutes against CI's 120. The characterisation makes most of it: it runs in each lane and model bench and in the trim fault's three reruns, nine times at 7 to 16 CPU minutes each, since the six trim DACs add 192 transistors to its level run. The tests take 24 CPU minutes, the lane's main and phase-detector runs 35 over three corners, and the phase mux bench about 11.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The clean-clone run on dd287f4, which gave the figures above, took 25 wall and 104.3 CPU minutes on 8 cores of an AMD EPYC host: 475 tests passed with 8 known misses, `rxhalf` ended SIGNOFF PASS with its layout fault caught, and `letnull` ended SIGNOFF OPEN with every fault caught. By their own counters the tests took 14.8 CPU minutes (the held-code test 5.3 of them), the lane 35.5 over three corners and the model bench's characterisations 13.2; the offset bench, the phase mux, the faults' reruns, the drawn half and the rest took the other 41. That is inside the 150 CPU minutes that the architecture allows before the flow, and a 2-core machine of that speed would need at least 52 minutes. The same benches have cost far more in other runs: the clean-clone runs of the release before (on 8be91f7 and 31d5ca8, without the held-code test) took 253 and 246 CPU minutes (56 and 60 wall), and in an interrupted clean-clone run of 476726c the tests took 42.7 CPU minutes against 14.8 here, so the CPU minutes of the same benches have varied by a factor of 2.4 to 3 between runs here, and at the costliest a 2-core machine would need over 120 minutes. The characterisation is the largest lever: it runs nine times (in each lane and model bench and in the trim fault's three reruns), and its level run carries the six trim DACs' 192 transistors.
 
 ## Documents
 
