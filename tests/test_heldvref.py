@@ -14,9 +14,10 @@ import heldvref as hv  # noqa: E402
 UI = hv.UI
 VDD = 1.8
 
-# the specification's update rate, counted here on the updates toward the centre, and Vref
-# between 0.75 V0 and the smallest full bit
+# the specification's phase-detector rows, the update rate counted on the updates toward the
+# centre, and Vref between 0.75 V0 and the smallest full bit
 UPDATE_RATE = 0.35
+RIGHT_PCT = 95.0
 VREF_FLOOR = 0.75
 
 
@@ -138,3 +139,4 @@ def test_cold_trained_codes_held_hot(extracted_half):
         ratio = result[f"{sign}_ratio"]
         assert VREF_FLOOR <= ratio < result[f"{sign}_smallest_ratio"], f"held {sign} Vref at {ratio:.3f} V0"
     assert result["pd_restoring_per_bit"] >= UPDATE_RATE
+    assert result["pd_right_pct"] >= RIGHT_PCT
