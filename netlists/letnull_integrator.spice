@@ -27,6 +27,9 @@ XMDE dn int dp vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * against 2 um tail fingers mirrored 5.2 at -40 C and 4.2 at 125 C, and V0 fell with it. At
 * 0.18 um the tail's current moved 9 to 12 % between the drain voltages of a one and a zero, and
 * ones kept level that zeros lost.
+* ibias takes 5.75 uA from a constant reference and 450 kohm from the receiver supply for each
+* half; the supply's part makes the tail current follow the samplers' trim step over supply, so
+* a held Vref moves with V0 over supply. A constant current is not supported.
 XMBIAS ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 1:4 mirror
 XMTAIL tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ four unit fingers, two shared drains
 

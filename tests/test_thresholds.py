@@ -1,4 +1,5 @@
 import functools
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -118,6 +119,37 @@ def test_garbled_half_b_fails():
     del data["v(d_b)"]
     with pytest.raises(KeyError):
         th.analyse_half(data, "b", VDD, 7)
+
+
+SUFFIX = {"u": 1e-6, "k": 1e3, "": 1.0}
+
+
+def bias_values(text, halves=1):
+    """Current and supply resistance into ibias of `halves` halves, from a deck's Ibias and
+    Rbias lines, scaled to one half."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0] in ("Ibias", "Rbias") and fields[2] == "ibias":
+            number, suffix = re.fullmatch(r"([0-9.eE+-]+)([uk]?)", fields[3]).groups()
+            found[fields[0]] = float(number) * SUFFIX[suffix]
+    if set(found) != {"Ibias", "Rbias"}:
+        raise ValueError(f"Ibias and Rbias into ibias not both found: {sorted(found)}")
+    return found["Ibias"] / halves, found["Rbias"] * halves
+
+
+def test_bias_values_of_a_known_deck():
+    assert bias_values("Ibias v ibias 11.5u\nRbias v ibias 225k\n", 2) == pytest.approx((5.75e-6, 450e3))
+    with pytest.raises(ValueError):
+        bias_values("Rbias v ibias 225k\n")
+
+
+@pytest.mark.parametrize("bench", ["offset.sp", "rxhalf.sp"])
+def test_hand_written_benches_take_the_bias_of_one_half(bench):
+    """The benches of one half are plain decks; their bias is the one that thresholds.bias gives."""
+    expected = bias_values(th.bias(1))
+    assert expected == pytest.approx((th.BIAS_UA * 1e-6, th.BIAS_SUPPLY_OHMS))
+    assert bias_values((ROOT / "benches" / bench).read_text()) == pytest.approx(expected)
 
 
 def test_deck_of_both_halves():
