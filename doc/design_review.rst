@@ -111,7 +111,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - high
      - CI cost 279 CPU minutes before the drawn block and the flow, so a 2-core machine could not finish inside 120 minutes.
      - Each part has a CPU budget. The offset bench replays the logic's search on a threshold curve taken from a few codes and measures the residual on transistors at the final codes; the characterisation takes both halves' thresholds at three codes in one run; the lane's main run and the tests take larger time steps where edge times moved by under a picosecond; the phase mux bench drops its breakpoints.
-     - ``.ci/run`` prints its wall and CPU minutes, and the README records them: 25 wall and 104.3 CPU minutes in the clean-clone run on dd287f4, 246 to 253 CPU minutes for the release before, in runs where the same benches cost 2.4 to 3 times as much. The characterisation, which runs nine times, took 3.3 to 5.4 CPU minutes in that run (7 to 16 in those) against about 3; it stands in ``signoff/pending`` under ``ci-cost``.
+     - ``.ci/run`` prints its wall and CPU minutes, and the README records them: 32 wall and 131.7 CPU minutes in the last clean-clone run, on 99e9dda, with the tests and the model bench over their rows, and 246 to 253 CPU minutes for the release before. The characterisation, which runs nine times, took 4.5 to 6.3 CPU minutes in that run (7 to 16 in the release before) against about 3; it stands in ``signoff/pending`` under ``ci-cost``.
    * - R21
      - medium
      - Ones left the far pad 37 to 51 ps wider than zeros, which the phase detector read as a timing offset, and one tuned width met 15 ps at the three corners only by a picosecond.

@@ -20,7 +20,7 @@ This release holds the data path of one wire on transistors, the logic for all 1
 
 ## Results
 
-All figures of the Results and Layout tables are from one clean-clone run of `.ci/run` (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`) on dd287f4, which differs from this release only in documents and in the reasons of `signoff/pending`; every row was run again there on the current design. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner. `ibias` must take 11.5 µA from a constant reference plus the current of 225 kΩ from the receiver supply, for both halves together (16 µA at 1.8 V), and every figure here was measured so. A constant current is not supported: a held error threshold then leaves its band over supply (codes trained and held anywhere from −40 to 125 °C and 1.71 to 1.89 V lie at 0.695 to 0.923 V0 on a constant 16 µA and at 0.734 to 0.874 V0 on this bias, against the band from 0.75 V0 to the smallest full bit; `make held-vref-grid` by hand at tt, extracted half).
+All figures of the Results and Layout tables are from one clean-clone run of `.ci/run` (`signoff run signoff/letnull.toml` and `signoff run signoff/rxhalf.toml`) on dd287f4, and every row was run again there on the current design. The later clean-clone runs on 7fa481a and 99e9dda, whose netlists, benches and scripts are this release's, gave the same figures. "Extracted" figures come from ngspice with the drawn receiver half's extraction (capacitance only) in both halves and every other block from its hand-written netlist with estimated wire loads; "model" figures come from `letnull_model` on the tables that the same bench characterised from those blocks at that corner. `ibias` must take 11.5 µA from a constant reference plus the current of 225 kΩ from the receiver supply, for both halves together (16 µA at 1.8 V), and every figure here was measured so. A constant current is not supported: a held error threshold then leaves its band over supply (codes trained and held anywhere from −40 to 125 °C and 1.71 to 1.89 V lie at 0.695 to 0.923 V0 on a constant 16 µA and at 0.734 to 0.874 V0 on this bias, against the band from 0.75 V0 to the smallest full bit; `make held-vref-grid` by hand at tt, extracted half).
 
 | Figure | Source, bench | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The model runs 4.4 to 4.6 million wire-bits per CPU second in 36 to 39 MB (model
 
 ## Use
 
-Run the typical lane on the codes that the logic trains on the model, with the drawn half extracted by `signoff` in both halves (11 CPU minutes at tt in the clean-clone run, in up to two ngspice processes):
+Run the typical lane on the codes that the logic trains on the model, with the drawn half extracted by `signoff` in both halves (11 to 14 CPU minutes at tt in the clean-clone runs, in up to two ngspice processes):
 
     make layout
     signoff sim signoff/letnull.toml lane --corner tt
@@ -160,7 +160,7 @@ Sign-off needs the `signoff` command of this machine, which judges every row aga
     signoff run signoff/letnull.toml
     signoff run signoff/rxhalf.toml
 
-The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The clean-clone run on dd287f4, which gave the figures above, took 25 wall and 104.3 CPU minutes on 8 cores of an AMD EPYC host: 475 tests passed with 8 known misses, `rxhalf` ended SIGNOFF PASS with its layout fault caught, and `letnull` ended SIGNOFF OPEN with every fault caught. By their own counters the tests took 14.8 CPU minutes (the held-code test 5.3 of them), the lane 35.5 over three corners and the model bench's characterisations 13.2; the offset bench, the phase mux, the faults' reruns, the drawn half and the rest took the other 41. That is inside the 150 CPU minutes that the architecture allows before the flow, and a 2-core machine of that speed would need at least 52 minutes. The same benches have cost far more in other runs: the clean-clone runs of the release before (on 8be91f7 and 31d5ca8, without the held-code test) took 253 and 246 CPU minutes (56 and 60 wall), and in an interrupted clean-clone run of 476726c the tests took 42.7 CPU minutes against 14.8 here, so the CPU minutes of the same benches have varied by a factor of 2.4 to 3 between runs here, and at the costliest a 2-core machine would need over 120 minutes. The characterisation is the largest lever: it runs nine times (in each lane and model bench and in the trim fault's three reruns), and its level run carries the six trim DACs' 192 transistors.
+The Python packages are in `requirements.txt`; ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout's Python module, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` come with the machine. CI (`.ci/run`) builds the model and the layout, runs the tests, runs `signoff run` on both configurations side by side, prints `signoff/pending` and the known test misses, and reports its wall and CPU minutes. The last clean-clone run, on 99e9dda (this release less its documents and the reasons in `signoff/pending`), took 32 wall and 131.7 CPU minutes on 8 cores: 478 tests passed with 8 known misses, `rxhalf` ended SIGNOFF PASS with its layout fault caught, and `letnull` ended SIGNOFF OPEN with every fault caught. Against the architecture's CI table, by their own counters, the tests took 17.4 CPU minutes against 15 (the held-code test 6.7 of them), the lane 44.8 over three corners against 50, and the model bench's characterisations alone 16.2 against the model row's 12. The offset bench, the phase mux and channel, the faults' reruns, the drawn half and the logic bench and reset test took the other 53 together, against 65 for their rows, and are not counted apart. So the tests and the model bench are over their rows, while the total stays inside the 150 CPU minutes allowed before the flow. The same benches took 104.3 and 121.7 CPU minutes in the clean-clone runs on dd287f4 and 7fa481a on the same machine, and 246 and 253 for the release before (on 31d5ca8 and 8be91f7, without the held-code test), so at the costliest a 2-core machine would need over 120 minutes. The characterisation is the largest lever: it runs nine times (in each lane and model bench and in the trim fault's three reruns), and its level run carries the six trim DACs' 192 transistors.
 
 ## Documents
 
